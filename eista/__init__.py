@@ -1,0 +1,1 @@
+"""Measurements and trim procedure of the EISTA filter."""

@@ -1,0 +1,43 @@
+"""Running ngspice from a command bench."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ERRORS = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
+                    r"unable to open|undefined parameter", re.I | re.M)
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run whose results can't be used."""
+
+
+def environment():
+    """The header, netlist and run folder that signoff hands a command bench."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"{', '.join(missing)} not set: run this bench through signoff")
+    return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
+
+
+def run(deck, folder, name, minutes=10):
+    """Write the deck, run it in batch mode and return the figures it printed as {name: value}."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran longer than {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    if done.returncode != 0 or ERRORS.search(log):
+        line = next((line.strip() for line in log.splitlines() if ERRORS.search(line)), f"exit code {done.returncode}")
+        raise SimulationError(f"{name}: {line}")
+    figures = {}
+    for line in log.splitlines():
+        if match := FIGURE.match(line):
+            figures[match[1].lower()] = float(match[2])
+    return figures

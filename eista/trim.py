@@ -1,0 +1,55 @@
+"""Trim code choice from one measured step response."""
+
+import math
+
+from .records import RecordError
+from .stepfit import fit_step
+
+TARGET_HZ = 1.0e6
+NOMINAL_CODE = 64
+LOWEST_CODE = 14
+HIGHEST_CODE = 255
+
+# f0 against code^ALPHA. 0.5 is the square-root law of the X-port resistance;
+# it stands until the model gives the typical corner's own figure.
+ALPHA = 0.5
+
+# what the used codes can reach at any corner, and the Q the filter can have
+F0_REACH_HZ = (0.35e6, 2.6e6)
+Q_RANGE = (0.4, 1.2)
+RESIDUAL_BOUND = 0.0025
+SETTLED_PERIODS = 2.0
+
+
+class TrimError(RecordError):
+    """A step response that gives no code."""
+
+
+def choose_code(f0_hz, code=NOMINAL_CODE, alpha=ALPHA, target_hz=TARGET_HZ):
+    """The used code nearest the target for a filter measured at f0_hz with this code."""
+    if not (math.isfinite(f0_hz) and F0_REACH_HZ[0] <= f0_hz <= F0_REACH_HZ[1]):
+        raise TrimError(f"f0 of {f0_hz:.4g} Hz lies outside what the used codes reach, "
+                        f"{F0_REACH_HZ[0]:.3g} to {F0_REACH_HZ[1]:.3g} Hz")
+    if not LOWEST_CODE <= code <= HIGHEST_CODE:
+        raise TrimError(f"code {code} is outside the used codes {LOWEST_CODE} to {HIGHEST_CODE}")
+    ideal = code * (target_hz / f0_hz) ** (1 / alpha)
+    # nearest in f0, so the two neighbours are compared on the law itself
+    below = min(max(math.floor(ideal), LOWEST_CODE), HIGHEST_CODE)
+    above = min(below + 1, HIGHEST_CODE)
+    error = lambda candidate: abs(math.log(f0_hz * (candidate / code) ** alpha / target_hz))
+    return min((below, above), key=error)
+
+
+def trim(time, value, code=NOMINAL_CODE, alpha=ALPHA):
+    """Fit the step at out and return (code, fit). Refuses any fit that can't be the filter's."""
+    fit = fit_step(time, value)
+    if fit.residual > RESIDUAL_BOUND:
+        raise TrimError(f"the fit leaves {fit.residual:.2%} rms of the step, more than {RESIDUAL_BOUND:.2%} "
+                        "(noisy, clipped or not a second-order step)")
+    if not Q_RANGE[0] <= fit.q <= Q_RANGE[1]:
+        raise TrimError(f"fitted Q of {fit.q:.3g} lies outside {Q_RANGE[0]} to {Q_RANGE[1]}")
+    settled = (float(time[-1]) - fit.delay_s) * fit.f0_hz
+    if settled < SETTLED_PERIODS:
+        raise TrimError(f"too short: the record ends {settled:.2g} periods after the step, "
+                        f"at least {SETTLED_PERIODS:g} are needed")
+    return choose_code(fit.f0_hz, code, alpha), fit

@@ -1,0 +1,72 @@
+"""Trim bench: one step response at the nominal code, the trim procedure, then AC at the chosen code.
+
+Run by signoff as a command bench (python3 -m eista.trim_bench).
+"""
+
+import sys
+from pathlib import Path
+
+from . import ngspice, trim
+from .records import RecordError, read_columns
+
+ROOT = Path(__file__).resolve().parents[1]
+STEP_TIME = 1e-6
+
+F0_AND_Q = """\
+ac dec 100 1k 10meg
+let response = v(xdut.b) / (v(source) - v(vcm))
+let phase = cph(response) * 180 / pi
+let gain = mag(response)
+meas ac {name} when phase=-90
+meas ac gain_low find gain at=10k
+meas ac gain_f0 find gain at={name}
+"""
+
+
+def deck(header, netlist, control):
+    return f"""* eista trim
+.include "{netlist}"
+.include "{ROOT}/benches/lib/fixture.inc"
+.include "{header}"
+vin source vcm dc 0 ac 1 pwl(0 0 {STEP_TIME:g} 0 {STEP_TIME + 10e-9:g} 0.05)
+.save v(out) v(xdut.b) v(source) v(vcm)
+.control
+{control}
+.endc
+.end
+"""
+
+
+def main():
+    header, netlist, folder = ngspice.environment()
+
+    # untrimmed: AC for the record, one step at out for the trim
+    control = F0_AND_Q.format(name="f0_untrimmed_hz") + f"""\
+destroy all
+tran 2n 12u 0 5n
+wrdata step_out.txt v(out)
+"""
+    untrimmed = ngspice.run(deck(header, netlist, control), folder, "untrimmed")
+    time, value = read_columns(folder / "step_out.txt")
+    code, fit = trim.trim(time, value, trim.NOMINAL_CODE)
+    print(f"f0_untrimmed_hz = {untrimmed['f0_untrimmed_hz']:.6g}")
+    print(f"f0_fit_hz = {fit.f0_hz:.6g}")
+    print(f"q_fit = {fit.q:.5g}")
+    print(f"fit_residual = {fit.residual:.3g}")
+    print(f"alpha = {trim.ALPHA:g}")
+    print(f"trim_code = {code}")
+
+    # trimmed
+    control = f"alterparam code = {code}\nreset\n" + F0_AND_Q.format(name="f0_trimmed_hz")
+    trimmed = ngspice.run(deck(header, netlist, control), folder, "trimmed")
+    print(f"f0_trimmed_hz = {trimmed['f0_trimmed_hz']:.6g}")
+    print(f"q = {trimmed['gain_f0'] / trimmed['gain_low']:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RecordError, ngspice.SimulationError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

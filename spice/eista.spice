@@ -1,0 +1,18 @@
+* eista: filter core, bias DAC, signal ground and output buffer
+
+.include eista_core.spice
+
+.subckt eista vdd vss in out vcm iref b0 b1 b2 b3 b4 b5 b6 b7
+
+xcore vdd vss in b ib1 ib2 eista_core
+xdac vdd vss iref b0 b1 b2 b3 b4 b5 b6 b7 ib1 ib2 ibuf eista_dac
+xvcm vdd vss vcm eista_vcm
+xbuffer vdd vss b out ibuf eista_buffer
+
+* estimated wiring between the blocks
+xwire_ib1 ib1 vss cparasitic c=20f
+xwire_ib2 ib2 vss cparasitic c=20f
+xwire_ibuf ibuf vss cparasitic c=20f
+xwire_out out vss cparasitic c=20f
+
+.ends eista

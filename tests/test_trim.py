@@ -1,0 +1,76 @@
+import math
+
+import numpy as np
+import pytest
+
+from eista import trim
+from eista.records import RecordError
+from eista.stepfit import unit_step
+
+
+def record(f0=1e6, q=0.707, amplitude=0.05, end=11e-6, points=2200, delay=1e-6):
+    t = np.linspace(0, end, points)
+    return t, 2.4 + amplitude * unit_step(t - delay, f0, q)
+
+
+@pytest.mark.parametrize("f0, code", [(1e6, 64), (0.8e6, 100), (1.25e6, 41), (0.5e6, 255), (2.0e6, 16)])
+def test_code_follows_the_square_root_law(f0, code):
+    assert trim.choose_code(f0, 64, alpha=0.5) == code
+
+
+def test_code_moves_the_right_way():
+    slow = trim.choose_code(0.9e6)
+    fast = trim.choose_code(1.1e6)
+    assert slow > trim.NOMINAL_CODE > fast
+
+
+def test_code_is_nearest_in_f0():
+    # at 64 x (1/0.93)^2 = 74.0 the two neighbours straddle the target
+    f0 = 0.93e6
+    chosen = trim.choose_code(f0)
+    for other in (chosen - 1, chosen + 1):
+        assert abs(math.log(f0 * math.sqrt(chosen / 64) / 1e6)) <= abs(math.log(f0 * math.sqrt(other / 64) / 1e6))
+
+
+@pytest.mark.parametrize("f0", np.geomspace(trim.F0_REACH_HZ[0], trim.F0_REACH_HZ[1], 97))
+@pytest.mark.parametrize("code", [trim.LOWEST_CODE, 64, trim.HIGHEST_CODE])
+def test_code_never_leaves_the_used_range(f0, code):
+    assert trim.LOWEST_CODE <= trim.choose_code(f0, code) <= trim.HIGHEST_CODE
+
+
+@pytest.mark.parametrize("f0", [0.3e6, 3e6, 30e6, float("nan"), float("inf"), 0.0, -1e6])
+def test_code_refused_outside_reach(f0):
+    with pytest.raises(trim.TrimError, match="outside"):
+        trim.choose_code(f0)
+
+
+def test_trim_of_a_clean_step():
+    code, fit = trim.trim(*record(f0=0.8e6), code=64)
+    assert fit.f0_hz == pytest.approx(0.8e6, rel=1e-3)
+    assert code == 100
+
+
+def test_input_step_in_place_of_out_is_refused():
+    # a 10 ns edge fitted as a filter gives tens of MHz
+    t = np.linspace(0, 11e-6, 2200)
+    y = 1.65 + 0.05 * np.clip((t - 1e-6) / 10e-9, 0, 1)
+    with pytest.raises(RecordError):
+        trim.trim(t, y)
+
+
+@pytest.mark.parametrize("name, change", [
+    ("swapped", lambda t, y: (y, t)),
+    ("clipped", lambda t, y: (t, np.minimum(y, 2.4 + 0.035))),
+    ("noisy", lambda t, y: (t, y + np.random.default_rng(1).normal(0, 0.005, len(y)))),
+    ("flat", lambda t, y: (t, np.full_like(y, 2.4))),
+    ("inverted", lambda t, y: (t, 4.8 - y)),
+    ("non-finite", lambda t, y: (t, np.where(t > 3e-6, np.nan, y))),
+    ("unsorted", lambda t, y: (np.roll(t, 100), np.roll(y, 100))),
+    ("too short", lambda t, y: (t[t < 1.6e-6], y[t < 1.6e-6])),
+    ("few samples", lambda t, y: (t[::50], y[::50])),
+    ("q too high", lambda t, y: record(q=1.8)),
+    ("q too low", lambda t, y: record(q=0.3)),
+])
+def test_bad_records_give_an_error_never_a_code(name, change):
+    with pytest.raises(RecordError):
+        trim.trim(*change(*record()))
