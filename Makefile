@@ -10,11 +10,26 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(KIT)/xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists check clean
+SPICEINIT := { cat $(KIT)/ngspice/.spiceinit; echo 'set num_threads=1'; }
 
-all: netlists
+.PHONY: all netlists sim check clean
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: sim
 
 netlists: $(NETLISTS)
+
+# the filter at typical, outside signoff
+sim: netlists
+	@mkdir -p build/run/ac
+	$(SPICEINIT) > build/run/ac/.spiceinit
+	cd build/run/ac && ngspice -b $(CURDIR)/benches/ac.sp > ac.log 2>&1
+	@grep -E '^(f0_hz|q|passband_gain_db|f3db_hz) +=' build/run/ac/ac.log
+
+check: netlists
+	python3 -m pytest -q tests
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist build/home/.xschem
@@ -24,7 +39,7 @@ build/netlist/%.spice: cells/%.sch
 # block testbench, one run folder per cell
 block-%: build/netlist/%.spice
 	@mkdir -p build/run/$*
-	cp $(KIT)/ngspice/.spiceinit build/run/$*/
+	$(SPICEINIT) > build/run/$*/.spiceinit
 	cd build/run/$* && ngspice -b $(CURDIR)/benches/blocks/$*.sp | tee $*.log
 
 clean:

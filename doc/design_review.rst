@@ -1,0 +1,66 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it by hand, with no simulation, and fixed as below. A second reading of the plan and the specification added cases R8 to R10. No limit was eased for any of them. A case is marked open where the test or run that covers it is not built yet, and each open case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The Z device of the reference conveyor shares the pair tail and has its gate at X, so it carries a third of the X-port signal current. With k = 1/3, Q = sqrt(2)/(3 - k) = 0.53 at every corner, below the 0.636 limit.
+     - high
+     - Z is formed as the Z device current less a copy of the Y-side current from an extra load-mirror leg, so I_z = I_x and the DC cancels.
+     - ``rx`` bench (k of both conveyors), rows ``q`` and ``q_mismatch``
+   * - R2
+     - With Z1 tied to vdd, the PMOS Z device of conveyor 1 conducts backwards into its tail (Vsg about 1.65 V). R1 falls to about 0.57 of R2 and follows the supply, so f0 at the nominal code rises to about 1.3 MHz.
+     - high
+     - Z is split into zn (NMOS drains) and zp (PMOS drains). Conveyor 1 returns zn to vdd and zp to vss, conveyor 2 joins both at node a, and Z1 never reaches vcm.
+     - ``rx`` bench (both conveyors as terminated in the core), row ``f0_untrimmed_typ``, planted fault ``tests/faults/zp1_to_vdd.patch``
+   * - R3
+     - With 1 MHz at code 80, full scale gives 1.34 MHz at slow_hot, below 1.4 MHz. Codes 20 to 255 span 12.75:1 where 14.1:1 is needed.
+     - high
+     - 1 MHz is placed at code 64 (LSB iref/64) and the lowest used code is about 14, fixed by the ``range`` bench.
+     - rows ``f0_low_reach`` and ``f0_high_reach``
+   * - R4
+     - 40 uA tails at 0.24 V overdrive give R_x = 9 kohm and f0 = 2.5 MHz at the nominal code, and holding 22.5 kohm at that current needs 0.6 V of overdrive, which collapses the tail at 3.0 V.
+     - medium
+     - Each X-side device carries about 3 uA, so each tail carries about 8 to 10 uA and a conveyor about 40 uA.
+     - rows ``f0_untrimmed_typ`` and ``supply_current``
+   * - R5
+     - At 3.0 V, full scale and the input 0.1 V below vcm, the NMOS pair at its 1.2 V Vgs leaves 0.2 V for a tail that needs about 0.23 V at 85 C. No CI bench runs full scale with the input off vcm.
+     - medium
+     - Tails are sized near weak inversion with Vds of at least 4 UT + 50 mV, counting body effect.
+     - headroom run outside CI at slow_cold and slow_hot (open)
+   * - R6
+     - The input step handed to the trim in place of out passes every record check. A fit to a 10 ns edge gives f0 of tens of MHz and a code that rounds to 0, which turns both conveyors off.
+     - medium
+     - The trim refuses a fit with f0 outside 0.35 to 2.6 MHz, Q outside 0.4 to 1.2 or a residual over 0.25% of the step, and never returns a code outside 14 to 255.
+     - ``tests/test_trim.py`` (swapped, clipped, noisy, flat, inverted, non-finite, unsorted, short and input-step records)
+   * - R7
+     - Doubling the Z2 copy moves Q but not f0, and a model bench that prints only f0 would let the planned model fault move no printed figure.
+     - medium
+     - The model bench also prints q_model and q_sim, and the model fault is aimed at them.
+     - model bench and its planted fault (open)
+   * - R8
+     - The trimmed f0 and Q rows are judged in a configuration of kind models, which simulates schematics and runs no DRC, LVS or extraction. With k = 1.1, Q is 0.744 on the schematic, and 0.5 pF of layout wiring at node b raises it to 0.785, above the 0.7777 limit, while every row still passes.
+     - high
+     - The drawn core gets a configuration of kind analog in which the trimmed f0 and Q hold at every corner with the extracted core inside the schematic DAC, divider and buffer. The planted layout fault is judged there, where LVS runs.
+     - configuration of kind analog for ``eista_core`` (open)
+   * - R9
+     - An f0 error read as a signed percentage passes any model that predicts too low, since -10 lies below the 2% maximum of row ``model_f0``.
+     - medium
+     - f0_error_pct is defined as 100 |f0_model - f0_sim| / f0_sim, and its tests put the model both above and below the simulation.
+     - model bench and its tests (open)
+   * - R10
+     - A code trimmed at 27 C is not held over temperature, since iref is constant and f0 follows mobility. At about 0.2 to 0.3% per degree, 10 to 15 C spends the whole 3%, while the trim bench trims again at each corner's own temperature and passes.
+     - medium
+     - The code must be trimmed again after a change of temperature, and the drift of f0 at a fixed code from -40 to 85 C is given beside the port table.
+     - drift run of the ``ac`` bench at a fixed code, recorded in the README (datasheet open)
+
+Cases worked through and found sound: the node equations and the sign of the CCCII+ copy, Q = 0.707 with C1 = 2 C2 and its flatness in R1/R2, R_x = 22.5 kohm for 1 MHz with 10 pF and 5 pF, the noise budget, the f0 spread arithmetic, the X-port signal current at 100 kHz (0.31 uA), the stopband at fast_cold, the capacitor area, the layout fault (C1 of 11.25 pF and C2 of 3.75 pF give Q = 0.577) and the run time of a whole sign-off.
