@@ -12,7 +12,7 @@ XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(KIT)/xschem/xs
 
 SPICEINIT := { cat $(KIT)/ngspice/.spiceinit; echo 'set num_threads=1'; }
 
-.PHONY: all netlists sim check clean
+.PHONY: all netlists sim calibrate check clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -26,6 +26,13 @@ sim: netlists
 	$(SPICEINIT) > build/run/ac/.spiceinit
 	cd build/run/ac && ngspice -b $(CURDIR)/benches/ac.sp > ac.log 2>&1
 	@grep -E '^(f0_hz|q|passband_gain_db|f3db_hz) +=' build/run/ac/ac.log
+
+# constants of the trim procedure, committed with their output
+calibrate: netlists
+	@mkdir -p build/run/calibrate
+	$(SPICEINIT) > build/run/calibrate/.spiceinit
+	python3 -m eista.calibrate build/run/calibrate > build/run/calibrate/constants.py
+	mv build/run/calibrate/constants.py eista/constants.py
 
 check: netlists
 	python3 -m pytest -q tests

@@ -2,6 +2,7 @@
 
 import math
 
+from .constants import ALPHA, FIT_TO_PHASE
 from .records import RecordError
 from .stepfit import fit_step
 
@@ -9,10 +10,6 @@ TARGET_HZ = 1.0e6
 NOMINAL_CODE = 64
 LOWEST_CODE = 14
 HIGHEST_CODE = 255
-
-# f0 against code^ALPHA. 0.5 is the square-root law of the X-port resistance;
-# it stands until the model gives the typical corner's own figure.
-ALPHA = 0.5
 
 # what the used codes can reach at any corner, and the Q the filter can have
 F0_REACH_HZ = (0.35e6, 2.6e6)
@@ -40,8 +37,12 @@ def choose_code(f0_hz, code=NOMINAL_CODE, alpha=ALPHA, target_hz=TARGET_HZ):
     return min((below, above), key=error)
 
 
-def trim(time, value, code=NOMINAL_CODE, alpha=ALPHA):
-    """Fit the step at out and return (code, fit). Refuses any fit that can't be the filter's."""
+def trim(time, value, code=NOMINAL_CODE, alpha=ALPHA, fit_to_phase=FIT_TO_PHASE):
+    """Fit the step at out and return (code, fit). Refuses any fit that can't be the filter's.
+
+    The filter is not exactly second order, so the fitted f0 is divided by
+    fit_to_phase to give the -90 degree crossing that defines f0.
+    """
     fit = fit_step(time, value)
     if fit.residual > RESIDUAL_BOUND:
         raise TrimError(f"the fit leaves {fit.residual:.2%} rms of the step, more than {RESIDUAL_BOUND:.2%} "
@@ -52,4 +53,4 @@ def trim(time, value, code=NOMINAL_CODE, alpha=ALPHA):
     if settled < SETTLED_PERIODS:
         raise TrimError(f"too short: the record ends {settled:.2g} periods after the step, "
                         f"at least {SETTLED_PERIODS:g} are needed")
-    return choose_code(fit.f0_hz, code, alpha), fit
+    return choose_code(fit.f0_hz / fit_to_phase, code, alpha), fit

@@ -24,9 +24,10 @@ meas ac gain_f0 find gain at={name}
 
 
 def deck(header, netlist, control):
+    """The filter in its bench, with the corner's header last so that its vdd wins."""
+    cells = f'.include "{netlist}"\n' if netlist else ""
     return f"""* eista trim
-.include "{netlist}"
-.include "{ROOT}/benches/lib/fixture.inc"
+{cells}.include "{ROOT}/benches/lib/fixture.inc"
 .include "{header}"
 vin source vcm dc 0 ac 1 pwl(0 0 {STEP_TIME:g} 0 {STEP_TIME + 10e-9:g} 0.05)
 .save v(out) v(xdut.b) v(source) v(vcm)
@@ -54,6 +55,7 @@ wrdata step_out.txt v(out)
     print(f"q_fit = {fit.q:.5g}")
     print(f"fit_residual = {fit.residual:.3g}")
     print(f"alpha = {trim.ALPHA:g}")
+    print(f"fit_to_phase = {trim.FIT_TO_PHASE:g}")
     print(f"trim_code = {code}")
 
     # trimmed

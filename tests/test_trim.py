@@ -21,13 +21,14 @@ def test_code_follows_the_square_root_law(f0, code):
 def test_code_moves_the_right_way():
     slow = trim.choose_code(0.9e6)
     fast = trim.choose_code(1.1e6)
+    assert trim.choose_code(1e6) == trim.NOMINAL_CODE
     assert slow > trim.NOMINAL_CODE > fast
 
 
 def test_code_is_nearest_in_f0():
     # at 64 x (1/0.93)^2 = 74.0 the two neighbours straddle the target
     f0 = 0.93e6
-    chosen = trim.choose_code(f0)
+    chosen = trim.choose_code(f0, alpha=0.5)
     for other in (chosen - 1, chosen + 1):
         assert abs(math.log(f0 * math.sqrt(chosen / 64) / 1e6)) <= abs(math.log(f0 * math.sqrt(other / 64) / 1e6))
 
@@ -45,9 +46,21 @@ def test_code_refused_outside_reach(f0):
 
 
 def test_trim_of_a_clean_step():
-    code, fit = trim.trim(*record(f0=0.8e6), code=64)
+    code, fit = trim.trim(*record(f0=0.8e6), code=64, alpha=0.5, fit_to_phase=1.0)
     assert fit.f0_hz == pytest.approx(0.8e6, rel=1e-3)
     assert code == 100
+
+
+def test_trim_corrects_the_fit_to_the_phase_crossing():
+    # a fit reading 1 % high over a filter that is exactly on target leaves the code alone
+    code, fit = trim.trim(*record(f0=1.01e6), code=64, alpha=0.5, fit_to_phase=1.01)
+    assert code == 64
+    assert trim.trim(*record(f0=1.01e6), code=64, alpha=0.5, fit_to_phase=1.0)[0] == 63
+
+
+def test_calibrated_constants_are_in_range():
+    assert 0.4 <= trim.ALPHA <= 0.6
+    assert 0.95 <= trim.FIT_TO_PHASE <= 1.05
 
 
 def test_input_step_in_place_of_out_is_refused():
