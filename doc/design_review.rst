@@ -36,7 +36,7 @@ The plan was reviewed before design work by working concrete cases through it by
      - At 3.0 V, full scale and the input 0.1 V below vcm, the NMOS pair at its 1.2 V Vgs leaves 0.2 V for a tail that needs about 0.23 V at 85 C. No CI bench runs full scale with the input off vcm.
      - medium
      - Tails are sized near weak inversion with Vds of at least 4 UT + 50 mV, counting body effect.
-     - headroom run outside CI at slow_cold and slow_hot (open)
+     - ``make headroom`` at slow_cold and slow_hot, recorded in ``doc/headroom.txt``
    * - R6
      - The input step handed to the trim in place of out passes every record check. A fit to a 10 ns edge gives f0 of tens of MHz and a code that rounds to 0, which turns both conveyors off.
      - medium
@@ -61,6 +61,6 @@ The plan was reviewed before design work by working concrete cases through it by
      - A code trimmed at 27 C is not held over temperature, since iref is constant and f0 follows mobility. At about 0.2 to 0.3% per degree, 10 to 15 C spends the whole 3%, while the trim bench trims again at each corner's own temperature and passes.
      - medium
      - The code must be trimmed again after a change of temperature, and the drift of f0 at a fixed code from -40 to 85 C is given beside the port table.
-     - drift run of the ``ac`` bench at a fixed code, recorded in the README (datasheet open)
+     - ``make drift``, recorded in ``doc/drift.txt`` and the README (datasheet open)
 
 Cases worked through and found sound: the node equations and the sign of the CCCII+ copy, Q = 0.707 with C1 = 2 C2 and its flatness in R1/R2, R_x = 22.5 kohm for 1 MHz with 10 pF and 5 pF, the noise budget, the f0 spread arithmetic, the X-port signal current at 100 kHz (0.31 uA), the stopband at fast_cold, the capacitor area, the layout fault (C1 of 11.25 pF and C2 of 3.75 pF give Q = 0.577) and the run time of a whole sign-off.

@@ -1,0 +1,44 @@
+* eista headroom at full scale with the input held off vcm
+* run by make headroom, which puts the corner's models, temperature, vdd and tail_limit in front
+.include lib/fixture.inc
+vin source vcm dc 0
+
+
+.control
+alterparam code = 255
+reset
+foreach offset -0.1 0.1
+  alter vin dc = $offset
+  op
+  if $offset < 0
+    set side = low
+  else
+    set side = high
+  end
+  foreach conveyor x1 x2
+    * tails, vds less vdsat and less 4 UT + 50 mV
+    let vds = @n.xdut.xcore.{$conveyor}.xmnt.nsg13_hv_nmos[vds]
+    let margin = vds - @n.xdut.xcore.{$conveyor}.xmnt.nsg13_hv_nmos[vdss]
+    let weak = vds - $tail_limit
+    echo "{$conveyor}_mnt_vds_minus_vdsat_$side = $&margin"
+    echo "{$conveyor}_mnt_vds_minus_limit_$side = $&weak"
+    let vds = abs(@n.xdut.xcore.{$conveyor}.xmpt.nsg13_hv_pmos[vds])
+    let margin = vds - abs(@n.xdut.xcore.{$conveyor}.xmpt.nsg13_hv_pmos[vdss])
+    let weak = vds - $tail_limit
+    echo "{$conveyor}_mpt_vds_minus_vdsat_$side = $&margin"
+    echo "{$conveyor}_mpt_vds_minus_limit_$side = $&weak"
+
+    * mirrors and pair devices, vds less vdsat less 0.1 V
+    foreach device mnl1 mnl2 mnl3 mny mnz
+      let margin = @n.xdut.xcore.{$conveyor}.x{$device}.nsg13_hv_nmos[vds] - @n.xdut.xcore.{$conveyor}.x{$device}.nsg13_hv_nmos[vdss] - 0.1
+      echo "{$conveyor}_{$device}_margin_$side = $&margin"
+    end
+    foreach device mpbl mpl1 mpl2 mpl3 mpy mpz
+      let margin = abs(@n.xdut.xcore.{$conveyor}.x{$device}.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.{$conveyor}.x{$device}.nsg13_hv_pmos[vdss]) - 0.1
+      echo "{$conveyor}_{$device}_margin_$side = $&margin"
+    end
+  end
+  destroy all
+end
+.endc
+.end
