@@ -1,0 +1,39 @@
+Design notes
+============
+
+Each note records a failure met while designing, its cause and its fix. Figures are from the schematic at the corner named.
+
+Conveyor loads starved the pair
+-------------------------------
+
+The first mirror loads (PMOS 2u/6u, NMOS 1u/8u) needed 2.24 V of Vsg at full scale, which pushed the Y-side NMOS pair device into triode at ss, 3.0 V, 85 C. R_x then rose at full scale instead of falling, and the log-log slope read a falsely good -0.45. The loads were widened to keep every pair and mirror device saturated (block testbench ``benches/blocks/eista_cccii.sp`` and its corner copies).
+
+R_x slope against tail headroom
+-------------------------------
+
+Tails at 0.9 to 1.0 times ib with a smaller pair W/L gave a slope of -0.51 to -0.52 at typical, but the tail Vds fell to 0.16 V (NMOS) and 0.11 V (PMOS) at ss, 3.0 V, 85 C, below the 4 UT + 50 mV limit of 0.17 V. The tails were kept at 0.8 times ib, and R_x was trimmed on the NMOS pair length (1.15u) rather than on the PMOS pair width, which costs PMOS tail headroom. The slope is -0.53 at typical in the block testbench and -0.55 in the ``rx`` bench, where the DAC feeds the conveyors.
+
+Q raised by the conveyor's mirror pole
+--------------------------------------
+
+With 4u/4u PMOS and 2u/4u NMOS mirror loads, the whole filter gave Q = 0.765 at typical against 0.704 expected from R_x and k (``make sim``). The gate capacitance of the three load devices on each mirror node puts a pole near 20 MHz inside the conveyor loop, so the X-port impedance rises with frequency (1.19 times R_x at 10 MHz). That adds about 20 ns to the s^2 coefficient of the filter, which lowers f0 and raises Q by several percent, and more so at high codes where R_x is small. The loads were cut to 1.5u/1.5u (PMOS) and 0.75u/1.5u (NMOS) at the same W/L, so Vsg and headroom are unchanged. Q fell to 0.714 and f0 rose from 948 kHz to 979 kHz at the nominal code.
+
+Trimmed f0 low at fast_cold
+---------------------------
+
+With alpha = 0.5 and the fitted f0 taken as it is, the trimmed f0 at fast_cold was 965.6 kHz, below the 970 kHz limit (``signoff run``). Two errors added up. The filter is not exactly second order (see the previous note), so the step fit at out reads f0 about 1.2% above the -90 degree crossing at node b at every corner. The f0 law is also steeper than the square root (f0 goes as code^0.54), so a step from code 64 to 33 overshoots. Both constants are now taken from schematic runs at the typical corner by ``make calibrate`` and committed in ``eista/constants.py``: ALPHA = 0.543 and FIT_TO_PHASE = 1.0119. The trimmed f0 lies from 995.8 kHz to 1004.1 kHz over the five corners. The model will take over ALPHA once it exists.
+
+DAC buffer sink 25% high
+------------------------
+
+A single wide finger (8u/6u) scaled from the reference mirror's W/L gave 12.5 uA on ibuf in place of 10 uA, because the reference mirror is made of 0.5u-wide fingers and a wide finger does not follow their ratio. ibuf is now 31 fingers of 0.5u at half length, which gives 10.2 to 10.7 uA over the corners.
+
+Buffer pole and noise
+---------------------
+
+The first buffer (follower 20u/0.5u, source 8u/2u, mirror 4:1) had its pole at 19.5 MHz at ss, 85 C, because the follower ran in strong inversion, and left 0.19 V of margin on the current source at ss, -40 C. A 40u follower then gave 14 to 16.5 uV of noise, mostly the ib diode's channel noise multiplied by the mirror ratio. The follower is now 80u/0.5u near weak inversion, and the mirror is 3:1 at l = 3u. The pole is at least 26.9 MHz and the noise at most 11.6 uV (``benches/blocks/eista_buffer.sp`` and its corner copies).
+
+Testbench traps
+---------------
+
+A ``.save`` list also removes the vectors of a ``.noise`` analysis, so the noise decks save nothing. Vectors made with ``let`` belong to the plot that is current, and are lost to the next analysis, so values carried across analyses are held in ``set`` variables. The kit's model files define a function named ``max``, so control blocks use ``vecmax``.
