@@ -1,4 +1,5 @@
 * static code, CMOS levels through 1 kohm
+* the code is set before each analysis starts, so no code edge falls inside a run
 .param code=64
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}

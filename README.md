@@ -43,6 +43,19 @@ The trimmed f0 is not held over temperature, because iref is constant and f0 fol
 
 At full scale, 3.0 V and the input held 0.1 V off vcm, every tail keeps its Vds above 4 UT + 50 mV and every mirror keeps 0.1 V above Vdsat at slow_cold and slow_hot. The smallest margin is 47.5 mV on the NMOS tail of conveyor 2 at slow_hot (`make headroom`, schematic, recorded in `doc/headroom.txt`).
 
+## Use
+
+```
+make          # netlists from the schematics, then the filter at typical: prints f0 and Q
+make check    # pytest, then signoff run on each configuration in signoff/
+```
+
+`make headroom`, `make drift` and `make calibrate` are the longer runs outside CI, and `make block-eista_cccii` (likewise for each cell) runs a cell's own testbench at typical. `.ci/run` installs what CI needs, calls `make check` and prints `signoff/pending`.
+
+The project needs the machine's `signoff` command, which judges the benches against the specification's limits at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every limit that is not met yet, and every part of the specification that is not built, stands in `signoff/pending` with its reason.
+
+The tools are ngspice, xschem and signoff with the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy and pytest (matplotlib is installed for the plots).
+
 ## Ports
 
 | Port | Direction | Description |
@@ -57,19 +70,6 @@ At full scale, 3.0 V and the input held 0.1 V off vcm, every tail keeps its Vds 
 ## Trim
 
 The trim procedure (`eista/trim.py`) fits a second-order step response with offset and delay to one step at out, taken at code 64, and picks the used code whose f0 lies nearest 1 MHz by f0 proportional to code^ALPHA. The fitted f0 is divided by FIT_TO_PHASE, because the filter is not exactly second order and the fit reads a little above the -90 degree crossing that defines f0. Both constants come from schematic runs at the typical corner (`make calibrate`, which writes `eista/constants.py`): ALPHA = 0.543 and FIT_TO_PHASE = 1.0119. The procedure refuses a record that is too short, unsorted, flat, falling or not finite, and a fit whose f0 lies outside 0.35 to 2.6 MHz, whose Q lies outside 0.4 to 1.2 or whose residual exceeds 0.25% of the step. It never returns a code outside 14 to 255.
-
-## Use
-
-```
-make          # netlists from the schematics, then the filter at typical: prints f0 and Q
-make check    # pytest, then signoff run on each configuration in signoff/
-```
-
-`make headroom`, `make drift` and `make calibrate` are the longer runs outside CI, and `make block-eista_cccii` (likewise for each cell) runs a cell's own testbench at typical. `.ci/run` installs what CI needs, calls `make check` and prints `signoff/pending`.
-
-The project needs the machine's `signoff` command, which judges the benches against the specification's limits at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every limit that is not met yet, and every part of the specification that is not built, stands in `signoff/pending` with its reason.
-
-The tools are ngspice, xschem and signoff with the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy and pytest (matplotlib is installed for the plots).
 
 ## Files
 
