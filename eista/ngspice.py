@@ -6,7 +6,7 @@ import subprocess
 from pathlib import Path
 
 ERRORS = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
-                    r"unable to open|undefined parameter", re.I | re.M)
+                    r"unable to open|undefined parameter|^\s*meas\w*\s.*failed!", re.I | re.M)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 

@@ -39,6 +39,15 @@ Every figure below comes from the schematic (no layout is drawn yet), from `sign
 | Supply current, f0 at 1 MHz (typ) | at most 300 uA | 134.7 uA | |
 | Model f0 against the transistors | within 2% | not built | |
 
+The `rx` bench of the same run measures both conveyors as they are terminated in the core, fed by the DAC.
+
+| Figure (code 64) | typ | slow_cold | slow_hot | fast_cold | fast_hot |
+| --- | --- | --- | --- | --- | --- |
+| R1, conveyor 1 (kohm) | 22.61 | 19.74 | 27.11 | 17.83 | 25.46 |
+| R2, conveyor 2 (kohm) | 22.30 | 19.44 | 26.83 | 17.49 | 25.18 |
+| k, conveyor 1 (Z to the rails) | 1.026 | 1.028 | 1.018 | 1.041 | 1.020 |
+| k, conveyor 2 (Z on node a) | 0.989 | 0.989 | 0.989 | 0.989 | 0.989 |
+
 The trimmed f0 is not held over temperature, because iref is constant and f0 follows mobility. At code 64, typical process and 3.3 V, f0 moves from 1.182 MHz at -40 C to 0.852 MHz at 85 C, about 0.25% per degree near 27 C (`make drift`, schematic, recorded in `doc/drift.txt`). A code therefore holds the 3% window only within about 9 C of the temperature at which it was trimmed, and must be trimmed again after a larger change of temperature.
 
 At full scale, 3.0 V and the input held 0.1 V off vcm, every tail keeps its Vds above 4 UT + 50 mV and every mirror keeps 0.1 V above Vdsat at slow_cold and slow_hot. The smallest margin is 47.5 mV on the NMOS tail of conveyor 2 at slow_hot (`make headroom`, schematic, recorded in `doc/headroom.txt`).
