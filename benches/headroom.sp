@@ -3,7 +3,6 @@
 .include lib/fixture.inc
 vin source vcm dc 0
 
-
 .control
 alterparam code = 255
 reset

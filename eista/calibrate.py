@@ -12,7 +12,7 @@ import numpy as np
 from . import ngspice
 from .records import read_columns
 from .stepfit import fit_step
-from .trim_bench import F0_AND_Q, ROOT, deck
+from .trim_bench import F0_AND_Q, ROOT, STEP_RECORD, deck
 
 CODES = (32, 45, 64, 90, 128)
 
@@ -30,7 +30,7 @@ def main(folder):
     alpha = float(np.polyfit(np.log(CODES), np.log(f0), 1)[0])
 
     # step fit at out against the phase crossing at node b, at the nominal code
-    control = F0_AND_Q.format(name="f0_phase") + "destroy all\ntran 2n 12u 0 5n\nwrdata step_out.txt v(out)\n"
+    control = F0_AND_Q.format(name="f0_phase") + STEP_RECORD
     figures = ngspice.run(deck(typical, None, control), folder, "step")
     fit = fit_step(*read_columns(folder / "step_out.txt"))
 

@@ -22,6 +22,13 @@ meas ac gain_low find gain at=10k
 meas ac gain_f0 find gain at={name}
 """
 
+# the step at out that the trim fits
+STEP_RECORD = """\
+destroy all
+tran 2n 12u 0 5n
+wrdata step_out.txt v(out)
+"""
+
 
 def deck(header, netlist, control):
     """The filter in its bench, with the corner's header last so that its vdd wins."""
@@ -42,11 +49,7 @@ def main():
     header, netlist, folder = ngspice.environment()
 
     # untrimmed: AC for the record, one step at out for the trim
-    control = F0_AND_Q.format(name="f0_untrimmed_hz") + f"""\
-destroy all
-tran 2n 12u 0 5n
-wrdata step_out.txt v(out)
-"""
+    control = F0_AND_Q.format(name="f0_untrimmed_hz") + STEP_RECORD
     untrimmed = ngspice.run(deck(header, netlist, control), folder, "untrimmed")
     time, value = read_columns(folder / "step_out.txt")
     code, fit = trim.trim(time, value, trim.NOMINAL_CODE)
