@@ -4,21 +4,29 @@ export PDK := ihp-sg13g2
 
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 CELLS := eista_cccii eista_dac eista_vcm eista_buffer
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/lvs/eista_cccii.spice
+MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 
 # xschem exits 1 with no netlist where HOME lacks .xschem, so it gets a home of its own
-XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(KIT)/xschem/xschemrc \
-	--tcl 'set top_is_subckt 1; set undo_type memory'
+XSCHEM_RUN = HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(KIT)/xschem/xschemrc \
+	--tcl 'set top_is_subckt 1; set undo_type memory$(1)'
+XSCHEM := $(call XSCHEM_RUN)
 
 SPICEINIT := { cat $(KIT)/ngspice/.spiceinit; echo 'set num_threads=1'; }
 
-.PHONY: all netlists sim headroom drift calibrate check clean
+.PHONY: all netlists layout sim headroom drift calibrate crossings check clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: sim
 
 netlists: $(NETLISTS)
+
+# the drawn core, remade every time because a planted fault patches its script
+layout:
+	@rm -rf build/gds; mkdir -p build/gds
+	cd build/gds && $(MAGIC) ../../layout/eista_core.tcl > magic.log 2>&1
+	@test -s build/gds/eista_core.gds || { tail -20 build/gds/magic.log >&2; exit 1; }
 
 # the filter at typical, outside signoff
 sim: netlists
@@ -57,21 +65,46 @@ drift: netlists
 	@test $$(grep -c f0_hz doc/drift.txt) -eq 5
 	cat doc/drift.txt
 
-# constants of the trim procedure, committed with their output
-calibrate: netlists
+# constants of the trim procedure from the extracted core, committed with their output
+calibrate: netlists layout
 	@mkdir -p build/run/calibrate
+	signoff extract signoff/eista_core.toml eista_core
 	$(SPICEINIT) > build/run/calibrate/.spiceinit
-	python3 -m eista.calibrate build/run/calibrate > build/run/calibrate/constants.py
+	python3 -m eista.calibrate build/run/calibrate build/extracted/eista_core.spice > build/run/calibrate/constants.py
 	mv build/run/calibrate/constants.py eista/constants.py
 
-check: netlists
+# each block's shortest bench at the crossings that the sign-off corners leave out, recorded in doc/crossings.txt
+CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_fastrc_cold ss_fastrc_hot ff_slowrc_cold ff_slowrc_hot sf_cold sf_hot fs_cold fs_hot
+CROSSING_BENCHES := cccii dac vcm buffer core
+crossings: netlists layout
+	@mkdir -p build/run/crossings; rm -f build/run/crossings/record.txt
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  log=build/signoff/eista_crossings.sim.$$bench/spec/$$bench/$$corner/run.log; \
+	  if signoff sim benches/crossings/eista_crossings.toml $$bench --corner $$corner > build/run/crossings/$$bench.$$corner.txt 2>&1; \
+	  then grep -E '^[a-z_0-9]+ += ' $$log | sed "s/^/$$bench $$corner /" >> build/run/crossings/record.txt; \
+	  else echo "$$bench $$corner failed: $$(tail -1 build/run/crossings/$$bench.$$corner.txt)" >> build/run/crossings/record.txt; fi; \
+	done; done
+	{ echo "# written by make crossings: bench, crossing, figure = value (core: extracted core, others: schematic)"; \
+	  cat build/run/crossings/record.txt; } > doc/crossings.txt
+	@grep -c ' = ' doc/crossings.txt
+	@! grep -q ' failed: ' doc/crossings.txt
+
+check: netlists layout
 	python3 -m pytest -q tests
+	python3 layout/check_rules.py build/gds/eista_core.gds
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist build/home/.xschem
 	$(XSCHEM) -o build/netlist $<
 	@test -s $@
+
+# the conveyor as LVS compares it, without its estimated wire loads
+build/lvs/%.spice: cells/%.sch
+	@mkdir -p build/lvs build/home/.xschem
+	$(call XSCHEM_RUN,; set lvs_ignore 1) -o build/lvs $<
+	@test -s $@
+	@! grep -q cparasitic $@
 
 # block testbench, one run folder per cell
 block-%: build/netlist/%.spice

@@ -156,28 +156,28 @@ N 1540 120 1570 120 {lab=vss}
 C {lab_pin.sym} 1570 120 0 1 {name=l68 lab=vss}
 T {y-side copy} 1440 180 0 0 0.2 0.2 {}
 T {wire loads} -340 300 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} -300 400 0 0 {name=C1 model=cparasitic C=30f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -300 400 0 0 {name=C1 model=cparasitic C=30f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} -300 370 0 0 {name=l69 lab=x}
 C {lab_pin.sym} -300 430 0 0 {name=l70 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -160 400 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -160 400 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} -160 370 0 0 {name=l71 lab=zn}
 C {lab_pin.sym} -160 430 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -20 400 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -20 400 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} -20 370 0 0 {name=l73 lab=zp}
 C {lab_pin.sym} -20 430 0 0 {name=l74 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 120 400 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 120 400 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 120 370 0 0 {name=l75 lab=sn}
 C {lab_pin.sym} 120 430 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 400 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 260 400 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 260 370 0 0 {name=l77 lab=sp}
 C {lab_pin.sym} 260 430 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 400 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 400 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 400 370 0 0 {name=l79 lab=dpn}
 C {lab_pin.sym} 400 430 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 540 400 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 540 400 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 540 370 0 0 {name=l81 lab=dnp}
 C {lab_pin.sym} 540 430 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 680 400 0 0 {name=C8 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 680 400 0 0 {name=C8 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 680 370 0 0 {name=l83 lab=ib}
 C {lab_pin.sym} 680 430 0 0 {name=l84 lab=vss}
 T {x runs to its capacitor and the next y, ib to the dac} -340 470 0 0 0.2 0.2 {}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it by hand, with no simulation, and fixed as below. A second reading of the plan and the specification added cases R8 to R10. No limit was eased for any of them. A case is marked open where the test or run that covers it is not built yet, and each open case stands in ``signoff/pending``.
+Before design work, concrete cases were worked through the plan by reading it and by arithmetic from the reference circuit and the kit's device data. No simulation was run. The plan was then fixed as below. A second reading of the plan and the specification added cases R8 to R10. No limit was eased for any of them. A case is marked open where the test or run that covers it is not built yet, and each open case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

@@ -3,6 +3,7 @@
 Run by signoff as a command bench (python3 -m eista.trim_bench).
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -30,11 +31,19 @@ wrdata step_out.txt v(out)
 """
 
 
+def core_netlist(path):
+    """The cells that signoff hands the bench. The core must be among them, because no include here defines it."""
+    path = Path(path)
+    if not path.is_file() or not re.search(r"(?im)^\.subckt\s+eista_core\s", path.read_text()):
+        raise ngspice.SimulationError(f"{path} does not define eista_core")
+    return path
+
+
 def deck(header, netlist, control):
     """The filter in its bench, with the corner's header last so that its vdd wins."""
-    cells = f'.include "{netlist}"\n' if netlist else ""
     return f"""* eista trim
-{cells}.include "{ROOT}/benches/lib/fixture.inc"
+.include "{core_netlist(netlist)}"
+.include "{ROOT}/benches/lib/fixture.inc"
 .include "{header}"
 vin source vcm dc 0 ac 1 pwl(0 0 {STEP_TIME:g} 0 {STEP_TIME + 10e-9:g} 0.05)
 .save v(out) v(xdut.b) v(source) v(vcm)

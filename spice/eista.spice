@@ -1,7 +1,5 @@
 * eista: filter core, bias DAC, signal ground and output buffer
 
-.include eista_core.spice
-
 .subckt eista vdd vss in out vcm iref b0 b1 b2 b3 b4 b5 b6 b7
 
 xcore vdd vss in b ib1 ib2 eista_core

@@ -32,9 +32,4 @@ xcd_2 vss vss cap_cmim w=28.87u l=28.87u
 xcd_3 vss vss cap_cmim w=28.87u l=28.87u
 xcd_4 vss vss cap_cmim w=28.87u l=28.87u
 
-* estimated wiring, about 150 um of Metal2 from each conveyor to the array
-xwire_a a vss cparasitic c=30f
-xwire_b b vss cparasitic c=30f
-xwire_in in vss cparasitic c=10f
-
 .ends eista_core

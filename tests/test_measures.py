@@ -1,9 +1,13 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from eista import overshoot, post, rxlaw, thd
 from eista.records import RecordError, read_columns
 from eista.stepfit import unit_step
+
+CASES = Path(__file__).parent / "cases"
 
 
 def tone(hd2_db=-50.0, hd3_db=-60.0, frequency=100e3, periods=8, points=20000):
@@ -88,24 +92,16 @@ def test_overshoot_refuses_flat_and_late_steps():
 
 
 def test_read_columns(tmp_path):
-    good = tmp_path / "good.txt"
-    good.write_text(" 0.0 1.0\n 1e-9 1.5\n\n 2e-9 2.0\n")
-    t, y = read_columns(good)
+    t, y = read_columns(CASES / "record_good.txt")
     assert list(y) == [1.0, 1.5, 2.0]
     with pytest.raises(RecordError, match="no such record"):
         read_columns(tmp_path / "missing.txt")
-    empty = tmp_path / "empty.txt"
-    empty.write_text("\n")
     with pytest.raises(RecordError, match="empty"):
-        read_columns(empty)
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("0.0 1.0\n1e-9 nope\n")
+        read_columns(CASES / "record_empty.txt")
     with pytest.raises(RecordError, match="not a row of numbers"):
-        read_columns(garbled)
-    narrow = tmp_path / "narrow.txt"
-    narrow.write_text("0.0\n")
+        read_columns(CASES / "record_garbled.txt")
     with pytest.raises(RecordError, match="columns"):
-        read_columns(narrow)
+        read_columns(CASES / "record_narrow.txt")
 
 
 def test_post_prints_figures_and_fails_on_bad_files(tmp_path, capsys):

@@ -1,9 +1,13 @@
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from eista import trim
+from eista import ngspice, trim, trim_bench
 from eista.records import RecordError
 from eista.stepfit import unit_step
 
@@ -87,3 +91,19 @@ def test_input_step_in_place_of_out_is_refused():
 def test_bad_records_give_an_error_never_a_code(name, change):
     with pytest.raises(RecordError):
         trim.trim(*change(*record()))
+
+
+def test_trim_bench_refuses_a_netlist_without_the_core(tmp_path):
+    cases = Path(__file__).parent / "cases"
+    environment = os.environ | {"SIGNOFF_HEADER": str(cases / "cells_without_core.spice"),
+                                "SIGNOFF_NETLIST": str(cases / "cells_without_core.spice"), "SIGNOFF_DIR": str(tmp_path)}
+    done = subprocess.run([sys.executable, "-m", "eista.trim_bench"], cwd=Path(__file__).parents[1], env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 1
+    assert "does not define eista_core" in done.stderr
+    assert not list(tmp_path.glob("*.sp"))
+
+
+def test_trim_bench_refuses_a_missing_netlist(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="does not define eista_core"):
+        trim_bench.core_netlist(tmp_path / "cells.spice")

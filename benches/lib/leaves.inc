@@ -1,4 +1,4 @@
-* typical corner and the leaf netlists, for runs outside signoff, which supplies all three itself
+* typical corner, the leaf netlists and the schematic core, for runs outside signoff, which supplies them itself
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -7,3 +7,4 @@
 .include ../../build/netlist/eista_dac.spice
 .include ../../build/netlist/eista_vcm.spice
 .include ../../build/netlist/eista_buffer.spice
+.include ../../spice/eista_core.spice
