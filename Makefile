@@ -14,7 +14,7 @@ XSCHEM := $(call XSCHEM_RUN)
 
 SPICEINIT := { cat $(KIT)/ngspice/.spiceinit; echo 'set num_threads=1'; }
 
-.PHONY: all netlists layout sim headroom drift calibrate crossings check clean
+.PHONY: all netlists layout layout-png sim headroom drift calibrate crossings check clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -27,6 +27,10 @@ layout:
 	@rm -rf build/gds; mkdir -p build/gds
 	cd build/gds && $(MAGIC) ../../layout/eista_core.tcl > magic.log 2>&1
 	@test -s build/gds/eista_core.gds || { tail -20 build/gds/magic.log >&2; exit 1; }
+
+# picture of the drawn core for the README, committed
+layout-png: layout
+	python3 layout/plot_core.py build/gds/eista_core.gds doc/eista_core.png
 
 # the filter at typical, outside signoff
 sim: netlists
@@ -91,7 +95,7 @@ crossings: netlists layout
 
 check: netlists layout
 	python3 -m pytest -q tests
-	python3 layout/check_rules.py build/gds/eista_core.gds
+	python3 layout/check_rules.py build/gds/eista_core.gds --top eista_core
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 build/netlist/%.spice: cells/%.sch

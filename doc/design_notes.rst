@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a failure met while designing, its cause and its fix. Figures are from the schematic at the corner named.
+Each note records a failure met while designing, its cause and its fix. Figures are from the schematic at the corner named, unless a note names the extracted core.
 
 Conveyor loads starved the pair
 -------------------------------
@@ -21,7 +21,7 @@ With 4u/4u PMOS and 2u/4u NMOS mirror loads, the whole filter gave Q = 0.765 at 
 Trimmed f0 low at fast_cold
 ---------------------------
 
-With alpha = 0.5 and the fitted f0 taken as it is, the trimmed f0 at fast_cold was 965.6 kHz, below the 970 kHz limit (``signoff run``). Two errors added up. The filter is not exactly second order (see the previous note), so the step fit at out reads f0 about 1.2% above the -90 degree crossing at node b at every corner. The f0 law is also steeper than the square root (f0 goes as code^0.54), so a step from code 64 to 33 overshoots. Both constants are now taken from schematic runs at the typical corner by ``make calibrate`` and committed in ``eista/constants.py``: ALPHA = 0.543 and FIT_TO_PHASE = 1.0119. The trimmed f0 lies from 995.8 kHz to 1004.1 kHz over the five corners. The model will take over ALPHA once it exists.
+With alpha = 0.5 and the fitted f0 taken as it is, the trimmed f0 at fast_cold was 965.6 kHz, below the 970 kHz limit (``signoff run``). Two errors added up. The filter is not exactly second order (see the previous note), so the step fit at out reads f0 about 1.2% above the -90 degree crossing at node b at every corner. The f0 law is also steeper than the square root (f0 goes as code^0.54), so a step from code 64 to 33 overshoots. Both constants were then taken from schematic runs at the typical corner by ``make calibrate`` (ALPHA = 0.543, FIT_TO_PHASE = 1.0119), and the trimmed f0 lay from 995.8 kHz to 1004.1 kHz over the five corners. Since the core is drawn, ``make calibrate`` measures both on the extracted core (see the next note). The model will take over ALPHA once it exists.
 
 DAC buffer sink 25% high
 ------------------------
@@ -37,3 +37,61 @@ Testbench traps
 ---------------
 
 A ``.save`` list also removes the vectors of a ``.noise`` analysis, so the noise decks save nothing. Vectors made with ``let`` belong to the plot that is current, and are lost to the next analysis, so values carried across analyses are held in ``set`` variables. The kit's model files define a function named ``max``, so control blocks use ``vecmax``.
+
+Trim constants on the extracted core
+------------------------------------
+
+The extraction adds about 220 fF of wiring on node a and 105 fF on node b beyond the MIM units, against the 80 fF and 60 fF that the schematic estimated. Q at the nominal code fell from 0.714 to 0.708 and f0 from 979 kHz to 973 kHz (``ac`` bench at typ). The step fit then read f0 only 0.65% above the -90 degree crossing, so the schematic's FIT_TO_PHASE of 1.0119 trimmed 0.5% high (1.0053 MHz at typ, ``signoff sim signoff/eista.toml trim --corner typ``). ``make calibrate`` now runs on the netlist of ``signoff extract signoff/eista_core.toml`` and gives ALPHA = 0.5392 and FIT_TO_PHASE = 1.0065, and the trimmed f0 at typ is 997.3 kHz.
+
+Guard rings too close on one-sided devices
+------------------------------------------
+
+The kit's MOS generator places its guard ring 0.22 um from the device on the side without a gate contact. On the thick-oxide devices that broke pSD.i1 and pSD.j1 (0.40 um) on 36 and 23 gates of the first conveyor cell (signoff DRC). Every conveyor device is now drawn with set_y_to_guard 0.42.
+
+NMOS load row off grid
+----------------------
+
+The pair rows and the PMOS load row are split into half-width devices in common-centroid order (dummy Y X Z Z X Y dummy). Halves of the 0.75 um NMOS loads would put the gate edges at 0.1875 um from the centre, off the 5 nm grid. That row keeps single-finger devices (dummy L2 L1 L3 dummy) with the diode in the middle.
+
+Stacked TopVia1 on neighbouring pads
+------------------------------------
+
+Each conveyor pad rises on Metal4 to its TopMetal1 trunk. The signal pads are 1.6 um apart, and a 2 x 2 array of TopVia1 cuts on each riser broke TV1.b where zn and zp of conveyor 2 land side by side on the trunk of node a. Each riser now lands with one column of cuts.
+
+Extracted conveyor nets against the estimates
+---------------------------------------------
+
+The conveyor's wire loads in its schematic (cparasitic) are estimates for the ``rx`` bench and the block testbench. The extraction of the drawn core (``signoff extract signoff/eista_core.toml``, every capacitor on the net summed) gives the figures below. The mirror nodes dpn and dnp come out at about twice the estimate, partly from each load gate to its own guard ring and well, but they stay small against the pair's gate capacitance, and Q of the extracted core is 0.708 at typ. The bias net ib includes its Metal4 riser and TopMetal1 trunk to the core's pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Schematic estimate (fF)
+     - Extracted core (fF)
+   * - dpn
+     - 5
+     - 10.3
+   * - dnp
+     - 5
+     - 7.2
+   * - sp
+     - 20
+     - 38.4
+   * - sn
+     - 5
+     - 16.1
+   * - ib (ib1, ib2 with their trunks)
+     - 20
+     - 98.4, 97.0
+   * - node a, beyond the eight MIM units
+     - 80
+     - 222.3
+   * - node b, beyond the four MIM units
+     - 60
+     - 104.7
+   * - in
+     - 10
+     - 25.2
+
+Node x of each conveyor is node a or b of the core. Their estimates add the core's former wire loads (30 fF each) to those of the conveyor ports that sit on them (x 30 fF, zn and zp 10 fF each).
