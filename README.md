@@ -19,27 +19,47 @@ With R1 and R2 the X-port resistances and k the conveyor's copy gain, f0 = 1 / (
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from `signoff run signoff/eista.toml` over the five corners of `signoff/eista.limits.toml` (typ, slow_cold, slow_hot, fast_cold, fast_hot) and ten mismatch samples at typ where the row asks for them. The verdict of that run is SIGNOFF OPEN: every row is met but `model_f0`, whose bench is not built.
+The figures below come from one run of `.ci/run` on a clean clone (`make check`, which runs `signoff run` on `signoff/eista.toml` and `signoff/eista_core.toml` over the five corners of the specification, typ, slow_cold, slow_hot, fast_cold and fast_hot, with ten mismatch samples at typ where a row asks for them). Every row of `signoff/eista.toml` but `rx_law` simulates the extracted core (the netlist of the drawn `eista_core` that signoff extracts from `build/gds/eista_core.gds`) inside the schematic DAC, divider and buffer, so those figures are labelled extracted. The `rx` bench simulates the two conveyors alone on the schematic. `signoff/eista_core.toml` ends SIGNOFF PASS, and `signoff/eista.toml` ends SIGNOFF OPEN, because `model_f0` has no bench yet. The whole of `.ci/run` took 2 minutes 6 seconds on 8 cores.
 
-| Figure | Limit | Schematic, worst over corners | Range over corners |
-| --- | --- | --- | --- |
-| f0 at code 64, untrimmed (typ) | 0.85 to 1.15 MHz | 979.3 kHz | |
-| f0 after trim | 0.97 to 1.03 MHz | 995.8 kHz (slow_cold) | 995.8 kHz to 1.004 MHz |
-| f0 after trim, 10 mismatch samples | 0.97 to 1.03 MHz | 1.0035 MHz | 996.9 kHz to 1.0035 MHz |
-| Q at the trimmed code | 0.636 to 0.778 | 0.716 (fast_cold) | 0.712 to 0.716 |
-| Q, 10 mismatch samples | 0.636 to 0.778 | 0.720 | 0.707 to 0.720 |
-| f0 at code 14 | at most 700 kHz | 589 kHz (fast_cold) | 302 to 589 kHz |
-| f0 at code 255 | at least 1.4 MHz | 1.509 MHz (slow_hot) | 1.509 to 2.779 MHz |
-| Slope of log R_x against log bias | -0.6 to -0.4 | -0.563 (fast_hot) | -0.563 to -0.531 |
-| Passband gain at 10 kHz | -2 to 0.5 dB | -0.20 dB | -0.20 to -0.18 dB |
-| Attenuation at 10 MHz | at least 30 dB | 34.6 dB (fast_cold) | 34.6 to 45.7 dB |
-| Step overshoot, codes 14 and 255 | at most 10% | 4.40% (fast_cold) | 4.12 to 4.40% |
-| THD, 100 mV peak at 100 kHz, f0 at 1 MHz | at most -40 dBc (stretch -50) | -65.8 dBc (fast_cold) | -70.3 to -65.8 dBc |
-| Output noise, 10 kHz to 1 MHz, from .noise | at most 200 uV rms | 96.3 uV (slow_hot) | 74.0 to 96.3 uV |
-| Supply current, f0 at 1 MHz (typ) | at most 300 uA | 134.7 uA | |
-| Model f0 against the transistors | within 2% | not built | |
+| Figure | Limit | Netlist | Worst over corners | Range over corners |
+| --- | --- | --- | --- | --- |
+| f0 at code 64, untrimmed (typ) | 0.85 to 1.15 MHz | extracted | 973.1 kHz | |
+| f0 after trim | 0.97 to 1.03 MHz | extracted | 1.0059 MHz (fast_cold) | 996.7 kHz to 1.0059 MHz |
+| f0 after trim, 10 mismatch samples | 0.97 to 1.03 MHz | extracted | 1.0032 MHz | 998.1 kHz to 1.0032 MHz |
+| Q at the trimmed code | 0.636 to 0.778 | extracted | 0.710 (fast_cold) | 0.706 to 0.710 |
+| Q, 10 mismatch samples | 0.636 to 0.778 | extracted | 0.697 | 0.697 to 0.712 |
+| Q of the core alone (`core` bench) | 0.636 to 0.778 | extracted | 0.710 (fast_cold) | 0.707 to 0.710 |
+| f0 at code 14 | at most 700 kHz | extracted | 590 kHz (fast_cold) | 303 to 590 kHz |
+| f0 at code 255 | at least 1.4 MHz | extracted | 1.501 MHz (slow_hot) | 1.501 to 2.735 MHz |
+| Slope of log R_x against log bias | -0.6 to -0.4 | schematic | -0.563 (fast_hot) | -0.563 to -0.531 |
+| Passband gain at 10 kHz | -2 to 0.5 dB | extracted | -0.20 dB | -0.23 to -0.20 dB |
+| Attenuation at 10 MHz | at least 30 dB | extracted | 34.9 dB (fast_cold) | 34.9 to 45.9 dB |
+| Step overshoot, codes 14 and 255 | at most 10% | extracted | 4.32% (fast_cold) | 4.00 to 4.32% |
+| THD, 100 mV peak at 100 kHz, f0 at 1 MHz | at most -40 dBc (stretch -50) | extracted | -66.7 dBc (fast_cold) | -70.5 to -66.7 dBc |
+| Output noise, 10 kHz to 1 MHz, from .noise | at most 200 uV rms | extracted | 96.8 uV (slow_hot) | 74.0 to 96.8 uV |
+| Supply current, f0 at 1 MHz (typ) | at most 300 uA | extracted | 134.8 uA | |
+| Model f0 against the transistors | within 2% | | not built | |
 
-The `rx` bench of the same run measures both conveyors as they are terminated in the core, fed by the DAC.
+The planted faults are caught in the same run. Conveyor 1's zp returned to vdd, in the core's netlist and in its layout script, moves the untrimmed f0 at typ to 1.373 MHz on the extraction. One C2 unit wired to node a in the layout script fails LVS.
+
+### Drawn core
+
+![Drawn core](doc/eista_core.png)
+
+The core is drawn by one Magic script, `layout/eista_core.tcl` (`make layout` writes `build/gds/eista_core.gds`, and `make layout-png` this picture). The two conveyors sit side by side in mirror image below the 4 x 4 common-centroid array of MIM units (eight on node a, four on node b, four dummies at the corners). In each conveyor the PMOS and NMOS pairs and the PMOS loads are split into half devices in common-centroid rows (dummy Y X Z Z X Y dummy), and the NMOS loads form one row with the diode in the middle. Each row has a dummy at each end.
+
+| Figure | Value | Source |
+| --- | --- | --- |
+| Core size | 132.0 x 229.6 um, 30,301 um2 | signoff's area figure of `eista_core` |
+| DRC (the kit's KLayout deck) | no violation | `signoff run signoff/eista_core.toml` |
+| LVS | 50 devices and 6 ports match | same run |
+| Wiring capacitance | 670 fF in all, 222 fF on node a and 105 fF on node b beyond the MIM units | extraction of the same run |
+| LU.b, worst distance from N+ to a substrate tie | 4.5 um (limit 20 um) | `layout/check_rules.py`, run by `make check` |
+| Wide-line spacing (M1.e, Mn.e, M1.f, Mn.f, TM2.bR) | no violation | same script |
+
+The kit's deck does not flag the space between two wide lines that face each other, so the project's own script measures it as well. That gap of the deck is listed in `signoff/pending`.
+
+The `rx` bench measures both conveyors on the schematic as they are terminated in the core, fed by the DAC. Its figures below are from the same run.
 
 | Figure (code 64) | typ | slow_cold | slow_hot | fast_cold | fast_hot |
 | --- | --- | --- | --- | --- | --- |
@@ -48,22 +68,24 @@ The `rx` bench of the same run measures both conveyors as they are terminated in
 | k, conveyor 1 (Z to the rails) | 1.026 | 1.028 | 1.018 | 1.041 | 1.020 |
 | k, conveyor 2 (Z on node a) | 0.989 | 0.989 | 0.989 | 0.989 | 0.989 |
 
-The trimmed f0 is not held over temperature, because iref is constant and f0 follows mobility. At code 64, typical process and 3.3 V, f0 moves from 1.182 MHz at -40 C to 0.852 MHz at 85 C, about 0.25% per degree near 27 C (`make drift`, schematic, recorded in `doc/drift.txt`). A code therefore holds the 3% window only within about 9 C of the temperature at which it was trimmed, and must be trimmed again after a larger change of temperature.
+The trimmed f0 is not held over temperature, because iref is constant and f0 follows mobility. At code 64, typical process and 3.3 V, f0 moves from 1.182 MHz at -40 C to 0.852 MHz at 85 C, about 0.25% per degree near 27 C (`make drift`, run before the core was drawn and so on the schematic core, recorded in `doc/drift.txt`). A code therefore holds the 3% window only within about 9 C of the temperature at which it was trimmed, and must be trimmed again after a larger change of temperature.
 
 At full scale, 3.0 V and the input held 0.1 V off vcm, every tail keeps its Vds above 4 UT + 50 mV and every mirror keeps 0.1 V above Vdsat at slow_cold and slow_hot. The smallest margin is 47.5 mV on the NMOS tail of conveyor 2 at slow_hot (`make headroom`, schematic, recorded in `doc/headroom.txt`).
+
+Each block's shortest bench was also run at the crossings of the specification's ranges that the sign-off corners leave out: ss at -40 C and 3.6 V, ff at 85 C and 3.0 V, ss transistors with bcs resistors and capacitors and ff with wcs ones at -40 and 85 C, and sf and fs at -40 and 85 C (`make crossings`, recorded in `doc/crossings.txt`, the core extracted and the other blocks schematic). Every bench ran at every crossing. The core's Q stays within 0.707 to 0.709, the conveyor's R_x slope within -0.536 to -0.509 with k from 0.985 to 0.991, every tail and mirror margin of the conveyor's block testbench stays positive, and the buffer's pole stays above 27 MHz with a gain above 0.995. No block needed a change.
 
 ## Use
 
 ```
-make          # netlists from the schematics, then the filter at typical: prints f0 and Q
-make check    # pytest, then signoff run on each configuration in signoff/
+make          # netlists from the schematics, then the filter at typical with the schematic core: prints f0 and Q
+make check    # the core's layout, pytest, the own rule script, then signoff run on each configuration in signoff/
 ```
 
-`make headroom`, `make drift` and `make calibrate` are the longer runs outside CI, and `make block-eista_cccii` (likewise for each cell) runs a cell's own testbench at typical. `.ci/run` installs what CI needs, calls `make check` and prints `signoff/pending`.
+`make layout` draws the core and `make layout-png` remakes its picture. `make headroom`, `make drift`, `make crossings` and `make calibrate` are the longer runs outside CI, and `make block-eista_cccii` (likewise for each cell) runs a cell's own testbench at typical. `.ci/run` installs what CI needs, calls `make check` and prints `signoff/pending`.
 
 The project needs the machine's `signoff` command, which judges the benches against the specification's limits at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every limit that is not met yet, and every part of the specification that is not built, stands in `signoff/pending` with its reason.
 
-The tools are ngspice, xschem and signoff with the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy and pytest (matplotlib is installed for the plots).
+The tools are ngspice, xschem, Magic and signoff with the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy, pytest and KLayout's Python module (matplotlib is installed for the plots).
 
 ## Ports
 
@@ -78,7 +100,7 @@ The tools are ngspice, xschem and signoff with the IHP SG13G2 kit under `$PDK_RO
 
 ## Trim
 
-The trim procedure (`eista/trim.py`) fits a second-order step response with offset and delay to one step at out, taken at code 64, and picks the used code whose f0 lies nearest 1 MHz by f0 proportional to code^ALPHA. The fitted f0 is divided by FIT_TO_PHASE, because the filter is not exactly second order and the fit reads a little above the -90 degree crossing that defines f0. Both constants come from schematic runs at the typical corner (`make calibrate`, which writes `eista/constants.py`): ALPHA = 0.543 and FIT_TO_PHASE = 1.0119. The procedure refuses a record that is too short, unsorted, flat, falling or not finite, and a fit whose f0 lies outside 0.35 to 2.6 MHz, whose Q lies outside 0.4 to 1.2 or whose residual exceeds 0.25% of the step. It never returns a code outside 14 to 255.
+The trim procedure (`eista/trim.py`) fits a second-order step response with offset and delay to one step at out, taken at code 64, and picks the used code whose f0 lies nearest 1 MHz by f0 proportional to code^ALPHA. The fitted f0 is divided by FIT_TO_PHASE, because the filter is not exactly second order and the fit reads a little above the -90 degree crossing that defines f0. Both constants are measured at the typical corner on the filter with the extracted core (`make calibrate`, which extracts the core with `signoff extract` and writes `eista/constants.py`): ALPHA = 0.5392 and FIT_TO_PHASE = 1.0065. No second-order model gives FIT_TO_PHASE, so it stays measured. The procedure refuses a record that is too short, unsorted, flat, falling or not finite, and a fit whose f0 lies outside 0.35 to 2.6 MHz, whose Q lies outside 0.4 to 1.2 or whose residual exceeds 0.25% of the step. It never returns a code outside 14 to 255.
 
 ## Files
 
@@ -86,8 +108,9 @@ The trim procedure (`eista/trim.py`) fits a second-order step response with offs
 | --- | --- |
 | `cells/` | xschem leaf cells: eista_cccii, eista_dac (typed out by `cells/eista_dac_sch.py`), eista_vcm, eista_buffer |
 | `spice/` | SPICE levels above them: eista_core and eista |
-| `benches/` | ngspice testbenches of the sign-off, shared fixtures in `benches/lib/`, cell testbenches in `benches/blocks/` |
+| `layout/` | the core's Magic script, the own rule script for LU.b and wide-line spacing, and the script that draws its picture |
+| `benches/` | ngspice testbenches of the sign-off, shared fixtures in `benches/lib/`, cell testbenches in `benches/blocks/`, the configuration of the crossing runs in `benches/crossings/` |
 | `eista/` | trim procedure, step fit and the measurements the benches use |
-| `signoff/` | sign-off configuration, the specification's limits and the pending list |
-| `tests/` | pytest cases, and the planted fault in `tests/faults/` |
+| `signoff/` | sign-off configurations of the filter (kind models) and of the drawn core (kind analog), the specification's limits and the pending list |
+| `tests/` | pytest cases, their input records in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | design review table, design notes and the records of the runs outside CI |
