@@ -16,18 +16,11 @@ from .trim_bench import F0_AND_Q, ROOT, STEP_RECORD, deck
 
 CODES = (32, 45, 64, 90, 128)
 LEAVES = ("eista_dac", "eista_vcm", "eista_buffer")
-TYPICAL = """\
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.param vdd=3.3
-"""
 
 
 def main(folder, core):
     folder = Path(folder).resolve()
-    typical = folder / "typical.spice"
-    typical.write_text(TYPICAL)
+    typical = ROOT / "benches/lib/typical.inc"
     cells = folder / "cells.spice"
     cells.write_text("\n".join(path.read_text() for path in [Path(core), *(ROOT / f"build/netlist/{name}.spice" for name in LEAVES)]))
 

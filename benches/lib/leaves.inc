@@ -1,8 +1,5 @@
 * typical corner, the leaf netlists and the schematic core, for runs outside signoff, which supplies them itself
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.param vdd=3.3
+.include typical.inc
 .include ../../build/netlist/eista_cccii.spice
 .include ../../build/netlist/eista_dac.spice
 .include ../../build/netlist/eista_vcm.spice
