@@ -14,7 +14,7 @@ XSCHEM := $(call XSCHEM_RUN)
 
 SPICEINIT := { cat $(KIT)/ngspice/.spiceinit; echo 'set num_threads=1'; }
 
-.PHONY: all netlists layout layout-png sim headroom drift calibrate crossings check clean
+.PHONY: all netlists layout layout-png plots sim headroom drift calibrate model-codes trim-mismatch crossings psrr offset recovery thd-amplitude check clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -31,6 +31,18 @@ layout:
 # picture of the drawn core for the README, committed
 layout-png: layout
 	python3 layout/plot_core.py build/gds/eista_core.gds doc/eista_core.png
+
+# datasheet plots in doc/ from the datasheet benches, the core picture among them, committed
+PLOT_CONFIG := benches/datasheet/eista_datasheet.toml
+PLOT_RUNS := build/signoff/eista_datasheet.sim
+plots: netlists layout
+	signoff sim $(PLOT_CONFIG) response --corner typ -j 1
+	signoff sim $(PLOT_CONFIG) step --corner typ -j 1
+	signoff sim $(PLOT_CONFIG) thd --corner typ -j 1
+	signoff sim $(PLOT_CONFIG) noise_density --corner typ,slow_hot -j 1
+	python3 benches/datasheet/plot.py --layout build/gds/eista_core.gds --into doc \
+	  $(PLOT_RUNS).response/spec/response/typ $(PLOT_RUNS).step/spec/step/typ $(PLOT_RUNS).thd/spec/thd/typ \
+	  $(PLOT_RUNS).noise_density/spec/noise_density/typ $(PLOT_RUNS).noise_density/spec/noise_density/slow_hot
 
 # the filter at typical, outside signoff
 sim: netlists
@@ -60,14 +72,21 @@ headroom: netlists
 	  sort -k4 -g build/run/headroom.txt; } > doc/headroom.txt
 	@head -6 doc/headroom.txt
 
-# f0 at the nominal code over temperature, recorded in doc/drift.txt
-drift: netlists
-	# the untrimmed row holds at 27 C alone, so signoff's verdict on the other temperatures is not wanted here
-	signoff sim signoff/eista.toml ac --corner typ --at temp=-40,0,27,55,85 > build/drift.log || true
-	{ echo "# written by make drift: ac bench at code 64, typical process, 3.3 V, schematic"; \
-	  grep -E '^ac typ' build/drift.log | sed -E 's/^ac typ temp=([-0-9.]+): f0_hz=([^,]+),.*/temp_c = \1  f0_hz = \2/'; } > doc/drift.txt
-	@test $$(grep -c f0_hz doc/drift.txt) -eq 5
+# f0 at the nominal code over temperature, from the model bench, recorded in doc/drift.txt
+DRIFT_TEMPS := -40,0,20,27,35,55,85
+drift: netlists layout
+	@# the model bench's own row is judged at each temperature, and a miss must stand in the record, not stop it
+	signoff sim signoff/eista.toml model --corner typ --at temp=$(DRIFT_TEMPS) > build/drift.log 2>&1 || true
+	{ echo "# written by make drift: model bench of signoff/eista.toml at code 64, typical process, 3.3 V"; \
+	  echo "# f0_sim_hz from the filter with the extracted core, f0_model_hz from the model fed by the blocks at the same temperature"; \
+	  echo "# temp_c f0_sim_hz f0_model_hz f0_error_pct"; \
+	  for temp in $$(echo $(DRIFT_TEMPS) | tr , ' '); do \
+	    line=$$(grep -E "^model typ temp=$$temp(\.0)?:" build/drift.log); \
+	    row=$$(echo "$$line" | sed -nE 's/.* f0_model_hz=([^,]+), f0_sim_hz=([^,]+), f0_error_pct=([^,]+),.*/\2 \1 \3/p'); \
+	    if test -n "$$row"; then echo "$$temp $$row"; else echo "$$temp failed: $${line:-no line for this temperature in build/drift.log}"; fi; \
+	  done; } > doc/drift.txt
 	cat doc/drift.txt
+	@! grep -q ' failed: ' doc/drift.txt
 
 # constants of the trim procedure from the extracted core, committed with their output
 calibrate: netlists layout
@@ -77,8 +96,52 @@ calibrate: netlists layout
 	python3 -m eista.calibrate build/run/calibrate build/extracted/eista_core.spice > build/run/calibrate/constants.py
 	mv build/run/calibrate/constants.py eista/constants.py
 
+# the model against the transistors at every used code and corner, recorded in doc/model_codes.txt
+model-codes: netlists layout
+	@{ echo "# written by make model-codes: bench model_codes of $(DATASHEET) at $(DATASHEET_CORNERS)"; \
+	  echo "# f0_model_hz and q_model from the model fed by the blocks alone at that code and corner, f0_sim_hz and q_sim from the filter with the extracted core"; \
+	  echo "# corner code f0_model_hz f0_sim_hz f0_error_pct q_model q_sim"; \
+	  for corner in $(DATASHEET_CORNERS); do \
+	    table=$(DATASHEET_RUNS).model_codes/spec/model_codes/$$corner/model_codes.txt; rm -f $$table; \
+	    if output=$$(signoff sim $(DATASHEET) model_codes --corner $$corner 2>&1) && test -s $$table; \
+	    then sed 1d $$table | sed "s/^/$$corner /"; else echo "$$corner failed: $$(echo "$$output" | grep -m1 '^model_codes ')"; fi; \
+	  done; } > build/model_codes.txt
+	@{ sed -n '1,3p' build/model_codes.txt; \
+	  echo "# worst f0_error_pct at each corner: corner code f0_error_pct"; \
+	  awk '!/^#/ && $$2 != "failed:" { if ($$5 + 0 > worst[$$1] + 0) { worst[$$1] = $$5; code[$$1] = $$2 } } \
+	    END { for (corner in worst) print "# " corner, code[corner], worst[corner] }' build/model_codes.txt | sort; \
+	  sed 1,3d build/model_codes.txt; } > doc/model_codes.txt
+	@grep '^# [a-z_]* [0-9]' doc/model_codes.txt
+	@! grep -q ' failed: ' doc/model_codes.txt
+
+# the trim over fixed-seed mismatch samples at typ, recorded in doc/trim_mismatch.txt
+TRIM_SAMPLES := 100
+trim-mismatch: netlists layout
+	@runs=build/signoff/eista.sim.trim/spec/trim; \
+	{ echo "# written by make trim-mismatch: bench trim of signoff/eista.toml, $(TRIM_SAMPLES) mismatch samples at typ, extracted core with schematic DAC, divider and buffer"; \
+	  echo "# sample seed f0_untrimmed_hz trim_code f0_trimmed_hz q"; \
+	  if output=$$(signoff sim signoff/eista.toml trim --corner typ --samples $(TRIM_SAMPLES) -j 3 2>&1); then \
+	    for sample in $$(seq $(TRIM_SAMPLES)); do \
+	      folder=$$runs/typ_sample_$$sample; \
+	      seed=$$(sed -n 's/^\.option seed=\([0-9]*\).*/\1/p' $$folder/header.spice); \
+	      row=$$(awk '$$2 == "=" { value[$$1] = $$3 } END { if (!("q" in value) || !("f0_trimmed_hz" in value)) exit 1; \
+	        print value["f0_untrimmed_hz"], value["trim_code"], value["f0_trimmed_hz"], value["q"] }' $$folder/command.log); \
+	      if test -n "$$seed" && test -n "$$row"; then echo "$$sample $$seed $$row"; else echo "$$sample failed: no seed or figure in $$folder"; fi; \
+	    done; \
+	  else echo "samples failed: $$(echo "$$output" | grep -m1 '^trim ')"; fi; } > build/trim_mismatch.txt
+	@{ cat build/trim_mismatch.txt; \
+	  awk '!/^#/ && $$2 != "failed:" { n++; for (i = 3; i <= 6; i++) { sum[i] += $$i; square[i] += $$i * $$i; \
+	      if (n == 1 || $$i < low[i]) low[i] = $$i; if (n == 1 || $$i > high[i]) high[i] = $$i } } \
+	    END { if (n != $(TRIM_SAMPLES)) { print "statistics failed: " n + 0 " of $(TRIM_SAMPLES) samples"; exit } \
+	      split("mean sigma min max", label); \
+	      for (row = 1; row <= 4; row++) { line = label[row] " -"; for (i = 3; i <= 6; i++) { \
+	        mean = sum[i] / n; value = row == 1 ? mean : row == 2 ? sqrt((square[i] - n * mean * mean) / (n - 1)) : row == 3 ? low[i] : high[i]; \
+	        line = line " " sprintf("%.6g", value) } print line } }' build/trim_mismatch.txt; } > doc/trim_mismatch.txt
+	@tail -4 doc/trim_mismatch.txt
+	@! grep -q ' failed: ' doc/trim_mismatch.txt
+
 # each block's shortest bench at the crossings that the sign-off corners leave out, recorded in doc/crossings.txt
-CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_fastrc_cold ss_fastrc_hot ff_slowrc_cold ff_slowrc_hot sf_cold sf_hot fs_cold fs_hot
+CROSSINGS := ss_cold_3v6 ff_hot_3v6 ss_fastrc_cold ss_fastrc_hot ff_slowrc_cold ff_slowrc_hot sf_cold sf_hot fs_cold fs_hot
 CROSSING_BENCHES := cccii dac vcm buffer core
 crossings: netlists layout
 	@mkdir -p build/run/crossings; rm -f build/run/crossings/record.txt
@@ -86,12 +149,109 @@ crossings: netlists layout
 	  log=build/signoff/eista_crossings.sim.$$bench/spec/$$bench/$$corner/run.log; \
 	  if signoff sim benches/crossings/eista_crossings.toml $$bench --corner $$corner > build/run/crossings/$$bench.$$corner.txt 2>&1; \
 	  then grep -E '^[a-z_0-9]+ += ' $$log | sed "s/^/$$bench $$corner /" >> build/run/crossings/record.txt; \
-	  else echo "$$bench $$corner failed: $$(tail -1 build/run/crossings/$$bench.$$corner.txt)" >> build/run/crossings/record.txt; fi; \
+	  else echo "$$bench $$corner failed: $$(grep -m1 "^$$bench " build/run/crossings/$$bench.$$corner.txt)" >> build/run/crossings/record.txt; fi; \
 	done; done
 	{ echo "# written by make crossings: bench, crossing, figure = value (core: extracted core, others: schematic)"; \
 	  cat build/run/crossings/record.txt; } > doc/crossings.txt
 	@grep -c ' = ' doc/crossings.txt
 	@! grep -q ' failed: ' doc/crossings.txt
+
+# datasheet records in doc/, each bench run corner by corner on the extracted core
+DATASHEET := benches/datasheet/eista_datasheet.toml
+DATASHEET_RUNS := build/signoff/eista_datasheet.sim
+DATASHEET_CORNERS := typ slow_cold slow_hot fast_cold fast_hot
+DATASHEET_NETLIST := extracted core with schematic DAC, divider and buffer
+DATASHEET_JOBS := 2
+
+# figures $(1) from the logs $(2) in that order, integers as printed and the rest to two decimals;
+# exits 1 where a figure is missing
+FIGURES = awk -v names='$(1)' 'BEGIN { count = split(names, name) } $$2 == "=" { value[$$1] = $$3 } \
+	END { for (i = 1; i <= count; i++) { if (!(name[i] in value)) exit 1; \
+	  line = line sprintf(value[name[i]] ~ /^-?[0-9]+$$/ ? " %d" : " %.2f", value[name[i]]) } print substr(line, 2) }' $(2)
+
+# one signoff run of bench $(1) with options $(2), recorded as "$(3) figures $(4) of the logs $(5)" or "$(3) failed: why"
+DATASHEET_ROW = if output=$$(signoff sim $(DATASHEET) $(1) $(2) -j $(DATASHEET_JOBS) 2>&1); then \
+	  if row=$$($(call FIGURES,$(4),$(5))); then echo "$(3) $$row"; else echo "$(3) failed: a figure is missing from $(5)"; fi; \
+	else echo "$(3) failed: $$(echo "$$output" | grep -m1 '^$(1) ')"; fi
+
+# supply rejection at the code nearest 1 MHz, recorded in doc/psrr.txt
+PSRR_FIGURES := search_code psrr_10k_db psrr_100k_db psrr_1meg_db
+psrr: netlists layout
+	@{ echo "# written by make psrr: bench psrr of $(DATASHEET) at $(DATASHEET_CORNERS), $(DATASHEET_NETLIST)"; \
+	  echo "# 20 log10 |v(out) - v(vcm)| / |v(vdd)| with 1 V ac on vdd and in held at vcm through 1 kohm; negative dB is rejection"; \
+	  echo "# corner $(PSRR_FIGURES)"; \
+	  for corner in $(DATASHEET_CORNERS); do \
+	    $(call DATASHEET_ROW,psrr,--corner $$corner,$$corner,$(PSRR_FIGURES),$(DATASHEET_RUNS).psrr/spec/psrr/$$corner/run.log); \
+	  done; } > doc/psrr.txt
+	@cat doc/psrr.txt
+	@! grep -q ' failed: ' doc/psrr.txt
+
+# untrimmed offset at code 64 over mismatch samples at typ and over the corners, recorded in doc/offset.txt
+OFFSET_FIGURES := out_offset_mv core_offset_mv
+OFFSET_SAMPLES := 30
+offset: netlists layout
+	@{ echo "# written by make offset: bench offset of $(DATASHEET), $(OFFSET_SAMPLES) mismatch samples at typ and $(DATASHEET_CORNERS) without mismatch, $(DATASHEET_NETLIST)"; \
+	  echo "# mV from vcm with in held at vcm through 1 kohm, averaged over the last 5 us of a 20 us transient from the operating point; out sits a source-follower Vsg above node b, so out_offset_mv is mostly that level shift"; \
+	  echo "# sample seed $(OFFSET_FIGURES)"; \
+	  runs=$(DATASHEET_RUNS).offset/spec/offset; \
+	  if output=$$(signoff sim $(DATASHEET) offset --corner typ --samples $(OFFSET_SAMPLES) -j $(DATASHEET_JOBS) 2>&1); then \
+	    rows=$$(for sample in $$(seq $(OFFSET_SAMPLES)); do \
+	      seed=$$(sed -n 's/^\.option seed=\([0-9]*\).*/\1/p' $$runs/typ_sample_$$sample/run.sp); \
+	      if row=$$($(call FIGURES,$(OFFSET_FIGURES),$$runs/typ_sample_$$sample/run.log)) && test -n "$$seed"; \
+	      then echo "$$sample $$seed $$row"; else echo "$$sample failed: a seed or figure is missing from $$runs/typ_sample_$$sample"; fi; \
+	    done); \
+	    echo "$$rows"; \
+	    echo "$$rows" | awk '$$2 != "failed:" { count++; out += $$3; core += $$4; out2 += $$3 * $$3; core2 += $$4 * $$4 } \
+	      END { if (count != $(OFFSET_SAMPLES)) { print "statistics failed: " count + 0 " of $(OFFSET_SAMPLES) samples"; exit } \
+	        printf "mean - %.2f %.2f\n", out / count, core / count; \
+	        printf "sigma - %.2f %.2f\n", sqrt((out2 - out * out / count) / (count - 1)), sqrt((core2 - core * core / count) / (count - 1)) }'; \
+	  else echo "samples failed: $$(echo "$$output" | grep -m1 '^offset ')"; fi; \
+	  echo "# corner $(OFFSET_FIGURES)"; \
+	  for corner in $(DATASHEET_CORNERS); do \
+	    $(call DATASHEET_ROW,offset,--corner $$corner,$$corner,$(OFFSET_FIGURES),$$runs/$$corner/run.log); \
+	  done; } > doc/offset.txt
+	@cat doc/offset.txt
+	@! grep -q ' failed: ' doc/offset.txt
+
+# power-up and code steps at code 64, 255, 14 and 64 again, recorded in doc/recovery.txt
+RECOVERY_FIGURES := $(foreach step,powerup code_64_255 code_255_14 code_14_64,$(step)_settle_us $(step)_excursion_mv)
+recovery: netlists layout
+	@{ echo "# written by make recovery: bench recovery of $(DATASHEET) at $(DATASHEET_CORNERS), $(DATASHEET_NETLIST)"; \
+	  echo "# vdd and iref ramp up over 10 us with code 64 and in held at vcm, each through 1 kohm, then the code steps to 255 at 30 us, to 14 at 45 us and to 64 at 60 us with 10 ns edges"; \
+	  echo "# settle: from the ramp end or the code edge until out stays within 1 mV of its final level (the mean of the last 5 us of the step); excursion: largest |out - final| over the step"; \
+	  echo "# corner $(RECOVERY_FIGURES)"; \
+	  for corner in $(DATASHEET_CORNERS); do \
+	    $(call DATASHEET_ROW,recovery,--corner $$corner,$$corner,$(RECOVERY_FIGURES),$(DATASHEET_RUNS).recovery/spec/recovery/$$corner/run.log); \
+	  done; } > doc/recovery.txt
+	@cat doc/recovery.txt
+	@! grep -q ' failed: ' doc/recovery.txt
+
+# THD at 100 kHz against input amplitude with f0 set to 1 MHz, recorded in doc/thd_amplitude.txt
+THD_AMPLITUDES := 0.1 0.2 0.3 0.4 0.5 0.6
+THD_LIMIT := -40
+thd-amplitude: netlists layout
+	@{ echo "# written by make thd-amplitude: bench thd_amplitude of $(DATASHEET) at $(DATASHEET_CORNERS), amp = $(THD_AMPLITUDES) V peak, $(DATASHEET_NETLIST)"; \
+	  echo "# THD of out, harmonics 2 to 10, over the last five periods of a 100 kHz sine fed through 1 kohm"; \
+	  echo "# corner amp_v search_code thd_dbc"; \
+	  runs=$(DATASHEET_RUNS).thd_amplitude/spec/thd_amplitude; \
+	  rows=$$(for corner in $(DATASHEET_CORNERS); do \
+	    if output=$$(signoff sim $(DATASHEET) thd_amplitude --corner $$corner --at amp=$$(echo $(THD_AMPLITUDES) | tr ' ' ,) -j $(DATASHEET_JOBS) 2>&1); then \
+	      for amp in $(THD_AMPLITUDES); do \
+	        folder=$$runs/$${corner}_amp_$$amp; \
+	        if row=$$($(call FIGURES,search_code thd_dbc,$$folder/run.log $$folder/post.log)); \
+	        then echo "$$corner $$amp $$row"; else echo "$$corner $$amp failed: a figure is missing from $$folder"; fi; \
+	      done; \
+	    else echo "$$corner failed: $$(echo "$$output" | grep -m1 '^thd_amplitude ')"; fi; \
+	  done); \
+	  echo "$$rows"; \
+	  echo "$$rows" | awk -v amplitudes='$(THD_AMPLITUDES)' -v corners='$(DATASHEET_CORNERS)' -v limit=$(THD_LIMIT) \
+	    '$$3 != "failed:" && $$2 != "failed:" && $$4 <= limit { held[$$2]++ } \
+	    END { count = split(amplitudes, amp); best = "none"; \
+	      for (i = 1; i <= count && held[amp[i]] == split(corners, list); i++) best = amp[i]; \
+	      print "# largest amplitude whose THD is at most " limit " dBc at every corner, all smaller ones holding too (V peak)"; \
+	      print "largest_amp_v = " best }'; } > doc/thd_amplitude.txt
+	@cat doc/thd_amplitude.txt
+	@! grep -q ' failed: ' doc/thd_amplitude.txt
 
 check: netlists layout
 	python3 -m pytest -q tests

@@ -21,7 +21,7 @@ With 4u/4u PMOS and 2u/4u NMOS mirror loads, the whole filter gave Q = 0.765 at 
 Trimmed f0 low at fast_cold
 ---------------------------
 
-With alpha = 0.5 and the fitted f0 taken as it is, the trimmed f0 at fast_cold was 965.6 kHz, below the 970 kHz limit (``signoff run``). Two errors added up. The filter is not exactly second order (see the previous note), so the step fit at out reads f0 about 1.2% above the -90 degree crossing at node b at every corner. The f0 law is also steeper than the square root (f0 goes as code^0.54), so a step from code 64 to 33 overshoots. Both constants were then taken from schematic runs at the typical corner by ``make calibrate`` (ALPHA = 0.543, FIT_TO_PHASE = 1.0119), and the trimmed f0 lay from 995.8 kHz to 1004.1 kHz over the five corners. Since the core is drawn, ``make calibrate`` measures both on the extracted core (see the next note). The model will take over ALPHA once it exists.
+With alpha = 0.5 and the fitted f0 taken as it is, the trimmed f0 at fast_cold was 965.6 kHz, below the 970 kHz limit (``signoff run``). Two errors added up. The filter is not exactly second order (see the previous note), so the step fit at out reads f0 about 1.2% above the -90 degree crossing at node b at every corner. The f0 law is also steeper than the square root (f0 goes as code^0.54), so a step from code 64 to 33 overshoots. Both constants were then taken from schematic runs at the typical corner by ``make calibrate`` (ALPHA = 0.543, FIT_TO_PHASE = 1.0119), and the trimmed f0 lay from 995.8 kHz to 1004.1 kHz over the five corners. Since the core is drawn, ``make calibrate`` measures FIT_TO_PHASE on the extracted core and takes ALPHA from the model (see the notes below).
 
 DAC buffer sink 25% high
 ------------------------
@@ -41,7 +41,7 @@ A ``.save`` list also removes the vectors of a ``.noise`` analysis, so the noise
 Trim constants on the extracted core
 ------------------------------------
 
-The extraction adds about 220 fF of wiring on node a and 105 fF on node b beyond the MIM units, against the 80 fF and 60 fF that the schematic estimated. Q at the nominal code fell from 0.714 to 0.708 and f0 from 979 kHz to 973 kHz (``ac`` bench at typ). The step fit then read f0 only 0.65% above the -90 degree crossing, so the schematic's FIT_TO_PHASE of 1.0119 trimmed 0.5% high (1.0053 MHz at typ, ``signoff sim signoff/eista.toml trim --corner typ``). ``make calibrate`` now runs on the netlist of ``signoff extract signoff/eista_core.toml`` and gives ALPHA = 0.5392 and FIT_TO_PHASE = 1.0065, and the trimmed f0 at typ is 997.3 kHz.
+The extraction adds about 220 fF of wiring on node a and 105 fF on node b beyond the MIM units, against the 80 fF and 60 fF that the schematic estimated. Q at the nominal code fell from 0.714 to 0.708 and f0 from 979 kHz to 973 kHz (``ac`` bench at typ). The step fit then read f0 only 0.65% above the -90 degree crossing, so the schematic's FIT_TO_PHASE of 1.0119 trimmed 0.5% high (1.0053 MHz at typ, ``signoff sim signoff/eista.toml trim --corner typ``). ``make calibrate`` now runs on the netlist of ``signoff extract signoff/eista_core.toml`` and gave ALPHA = 0.5392 and FIT_TO_PHASE = 1.0065, and the trimmed f0 at typ is 997.3 kHz. ALPHA has since been taken from the model (0.5436, see the note on the model below), which leaves the trimmed code at typ at 67 and the trimmed f0 at 997.3 kHz.
 
 Guard rings too close on one-sided devices
 ------------------------------------------
@@ -95,3 +95,18 @@ The conveyor's wire loads in its schematic (cparasitic) are estimates for the ``
      - 25.2
 
 Node x of each conveyor is node a or b of the core. Their estimates add the core's former wire loads (30 fF each) to those of the conveyor ports that sit on them (x 30 fF, zn and zp 10 fF each).
+
+Model Q low without the copy delay
+----------------------------------
+
+The first model took each X port as R_x + s L_x and the copy gain k as a real number, and it read Q = 0.7021 against 0.7076 from the filter at typ (``signoff sim signoff/eista.toml model --corner typ``). The fitted inductance is small (about 5.4 uH, 34 ohm of reactance on 22.6 kohm at 1 MHz), so it moves f0 by a few ppm and cannot explain the gap. Conveyor 2's follower lags by about 0.83 ns and its Z mirror by about 1.0 ns, and the copied current that feeds node a carries both. In D(s) that adds g2 k tau C2 R1 to the s^2 coefficient (0.8% at the nominal code), which lowers f0 and raises Q. The model now fits both delays from the phase of the follower gain and of the copy gain over 100 kHz to 2 MHz, and reads Q = 0.7050 and f0 = 970.7 kHz against 973.1 kHz from the filter.
+
+Model noise high with uncorrelated sources
+------------------------------------------
+
+With every noise source taken as independent, the model gave 101.2 uV of output noise against 86.1 uV from .noise on the filter at typ. Conveyor 2's Z noise current, measured with its X port open, is mostly the response of its Z devices to the X port's own noise voltage (its density is that voltage over R_x within 1%), so the two are strongly correlated and partly cancel at node b. The model bench now runs a third .noise on v(x2) + 20 kohm times the Z current, takes the real cross-spectrum from the three densities, and carries the correlated part of the Z current with the X voltage. The model then reads 85.6 uV. Correlation between the two conveyors through the DAC is still neglected.
+
+Model fault first drawn with open drains
+----------------------------------------
+
+The first form of the planted model fault left the drains of the Y-side copy legs unconnected in the schematic and in the layout script. LVS of the core then failed (20 PMOS devices in the layout against 18 in the schematic), because each copy leg is drawn as two half devices in the common-centroid row, and with their drains open the two halves no longer merge into one parallel device. The fault now ties the drains to the rail tracks that the same rows already reach (vdd for MPL3, vss for MNL3), in both views, and LVS of the patched copy matches.

@@ -46,7 +46,7 @@ Before design work, concrete cases were worked through the plan by reading it an
      - Doubling the Z2 copy moves Q but not f0, and a model bench that prints only f0 would let the planned model fault move no printed figure.
      - medium
      - The model bench also prints q_model and q_sim, and the model fault is aimed at them.
-     - model bench and its planted fault (open)
+     - ``model`` bench of ``signoff/eista.toml``; ``[[fault]]`` copy_legs_to_rails (row ``q``), see the model fault below
    * - R8
      - The trimmed f0 and Q rows are judged in a configuration of kind models, which simulates schematics and runs no DRC, LVS or extraction. With k = 1.1, Q is 0.744 on the schematic, and 0.5 pF of layout wiring at node b raises it to 0.785, above the 0.7777 limit, while every row still passes.
      - high
@@ -56,19 +56,19 @@ Before design work, concrete cases were worked through the plan by reading it an
      - An f0 error read as a signed percentage passes any model that predicts too low, since -10 lies below the 2% maximum of row ``model_f0``.
      - medium
      - f0_error_pct is defined as 100 |f0_model - f0_sim| / f0_sim, and its tests put the model both above and below the simulation.
-     - model bench and its tests (open)
+     - ``tests/test_model.py`` (model 1% above, 1% below, 3% above and 2% below); row ``model_f0``
    * - R10
      - A code trimmed at 27 C is not held over temperature, since iref is constant and f0 follows mobility. At about 0.2 to 0.3% per degree, 10 to 15 C spends the whole 3%, while the trim bench trims again at each corner's own temperature and passes.
      - medium
      - The code must be trimmed again after a change of temperature, and the drift of f0 at a fixed code from -40 to 85 C is given beside the port table.
-     - ``make drift``, recorded in ``doc/drift.txt`` and the README (datasheet open)
+     - ``make drift``, recorded in ``doc/drift.txt``, and the drift table of ``doc/datasheet.rst``
 
 Cases worked through and found sound: the node equations and the sign of the CCCII+ copy, Q = 0.707 with C1 = 2 C2 and its flatness in R1/R2, R_x = 22.5 kohm for 1 MHz with 10 pF and 5 pF, the noise budget, the f0 spread arithmetic, the X-port signal current at 100 kHz (0.31 uA), the stopband at fast_cold, the capacitor area, the layout fault (C1 of 11.25 pF and C2 of 3.75 pF give Q = 0.577) and the run time of a whole sign-off.
 
 Review of the layout and model plan
 -----------------------------------
 
-The plan for the drawn core and the model was read once more against the specification, the locked limits, the project as built and signoff's manual. Cases were worked through by reading the netlists and run logs and by arithmetic, with no simulation. No limit was eased. The cases that concern the model stay open until the model is built.
+The plan for the drawn core and the model was read once more against the specification, the locked limits, the project as built and signoff's manual. Cases were worked through by reading the netlists and run logs and by arithmetic, with no simulation. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -83,12 +83,12 @@ The plan for the drawn core and the model was read once more against the specifi
      - Once the core has its layout key, a fault planted in its schematic alone is no longer simulated. The zp1-to-vdd patch edited only ``spice/eista_core.spice``, so the extraction of the unpatched GDS kept f0 at typ near 979 kHz and the fault would be missed. A model fault made in one view alone moves either q_model or q_sim, not both.
      - high
      - Each circuit slip is made in the schematic and in the Magic script, and its build (``make layout``) remakes the GDS, so LVS still matches and the extraction carries the slip. The zp1-to-vdd patch changes the core's netlist and one line of the script's wiring table.
-     - ``[[fault]]`` zp1_to_vdd in ``signoff/eista.toml``, caught by row ``f0_untrimmed_typ`` at 1.373 MHz on the extraction; the model fault (open)
+     - ``[[fault]]`` zp1_to_vdd in ``signoff/eista.toml``, caught by row ``f0_untrimmed_typ`` at 1.373 MHz on the extraction; ``[[fault]]`` copy_legs_to_rails, which ties the drains of the Y-side copy legs to the rails in the conveyor's schematic and in the script, caught by row ``q`` (see the model fault below)
    * - L2
      - A command bench sees in $SIGNOFF_NETLIST only the cells of its own list. The trim bench listed the four leaves and took the core from its schematic include, so the trimmed f0 and Q stayed on the schematic core with nothing to say so.
      - high
-     - eista_core is in the trim bench's cell list, the top level no longer includes the core's schematic, and the bench exits non-zero when $SIGNOFF_NETLIST does not define eista_core. The model bench will do the same.
-     - ``tests/test_trim.py`` (a netlist without the core, a missing netlist); rows ``f0_trimmed``, ``f0_trimmed_mismatch``, ``q``, ``q_mismatch`` on the extraction
+     - eista_core is in the cell lists of the trim and model benches, the top level no longer includes the core's schematic, and both benches exit non-zero when $SIGNOFF_NETLIST does not define eista_core. The model bench reads the MIM units and the wiring of nodes a and b from that netlist.
+     - ``tests/test_trim.py`` and ``tests/test_model.py`` (a netlist without the core, a missing netlist); rows ``f0_trimmed``, ``f0_trimmed_mismatch``, ``q``, ``q_mismatch`` and ``model_f0`` on the extraction
    * - L3
      - signoff reads the kit's cparasitic as an ideal element, so the conveyor's wire loads fail the core's LVS, and deleting them would strip them from the ``rx`` bench, which simulates the schematic conveyor.
      - medium
@@ -102,7 +102,7 @@ The plan for the drawn core and the model was read once more against the specifi
    * - L5
      - FIT_TO_PHASE is not second-order behaviour, and a model gives about 1.0003 where the filter gives about 1.01. Taking it, and ALPHA, from such a model moves the trimmed f0 by half of the 3% window.
      - medium
-     - FIT_TO_PHASE stays measured, now on the extracted core at typ by ``make calibrate`` (1.0065). ALPHA follows the same run until the model, with X ports Z_x = R_x + s L_x and every capacitance on nodes a and b counted, takes it over.
-     - ``eista/constants.py``; rows ``f0_trimmed`` and ``f0_trimmed_mismatch``; row ``model_f0`` (open)
+     - FIT_TO_PHASE stays measured on the extracted core at typ by ``make calibrate`` (1.0065). ALPHA comes from the model at typ in the same run (0.5436 over codes 32 to 128, against 0.5392 from the filter itself). The model gives each X port Z_x = R_x + s L_x, fitted from 100 kHz to 2 MHz, and counts the MIM units, the extracted wiring and the buffer's input on nodes a and b.
+     - ``eista/constants.py``; rows ``f0_trimmed`` and ``f0_trimmed_mismatch``; row ``model_f0``
 
 Cases worked through and found sound: the layout fault (nine units on node a and three on node b give Q = 0.577 and an LVS mismatch once its build remakes the GDS), the Q margin against layout capacitance (about 0.95 pF more at node b would reach 0.7777), matching of k (Q moves by half of its error), unit matching for C1 = 2 C2, the model fault at k = 1/3 (Q = 0.530), the reach at full scale at slow_hot, and the CI time with extraction, DRC and LVS added.

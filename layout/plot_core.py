@@ -1,4 +1,4 @@
-"""PNG of the drawn core in the kit's layer colours: python3 layout/plot_core.py GDS PNG (make plot-layout)."""
+"""PNG of the drawn core in the kit's layer colours: python3 layout/plot_core.py GDS PNG (make layout-png)."""
 
 import os
 import sys

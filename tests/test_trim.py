@@ -1,8 +1,4 @@
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -93,12 +89,8 @@ def test_bad_records_give_an_error_never_a_code(name, change):
         trim.trim(*change(*record()))
 
 
-def test_trim_bench_refuses_a_netlist_without_the_core(tmp_path):
-    cases = Path(__file__).parent / "cases"
-    environment = os.environ | {"SIGNOFF_HEADER": str(cases / "cells_without_core.spice"),
-                                "SIGNOFF_NETLIST": str(cases / "cells_without_core.spice"), "SIGNOFF_DIR": str(tmp_path)}
-    done = subprocess.run([sys.executable, "-m", "eista.trim_bench"], cwd=Path(__file__).parents[1], env=environment,
-                          capture_output=True, text=True, timeout=60)
+def test_trim_bench_refuses_a_netlist_without_the_core(bench_without_core, tmp_path):
+    done = bench_without_core("eista.trim_bench")
     assert done.returncode == 1
     assert "does not define eista_core" in done.stderr
     assert not list(tmp_path.glob("*.sp"))

@@ -15,6 +15,8 @@ EISTA is a trimmed second-order low-pass filter for the low-IF receiver of a sub
  iref, b7..b0 --> [eista_dac] --> ib1, ib2 (conveyor tails), ibuf (buffer)
 ```
 
+EISTA holds no logic, so it has no logic bench, logic model or digital flow. Its datasheet is `doc/datasheet.rst`.
+
 With R1 and R2 the X-port resistances and k the conveyor's copy gain, f0 = 1 / (2 pi sqrt(C1 C2 R1 R2)) and Q = sqrt(C1 C2 R1 R2) / (C1 R1 + C2 R2 - k C2 R1). C1 = 2 C2, R1 = R2 and k = 1 give Q = 0.707.
 
 ## Results
@@ -68,11 +70,11 @@ The `rx` bench measures both conveyors on the schematic as they are terminated i
 | k, conveyor 1 (Z to the rails) | 1.026 | 1.028 | 1.018 | 1.041 | 1.020 |
 | k, conveyor 2 (Z on node a) | 0.989 | 0.989 | 0.989 | 0.989 | 0.989 |
 
-The trimmed f0 is not held over temperature, because iref is constant and f0 follows mobility. At code 64, typical process and 3.3 V, f0 moves from 1.182 MHz at -40 C to 0.852 MHz at 85 C, about 0.25% per degree near 27 C (`make drift`, run before the core was drawn and so on the schematic core, recorded in `doc/drift.txt`). A code therefore holds the 3% window only within about 9 C of the temperature at which it was trimmed, and must be trimmed again after a larger change of temperature.
+The trimmed f0 is not held over temperature, because iref is constant and f0 follows mobility. At code 64, typical process and 3.3 V, f0 moves from 1.171 MHz at -40 C to 0.848 MHz at 85 C on the extraction, about 0.25% per degree near 27 C (`make drift`, which runs the model bench at seven temperatures and records the filter and the model in `doc/drift.txt`). A code therefore holds the 3% window only within about 9 C of the temperature at which it was trimmed, and must be trimmed again after a larger change of temperature.
 
 At full scale, 3.0 V and the input held 0.1 V off vcm, every tail keeps its Vds above 4 UT + 50 mV and every mirror keeps 0.1 V above Vdsat at slow_cold and slow_hot. The smallest margin is 47.5 mV on the NMOS tail of conveyor 2 at slow_hot (`make headroom`, schematic, recorded in `doc/headroom.txt`).
 
-Each block's shortest bench was also run at the crossings of the specification's ranges that the sign-off corners leave out: ss at -40 C and 3.6 V, ff at 85 C and 3.0 V, ss transistors with bcs resistors and capacitors and ff with wcs ones at -40 and 85 C, and sf and fs at -40 and 85 C (`make crossings`, recorded in `doc/crossings.txt`, the core extracted and the other blocks schematic). Every bench ran at every crossing. The core's Q stays within 0.707 to 0.709, the conveyor's R_x slope within -0.536 to -0.509 with k from 0.985 to 0.991, every tail and mirror margin of the conveyor's block testbench stays positive, and the buffer's pole stays above 27 MHz with a gain above 0.995. No block needed a change.
+Each block's shortest bench was also run at the crossings of the specification's ranges that the sign-off corners leave out: ss at -40 C and 3.6 V, ff at 85 C and 3.6 V, ss transistors with bcs resistors and capacitors and ff with wcs ones at -40 and 85 C, and sf and fs at -40 and 85 C (`make crossings`, recorded in `doc/crossings.txt`, the core extracted and the other blocks schematic). Every bench ran at every crossing. The core's Q stays within 0.707 to 0.709, the conveyor's R_x slope within -0.536 to -0.509 with k from 0.985 to 0.991, every tail and mirror margin of the conveyor's block testbench stays positive, and the buffer's pole stays above 27 MHz with a gain above 0.995. No block needed a change.
 
 ## Use
 
@@ -81,7 +83,7 @@ make          # netlists from the schematics, then the filter at typical with th
 make check    # the core's layout, pytest, the own rule script, then signoff run on each configuration in signoff/
 ```
 
-`make layout` draws the core and `make layout-png` remakes its picture. `make headroom`, `make drift`, `make crossings` and `make calibrate` are the longer runs outside CI, and `make block-eista_cccii` (likewise for each cell) runs a cell's own testbench at typical. `.ci/run` installs what CI needs, calls `make check` and prints `signoff/pending`.
+`make layout` draws the core and `make layout-png` remakes its picture. `make headroom`, `make drift`, `make crossings`, `make calibrate`, `make model-codes`, `make trim-mismatch`, `make psrr`, `make offset`, `make recovery` and `make thd-amplitude` are the longer runs outside CI, each with its record in `doc/`, and `make plots` remakes the plots of the datasheet, and `make block-eista_cccii` (likewise for each cell) runs a cell's own testbench at typical. `.ci/run` installs what CI needs, calls `make check` and prints `signoff/pending`.
 
 The project needs the machine's `signoff` command, which judges the benches against the specification's limits at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every limit that is not met yet, and every part of the specification that is not built, stands in `signoff/pending` with its reason.
 
@@ -100,7 +102,7 @@ The tools are ngspice, xschem, Magic and signoff with the IHP SG13G2 kit under `
 
 ## Trim
 
-The trim procedure (`eista/trim.py`) fits a second-order step response with offset and delay to one step at out, taken at code 64, and picks the used code whose f0 lies nearest 1 MHz by f0 proportional to code^ALPHA. The fitted f0 is divided by FIT_TO_PHASE, because the filter is not exactly second order and the fit reads a little above the -90 degree crossing that defines f0. Both constants are measured at the typical corner on the filter with the extracted core (`make calibrate`, which extracts the core with `signoff extract` and writes `eista/constants.py`): ALPHA = 0.5392 and FIT_TO_PHASE = 1.0065. No second-order model gives FIT_TO_PHASE, so it stays measured. The procedure refuses a record that is too short, unsorted, flat, falling or not finite, and a fit whose f0 lies outside 0.35 to 2.6 MHz, whose Q lies outside 0.4 to 1.2 or whose residual exceeds 0.25% of the step. It never returns a code outside 14 to 255.
+The trim procedure (`eista/trim.py`) fits a second-order step response with offset and delay to one step at out, taken at code 64, and picks the used code whose f0 lies nearest 1 MHz by f0 proportional to code^ALPHA. The fitted f0 is divided by FIT_TO_PHASE, because the filter is not exactly second order and the fit reads a little above the -90 degree crossing that defines f0. Both constants are taken at the typical corner by `make calibrate`, which extracts the core with `signoff extract` and writes `eista/constants.py`. ALPHA = 0.5436 comes from the model over codes 32 to 128 (the filter itself gives 0.5392). FIT_TO_PHASE = 1.0065 is measured on the filter with the extracted core, because no second-order model gives it. The procedure refuses a record that is too short, unsorted, flat, falling or not finite, and a fit whose f0 lies outside 0.35 to 2.6 MHz, whose Q lies outside 0.4 to 1.2 or whose residual exceeds 0.25% of the step. It never returns a code outside 14 to 255.
 
 ## Files
 
@@ -109,8 +111,8 @@ The trim procedure (`eista/trim.py`) fits a second-order step response with offs
 | `cells/` | xschem leaf cells: eista_cccii, eista_dac (typed out by `cells/eista_dac_sch.py`), eista_vcm, eista_buffer |
 | `spice/` | SPICE levels above them: eista_core and eista |
 | `layout/` | the core's Magic script, the own rule script for LU.b and wide-line spacing, and the script that draws its picture |
-| `benches/` | ngspice testbenches of the sign-off, shared fixtures in `benches/lib/`, cell testbenches in `benches/blocks/`, the configuration of the crossing runs in `benches/crossings/` |
-| `eista/` | trim procedure, step fit and the measurements the benches use |
+| `benches/` | ngspice testbenches of the sign-off, shared fixtures in `benches/lib/`, cell testbenches in `benches/blocks/`, the configuration of the crossing runs in `benches/crossings/`, and the benches, configuration and plot script of the datasheet in `benches/datasheet/` |
+| `eista/` | the model and its bench, trim procedure, step fit and the measurements the benches use |
 | `signoff/` | sign-off configurations of the filter (kind models) and of the drawn core (kind analog), the specification's limits and the pending list |
 | `tests/` | pytest cases, their input records in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review table, design notes and the records of the runs outside CI |
+| `doc/` | datasheet and its plots, design review table, design notes and the records of the runs outside CI |
