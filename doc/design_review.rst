@@ -55,7 +55,7 @@ Before design work, concrete cases were worked through the plan by reading it an
    * - R9
      - An f0 error read as a signed percentage passes any model that predicts too low, since -10 lies below the 2% maximum of row ``model_f0``.
      - medium
-     - f0_error_pct is defined as 100 |f0_model - f0_sim| / f0_sim, and its tests put the model both above and below the simulation.
+     - f0_error_pct is defined as ``100 |f0_model - f0_sim| / f0_sim``, and its tests put the model both above and below the simulation.
      - ``tests/test_model.py`` (model 1% above, 1% below, 3% above and 2% below); row ``model_f0``
    * - R10
      - A code trimmed at 27 C is not held over temperature, since iref is constant and f0 follows mobility. At about 0.2 to 0.3% per degree, 10 to 15 C spends the whole 3%, while the trim bench trims again at each corner's own temperature and passes.
@@ -106,3 +106,42 @@ The plan for the drawn core and the model was read once more against the specifi
      - ``eista/constants.py``; rows ``f0_trimmed`` and ``f0_trimmed_mismatch``; row ``model_f0``
 
 Cases worked through and found sound: the layout fault (nine units on node a and three on node b give Q = 0.577 and an LVS mismatch once its build remakes the GDS), the Q margin against layout capacitance (about 0.95 pF more at node b would reach 0.7777), matching of k (Q moves by half of its error), unit matching for C1 = 2 C2, the model fault at k = 1/3 (Q = 0.530), the reach at full scale at slow_hot, and the CI time with extraction, DRC and LVS added.
+
+Model fault
+-----------
+
+The planted model fault (``tests/faults/copy_legs_to_rails.patch``) ties the drains of the conveyor's Y-side copy legs, MPL3 and MNL3, to vdd and vss in place of zp and zn, in ``cells/eista_cccii.sch`` and in the wiring of ``layout/eista_core.tcl``. Its build remakes both conveyor netlists and the GDS, and LVS of the patched core matches. The model bench was run once at typ on a patched copy (``signoff sim signoff/eista.toml model --corner typ``), against the same bench on the project as built:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (typ, code 64)
+     - As built
+     - With the fault
+   * - k of conveyor 2
+     - 0.989
+     - 0.332
+   * - q_model
+     - 0.7050
+     - 0.5295
+   * - q_sim (extracted)
+     - 0.7076
+     - 0.5326
+   * - f0_model
+     - 970.7 kHz
+     - 975.2 kHz
+   * - f0_sim (extracted)
+     - 973.1 kHz
+     - 978.0 kHz
+   * - f0_error_pct
+     - 0.25
+     - 0.28
+   * - Gain at 10 kHz, model and extracted
+     - -0.186 and -0.211 dB
+     - -0.186 and -0.286 dB
+   * - Output noise, model and extracted
+     - 85.6 and 86.1 uV
+     - 79.2 and 79.0 uV
+
+f0 hardly moves, as case R7 expects, so row ``model_f0`` stays met, and the fault is aimed at row ``q``. In the CI run, signoff's ``[[fault]]`` entry caught it there at every corner, with Q from 0.532 to 0.534.
+

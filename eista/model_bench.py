@@ -5,7 +5,6 @@ the model and the transistors at each of those codes into a table, for the long 
 """
 
 import argparse
-import math
 import os
 import re
 import sys
@@ -304,7 +303,8 @@ def read_blocks(folder, codes, sizes):
     at_1meg = int(np.argmin(abs(frequency - 1e6)))
     buffer_input = float(-current[at_1meg].imag / (2 * np.pi * frequency[at_1meg]))
     frequency, (current,) = complex_columns(folder / "units.txt", 1)
-    # every unit is driven at once, so the total is shared out by area
+    at_1meg = int(np.argmin(abs(frequency - 1e6)))
+    # one unit of each size is driven at once, so the total is shared out by area
     total = float(-current[at_1meg].imag / (2 * np.pi * frequency[at_1meg]))
     areas = np.array([w * l for w, l in sizes])
     unit = {size: total * area / areas.sum() for size, area in zip(sizes, areas)}

@@ -1,0 +1,622 @@
+EISTA datasheet
+===============
+
+EISTA is a second-order low-pass filter for the low-IF receiver of a sub-GHz radio on IHP SG13G2. It sits between the mixer and a sampling ADC, and its corner frequency f0 is trimmed to 1 MHz within 3% by an 8-bit code. The biquad is built from two second-generation current-controlled conveyors (CCCII) and two grounded MIM capacitors, C1 = 10 pF on node a and C2 = 5 pF on node b. Each conveyor's X-port resistance falls as the inverse square root of its bias current, and one binary-weighted current DAC biases both conveyors, so f0 follows the code while Q stays at 0.707. An rppd divider provides the mid-supply signal ground vcm, and a PMOS source follower drives the 2 pF ADC load. Every device is sg13_hv.
+
+.. image:: eista_core.png
+   :width: 260
+
+The drawn core (the two conveyors, their bias mirrors and the 4 x 4 MIM array) is drawn by one Magic script. The DAC, the divider and the buffer are schematics. EISTA holds no logic, so there is no logic bench, logic model or digital flow.
+
+Every figure below names its netlist and the run that made it. *Extracted* means the extraction of the drawn core inside the schematic DAC, divider and buffer, *schematic* means schematics alone, and *model* means the Python model of ``eista/model.py`` fed by block simulations at the same corner. signoff's own tables call the extracted runs schematic, because the DAC, divider and buffer in them are schematics. The CI run is one ``.ci/run`` on a clean clone (``make check``, which ends in ``signoff run`` on ``signoff/eista.toml`` and ``signoff/eista_core.toml``).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 60
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 3.0 to 3.6 V
+   * - in
+     - input
+     - signal around vcm, 100 mV peak nominal, from a source of 1 kohm
+   * - out
+     - output
+     - buffered output into a 2 pF ADC sampling load, about 0.69 V above vcm
+   * - vcm
+     - output
+     - vdd/2 signal ground for the driving stage, for capacitive or gate loads only
+   * - iref
+     - input
+     - 10 uA reference current, sunk into the DAC
+   * - b0 to b7
+     - input
+     - trim code, CMOS levels referred to vdd, static while the filter is in use. Codes 14 to 255 are used
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Condition
+     - Range
+   * - Supply
+     - 3.0 to 3.6 V
+   * - Temperature
+     - -40 to 85 C
+   * - Reference current
+     - 10 uA
+   * - Source resistance at in
+     - 1 kohm
+   * - Load at out
+     - 2 pF
+   * - Input amplitude for THD of at most -40 dBc at every corner
+     - up to 0.5 V peak at 100 kHz
+   * - Trim codes
+     - 14 to 255, nominal 64
+
+The sign-off corners are typ (tt, 3.3 V, 27 C), slow_cold (ss, wcs resistors and capacitors, 3.0 V, -40 C), slow_hot (ss, wcs, 3.0 V, 85 C), fast_cold (ff, bcs, 3.6 V, -40 C) and fast_hot (ff, bcs, 3.0 V, 85 C). Mismatch samples are drawn at typ with fixed seeds.
+
+Characteristics
+---------------
+
+Each row of the specification, from the CI run. The margin is the distance from the worst figure to its limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 14 12 10 10 18 12 8
+
+   * - Parameter
+     - Condition
+     - Limit
+     - Worst
+     - Margin
+     - Corner
+     - Range over corners
+     - Netlist
+     - Bench
+   * - f0, untrimmed
+     - code 64, typ
+     - 0.85 to 1.15 MHz
+     - 973.1 kHz
+     - 123.1 kHz
+     - typ
+     - typ only
+     - extracted
+     - ac
+   * - Passband gain
+     - 10 kHz, source to out, code 64
+     - -2 to 0.5 dB
+     - -0.20 dB
+     - 0.70 dB
+     - fast_cold
+     - -0.23 to -0.20 dB
+     - extracted
+     - ac
+   * - Stopband attenuation
+     - 10 MHz against 10 kHz, code 64
+     - at least 30 dB
+     - 34.9 dB
+     - 4.9 dB
+     - fast_cold
+     - 34.9 to 45.9 dB
+     - extracted
+     - ac
+   * - f0, trimmed
+     - one step at code 64, then the trim
+     - 0.97 to 1.03 MHz
+     - 1.0059 MHz
+     - 24.1 kHz
+     - fast_cold
+     - 996.7 kHz to 1.0059 MHz
+     - extracted
+     - trim
+   * - f0, trimmed, mismatch
+     - 10 samples at typ
+     - 0.97 to 1.03 MHz
+     - 1.0032 MHz
+     - 26.8 kHz
+     - sample 2
+     - 998.1 kHz to 1.0032 MHz
+     - extracted
+     - trim
+   * - f0 at the lowest used code
+     - code 14
+     - at most 700 kHz
+     - 590.3 kHz
+     - 109.7 kHz
+     - fast_cold
+     - 302.7 to 590.3 kHz
+     - extracted
+     - range
+   * - f0 at full scale
+     - code 255
+     - at least 1.4 MHz
+     - 1.5009 MHz
+     - 100.9 kHz
+     - slow_hot
+     - 1.501 to 2.735 MHz
+     - extracted
+     - range
+   * - R_x law
+     - slope of log R_x against log bias, codes 14 to 255
+     - -0.6 to -0.4
+     - -0.563
+     - 0.037
+     - fast_hot
+     - -0.563 to -0.531
+     - schematic
+     - rx
+   * - Q
+     - trimmed code
+     - 0.6363 to 0.7777
+     - 0.7096
+     - 0.068
+     - fast_cold
+     - 0.7055 to 0.7096
+     - extracted
+     - trim
+   * - Q, mismatch
+     - trimmed code, 10 samples at typ
+     - 0.6363 to 0.7777
+     - 0.6974
+     - 0.061
+     - sample 10
+     - 0.6974 to 0.7119
+     - extracted
+     - trim
+   * - Q of the core alone
+     - 10 uA per bias pin, buffer on node b
+     - 0.6363 to 0.7777
+     - 0.7099
+     - 0.068
+     - fast_cold
+     - 0.7065 to 0.7099
+     - extracted
+     - core
+   * - Step overshoot
+     - codes 14 and 255
+     - at most 10%
+     - 4.32%
+     - 5.68%
+     - fast_cold
+     - 4.00 to 4.32%
+     - extracted
+     - step
+   * - THD
+     - 100 mV peak at 100 kHz, f0 at 1 MHz
+     - at most -40 dBc
+     - -66.7 dBc
+     - 26.7 dB
+     - fast_cold
+     - -70.5 to -66.7 dBc
+     - extracted
+     - thd
+   * - THD, stretch
+     - same
+     - at most -50 dBc
+     - -66.7 dBc
+     - 16.7 dB
+     - fast_cold
+     - -70.5 to -66.7 dBc
+     - extracted
+     - thd
+   * - Output noise
+     - 10 kHz to 1 MHz, f0 at 1 MHz, from .noise
+     - at most 200 uV rms
+     - 96.8 uV
+     - 103.2 uV
+     - slow_hot
+     - 74.0 to 96.8 uV
+     - extracted
+     - noise
+   * - Supply current
+     - f0 at 1 MHz, typ
+     - at most 300 uA
+     - 134.8 uA
+     - 165.2 uA
+     - typ
+     - typ only
+     - extracted
+     - idd
+   * - Model f0 against the filter
+     - code 64
+     - within 2%
+     - 0.39%
+     - 1.61%
+     - fast_hot
+     - 0.02 to 0.39%
+     - model against extracted
+     - model
+
+Every row is from ``signoff/eista.toml`` except Q of the core alone, which is the row ``core_q`` of ``signoff/eista_core.toml``. Both configurations ended SIGNOFF PASS in the CI run. The R_x law is measured on the schematic conveyors as they are terminated in the core, fed by the DAC, because the extracted core is flat and its conveyors can't be driven alone.
+
+Trim
+----
+
+The trim procedure (``eista/trim.py``) fits a second-order step response to one step at out taken at code 64, divides the fitted f0 by FIT_TO_PHASE = 1.0065 and picks the used code nearest 1 MHz by f0 proportional to code^ALPHA, with ALPHA = 0.5436. ALPHA comes from the model at typ over codes 32 to 128, and FIT_TO_PHASE from the filter with the extracted core at typ, both written into ``eista/constants.py`` by ``make calibrate``. The filter itself gives ALPHA = 0.5392 over the same codes, and the two values pick the same code at typ.
+
+f0 error before and after trim at each corner, from the trim bench of the CI run (extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f0 at code 64
+     - Error before trim
+     - Trimmed code
+     - f0 after trim
+     - Error after trim
+     - Q after trim
+   * - typ
+     - 973.1 kHz
+     - -2.69%
+     - 67
+     - 997.3 kHz
+     - -0.27%
+     - 0.7076
+   * - slow_cold
+     - 1.0139 MHz
+     - +1.39%
+     - 62
+     - 997.0 kHz
+     - -0.30%
+     - 0.7065
+   * - slow_hot
+     - 739.5 kHz
+     - -26.05%
+     - 112
+     - 996.7 kHz
+     - -0.33%
+     - 0.7055
+   * - fast_cold
+     - 1.3659 MHz
+     - +36.59%
+     - 36
+     - 1.0059 MHz
+     - +0.59%
+     - 0.7096
+   * - fast_hot
+     - 956.6 kHz
+     - -4.34%
+     - 69
+     - 996.9 kHz
+     - -0.31%
+     - 0.7082
+
+The untrimmed f0 at code 64 thus spreads from 739.5 kHz to 1.3659 MHz over the corners, a ratio of 1.85, from process and temperature in about equal parts (1.35 from slow to fast at -40 C, 1.37 from -40 to 85 C at slow). The ten mismatch samples of the CI run at typ spread it from 968.4 to 977.6 kHz.
+
+Over 100 fixed-seed mismatch samples at typ (``make trim-mismatch``, extracted, recorded in ``doc/trim_mismatch.txt``), the untrimmed f0 at code 64 is 973.1 kHz on average with a sigma of 12.3 kHz (943.9 kHz to 1.0046 MHz). The trim picks codes 64 to 71, and the trimmed f0 is 999.7 kHz on average with a sigma of 2.4 kHz (995.8 kHz to 1.0046 MHz). Q at the trimmed code is 0.7075 on average with a sigma of 0.0043 (0.6929 to 0.7178).
+
+The trim does not touch the output offset. With in held at vcm through 1 kohm and code 64, 30 fixed-seed mismatch samples at typ give the offsets below (``make offset``, extracted, recorded in ``doc/offset.txt``). out sits one source-follower Vsg above node b, so its offset from vcm is mostly that level shift.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset from vcm (mV)
+     - Mean, 30 samples
+     - Sigma
+     - Range of the samples
+     - Over the five corners, no mismatch
+   * - Node b (core)
+     - 4.61
+     - 7.76
+     - -14.09 to 15.30
+     - 0.37 to 3.33
+   * - out
+     - 688.25
+     - 8.03
+     - 669.10 to 699.13
+     - 560.50 (fast_hot) to 808.38 (slow_cold)
+
+Drift and trimming again
+------------------------
+
+The DAC copies a constant iref, so f0 at a fixed code follows the mobility of the pair devices over temperature. The table below gives f0 at code 64, typical process and 3.3 V (``make drift``, the model bench at each temperature, recorded in ``doc/drift.txt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature (C)
+     - f0, extracted (kHz)
+     - f0, model (kHz)
+   * - -40
+     - 1171.3
+     - 1171.6
+   * - 0
+     - 1044.2
+     - 1042.7
+   * - 20
+     - 990.6
+     - 988.4
+   * - 27
+     - 973.1
+     - 970.7
+   * - 35
+     - 953.7
+     - 951.2
+   * - 55
+     - 908.7
+     - 905.6
+   * - 85
+     - 848.3
+     - 844.8
+
+Near 27 C f0 falls by about 2.5 kHz (0.25%) per degree. The trimmed f0 lies within 0.6% of 1 MHz at every corner, so the 3% window holds for about 9 C either side of the temperature at which the code was trimmed. The code must be trimmed again after a larger change of temperature.
+
+Power and supply rejection
+--------------------------
+
+The supply current is 134.8 uA at typ, 3.3 V and 27 C with f0 trimmed to 1 MHz (code 67, bench idd of the CI run, extracted), against the specification's 300 uA. The testbench draws iref (10 uA) from vdd as well, so it is included.
+
+Supply rejection is given at out relative to vcm, with 1 V of ripple on vdd, in held at vcm through 1 kohm and f0 set to 1 MHz (``make psrr``, extracted, recorded in ``doc/psrr.txt``). The code pins that are high follow vdd, as logic on the same supply would.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - 10 kHz (dB)
+     - 100 kHz (dB)
+     - 1 MHz (dB)
+   * - typ
+     - 67
+     - -43.00
+     - -24.05
+     - -15.88
+   * - slow_cold
+     - 62
+     - -43.13
+     - -24.45
+     - -17.52
+   * - slow_hot
+     - 113
+     - -43.16
+     - -24.58
+     - -17.74
+   * - fast_cold
+     - 36
+     - -42.79
+     - -23.84
+     - -14.09
+   * - fast_hot
+     - 69
+     - -42.90
+     - -23.80
+     - -14.25
+
+A ripple of 10 mV on vdd at 100 kHz therefore appears as about 0.6 mV at out relative to vcm, and one at 1 MHz as 1.6 to 2.0 mV.
+
+Linearity
+---------
+
+THD of out for a 100 kHz sine at in, f0 set to 1 MHz, harmonics 2 to 10 over five whole periods (``make thd-amplitude``, extracted, recorded in ``doc/thd_amplitude.txt``). The largest input that holds -40 dBc at every corner is 0.5 V peak, and slow_cold sets that limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Amplitude (V peak)
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - 0.1
+     - -69.62
+     - -66.79
+     - -70.51
+     - -66.67
+     - -70.20
+   * - 0.2
+     - -63.57
+     - -60.52
+     - -64.07
+     - -60.62
+     - -64.11
+   * - 0.3
+     - -59.97
+     - -56.03
+     - -59.35
+     - -57.05
+     - -60.44
+   * - 0.4
+     - -57.34
+     - -49.33
+     - -53.48
+     - -54.49
+     - -57.59
+   * - 0.5
+     - -55.07
+     - -41.13
+     - -45.64
+     - -52.47
+     - -54.53
+   * - 0.6
+     - -52.18
+     - -35.36
+     - -38.83
+     - -50.77
+     - -49.26
+
+THD is given in dBc. The code at each corner is the one nearest 1 MHz (67, 62, 113, 36 and 69).
+
+.. image:: thd_spectrum.png
+   :width: 480
+
+Response and noise
+------------------
+
+.. image:: response.png
+   :width: 480
+
+.. image:: step.png
+   :width: 480
+
+.. image:: noise_density.png
+   :width: 480
+
+The plots are made by ``make plots`` (``benches/datasheet/plot.py``) from the benches response, step, thd and noise_density of ``benches/datasheet/eista_datasheet.toml`` at typ (and slow_hot for the noise density), all extracted. Each plot names its run below its axes. The output noise density is estimated from .noise. It rises toward low frequencies, where flicker noise adds to the thermal floor.
+
+Recovery
+--------
+
+A transient ramps vdd and iref from zero over 10 us with code 64 applied and in held at vcm, each through 1 kohm. The code pins are then switched through 1 kohm with 10 ns edges, from 64 to 255 at 30 us, to 14 at 45 us and back to 64 at 60 us (``make recovery``, extracted, recorded in ``doc/recovery.txt``). Settling is counted from the end of the ramp, or from the code edge, until out stays within 1 mV of its final level. The excursion is the largest distance of out from that level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Power-up (us, mV)
+     - 64 to 255 (us, mV)
+     - 255 to 14 (us, mV)
+     - 14 to 64 (us, mV)
+   * - typ
+     - 2.71, 133.1
+     - 1.63, 30.6
+     - 2.28, 31.8
+     - 1.13, 8.6
+   * - slow_cold
+     - 3.22, 134.5
+     - 1.45, 29.0
+     - 2.01, 29.6
+     - 0.99, 8.3
+   * - slow_hot
+     - 3.39, 152.4
+     - 1.85, 33.1
+     - 2.42, 35.1
+     - 1.30, 9.3
+   * - fast_cold
+     - 2.11, 112.0
+     - 1.44, 28.6
+     - 2.05, 28.6
+     - 0.98, 8.0
+   * - fast_hot
+     - 2.21, 109.0
+     - 1.84, 31.9
+     - 2.57, 34.2
+     - 1.28, 9.1
+
+A code step moves out by up to 35 mV, and a code change during reception costs up to 2.6 us of settling.
+
+Model
+-----
+
+The model (``eista/model.py``) writes the node equations of the biquad with each X port as Z_x = R_x + s L_x, conveyor 2's follower gain g2 and copy gain k, and the delay tau of the copied current through conveyor 2's follower and Z mirror::
+
+   D(s) = (1 + s C1 Z1) (1 + s C2 Z2) - g2 k (1 - s tau) s C2 Z1
+   f0   = 1 / (2 pi sqrt(C1 C2 R1 R2 + (C1 - g2 k C2) L1 + C2 L2 + g2 k tau C2 R1))
+   Q    = sqrt(C1 C2 R1 R2 + ...) / (C1 R1 + C2 R2 - g2 k C2 R1)
+
+The buffer adds its gain and one pole between node b and out. The model bench (``eista/model_bench.py``, bench ``model`` of ``signoff/eista.toml``) simulates the blocks alone at the corner: each conveyor as it is terminated in the core and fed by the DAC (X-port impedance fitted from 100 kHz to 2 MHz, follower gain and copy gain with their phase), the buffer (gain, pole and input capacitance) and one MIM unit. It reads the MIM units and the extracted wiring on nodes a and b from the netlist that signoff hands it. The output noise sums the densities of both X ports, conveyor 2's Z current (with its part that follows the X2 noise voltage), the buffer, the divider and the source resistor, each shaped by its own transfer to out and integrated from 10 kHz to 1 MHz. The same bench then runs the whole filter with the extracted core at the same code.
+
+The model bench of the CI run at code 64 gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f0, model
+     - f0, extracted
+     - Error
+     - Q, model
+     - Q, extracted
+     - Gain at 10 kHz, model
+     - Gain at 10 kHz, extracted
+     - Noise, model
+     - Noise, extracted
+   * - typ
+     - 970.7 kHz
+     - 973.1 kHz
+     - 0.25%
+     - 0.7050
+     - 0.7076
+     - -0.186 dB
+     - -0.211 dB
+     - 85.6 uV
+     - 86.1 uV
+   * - slow_cold
+     - 1.0145 MHz
+     - 1.0140 MHz
+     - 0.05%
+     - 0.7044
+     - 0.7065
+     - -0.201 dB
+     - -0.228 dB
+     - 76.0 uV
+     - 76.4 uV
+   * - slow_hot
+     - 736.7 kHz
+     - 739.5 kHz
+     - 0.38%
+     - 0.7042
+     - 0.7062
+     - -0.200 dB
+     - -0.228 dB
+     - 97.3 uV
+     - 97.9 uV
+   * - fast_cold
+     - 1.3662 MHz
+     - 1.3659 MHz
+     - 0.02%
+     - 0.7057
+     - 0.7093
+     - -0.178 dB
+     - -0.202 dB
+     - 71.4 uV
+     - 71.7 uV
+   * - fast_hot
+     - 952.9 kHz
+     - 956.6 kHz
+     - 0.39%
+     - 0.7050
+     - 0.7082
+     - -0.195 dB
+     - -0.223 dB
+     - 93.4 uV
+     - 94.0 uV
+
+The noise here is at code 64 over 10 kHz to 1 MHz, so it differs a little from the noise row, which sets f0 to 1 MHz first. With the MIM units alone, C1 and C2 would be 2.2% and 2.5% lower at typ and the model would read 2.1% high. The capacitances it counts at typ are 10.261 pF on node a (eight MIM units and 222.3 fF of extracted wiring) and 5.148 pF on node b (four units, 104.7 fF of wiring and 23.8 fF of buffer input).
+
+The planted model fault (the copy legs' drains tied to the rails, k = 0.332) moves q_model to 0.529 and q_sim to 0.533 at typ, and f0 by less than 0.5% (``signoff sim signoff/eista.toml model --corner typ`` on a patched copy). In the CI run it fails row q at every corner (0.532 to 0.534).
+
+Over every used code at every corner the model's f0 stays within 1.43% of the filter's, and its Q within 0.0043 (``make model-codes``, recorded in ``doc/model_codes.txt``). Its error grows at the lowest codes, where the model reads low.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Source
+   * - Core (two conveyors, bias mirrors, MIM array)
+     - 30,301 (132.0 x 229.6 um)
+     - measured on the drawn layout by signoff (``eista_core.area_um2``)
+   * - DAC
+     - about 31,900
+     - estimate, 7,083 um2 of gate area times 4.5
+   * - Divider and its decoupling
+     - about 16,600
+     - estimate, 6,659 um2 of MIM times 1.93 and 840 um2 of rppd times 4.5
+   * - Buffer
+     - about 500
+     - estimate, 112 um2 of gate area times 4.5
+   * - Total
+     - about 79,300
+     - drawn core and estimates
+
+The factors come from the drawn core. Each conveyor cell covers 4.5 times its own gate area (2,272 um2 for 503 um2), and the rest of the core covers 1.93 times its MIM area, trunks included. The DAC, divider and buffer are not drawn.
+
+Verification
+------------
+
+CI runs ``.ci/run``, which installs its packages, runs pytest, the project's rule script for LU.b and wide-line spacing on the core, and ``signoff run`` on both configurations. The CI run took 2 minutes 51 seconds on 8 cores, and both configurations ended SIGNOFF PASS. Three faults are planted by signoff in copies of the project and each must be caught: conveyor 1's zp returned to vdd (row f0_untrimmed_typ), the drains of the conveyor's Y-side copy legs tied to the rails in the schematic and in the layout script (row q), and one C2 unit wired to node a in the layout script (LVS). The longer records named above are make targets outside CI, and each writes its record in ``doc/``.

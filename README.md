@@ -21,7 +21,7 @@ With R1 and R2 the X-port resistances and k the conveyor's copy gain, f0 = 1 / (
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone (`make check`, which runs `signoff run` on `signoff/eista.toml` and `signoff/eista_core.toml` over the five corners of the specification, typ, slow_cold, slow_hot, fast_cold and fast_hot, with ten mismatch samples at typ where a row asks for them). Every row of `signoff/eista.toml` but `rx_law` simulates the extracted core (the netlist of the drawn `eista_core` that signoff extracts from `build/gds/eista_core.gds`) inside the schematic DAC, divider and buffer, so those figures are labelled extracted. The `rx` bench simulates the two conveyors alone on the schematic. `signoff/eista_core.toml` ends SIGNOFF PASS, and `signoff/eista.toml` ends SIGNOFF OPEN, because `model_f0` has no bench yet. The whole of `.ci/run` took 2 minutes 6 seconds on 8 cores.
+The figures below come from one run of `.ci/run` on a clean clone (`make check`, which runs `signoff run` on `signoff/eista.toml` and `signoff/eista_core.toml` over the five corners of the specification, typ, slow_cold, slow_hot, fast_cold and fast_hot, with ten mismatch samples at typ where a row asks for them). Every row of `signoff/eista.toml` but `rx_law` simulates the extracted core (the netlist of the drawn `eista_core` that signoff extracts from `build/gds/eista_core.gds`) inside the schematic DAC, divider and buffer, so those figures are labelled extracted. The `rx` bench simulates the two conveyors alone on the schematic, and the `model` bench compares the model, fed by block simulations at the same corner, with the filter on the extracted core. Both configurations end SIGNOFF PASS. The whole of `.ci/run` took 2 minutes 51 seconds on 8 cores.
 
 | Figure | Limit | Netlist | Worst over corners | Range over corners |
 | --- | --- | --- | --- | --- |
@@ -40,9 +40,9 @@ The figures below come from one run of `.ci/run` on a clean clone (`make check`,
 | THD, 100 mV peak at 100 kHz, f0 at 1 MHz | at most -40 dBc (stretch -50) | extracted | -66.7 dBc (fast_cold) | -70.5 to -66.7 dBc |
 | Output noise, 10 kHz to 1 MHz, from .noise | at most 200 uV rms | extracted | 96.8 uV (slow_hot) | 74.0 to 96.8 uV |
 | Supply current, f0 at 1 MHz (typ) | at most 300 uA | extracted | 134.8 uA | |
-| Model f0 against the transistors | within 2% | | not built | |
+| Model f0 against the filter, code 64 | within 2% | model against extracted | 0.39% (fast_hot) | 0.02 to 0.39% |
 
-The planted faults are caught in the same run. Conveyor 1's zp returned to vdd, in the core's netlist and in its layout script, moves the untrimmed f0 at typ to 1.373 MHz on the extraction. One C2 unit wired to node a in the layout script fails LVS.
+The planted faults are caught in the same run. Conveyor 1's zp returned to vdd, in the core's netlist and in its layout script, moves the untrimmed f0 at typ to 1.373 MHz on the extraction. The drains of the conveyor's Y-side copy legs tied to the rails, in its schematic and in the layout script, drop k to 0.33 and Q to 0.532 to 0.534 at every corner. One C2 unit wired to node a in the layout script fails LVS.
 
 ### Drawn core
 
