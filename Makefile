@@ -33,16 +33,14 @@ layout-png: layout
 	python3 layout/plot_core.py build/gds/eista_core.gds doc/eista_core.png
 
 # datasheet plots in doc/ from the datasheet benches, the core picture among them, committed
-PLOT_CONFIG := benches/datasheet/eista_datasheet.toml
-PLOT_RUNS := build/signoff/eista_datasheet.sim
 plots: netlists layout
-	signoff sim $(PLOT_CONFIG) response --corner typ -j 1
-	signoff sim $(PLOT_CONFIG) step --corner typ -j 1
-	signoff sim $(PLOT_CONFIG) thd --corner typ -j 1
-	signoff sim $(PLOT_CONFIG) noise_density --corner typ,slow_hot -j 1
+	signoff sim $(DATASHEET) response --corner typ -j 1
+	signoff sim $(DATASHEET) step --corner typ -j 1
+	signoff sim $(DATASHEET) thd --corner typ -j 1
+	signoff sim $(DATASHEET) noise_density --corner typ,slow_hot -j 1
 	python3 benches/datasheet/plot.py --layout build/gds/eista_core.gds --into doc \
-	  $(PLOT_RUNS).response/spec/response/typ $(PLOT_RUNS).step/spec/step/typ $(PLOT_RUNS).thd/spec/thd/typ \
-	  $(PLOT_RUNS).noise_density/spec/noise_density/typ $(PLOT_RUNS).noise_density/spec/noise_density/slow_hot
+	  $(DATASHEET_RUNS).response/spec/response/typ $(DATASHEET_RUNS).step/spec/step/typ $(DATASHEET_RUNS).thd/spec/thd/typ \
+	  $(DATASHEET_RUNS).noise_density/spec/noise_density/typ $(DATASHEET_RUNS).noise_density/spec/noise_density/slow_hot
 
 # the filter at typical, outside signoff
 sim: netlists
