@@ -27,8 +27,7 @@ def main(folder, core):
 
     # f0 against code around the nominal code, from the model
     capacitors = model_bench.read_core(cells)
-    sizes = sorted({size for node in capacitors.units.values() for size in node})
-    blocks = model_bench.simulate_blocks(typical, cells, folder, CODES, sizes)
+    blocks = model_bench.simulate_blocks(typical, cells, folder, CODES, capacitors.sizes)
     f0 = np.array([model_bench.filter_model(blocks, capacitors, code).f0_hz() for code in CODES])
     alpha = float(np.polyfit(np.log(CODES), np.log(f0), 1)[0])
 

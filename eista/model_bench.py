@@ -42,6 +42,10 @@ class CoreCapacitors:
     units: dict      # node: {(w, l): count} of cap_cmim units to vss
     wiring_f: dict   # node: every other capacitor on it, to any net
 
+    @property
+    def sizes(self):
+        return sorted({size for node in self.units.values() for size in node})
+
 
 def read_core(path, nodes=("a", "b")):
     """The capacitors on nodes a and b in the definition of eista_core that the netlist holds."""
@@ -374,8 +378,7 @@ def main(argv=None):
     netlist = core_netlist(netlist)
     temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
     capacitors = read_core(netlist)
-    sizes = sorted({size for node in capacitors.units.values() for size in node})
-    blocks = simulate_blocks(header, netlist, folder, codes, sizes)
+    blocks = simulate_blocks(header, netlist, folder, codes, capacitors.sizes)
     simulated, noise_sim = simulate_filter(header, netlist, folder, codes)
 
     filter = filter_model(blocks, capacitors, NOMINAL_CODE)
