@@ -3,7 +3,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
-CELLS := eista_cccii eista_dac eista_vcm eista_buffer
+CELLS := eista_cccii eista_dac eista_vcm eista_buffer eista_ref
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/lvs/eista_cccii.spice
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 

@@ -14,7 +14,7 @@ xdut vdd 0 in b ib1 ib2 eista_core
 
 * output buffer with its own sink, and the adc load
 ibuffer ibuf 0 10u
-xbuffer vdd 0 b out ibuf eista_buffer
+xbuffer vdd 0 b out ibuf 0 eista_buffer
 cload out 0 2p
 
 .save v(b) v(source) v(mid)

@@ -9,6 +9,7 @@ C {iopin.sym} 20 100 0 1 {name=p2 lab=vss}
 C {ipin.sym} 200 0 0 0 {name=p3 lab=in}
 C {opin.sym} 420 -60 0 0 {name=p4 lab=out}
 C {ipin.sym} 20 -80 0 0 {name=p5 lab=ib}
+C {ipin.sym} 460 120 0 0 {name=p6 lab=pd}
 N 20 -200 120 -200 {lab=vdd}
 N 120 -200 320 -200 {lab=vdd}
 N 120 -200 120 -170 {lab=vdd}
@@ -56,3 +57,13 @@ C {sg13g2_pr/cap_cpara.sym} 240 30 0 0 {name=C2 model=cparasitic C=10f spicepref
 T {route from node b} 180 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 380 -30 0 0 {name=C3 model=cparasitic C=40f spiceprefix=X}
 T {follower n-well and route to the adc} 440 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 40 0 0 {name=M4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 480 40 0 0 {name=l1 lab=pd}
+C {lab_pin.sym} 520 10 0 1 {name=l2 lab=out}
+C {lab_pin.sym} 520 70 0 1 {name=l3 lab=vss}
+N 520 40 550 40 {lab=vss}
+C {lab_pin.sym} 550 40 0 1 {name=l4 lab=vss}
+N 460 120 480 120 {lab=pd}
+C {lab_pin.sym} 480 120 0 1 {name=l5 lab=pd}
+T {holds out at vss in power-down, small for its drain load on out} 570 20 0 0 0.2 0.2 {}

@@ -7,10 +7,20 @@ E {}
 C {iopin.sym} -200 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -360 0 0 {name=p2 lab=vss}
 C {opin.sym} -120 -380 0 0 {name=p3 lab=vcm}
+C {ipin.sym} -200 -320 0 0 {name=p4 lab=pd}
+T {power-down switch, opens the string and lets the lower half pull vcm to vss} -360 -560 0 0 0.2 0.2 {}
+T {about 0.4 kohm at ss, 3.0 V, under 0.4% of the upper half, so vcm moves less than 3 mV} -360 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -20 -460 0 0 {name=MSW l=0.5u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X as=5.3p ad=3.8p ps=32.12u pd=21.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -40 -460 0 0 {name=l27 lab=pd}
+C {lab_pin.sym} 0 -490 0 1 {name=l28 lab=vdd}
+C {lab_pin.sym} 0 -430 0 1 {name=l29 lab=string}
+N 0 -460 30 -460 {lab=vdd}
+C {lab_pin.sym} 30 -460 0 1 {name=l30 lab=vdd}
 T {upper half, 4 x 27.4 kohm} 60 -420 0 0 0.2 0.2 {}
 T {w = 1u keeps rppd near its sheet value and matching} 60 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -340 0 0 {name=R1 w=1e-6 l=105e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -370 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 0 -370 0 0 {name=l1 lab=string}
 C {lab_pin.sym} 0 -310 0 0 {name=l2 lab=top1}
 C {sg13g2_pr/rppd.sym} 0 -240 0 0 {name=R2 w=1e-6 l=105e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -270 0 0 {name=l3 lab=top1}

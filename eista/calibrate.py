@@ -16,7 +16,7 @@ from .stepfit import fit_step
 from .trim_bench import F0_AND_Q, ROOT, STEP_RECORD, deck
 
 CODES = (32, 45, 64, 90, 128)
-LEAVES = ("eista_cccii", "eista_dac", "eista_vcm", "eista_buffer")
+LEAVES = ("eista_cccii", "eista_dac", "eista_vcm", "eista_buffer", "eista_ref")
 
 
 def main(folder, core):

@@ -168,11 +168,11 @@ bcombined combined 0 v=v(x2)+{combine:g}*v(iz2)
 
 * buffer on ibuf with the adc load, input held where node b sits
 vbuffer bin 0 dc {{vdd/2}} ac 0
-xbuffer vdd 0 bin out ibuf eista_buffer
+xbuffer vdd 0 bin out ibuf 0 eista_buffer
 cload out 0 2p
 
 * divider and MIM units alone
-xvcm vdd 0 vcm eista_vcm
+xvcm vdd 0 vcm 0 eista_vcm
 vunit unit 0 dc 0 ac 0
 {units}
 

@@ -23,7 +23,7 @@ rsrc src b 22.5k noisy=0
 cb b 0 5p
 vmeas b in 0
 
-xdut vdd vss in out ib eista_buffer
+xdut vdd vss in out ib vss eista_buffer
 
 * adc sampling load
 cload out 0 2p

@@ -5,7 +5,7 @@ eista_vcm block testbench
 .param vdd=3.3
 
 vdd vdd 0 {vdd} ac 1
-xdut vdd 0 vcm eista_vcm
+xdut vdd 0 vcm 0 eista_vcm
 * gate load of the driving stage
 cload vcm 0 100f
 

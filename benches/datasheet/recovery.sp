@@ -32,7 +32,10 @@ xpin7 b7 code_pin n=7
 vin source vcm dc 0
 rsource source in 1k
 cload out 0 2p
-xdut vdd 0 in out vcm iref b0 b1 b2 b3 b4 b5 b6 b7 eista
+* mode pins low: refsel and pd through 1 kohm
+rrefsel refsel 0 1k
+rpd pd 0 1k
+xdut vdd 0 in out vcm iref b0 b1 b2 b3 b4 b5 b6 b7 refsel pd eista
 .save v(out)
 
 .control

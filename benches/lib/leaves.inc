@@ -4,4 +4,5 @@
 .include ../../build/netlist/eista_dac.spice
 .include ../../build/netlist/eista_vcm.spice
 .include ../../build/netlist/eista_buffer.spice
+.include ../../build/netlist/eista_ref.spice
 .include ../../spice/eista_core.spice
