@@ -110,3 +110,33 @@ Model fault first drawn with open drains
 ----------------------------------------
 
 The first form of the planted model fault left the drains of the Y-side copy legs unconnected in the schematic and in the layout script. LVS of the core then failed (20 PMOS devices in the layout against 18 in the schematic), because each copy leg is drawn as two half devices in the common-centroid row, and with their drains open the two halves no longer merge into one parallel device. The fault now ties the drains to the rail tracks that the same rows already reach (vdd for MPL3, vss for MNL3), in both views, and LVS of the patched copy matches.
+
+Reference drift with rppd alone
+-------------------------------
+
+With the reference's resistor all rppd (about 10.6 kohm, +170 ppm/K), f0 at code 64 with refsel high still fell with temperature, by +3.5% at -40 C and -1.7% at 85 C against 27 C (typical process, 3.3 V, schematic). The gain of the pair devices falls faster than the constant-gm loop predicts in moderate inversion, and the PMOS pair follows the reference only through the ratio of the carrier mobilities. A section of rhigh (-2300 ppm/K) in series gives the resistor a negative coefficient. With 1.7 um of rhigh beside 30 um of rppd, f0 stays within +0.7% and -0.1% over the range at typical, +1.2% at ff and +0.8% at ss (3.3 V).
+
+Reference started without its injector
+---------------------------------------
+
+With the start-up injector's gate tied to vss, the reference still started on the supply ramp and the start-up row was met, so the planted start-up fault would have gone uncaught. The PMOS gate line was held near vss by its wiring and junction capacitance while vdd rose, which turned the mirror on. A 10u/10u PMOS capacitor from the gate line to vdd now makes it follow the supply, and a 10u/10u NMOS capacitor holds the NMOS gate line at vss. Both also filter the gate lines. The zero-current state then holds for the whole 30 us window without the injector, at every corner.
+
+Start-up sense node kicked above vdd
+------------------------------------
+
+The first start-up pull-up was one 0.5u/40u PMOS with its gate on the enable. With the injector's gate tied off, the sense node kept only junction capacitance, and the enable's edge at pd high coupled through the long gate and lifted sense to 4.1 V. The transient then stopped with a time step too small at that edge. The pull-up is now a small enable PMOS at vdd in series with a long PMOS whose gate is on vss, so no switching gate faces the sense node.
+
+Open loop branch floating at cold corners
+-----------------------------------------
+
+The series switch alone left the NMOS side of the opened branch (cn and gn) floating at about 0.2 V. At slow_cold and fast_cold, with the start-up fault planted, the pd edge then stopped the transient with a time step too small, which signoff counts as a crash and not as a catch. MSC now holds cn, and through RN the NMOS gate line, at vss while the block is off. The injector is gated off at the same time, so the pull-down never fights it.
+
+iref pin leaking through the open gate in power-down
+----------------------------------------------------
+
+The iref pin first reached the DAC through a transmission gate. With the path open and the bench's source still driving the pin, the pin rose above vdd until the PMOS half of the gate, whose gate sits at vdd, turned on and passed the whole 10 uA into the DAC input. With refsel high the DAC then took 19.9 uA in place of 10 uA, and in power-down the current ran to vss through the DAC input's pull-down (``make block-eista_ref``). The pin now passes through an NMOS switch alone, which conducts well at the DAC diode's 1.0 to 1.1 V, and a PMOS clamp with its gate at vdd returns a driven current to vdd once the pin rises about 0.5 V above it. Power-down then draws 2.2 nA at most with iref driven, at both levels of refsel (row ``pd_current``).
+
+Operating point of the whole filter with the reference on
+--------------------------------------------------------
+
+With refsel high the operating point of the whole filter failed at ss, 3.3 V and 55 C (gmin and source stepping both failed). Newton's method converges there with more iterations, so the testbench fixture sets itl1=1000. The reference alone converged at the same point.
