@@ -137,6 +137,6 @@ iref pin leaking through the open gate in power-down
 The iref pin first reached the DAC through a transmission gate. With the path open and the bench's source still driving the pin, the pin rose above vdd until the PMOS half of the gate, whose gate sits at vdd, turned on and passed the whole 10 uA into the DAC input. With refsel high the DAC then took 19.9 uA in place of 10 uA, and in power-down the current ran to vss through the DAC input's pull-down (``make block-eista_ref``). The pin now passes through an NMOS switch alone, which conducts well at the DAC diode's 1.0 to 1.1 V, and a PMOS clamp with its gate at vdd returns a driven current to vdd once the pin rises about 0.5 V above it. Power-down then draws 2.2 nA at most with iref driven, at both levels of refsel (row ``pd_current``).
 
 Operating point of the whole filter with the reference on
---------------------------------------------------------
+---------------------------------------------------------
 
 With refsel high the operating point of the whole filter failed at ss, 3.3 V and 55 C (gmin and source stepping both failed). Newton's method converges there with more iterations, so the testbench fixture sets itl1=1000. The reference alone converged at the same point.
