@@ -8,7 +8,7 @@ EISTA is a second-order low-pass filter for the low-IF receiver of a sub-GHz rad
 
 The drawn core (the two conveyors, their bias mirrors and the 4 x 4 MIM array) is drawn by one Magic script. The DAC, the divider and the buffer are schematics. EISTA holds no logic, so there is no logic bench, logic model or digital flow.
 
-Every figure below names its netlist and the run that made it. *Extracted* means the extraction of the drawn core inside the schematic DAC, divider and buffer, *schematic* means schematics alone, and *model* means the Python model of ``eista/model.py`` fed by block simulations at the same corner. signoff's own tables call the extracted runs schematic, because the DAC, divider and buffer in them are schematics. The CI run is one ``.ci/run`` on a clean clone (``make check``, which ends in ``signoff run`` on ``signoff/eista.toml`` and ``signoff/eista_core.toml``).
+Every figure below names its netlist and the run that made it. Every run of the whole filter simulates the extraction of the drawn core inside the schematic DAC, divider and buffer, and its netlist is given as *extracted core, schematic DAC, divider and buffer*. *Extracted core, schematic buffer on node b* is the core bench, which drives the core without the DAC and divider, *schematic* means schematics alone, and *model* means the Python model of ``eista/model.py`` fed by block simulations at the same corner. signoff's own tables call the runs of the whole filter schematic, because the DAC, divider and buffer in them are schematics. The CI run is one ``.ci/run`` on a clean clone of commit 8d4928a (``make check``, which ends in ``signoff run`` on ``signoff/eista.toml`` and ``signoff/eista_core.toml``).
 
 Ports
 -----
@@ -28,7 +28,7 @@ Ports
      - signal around vcm, 100 mV peak nominal, from a source of 1 kohm
    * - out
      - output
-     - buffered output into a 2 pF ADC sampling load, about 0.69 V above vcm
+     - buffered output into a 2 pF ADC sampling load. Its DC level lies 560 to 808 mV above vcm over the corners, with a sigma of 8 mV over 30 mismatch samples at typ (``make offset``, recorded in ``doc/offset.txt``)
    * - vcm
      - output
      - vdd/2 signal ground for the driving stage, for capacitive or gate loads only
@@ -59,7 +59,7 @@ Operating conditions
    * - Load at out
      - 2 pF
    * - Input amplitude for THD of at most -40 dBc at every corner
-     - up to 0.5 V peak at 100 kHz
+     - up to 0.4 V peak at 100 kHz
    * - Trim codes
      - 14 to 255, nominal 64
 
@@ -68,7 +68,7 @@ The sign-off corners are typ (tt, 3.3 V, 27 C), slow_cold (ss, wcs resistors and
 Characteristics
 ---------------
 
-Each row of the specification, from the CI run. The margin is the distance from the worst figure to its limit.
+Each row of the specification, from the CI run. The margin is the distance from the worst figure to its limit. f0 and Q are taken at node b, ahead of the buffer. f0 is the frequency at which the phase of v(b) against the source is -90 degrees, and Q is the gain from the source to node b at f0 over the gain at 10 kHz. The passband gain and the stopband attenuation are taken at out. The ac bench also prints the -3 dB frequency of out as f3db_hz, but no record keeps that figure, so none is given here. The nearest code by search is the used code whose f0 lies nearest 1 MHz, found by bisection over ac runs (``benches/lib/search.inc``). It is not the trimmed code, which only the trim bench gives.
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +90,7 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 123.1 kHz
      - typ
      - typ only
-     - extracted
+     - extracted core, schematic DAC, divider and buffer
      - ac
    * - Passband gain
      - 10 kHz, source to out, code 64
@@ -99,7 +99,7 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 0.70 dB
      - fast_cold
      - -0.23 to -0.20 dB
-     - extracted
+     - extracted core, schematic DAC, divider and buffer
      - ac
    * - Stopband attenuation
      - 10 MHz against 10 kHz, code 64
@@ -108,7 +108,7 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 4.9 dB
      - fast_cold
      - 34.9 to 45.9 dB
-     - extracted
+     - extracted core, schematic DAC, divider and buffer
      - ac
    * - f0, trimmed
      - one step at code 64, then the trim
@@ -117,7 +117,7 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 24.1 kHz
      - fast_cold
      - 996.7 kHz to 1.0059 MHz
-     - extracted
+     - extracted core, schematic DAC, divider and buffer
      - trim
    * - f0, trimmed, mismatch
      - 10 samples at typ
@@ -126,7 +126,7 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 26.8 kHz
      - sample 2
      - 998.1 kHz to 1.0032 MHz
-     - extracted
+     - extracted core, schematic DAC, divider and buffer
      - trim
    * - f0 at the lowest used code
      - code 14
@@ -135,7 +135,7 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 109.7 kHz
      - fast_cold
      - 302.7 to 590.3 kHz
-     - extracted
+     - extracted core, schematic DAC, divider and buffer
      - range
    * - f0 at full scale
      - code 255
@@ -144,7 +144,7 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 100.9 kHz
      - slow_hot
      - 1.501 to 2.735 MHz
-     - extracted
+     - extracted core, schematic DAC, divider and buffer
      - range
    * - R_x law
      - slope of log R_x against log bias, codes 14 to 255
@@ -162,7 +162,7 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 0.068
      - fast_cold
      - 0.7055 to 0.7096
-     - extracted
+     - extracted core, schematic DAC, divider and buffer
      - trim
    * - Q, mismatch
      - trimmed code, 10 samples at typ
@@ -171,7 +171,7 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 0.061
      - sample 10
      - 0.6974 to 0.7119
-     - extracted
+     - extracted core, schematic DAC, divider and buffer
      - trim
    * - Q of the core alone
      - 10 uA per bias pin, buffer on node b
@@ -180,7 +180,7 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 0.068
      - fast_cold
      - 0.7065 to 0.7099
-     - extracted
+     - extracted core, schematic buffer on node b
      - core
    * - Step overshoot
      - codes 14 and 255
@@ -189,16 +189,16 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 5.68%
      - fast_cold
      - 4.00 to 4.32%
-     - extracted
+     - extracted core, schematic DAC, divider and buffer
      - step
    * - THD
-     - 100 mV peak at 100 kHz, f0 at 1 MHz
+     - 100 mV peak at 100 kHz, f0 at 1 MHz, nearest code by search
      - at most -40 dBc
      - -66.7 dBc
      - 26.7 dB
      - fast_cold
      - -70.5 to -66.7 dBc
-     - extracted
+     - extracted core, schematic DAC, divider and buffer
      - thd
    * - THD, stretch
      - same
@@ -207,25 +207,25 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 16.7 dB
      - fast_cold
      - -70.5 to -66.7 dBc
-     - extracted
+     - extracted core, schematic DAC, divider and buffer
      - thd
    * - Output noise
-     - 10 kHz to 1 MHz, f0 at 1 MHz, from .noise
+     - 10 kHz to 1 MHz, f0 at 1 MHz, nearest code by search, from .noise
      - at most 200 uV rms
      - 96.8 uV
      - 103.2 uV
      - slow_hot
      - 74.0 to 96.8 uV
-     - extracted
+     - extracted core, schematic DAC, divider and buffer
      - noise
    * - Supply current
-     - f0 at 1 MHz, typ
+     - f0 at 1 MHz, nearest code by search, typ
      - at most 300 uA
      - 134.8 uA
      - 165.2 uA
      - typ
      - typ only
-     - extracted
+     - extracted core, schematic DAC, divider and buffer
      - idd
    * - Model f0 against the filter
      - code 64
@@ -234,7 +234,7 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 1.61%
      - fast_hot
      - 0.02 to 0.39%
-     - model against extracted
+     - model against extracted core, schematic DAC, divider and buffer
      - model
 
 Every row is from ``signoff/eista.toml`` except Q of the core alone, which is the row ``core_q`` of ``signoff/eista_core.toml``. Both configurations ended SIGNOFF PASS in the CI run. The R_x law is measured on the schematic conveyors as they are terminated in the core, fed by the DAC, because the extracted core is flat and its conveyors can't be driven alone.
@@ -242,9 +242,9 @@ Every row is from ``signoff/eista.toml`` except Q of the core alone, which is th
 Trim
 ----
 
-The trim procedure (``eista/trim.py``) fits a second-order step response to one step at out taken at code 64, divides the fitted f0 by FIT_TO_PHASE = 1.0065 and picks the used code nearest 1 MHz by f0 proportional to code^ALPHA, with ALPHA = 0.5436. ALPHA comes from the model at typ over codes 32 to 128, and FIT_TO_PHASE from the filter with the extracted core at typ, both written into ``eista/constants.py`` by ``make calibrate``. The filter itself gives ALPHA = 0.5392 over the same codes, and the two values pick the same code at typ.
+The trim procedure (``eista/trim.py``) fits a second-order step response to one step at out taken at code 64, divides the fitted f0 by FIT_TO_PHASE = 1.0065 and picks the used code nearest 1 MHz by f0 proportional to code^ALPHA, with ALPHA = 0.5436. ALPHA comes from the model at typ over codes 32 to 128, and FIT_TO_PHASE from the filter with the extracted core at typ, both written into ``eista/constants.py`` by ``make calibrate``. The filter itself gave ALPHA = 0.5392 over the same codes in the earlier ``make calibrate`` run that fitted the filter rather than the model (Design notes, section Trim constants on the extracted core). The same fit to the filter's f0 at codes 32, 45, 64, 90 and 128 at typ in ``doc/model_codes.txt`` (``make model-codes``) gives 0.5392 as well, and 0.5436 for the model. The two values pick the same code at typ.
 
-f0 error before and after trim at each corner, from the trim bench of the CI run (extracted):
+f0 error before and after trim at each corner, from the trim bench of the CI run (extracted core, schematic DAC, divider and buffer):
 
 .. list-table::
    :header-rows: 1
@@ -294,9 +294,9 @@ f0 error before and after trim at each corner, from the trim bench of the CI run
 
 The untrimmed f0 at code 64 thus spreads from 739.5 kHz to 1.3659 MHz over the corners, a ratio of 1.85, from process and temperature in about equal parts (1.35 from slow to fast at -40 C, 1.37 from -40 to 85 C at slow). The ten mismatch samples of the CI run at typ spread it from 968.4 to 977.6 kHz.
 
-Over 100 fixed-seed mismatch samples at typ (``make trim-mismatch``, extracted, recorded in ``doc/trim_mismatch.txt``), the untrimmed f0 at code 64 is 973.1 kHz on average with a sigma of 12.3 kHz (943.9 kHz to 1.0046 MHz). The trim picks codes 64 to 71, and the trimmed f0 is 999.7 kHz on average with a sigma of 2.4 kHz (995.8 kHz to 1.0046 MHz). Q at the trimmed code is 0.7075 on average with a sigma of 0.0043 (0.6929 to 0.7178).
+Over 100 fixed-seed mismatch samples at typ (``make trim-mismatch``, extracted core, schematic DAC, divider and buffer, recorded in ``doc/trim_mismatch.txt``), the untrimmed f0 at code 64 is 973.1 kHz on average with a sigma of 12.3 kHz (943.9 kHz to 1.0046 MHz). The trim picks codes 64 to 71, and the trimmed f0 is 999.7 kHz on average with a sigma of 2.4 kHz (995.8 kHz to 1.0046 MHz). Q at the trimmed code is 0.7075 on average with a sigma of 0.0043 (0.6929 to 0.7178).
 
-The trim does not touch the output offset. With in held at vcm through 1 kohm and code 64, 30 fixed-seed mismatch samples at typ give the offsets below (``make offset``, extracted, recorded in ``doc/offset.txt``). out sits one source-follower Vsg above node b, so its offset from vcm is mostly that level shift.
+The trim does not touch the output offset. With in held at vcm through 1 kohm and code 64, 30 fixed-seed mismatch samples at typ give the offsets below (``make offset``, extracted core, schematic DAC, divider and buffer, recorded in ``doc/offset.txt``). out sits one source-follower Vsg above node b, so its offset from vcm is mostly that level shift.
 
 .. list-table::
    :header-rows: 1
@@ -320,13 +320,13 @@ The trim does not touch the output offset. With in held at vcm through 1 kohm an
 Drift and trimming again
 ------------------------
 
-The DAC copies a constant iref, so f0 at a fixed code follows the mobility of the pair devices over temperature. The table below gives f0 at code 64, typical process and 3.3 V (``make drift``, the model bench at each temperature, recorded in ``doc/drift.txt``).
+The DAC copies a constant iref, so f0 at a fixed code follows the mobility of the pair devices over temperature. The table below gives f0 at code 64, typical process and 3.3 V (``make drift``, the model bench at each temperature, recorded in ``doc/drift.txt``). The filter column is the extracted core with the schematic DAC, divider and buffer.
 
 .. list-table::
    :header-rows: 1
 
    * - Temperature (C)
-     - f0, extracted (kHz)
+     - f0, filter (kHz)
      - f0, model (kHz)
    * - -40
      - 1171.3
@@ -355,15 +355,15 @@ Near 27 C f0 falls by about 2.5 kHz (0.25%) per degree. The trimmed f0 lies with
 Power and supply rejection
 --------------------------
 
-The supply current is 134.8 uA at typ, 3.3 V and 27 C with f0 trimmed to 1 MHz (code 67, bench idd of the CI run, extracted), against the specification's 300 uA. The testbench draws iref (10 uA) from vdd as well, so it is included.
+The supply current is 134.8 uA at typ, 3.3 V and 27 C with f0 set to 1 MHz at the nearest code by search (code 67, bench idd of the CI run, extracted core, schematic DAC, divider and buffer), against the specification's 300 uA. The testbench draws iref (10 uA) from vdd as well, so it is included.
 
-Supply rejection is given at out relative to vcm, with 1 V of ripple on vdd, in held at vcm through 1 kohm and f0 set to 1 MHz (``make psrr``, extracted, recorded in ``doc/psrr.txt``). The code pins that are high follow vdd, as logic on the same supply would.
+Supply rejection is given at out relative to vcm, with 1 V of ripple on vdd, in held at vcm through 1 kohm and f0 set to 1 MHz at the nearest code by search (``make psrr``, extracted core, schematic DAC, divider and buffer, recorded in ``doc/psrr.txt``). The code pins that are high follow vdd, as logic on the same supply would.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Code
+     - Nearest code by search
      - 10 kHz (dB)
      - 100 kHz (dB)
      - 1 MHz (dB)
@@ -393,12 +393,12 @@ Supply rejection is given at out relative to vcm, with 1 V of ripple on vdd, in 
      - -23.80
      - -14.25
 
-A ripple of 10 mV on vdd at 100 kHz therefore appears as about 0.6 mV at out relative to vcm, and one at 1 MHz as 1.6 to 2.0 mV.
+A ripple of 10 mV on vdd at 100 kHz therefore appears as about 0.6 mV at out relative to vcm, and one at 1 MHz as 1.3 to 2.0 mV.
 
 Linearity
 ---------
 
-THD of out for a 100 kHz sine at in, f0 set to 1 MHz, harmonics 2 to 10 over five whole periods (``make thd-amplitude``, extracted, recorded in ``doc/thd_amplitude.txt``). The largest input that holds -40 dBc at every corner is 0.5 V peak, and slow_cold sets that limit.
+THD of out for a 100 kHz sine from the source, fed to in through 1 kohm, f0 set to 1 MHz at the nearest code by search, harmonics 2 to 10 over five whole periods (``make thd-amplitude``, extracted core, schematic DAC, divider and buffer, recorded in ``doc/thd_amplitude.txt``). The input is rated at 0.4 V peak, where the worst THD is -49.33 dBc (slow_cold), 9.3 dB inside the -40 dBc limit. The largest level tested that holds -40 dBc at every corner is 0.5 V peak, with a margin of only 1.1 dB at slow_cold (-41.13 dBc). At slow_cold out sits highest, 808 mV above vcm on a 3.0 V supply (see the offset table), so the signal peaks take the buffer's current source out of saturation. THD there falls from -49.33 dBc at 0.4 V to -35.36 dBc at 0.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -446,7 +446,7 @@ THD of out for a 100 kHz sine at in, f0 set to 1 MHz, harmonics 2 to 10 over fiv
      - -50.77
      - -49.26
 
-THD is given in dBc. The code at each corner is the one nearest 1 MHz (67, 62, 113, 36 and 69).
+THD is given in dBc. The code at each corner is the nearest code by search (67, 62, 113, 36 and 69). At slow_hot it is one above the trimmed code (112).
 
 .. image:: thd_spectrum.png
    :width: 480
@@ -463,12 +463,12 @@ Response and noise
 .. image:: noise_density.png
    :width: 480
 
-The plots are made by ``make plots`` (``benches/datasheet/plot.py``) from the benches response, step, thd and noise_density of ``benches/datasheet/eista_datasheet.toml`` at typ (and slow_hot for the noise density), all extracted. Each plot names its run below its axes. The output noise density is estimated from .noise. It rises toward low frequencies, where flicker noise adds to the thermal floor.
+The plots are made by ``make plots`` (``benches/datasheet/plot.py``) from the benches response, step, thd and noise_density of ``benches/datasheet/eista_datasheet.toml`` at typ (and slow_hot for the noise density), all with the extracted core and the schematic DAC, divider and buffer. Each plot names its run below its axes. The output noise density is estimated from .noise. It rises toward low frequencies, where flicker noise adds to the thermal floor.
 
 Recovery
 --------
 
-A transient ramps vdd and iref from zero over 10 us with code 64 applied and in held at vcm, each through 1 kohm. The code pins are then switched through 1 kohm with 10 ns edges, from 64 to 255 at 30 us, to 14 at 45 us and back to 64 at 60 us (``make recovery``, extracted, recorded in ``doc/recovery.txt``). Settling is counted from the end of the ramp, or from the code edge, until out stays within 1 mV of its final level. The excursion is the largest distance of out from that level.
+A transient ramps vdd and iref from zero over 10 us with code 64 applied and in held at vcm, each through 1 kohm. The code pins are then switched through 1 kohm with 10 ns edges, from 64 to 255 at 30 us, to 14 at 45 us and back to 64 at 60 us (``make recovery``, extracted core, schematic DAC, divider and buffer, recorded in ``doc/recovery.txt``). Settling is counted from the end of the ramp, or from the code edge, until out stays within 1 mV of its final level. The excursion is the largest distance of out from that level.
 
 .. list-table::
    :header-rows: 1
@@ -517,21 +517,21 @@ The model (``eista/model.py``) writes the node equations of the biquad with each
 
 The buffer adds its gain and one pole between node b and out. The model bench (``eista/model_bench.py``, bench ``model`` of ``signoff/eista.toml``) simulates the blocks alone at the corner: each conveyor as it is terminated in the core and fed by the DAC (X-port impedance fitted from 100 kHz to 2 MHz, follower gain and copy gain with their phase), the buffer (gain, pole and input capacitance) and one MIM unit. It reads the MIM units and the extracted wiring on nodes a and b from the netlist that signoff hands it. The output noise sums the densities of both X ports, conveyor 2's Z current (with its part that follows the X2 noise voltage), the buffer, the divider and the source resistor, each shaped by its own transfer to out and integrated from 10 kHz to 1 MHz. The same bench then runs the whole filter with the extracted core at the same code.
 
-The model bench of the CI run at code 64 gives:
+The model bench of the CI run at code 64 gives the figures below. The filter columns are the whole filter with the extracted core and the schematic DAC, divider and buffer.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - f0, model
-     - f0, extracted
+     - f0, filter
      - Error
      - Q, model
-     - Q, extracted
+     - Q, filter
      - Gain at 10 kHz, model
-     - Gain at 10 kHz, extracted
+     - Gain at 10 kHz, filter
      - Noise, model
-     - Noise, extracted
+     - Noise, filter
    * - typ
      - 970.7 kHz
      - 973.1 kHz
@@ -583,9 +583,9 @@ The model bench of the CI run at code 64 gives:
      - 93.4 uV
      - 94.0 uV
 
-The noise here is at code 64 over 10 kHz to 1 MHz, so it differs a little from the noise row, which sets f0 to 1 MHz first. With the MIM units alone, C1 and C2 would be 2.2% and 2.5% lower at typ and the model would read 2.1% high. The capacitances it counts at typ are 10.261 pF on node a (eight MIM units and 222.3 fF of extracted wiring) and 5.148 pF on node b (four units, 104.7 fF of wiring and 23.8 fF of buffer input).
+The noise here is at code 64 over 10 kHz to 1 MHz, so it differs a little from the noise row, which first sets f0 to 1 MHz at the nearest code by search. With the MIM units alone, C1 and C2 would be 2.2% and 2.5% lower at typ and the model would read 2.1% high. The capacitances it counts at typ are 10.261 pF on node a (eight MIM units and 222.3 fF of extracted wiring) and 5.148 pF on node b (four units, 104.7 fF of wiring and 23.8 fF of buffer input).
 
-The planted model fault (the copy legs' drains tied to the rails, k = 0.332) moves q_model to 0.529 and q_sim to 0.533 at typ, and f0 by less than 0.5% (``signoff sim signoff/eista.toml model --corner typ`` on a patched copy). In the CI run it fails row q at every corner (0.532 to 0.534).
+The planted model fault (the copy legs' drains tied to the rails, k = 0.332) moves q_model to 0.529 and q_sim to 0.533 at typ, and f0 by about 0.5%, from 970.7 to 975.2 kHz in the model and from 973.1 to 978.0 kHz on the filter (``signoff sim signoff/eista.toml model --corner typ`` on a patched copy, tabled in the Design review, section Model fault). In the CI run it fails row q at every corner (0.532 to 0.534).
 
 Over every used code at every corner the model's f0 stays within 1.43% of the filter's, and its Q within 0.0043 (``make model-codes``, recorded in ``doc/model_codes.txt``). Its error grows at the lowest codes, where the model reads low.
 
@@ -614,9 +614,9 @@ Area
      - about 79,300
      - drawn core and estimates
 
-The factors come from the drawn core. Each conveyor cell covers 4.5 times its own gate area (2,272 um2 for 503 um2), and the rest of the core covers 1.93 times its MIM area, trunks included. The DAC, divider and buffer are not drawn.
+The factors are estimates taken from the drawn core. Each conveyor cell covers 4.5 times its own gate area. Its 2,272 um2 is the bounding box of the cell eista_cccii in the GDS that ``make layout`` writes, and its 503 um2 of gate is the sum of W x L over the devices of its schematic. The rest of the core covers 1.93 times its MIM area, trunks included. The DAC, divider and buffer are not drawn.
 
 Verification
 ------------
 
-CI runs ``.ci/run``, which installs its packages, runs pytest, the project's rule script for LU.b and wide-line spacing on the core, and ``signoff run`` on both configurations. The CI run took 2 minutes 51 seconds on 8 cores, and both configurations ended SIGNOFF PASS. Three faults are planted by signoff in copies of the project and each must be caught: conveyor 1's zp returned to vdd (row f0_untrimmed_typ), the drains of the conveyor's Y-side copy legs tied to the rails in the schematic and in the layout script (row q), and one C2 unit wired to node a in the layout script (LVS). The longer records named above are make targets outside CI, and each writes its record in ``doc/``.
+CI runs ``.ci/run``, which installs its packages, runs pytest, the project's rule script for LU.b and wide-line spacing on the core, and ``signoff run`` on both configurations. The run on commit 8d4928a took 2 minutes 51 seconds on 8 cores, and both configurations ended SIGNOFF PASS. Three faults are planted by signoff in copies of the project and each must be caught: conveyor 1's zp returned to vdd (row f0_untrimmed_typ), the drains of the conveyor's Y-side copy legs tied to the rails in the schematic and in the layout script (row q), and one C2 unit wired to node a in the layout script (LVS). The longer records named above are make targets outside CI, and each writes its record in ``doc/``.

@@ -21,28 +21,30 @@ With R1 and R2 the X-port resistances and k the conveyor's copy gain, f0 = 1 / (
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone (`make check`, which runs `signoff run` on `signoff/eista.toml` and `signoff/eista_core.toml` over the five corners of the specification, typ, slow_cold, slow_hot, fast_cold and fast_hot, with ten mismatch samples at typ where a row asks for them). Every row of `signoff/eista.toml` but `rx_law` simulates the extracted core (the netlist of the drawn `eista_core` that signoff extracts from `build/gds/eista_core.gds`) inside the schematic DAC, divider and buffer, so those figures are labelled extracted. The `rx` bench simulates the two conveyors alone on the schematic, and the `model` bench compares the model, fed by block simulations at the same corner, with the filter on the extracted core. Both configurations end SIGNOFF PASS. The whole of `.ci/run` took 2 minutes 51 seconds on 8 cores.
+The figures below come from one run of `.ci/run` on a clean clone of commit 8d4928a (`make check`, which runs `signoff run` on `signoff/eista.toml` and `signoff/eista_core.toml` over the five corners of the specification, typ, slow_cold, slow_hot, fast_cold and fast_hot, with ten mismatch samples at typ where a row asks for them). Every row of `signoff/eista.toml` but `rx_law` simulates the extracted core (the netlist of the drawn `eista_core` that signoff extracts from `build/gds/eista_core.gds`) inside the schematic DAC, divider and buffer, so their netlist is given as extracted core, schematic DAC, divider and buffer. The `rx` bench simulates the two conveyors alone on the schematic, and the `model` bench compares the model, fed by block simulations at the same corner, with the filter on the extracted core. Both configurations end SIGNOFF PASS. The run on commit 8d4928a took 2 minutes 51 seconds on 8 cores for the whole of `.ci/run`.
+
+f0 and Q are taken at node b, ahead of the buffer. f0 is the frequency at which the phase of v(b) against the source is -90 degrees, and Q is the gain from the source to node b at f0 over the gain at 10 kHz. The passband gain and the attenuation are taken at out. The `ac` bench also prints the -3 dB frequency of out as f3db_hz, but no record keeps that figure, so none is given here. The THD, noise and supply current rows set f0 to 1 MHz at the nearest code by search (a bisection over ac runs in `benches/lib/search.inc`), not at a trimmed code.
 
 | Figure | Limit | Netlist | Worst over corners | Range over corners |
 | --- | --- | --- | --- | --- |
-| f0 at code 64, untrimmed (typ) | 0.85 to 1.15 MHz | extracted | 973.1 kHz | |
-| f0 after trim | 0.97 to 1.03 MHz | extracted | 1.0059 MHz (fast_cold) | 996.7 kHz to 1.0059 MHz |
-| f0 after trim, 10 mismatch samples | 0.97 to 1.03 MHz | extracted | 1.0032 MHz | 998.1 kHz to 1.0032 MHz |
-| Q at the trimmed code | 0.636 to 0.778 | extracted | 0.710 (fast_cold) | 0.706 to 0.710 |
-| Q, 10 mismatch samples | 0.636 to 0.778 | extracted | 0.697 | 0.697 to 0.712 |
-| Q of the core alone (`core` bench) | 0.636 to 0.778 | extracted | 0.710 (fast_cold) | 0.707 to 0.710 |
-| f0 at code 14 | at most 700 kHz | extracted | 590 kHz (fast_cold) | 303 to 590 kHz |
-| f0 at code 255 | at least 1.4 MHz | extracted | 1.501 MHz (slow_hot) | 1.501 to 2.735 MHz |
+| f0 at code 64, untrimmed (typ) | 0.85 to 1.15 MHz | extracted core, schematic DAC, divider and buffer | 973.1 kHz | |
+| f0 after trim | 0.97 to 1.03 MHz | extracted core, schematic DAC, divider and buffer | 1.0059 MHz (fast_cold) | 996.7 kHz to 1.0059 MHz |
+| f0 after trim, 10 mismatch samples | 0.97 to 1.03 MHz | extracted core, schematic DAC, divider and buffer | 1.0032 MHz | 998.1 kHz to 1.0032 MHz |
+| Q at the trimmed code | 0.636 to 0.778 | extracted core, schematic DAC, divider and buffer | 0.710 (fast_cold) | 0.706 to 0.710 |
+| Q, 10 mismatch samples | 0.636 to 0.778 | extracted core, schematic DAC, divider and buffer | 0.697 | 0.697 to 0.712 |
+| Q of the core alone (`core` bench) | 0.636 to 0.778 | extracted core, schematic buffer on node b | 0.710 (fast_cold) | 0.707 to 0.710 |
+| f0 at code 14 | at most 700 kHz | extracted core, schematic DAC, divider and buffer | 590 kHz (fast_cold) | 303 to 590 kHz |
+| f0 at code 255 | at least 1.4 MHz | extracted core, schematic DAC, divider and buffer | 1.501 MHz (slow_hot) | 1.501 to 2.735 MHz |
 | Slope of log R_x against log bias | -0.6 to -0.4 | schematic | -0.563 (fast_hot) | -0.563 to -0.531 |
-| Passband gain at 10 kHz | -2 to 0.5 dB | extracted | -0.20 dB | -0.23 to -0.20 dB |
-| Attenuation at 10 MHz | at least 30 dB | extracted | 34.9 dB (fast_cold) | 34.9 to 45.9 dB |
-| Step overshoot, codes 14 and 255 | at most 10% | extracted | 4.32% (fast_cold) | 4.00 to 4.32% |
-| THD, 100 mV peak at 100 kHz, f0 at 1 MHz | at most -40 dBc (stretch -50) | extracted | -66.7 dBc (fast_cold) | -70.5 to -66.7 dBc |
-| Output noise, 10 kHz to 1 MHz, from .noise | at most 200 uV rms | extracted | 96.8 uV (slow_hot) | 74.0 to 96.8 uV |
-| Supply current, f0 at 1 MHz (typ) | at most 300 uA | extracted | 134.8 uA | |
-| Model f0 against the filter, code 64 | within 2% | model against extracted | 0.39% (fast_hot) | 0.02 to 0.39% |
+| Passband gain at 10 kHz | -2 to 0.5 dB | extracted core, schematic DAC, divider and buffer | -0.20 dB | -0.23 to -0.20 dB |
+| Attenuation at 10 MHz | at least 30 dB | extracted core, schematic DAC, divider and buffer | 34.9 dB (fast_cold) | 34.9 to 45.9 dB |
+| Step overshoot, codes 14 and 255 | at most 10% | extracted core, schematic DAC, divider and buffer | 4.32% (fast_cold) | 4.00 to 4.32% |
+| THD, 100 mV peak at 100 kHz, f0 at 1 MHz, nearest code by search | at most -40 dBc (stretch -50) | extracted core, schematic DAC, divider and buffer | -66.7 dBc (fast_cold) | -70.5 to -66.7 dBc |
+| Output noise, 10 kHz to 1 MHz, f0 at 1 MHz, nearest code by search, from .noise | at most 200 uV rms | extracted core, schematic DAC, divider and buffer | 96.8 uV (slow_hot) | 74.0 to 96.8 uV |
+| Supply current, f0 at 1 MHz, nearest code by search (typ) | at most 300 uA | extracted core, schematic DAC, divider and buffer | 134.8 uA | |
+| Model f0 against the filter, code 64 | within 2% | model against extracted core, schematic DAC, divider and buffer | 0.39% (fast_hot) | 0.02 to 0.39% |
 
-The planted faults are caught in the same run. Conveyor 1's zp returned to vdd, in the core's netlist and in its layout script, moves the untrimmed f0 at typ to 1.373 MHz on the extraction. The drains of the conveyor's Y-side copy legs tied to the rails, in its schematic and in the layout script, drop k to 0.33 and Q to 0.532 to 0.534 at every corner. One C2 unit wired to node a in the layout script fails LVS.
+The planted faults are caught in the same run. Conveyor 1's zp returned to vdd, in the core's netlist and in its layout script, moves the untrimmed f0 at typ to 1.373 MHz with the extracted core. The drains of the conveyor's Y-side copy legs tied to the rails, in its schematic and in the layout script, drop k to 0.33 and Q to 0.532 to 0.534 at every corner. One C2 unit wired to node a in the layout script fails LVS.
 
 ### Drawn core
 
@@ -70,7 +72,7 @@ The `rx` bench measures both conveyors on the schematic as they are terminated i
 | k, conveyor 1 (Z to the rails) | 1.026 | 1.028 | 1.018 | 1.041 | 1.020 |
 | k, conveyor 2 (Z on node a) | 0.989 | 0.989 | 0.989 | 0.989 | 0.989 |
 
-The trimmed f0 is not held over temperature, because iref is constant and f0 follows mobility. At code 64, typical process and 3.3 V, f0 moves from 1.171 MHz at -40 C to 0.848 MHz at 85 C on the extraction, about 0.25% per degree near 27 C (`make drift`, which runs the model bench at seven temperatures and records the filter and the model in `doc/drift.txt`). A code therefore holds the 3% window only within about 9 C of the temperature at which it was trimmed, and must be trimmed again after a larger change of temperature.
+The trimmed f0 is not held over temperature, because iref is constant and f0 follows mobility. At code 64, typical process and 3.3 V, f0 moves from 1.171 MHz at -40 C to 0.848 MHz at 85 C with the extracted core, about 0.25% per degree near 27 C (`make drift`, which runs the model bench at seven temperatures and records the filter and the model in `doc/drift.txt`). A code therefore holds the 3% window only within about 9 C of the temperature at which it was trimmed, and must be trimmed again after a larger change of temperature.
 
 At full scale, 3.0 V and the input held 0.1 V off vcm, every tail keeps its Vds above 4 UT + 50 mV and every mirror keeps 0.1 V above Vdsat at slow_cold and slow_hot. The smallest margin is 47.5 mV on the NMOS tail of conveyor 2 at slow_hot (`make headroom`, schematic, recorded in `doc/headroom.txt`).
 
@@ -95,14 +97,14 @@ The tools are ngspice, xschem, Magic and signoff with the IHP SG13G2 kit under `
 | --- | --- | --- |
 | vdd, vss | supply | 3.0 to 3.6 V |
 | in | input | Signal at vcm, 100 mV peak nominal, from a source of 1 kohm |
-| out | output | Buffered output into a 2 pF ADC sampling load, at about vcm + 0.7 V |
+| out | output | Buffered output into a 2 pF ADC sampling load, 560 to 808 mV above vcm over the corners with a sigma of 8 mV over mismatch samples at typ (`make offset`, recorded in `doc/offset.txt`) |
 | vcm | output | vdd/2 signal ground for the driving stage, for capacitive or gate loads only |
 | iref | input | 10 uA reference current, sunk into the DAC |
 | b0..b7 | input | Trim code, CMOS levels referred to vdd. Codes below 14 are not used. The code is static, but must be trimmed again after a change of more than about 9 C |
 
 ## Trim
 
-The trim procedure (`eista/trim.py`) fits a second-order step response with offset and delay to one step at out, taken at code 64, and picks the used code whose f0 lies nearest 1 MHz by f0 proportional to code^ALPHA. The fitted f0 is divided by FIT_TO_PHASE, because the filter is not exactly second order and the fit reads a little above the -90 degree crossing that defines f0. Both constants are taken at the typical corner by `make calibrate`, which extracts the core with `signoff extract` and writes `eista/constants.py`. ALPHA = 0.5436 comes from the model over codes 32 to 128 (the filter itself gives 0.5392). FIT_TO_PHASE = 1.0065 is measured on the filter with the extracted core, because no second-order model gives it. The procedure refuses a record that is too short, unsorted, flat, falling or not finite, and a fit whose f0 lies outside 0.35 to 2.6 MHz, whose Q lies outside 0.4 to 1.2 or whose residual exceeds 0.25% of the step. It never returns a code outside 14 to 255.
+The trim procedure (`eista/trim.py`) fits a second-order step response with offset and delay to one step at out, taken at code 64, and picks the used code whose f0 lies nearest 1 MHz by f0 proportional to code^ALPHA. The fitted f0 is divided by FIT_TO_PHASE, because the filter is not exactly second order and the fit reads a little above the -90 degree crossing that defines f0. Both constants are taken at the typical corner by `make calibrate`, which extracts the core with `signoff extract` and writes `eista/constants.py`. ALPHA = 0.5436 comes from the model over codes 32 to 128. The filter itself gave 0.5392 in the earlier `make calibrate` run that fitted the filter (Design notes, section Trim constants on the extracted core), and the same fit to the filter's f0 in `doc/model_codes.txt` at typ gives 0.5392 as well. FIT_TO_PHASE = 1.0065 is measured on the filter with the extracted core, because no second-order model gives it. The procedure refuses a record that is too short, unsorted, flat, falling or not finite, and a fit whose f0 lies outside 0.35 to 2.6 MHz, whose Q lies outside 0.4 to 1.2 or whose residual exceeds 0.25% of the step. It never returns a code outside 14 to 255.
 
 ## Files
 
