@@ -8,6 +8,8 @@ from pathlib import Path
 ERRORS = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"unable to open|undefined parameter|^\s*meas\w*\s.*failed!", re.I | re.M)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+TEMPERATURE = re.compile(r"^\s*Doing analysis at TEMP = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?) and TNOM = \S+\s*$")
+TEMPERATURE_TOLERANCE = 1e-3
 
 
 class SimulationError(RuntimeError):
@@ -22,8 +24,29 @@ def environment():
     return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
 
 
-def run(deck, folder, name, minutes=10):
-    """Write the deck, run it in batch mode and return the figures it printed as {name: value}."""
+def check_temperature(log, wanted, name="ngspice"):
+    """Every analysis in the log ran at wanted degrees C. A log without one, or with a line that can't be read, fails."""
+    readings = []
+    for line in log.splitlines():
+        if "Doing analysis at TEMP" not in line:
+            continue
+        match = TEMPERATURE.match(line)
+        if not match:
+            raise SimulationError(f"{name}: unreadable temperature line {line.strip()[:80]!r}")
+        readings.append(float(match[1]))
+    if not readings:
+        raise SimulationError(f"{name}: the log gives no analysis temperature")
+    for reading in readings:
+        if not abs(reading - wanted) <= TEMPERATURE_TOLERANCE:
+            raise SimulationError(f"{name}: simulated at {reading:g} C where {wanted:g} C was asked for")
+    return readings[0]
+
+
+def run(deck, folder, name, minutes=10, temperature=None):
+    """Write the deck, run it in batch mode and return the figures it printed as {name: value}.
+
+    With a temperature, the run fails unless every analysis ran at it.
+    """
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
     try:
@@ -36,6 +59,8 @@ def run(deck, folder, name, minutes=10):
     if done.returncode != 0 or ERRORS.search(log):
         line = next((line.strip() for line in log.splitlines() if ERRORS.search(line)), f"exit code {done.returncode}")
         raise SimulationError(f"{name}: {line}")
+    if temperature is not None:
+        check_temperature(log, temperature, name)
     figures = {}
     for line in log.splitlines():
         if match := FIGURE.match(line):

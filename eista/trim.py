@@ -11,8 +11,7 @@ NOMINAL_CODE = 64
 LOWEST_CODE = 14
 HIGHEST_CODE = 255
 
-# what the used codes can reach at any corner, and the Q the filter can have
-F0_REACH_HZ = (0.35e6, 2.6e6)
+# the Q the filter can have
 Q_RANGE = (0.4, 1.2)
 RESIDUAL_BOUND = 0.0025
 SETTLED_PERIODS = 2.0
@@ -23,18 +22,23 @@ class TrimError(RecordError):
 
 
 def choose_code(f0_hz, code=NOMINAL_CODE, alpha=ALPHA, target_hz=TARGET_HZ):
-    """The used code nearest the target for a filter measured at f0_hz with this code."""
-    if not (math.isfinite(f0_hz) and F0_REACH_HZ[0] <= f0_hz <= F0_REACH_HZ[1]):
-        raise TrimError(f"f0 of {f0_hz:.4g} Hz lies outside what the used codes reach, "
-                        f"{F0_REACH_HZ[0]:.3g} to {F0_REACH_HZ[1]:.3g} Hz")
+    """The used code nearest the target for a filter measured at f0_hz with this code.
+
+    An f0 that no used code brings to the target by the law is refused, never clamped.
+    """
     if not LOWEST_CODE <= code <= HIGHEST_CODE:
         raise TrimError(f"code {code} is outside the used codes {LOWEST_CODE} to {HIGHEST_CODE}")
+    lowest_hz = target_hz * (code / HIGHEST_CODE) ** alpha
+    highest_hz = target_hz * (code / LOWEST_CODE) ** alpha
+    if not lowest_hz <= f0_hz <= highest_hz:
+        raise TrimError(f"f0 of {f0_hz:.4g} Hz lies outside {lowest_hz:.4g} to {highest_hz:.4g} Hz, "
+                        f"which codes {LOWEST_CODE} to {HIGHEST_CODE} bring to {target_hz:.4g} Hz from code {code}")
     ideal = code * (target_hz / f0_hz) ** (1 / alpha)
+
     # nearest in f0, so the two neighbours are compared on the law itself
-    below = min(max(math.floor(ideal), LOWEST_CODE), HIGHEST_CODE)
-    above = min(below + 1, HIGHEST_CODE)
+    below = min(max(math.floor(ideal), LOWEST_CODE), HIGHEST_CODE - 1)
     error = lambda candidate: abs(math.log(f0_hz * (candidate / code) ** alpha / target_hz))
-    return min((below, above), key=error)
+    return min((below, below + 1), key=error)
 
 
 def trim(time, value, code=NOMINAL_CODE, alpha=ALPHA, fit_to_phase=FIT_TO_PHASE):

@@ -1,4 +1,5 @@
-"""Trim bench: one step response at the nominal code, the trim procedure, then AC at the chosen code.
+"""Trim bench: one step response at the nominal code, the trim procedure, then AC at the chosen code
+and a search for the code whose f0 lies nearest 1 MHz.
 
 Run by signoff as a command bench (python3 -m eista.trim_bench).
 """
@@ -39,12 +40,16 @@ def core_netlist(path):
     return path
 
 
-def deck(header, netlist, control):
-    """The filter in its bench, with the corner's header last so that its vdd wins."""
+def deck(header, netlist, control, setting=""):
+    """The filter in its bench, with the corner's header last so that its vdd wins.
+
+    setting holds lines that must win over the header, such as another .temp.
+    """
     return f"""* eista trim
 .include "{core_netlist(netlist)}"
 .include "{ROOT}/benches/lib/fixture.inc"
 .include "{header}"
+{setting}
 vin source vcm dc 0 ac 1 pwl(0 0 {STEP_TIME:g} 0 {STEP_TIME + 10e-9:g} 0.05)
 .save v(out) v(xdut.b) v(source) v(vcm)
 .control
@@ -54,14 +59,35 @@ vin source vcm dc 0 ac 1 pwl(0 0 {STEP_TIME:g} 0 {STEP_TIME + 10e-9:g} 0.05)
 """
 
 
+def trim_step(header, netlist, folder, name="untrimmed", setting="", temperature=None):
+    """AC and one step at the nominal code, then the trim. Returns the run's figures, the code and the fit."""
+    control = F0_AND_Q.format(name="f0_untrimmed_hz") + STEP_RECORD
+    figures = ngspice.run(deck(header, netlist, control, setting), folder, name, temperature=temperature)
+    time, value = read_columns(Path(folder) / "step_out.txt")
+    code, fit = trim.trim(time, value, trim.NOMINAL_CODE)
+    return figures, code, fit
+
+
+def at_code(code, name):
+    """Control lines for f0 and Q at this code."""
+    return f"alterparam code = {code}\nreset\n" + F0_AND_Q.format(name=name)
+
+
+def searched_code(figures):
+    """The code that benches/lib/search.inc printed, which must be a used code."""
+    if "search_code" not in figures:
+        raise ngspice.SimulationError("the search printed no code")
+    code = figures["search_code"]
+    if not (trim.LOWEST_CODE <= code <= trim.HIGHEST_CODE and code == round(code)):
+        raise ngspice.SimulationError(f"the search ended on {code:g}, not a used code")
+    return int(code)
+
+
 def main():
     header, netlist, folder = ngspice.environment()
 
     # untrimmed: AC for the record, one step at out for the trim
-    control = F0_AND_Q.format(name="f0_untrimmed_hz") + STEP_RECORD
-    untrimmed = ngspice.run(deck(header, netlist, control), folder, "untrimmed")
-    time, value = read_columns(folder / "step_out.txt")
-    code, fit = trim.trim(time, value, trim.NOMINAL_CODE)
+    untrimmed, code, fit = trim_step(header, netlist, folder)
     print(f"f0_untrimmed_hz = {untrimmed['f0_untrimmed_hz']:.6g}")
     print(f"f0_fit_hz = {fit.f0_hz:.6g}")
     print(f"q_fit = {fit.q:.5g}")
@@ -70,11 +96,14 @@ def main():
     print(f"fit_to_phase = {trim.FIT_TO_PHASE:g}")
     print(f"trim_code = {code}")
 
-    # trimmed
-    control = f"alterparam code = {code}\nreset\n" + F0_AND_Q.format(name="f0_trimmed_hz")
-    trimmed = ngspice.run(deck(header, netlist, control), folder, "trimmed")
+    # trimmed, after the search for the code nearest 1 MHz in the same run
+    search = f'.include "{ROOT}/benches/lib/search.inc"'
+    trimmed = ngspice.run(deck(header, netlist, at_code(code, "f0_trimmed_hz"), search), folder, "trimmed")
+    search_code = searched_code(trimmed)
     print(f"f0_trimmed_hz = {trimmed['f0_trimmed_hz']:.6g}")
     print(f"q = {trimmed['gain_f0'] / trimmed['gain_low']:.5g}")
+    print(f"search_code = {search_code}")
+    print(f"trim_code_error = {abs(code - search_code)}")
     return 0
 
 

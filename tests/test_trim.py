@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from eista import ngspice, trim, trim_bench
+from eista import ngspice, one_trim_bench, trim, trim_bench
 from eista.records import RecordError
 from eista.stepfit import unit_step
 
@@ -33,10 +33,41 @@ def test_code_is_nearest_in_f0():
         assert abs(math.log(f0 * math.sqrt(chosen / 64) / 1e6)) <= abs(math.log(f0 * math.sqrt(other / 64) / 1e6))
 
 
-@pytest.mark.parametrize("f0", np.geomspace(trim.F0_REACH_HZ[0], trim.F0_REACH_HZ[1], 97))
+@pytest.mark.parametrize("f0", np.geomspace(0.35e6, 2.6e6, 97))
 @pytest.mark.parametrize("code", [trim.LOWEST_CODE, 64, trim.HIGHEST_CODE])
 def test_code_never_leaves_the_used_range(f0, code):
-    assert trim.LOWEST_CODE <= trim.choose_code(f0, code) <= trim.HIGHEST_CODE
+    law = lambda candidate: f0 * (candidate / code) ** trim.ALPHA
+    try:
+        chosen = trim.choose_code(f0, code)
+    except trim.TrimError:
+        assert not law(trim.LOWEST_CODE) <= 1e6 <= law(trim.HIGHEST_CODE)
+        return
+    assert trim.LOWEST_CODE <= chosen <= trim.HIGHEST_CODE
+    # half the step to the neighbour on the target's side
+    neighbour = chosen + 1 if law(chosen) < 1e6 else chosen - 1
+    assert abs(math.log(law(chosen) / 1e6)) <= abs(math.log(law(neighbour) / law(chosen))) / 2 * (1 + 1e-9)
+
+
+@pytest.mark.parametrize("code", [64, trim.LOWEST_CODE, 100, trim.HIGHEST_CODE])
+@pytest.mark.parametrize("edge, expected", [(trim.HIGHEST_CODE, trim.HIGHEST_CODE), (trim.LOWEST_CODE, trim.LOWEST_CODE)])
+def test_code_at_the_ends_of_the_law(code, edge, expected):
+    bound = 1e6 * (code / edge) ** trim.ALPHA
+    # inside is above the bound for the slowest filter and below it for the fastest
+    inside, outside = (1 + 1e-6, 1 - 1e-6) if edge == trim.HIGHEST_CODE else (1 - 1e-6, 1 + 1e-6)
+    assert trim.choose_code(bound * inside, code) == expected
+    with pytest.raises(trim.TrimError, match="outside"):
+        trim.choose_code(bound * outside, code)
+
+
+@pytest.mark.parametrize("f0, code", [(0.4718e6, 255), (2.2845e6, 14)])
+def test_code_at_the_ends_from_the_nominal_code(f0, code):
+    assert trim.choose_code(f0) == code
+
+
+@pytest.mark.parametrize("f0", [0.4716e6, 2.2848e6])
+def test_code_refused_just_past_the_ends_from_the_nominal_code(f0):
+    with pytest.raises(trim.TrimError, match="outside"):
+        trim.choose_code(f0)
 
 
 @pytest.mark.parametrize("f0", [0.3e6, 3e6, 30e6, float("nan"), float("inf"), 0.0, -1e6])
@@ -99,3 +130,47 @@ def test_trim_bench_refuses_a_netlist_without_the_core(bench_without_core, tmp_p
 def test_trim_bench_refuses_a_missing_netlist(tmp_path):
     with pytest.raises(ngspice.SimulationError, match="does not define eista_core"):
         trim_bench.core_netlist(tmp_path / "cells.spice")
+
+
+def test_one_trim_bench_refuses_a_netlist_without_the_core(bench_without_core, tmp_path):
+    done = bench_without_core("eista.one_trim_bench")
+    assert done.returncode == 1
+    assert "does not define eista_core" in done.stderr
+    assert not list(tmp_path.glob("*.sp"))
+
+
+@pytest.mark.parametrize("text, temperature", [("27", 27.0), ("-40", -40.0), ("85.0", 85.0)])
+def test_one_trim_bench_reads_the_corner_temperature(monkeypatch, text, temperature):
+    monkeypatch.setenv("SIGNOFF_TEMP", text)
+    assert one_trim_bench.corner_temperature() == temperature
+
+
+@pytest.mark.parametrize("text", [None, "", "hot", "27C"])
+def test_one_trim_bench_refuses_a_missing_corner_temperature(monkeypatch, text):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_TEMP", text)
+    with pytest.raises(ngspice.SimulationError, match="SIGNOFF_TEMP"):
+        one_trim_bench.corner_temperature()
+
+
+def test_deck_puts_its_setting_after_the_header(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt eista_core vdd vss in b ib1 ib2\n.ends\n")
+    text = trim_bench.deck(tmp_path / "header.spice", cells, "op", ".temp 27\n.param refsel=1")
+    header = text.index("header.spice")
+    assert header < text.index(".temp 27") < text.index(".param refsel=1") < text.index(".control")
+    assert text.index("fixture.inc") < header
+
+
+@pytest.mark.parametrize("figures, code", [({"search_code": 14.0}, 14), ({"search_code": 255.0, "f0": 1e6}, 255)])
+def test_searched_code(figures, code):
+    assert trim_bench.searched_code(figures) == code
+
+
+@pytest.mark.parametrize("figures", [{}, {"search_f0": 1e6}, {"search_code": 66.5}, {"search_code": 13.0},
+                                     {"search_code": 256.0}, {"search_code": float("nan")}])
+def test_searched_code_must_be_a_used_code(figures):
+    with pytest.raises(ngspice.SimulationError, match="search"):
+        trim_bench.searched_code(figures)

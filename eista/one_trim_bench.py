@@ -1,0 +1,57 @@
+"""One-time trim bench: the trim at 27 C with the reference on, then f0 at the corner's temperature with that code.
+
+Run by signoff as a command bench (python3 -m eista.one_trim_bench).
+"""
+
+import os
+import sys
+
+from . import ngspice, trim_bench
+from .records import RecordError
+
+TRIM_TEMP = 27.0
+REFERENCE_ON = ".param refsel=1"
+
+
+def corner_temperature():
+    text = os.environ.get("SIGNOFF_TEMP", "")
+    try:
+        return float(text)
+    except ValueError:
+        raise ngspice.SimulationError(f"SIGNOFF_TEMP of {text!r} is not a temperature: run this bench through signoff") from None
+
+
+def main():
+    header, netlist, folder = ngspice.environment()
+    trim_bench.core_netlist(netlist)
+    temperature = corner_temperature()
+
+    # trim at 27 C, the corner's process and supply
+    at_trim = f".temp {TRIM_TEMP:g}\n{REFERENCE_ON}"
+    untrimmed, code, fit = trim_bench.trim_step(header, netlist, folder, "untrimmed_27c", at_trim, TRIM_TEMP)
+    trimmed = ngspice.run(trim_bench.deck(header, netlist, trim_bench.at_code(code, "f0_27c_hz"), at_trim),
+                          folder, "trimmed_27c", temperature=TRIM_TEMP)
+    print(f"f0_untrimmed_27c_hz = {untrimmed['f0_untrimmed_hz']:.6g}")
+    print(f"f0_fit_hz = {fit.f0_hz:.6g}")
+    print(f"q_fit = {fit.q:.5g}")
+    print(f"fit_residual = {fit.residual:.3g}")
+    print(f"trim_code = {code}")
+    print(f"f0_27c_hz = {trimmed['f0_27c_hz']:.6g}")
+    print(f"q_27c = {trimmed['gain_f0'] / trimmed['gain_low']:.5g}")
+
+    # the same code at the corner's own temperature, which the header sets
+    control = trim_bench.at_code(code, "f0_one_trim_hz")
+    corner = ngspice.run(trim_bench.deck(header, netlist, control, REFERENCE_ON), folder, "one_trim",
+                         temperature=temperature)
+    print(f"f0_one_trim_hz = {corner['f0_one_trim_hz']:.6g}")
+    print(f"q_one_trim = {corner['gain_f0'] / corner['gain_low']:.5g}")
+    print(f"one_trim_temp_c = {temperature:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RecordError, ngspice.SimulationError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
