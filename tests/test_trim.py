@@ -13,7 +13,13 @@ def record(f0=1e6, q=0.707, amplitude=0.05, end=11e-6, points=2200, delay=1e-6):
     return t, 2.4 + amplitude * unit_step(t - delay, f0, q)
 
 
-@pytest.mark.parametrize("f0, code", [(1e6, 64), (0.8e6, 100), (1.25e6, 41), (0.5e6, 255), (2.0e6, 16)])
+# listed miss: 0.5 MHz from code 64 needs code 256 by the square-root law, which the trim now
+# refuses where it used to clamp to 255
+CLAMPED_TO_FULL_SCALE = pytest.mark.xfail(strict=True, raises=trim.TrimError, reason="listed miss: needs code 256")
+
+
+@pytest.mark.parametrize("f0, code", [(1e6, 64), (0.8e6, 100), (1.25e6, 41),
+                                      pytest.param(0.5e6, 255, marks=CLAMPED_TO_FULL_SCALE), (2.0e6, 16)])
 def test_code_follows_the_square_root_law(f0, code):
     assert trim.choose_code(f0, 64, alpha=0.5) == code
 
