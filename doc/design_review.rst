@@ -40,7 +40,7 @@ Before design work, concrete cases were worked through the plan by reading it an
    * - R6
      - The input step handed to the trim in place of out passes every record check. A fit to a 10 ns edge gives f0 of tens of MHz and a code that rounds to 0, which turns both conveyors off.
      - medium
-     - The trim refuses a fit with f0 outside 0.35 to 2.6 MHz, Q outside 0.4 to 1.2 or a residual over 0.25% of the step, and never returns a code outside 14 to 255.
+     - The trim refuses a fit whose f0 no used code brings to 1 MHz by its own law (from code 64, outside 471.7 kHz to 2.285 MHz), Q outside 0.4 to 1.2 or a residual over 0.25% of the step, and never returns a code outside 14 to 255.
      - ``tests/test_trim.py`` (swapped, clipped, noisy, flat, inverted, non-finite, unsorted, short and input-step records)
    * - R7
      - Doubling the Z2 copy moves Q but not f0, and a model bench that prints only f0 would let the planned model fault move no printed figure.
@@ -145,3 +145,105 @@ The planted model fault (``tests/faults/copy_legs_to_rails.patch``) ties the dra
 
 f0 hardly moves, as case R7 expects, so row ``model_f0`` stays met, and the fault is aimed at row ``q``. In the CI run, signoff's ``[[fault]]`` entry caught it there at every corner, with Q from 0.532 to 0.534.
 
+
+Review of the built filter
+--------------------------
+
+What was built for the specification was read once more: the drawn core (its script, GDS, extraction and the kit's decks, rerun), the model, the trim and their tests (36 source mutations, each run against the tests, three also through signoff), and the datasheet against its records. A 300-sample mismatch run of the trim on the extracted core at typ and a run of the filter at seven crossing corners were made beside them. Nothing failed a row. The cases below are the changes asked for. Cases B1 to B4 and B6 are open, because their fixes belong to the drawing of the remaining blocks (B1, B2) and to the next model work (B3, B4, B6), and each stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - The half devices in the middle of each 8-wide row of ``layout/eista_core.tcl`` are not mirrored (``flip = 2*i >= count+1`` leaves i = 4 unflipped), so the Z halves of both pairs and the L2 halves of the PMOS load sit side by side as two copies, where the script and the README claim common centroid.
+     - medium
+     - Open. ``2*$i >= $count``, with a test of each row's orientations read from the script's table, comes with the drawing of the remaining blocks, when the core's layout is redrawn and signed off again.
+     - none yet (``signoff/pending``, review_b1)
+   * - B2
+     - In the MIM array every C1 unit has one outer edge with no neighbour and the C2 units none, and each column's TopMetal2 line runs to the topmost via, so the line of node a crosses both plates of node b. Wiring adds 1.67% to C1 and 1.00% to C2 (-0.33% on Q), and a couples 54.8 fF to b, which the design notes book as ground load.
+     - medium
+     - Open. Each net's line only over its own units, vss between the lines of a and b, and a full dummy ring, with a test of each net's unit centroid and the coupling booked as coupling, come with the drawing of the remaining blocks.
+     - none yet (``signoff/pending``, review_b2)
+   * - B3
+     - The model's only judged row is f0, which is nearly blind to k and to which capacitor sits on which node. Swapping the nodes gives q_model 1.398 against q_sim 0.708 and still meets model_f0 (0.58%), and k = 1/3 moves the f0 error by 0.04%.
+     - medium
+     - Open. A project row on Q agreement beside model_f0, and tests that catch the swap, come with the next model work.
+     - none yet (``signoff/pending``, review_b3)
+   * - B4
+     - model_f0 compares the model's pole frequency 1/(2 pi sqrt(a2)) with the simulated -90 degree crossing at node b, which includes the follower delays. Like for like, the error at typ is -0.96% (0.25% reported) and at code 14 -1.88%.
+     - medium
+     - Open. The model's f0 becomes the -90 degree crossing of its own response at node b, with the next model work.
+     - none yet (``signoff/pending``, review_b4)
+   * - B5
+     - The trim clamped silently. From code 64 the used codes reach 0.472 to 2.285 MHz, but fits from 0.35 to 2.6 MHz were accepted and clamped to 255 or 14, and the comment on those bounds was false. Trimming at code 64 unchanged, with FIT_TO_PHASE dropped or inverted, or with ALPHA 0.5 still met f0_trimmed at every corner.
+     - medium
+     - ``choose_code`` refuses an f0 that no used code brings to 1 MHz by the procedure's law, in place of clamping. The trim bench also searches for the used code whose f0 lies nearest 1 MHz at the same corner and prints the distance of the trimmed code from it.
+     - ``tests/test_trim.py`` (just inside and just outside both bounds, from codes 14, 64, 100 and 255); row ``trim_code_error`` (0 or 1 over the five corners, at most 1)
+   * - B6
+     - Eleven meaningful mutations passed all 499 tests: the copy delay dropped from the response, the x2 noise transfer, the node swap, the buffer input dropped from C2, the sign of the noise correlation and the correlation itself, the trim kept at code 64, FIT_TO_PHASE inverted, ALPHA 0.5, the node-a wiring dropped and the divider noise dropped.
+     - medium
+     - Open for the model mutations, whose tests on values with a known answer come with the next model work. A trim kept at code 64 would now fail row ``trim_code_error`` at every corner, because the codes found by search lie 2 to 49 codes away from 64 (62 to 113).
+     - none yet for the model (``signoff/pending``, review_b6); row ``trim_code_error`` for the trim
+   * - B7
+     - f0 and Q are taken at node b, and the datasheet did not say so. Its Netlist column said extracted where the DAC, divider and buffer are schematics, codes found by search were called trimmed, out's DC level was given as 0.69 V above vcm where the record gives 560 to 808 mV, and the 1 MHz supply ripple read 1.6 to 2.0 mV where the record gives 1.3 to 2.0 mV.
+     - medium
+     - Definitions and labels corrected, and the figures taken from their records.
+     - ``doc/datasheet.rst``, each table naming its run
+   * - B8
+     - The 0.5 V peak input rating rested on a 1.1 dB margin at slow_cold, where THD falls from -49.3 to -35.4 dBc between 0.4 and 0.6 V as the buffer's current source leaves saturation.
+     - medium
+     - The input is rated at 0.4 V peak (9.3 dB of margin at slow_cold), and 0.5 V is given as the largest level tested, with its margin.
+     - ``make thd-amplitude``, recorded in ``doc/thd_amplitude.txt``
+   * - B9
+     - The re-trim rule (about 9 C) ignores supply. f0 moves about 5%/V at a fixed code, so a 0.3 V change takes half of what the trim leaves, and the cold slope is 0.29%/C. Nothing says what the trim needs from a receiver (step, ADC rate, resolution, record length, noise).
+     - high
+     - The reference mode (refsel high), in which one trim at 27 C holds over temperature at the trim's own supply, with its row ``f0_one_trim``. f0 against supply and temperature at a fixed code is recorded in both modes, and the re-trim rule is restated from that record for each mode. What the trim needs from a receiver (a sampled, noisy step) is open and comes with the next model work.
+     - row ``f0_one_trim``; ``make drift``, recorded in ``doc/drift.txt``; the receiver's trim is open (``signoff/pending``, review_b9)
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan for one trim, power-down and the drawn macro was read by arithmetic and against the project's records, with no simulation. No limit was eased. D4 and D5 are open, because their checks come with the drawn blocks, and each stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - f0_one_trim with the trim at 3.3 V and use at 3.0 or 3.6 V fails at every corner but typ. The measured 5%/V comes mostly from the conveyors' 1 um mirrors (about 4.4%/V) with iref held constant, and a plain K = 4 loop adds 3 lambda_p + lambda_n per volt (6 to 17%/V in f0).
+     - high
+     - The trim runs at the corner's own supply and 27 C. The reference's NMOS pair and PMOS mirror are cascoded (wide swing, each cascode gate set by 30 kohm of rppd in its diode branch), and its block testbench holds iout within 0.47% from 3.0 to 3.6 V at every corner. f0 against supply is recorded in both modes.
+     - row ``f0_one_trim``; ``make block-eista_ref`` (supply_pct); ``make drift``; row ``ref_supply`` of ``signoff/eista_ref.limits.toml`` once the reference is drawn (``signoff/pending``, eista_ref)
+   * - D2
+     - pd high with refsel low left the iref transmission gate closed, so the bench's 10 uA kept flowing (10.3 uA against 1 uA). A reference turned off by holding its PMOS gate at vdd triggers its own start-up injector for as long as it is off.
+     - high
+     - on = refsel and not pd runs the reference, and not refsel and not pd passes the pin. The injector is gated by on, and the block turns off by a series switch in its loop. With pd high both paths are open and the DAC input is pulled to vss. The pin passes through an NMOS switch with a PMOS clamp to vdd, because a transmission gate's PMOS half turned on once the driven pin rose above vdd (see the design notes).
+     - row ``pd_current`` at both levels of refsel, 31 pA (typ) to 2.2 nA (fast_hot)
+   * - D3
+     - A reference that never starts passed startup as first written, because out and iout sat at their dead values from t = 0, so the time to reach "their final value" read 0 us.
+     - high
+     - The expected value is the running operating point, found in the same deck with a .nodeset on the reference's gates. A window whose end lies outside the 5 mV band prints its whole length (30 us), past the limit.
+     - row ``startup``; ``[[fault]]`` startup_injector_off, caught at every corner with 30 us
+   * - D4
+     - Per-block rows as first written could not fail or judged the wrong thing. vcm noise is 18 to 30 uV against 200 uV whatever the divider does, while a 9 kohm switch in its string lowers vcm by 60 mV. A stuck bit gives steps of 0 and 2 LSB and passes a monotonic row, the reference's row judged start-up and not its function, and the buffer's row spent the chain's THD limit on the buffer.
+     - medium
+     - The locked rows vcm_ratio (0.495 to 0.505), dac_dnl (0.5 LSB with 10 samples), ref_supply (1%) and buffer_bandwidth (20 MHz). The divider's power-down switch is a 20u/0.5u PMOS of about 0.4 kohm at ss, 3.0 V, so vcm moves less than 3 mV. The rows are judged once each block is drawn.
+     - open (``signoff/pending``, eista_dac, eista_ref, eista_vcm, eista_buffer)
+   * - D5
+     - The area budget of 0.06 mm2 was already exceeded by the blocks as sized (about 0.079 mm2 before the reference and routing).
+     - medium
+     - The whole IP is budgeted at 0.09 mm2, with the DAC's unit length and the divider's decoupling named as the places to save. The datasheet's estimate with the reference is about 0.082 mm2.
+     - open, measured once the macro is drawn (``signoff/pending``, eista_macro)
+
+Cases worked through and found sound in the same reading: temperature tracking with refsel high (the kit's mobility exponents leave about 0.5% of f0, and rppd's drift is one-signed and within the rhigh knob), the reach with refsel high, headroom at slow_hot full scale with about 11 uA from the reference, start-up time, supply current near 157 uA at typ with refsel high, the reference's noise, ringing of the loop, and the CI time.
