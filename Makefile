@@ -49,26 +49,53 @@ sim: netlists
 	cd build/run/ac && ngspice -b $(CURDIR)/benches/ac.sp > ac.log 2>&1
 	@grep -E '^(f0_hz|q|passband_gain_db|f3db_hz) +=' build/run/ac/ac.log
 
-# full scale at 3.0 V with in at vcm -/+ 0.1 V, recorded in doc/headroom.txt
+# full scale at 3.0 V with in at vcm -/+ 0.1 V, iref from the pin and from the reference, recorded in doc/headroom.txt
 HEADROOM_CORNERS := slow_cold:-40 slow_hot:85
+HEADROOM_MODES := 0 1
+HEADROOM_CELLS := eista_cccii eista_dac eista_vcm eista_buffer eista_ref
+HEADROOM_MARGINS := 60
+# a DAC input below this means the reference stayed in its zero-current state, where every margin looks wide
+HEADROOM_INPUT_UA := 5
 headroom: netlists
-	@rm -f build/run/headroom.txt
-	@for corner in $(HEADROOM_CORNERS); do \
-	  name=$${corner%%:*}; temp=$${corner##*:}; folder=build/run/headroom/$$name; mkdir -p $$folder; \
+	@rm -rf build/run/headroom; mkdir -p build/run/headroom
+	@for refsel in $(HEADROOM_MODES); do for corner in $(HEADROOM_CORNERS); do \
+	  name=$${corner%%:*}; temp=$${corner##*:}; folder=build/run/headroom/refsel$${refsel}_$$name; mkdir -p $$folder; \
 	  $(SPICEINIT) > $$folder/.spiceinit; \
 	  limit=$$(python3 -c "print(f'{4 * 8.617e-5 * ($$temp + 273.15) + 0.05:.4f}')"); \
-	  printf '%s\n' "* $$name" ".lib cornerMOShv.lib mos_ss" ".lib cornerRES.lib res_wcs" ".lib cornerCAP.lib cap_wcs" \
-	    ".temp $$temp" ".param vdd=3.0" ".include ../../../../build/netlist/eista_cccii.spice" \
-	    ".include ../../../../build/netlist/eista_dac.spice" ".include ../../../../build/netlist/eista_vcm.spice" \
-	    ".include ../../../../build/netlist/eista_buffer.spice" ".control" "set tail_limit = $$limit" ".endc" \
-	    ".include ../../../../benches/headroom.sp" > $$folder/run.sp; \
-	  (cd $$folder && ngspice -b run.sp > run.log 2>&1); \
-	  grep -q '_margin_high' $$folder/run.log || { echo "headroom run failed at $$name" >&2; exit 1; }; \
-	  grep -E '^x[12]_' $$folder/run.log | sed "s/^/$$name /" >> build/run/headroom.txt; \
-	done
-	{ echo "# written by make headroom: corner, device, vds less vdsat (less 0.1 V for mirrors, less 4 UT + 50 mV for tails), in at vcm -/+ 0.1 V"; \
-	  sort -k4 -g build/run/headroom.txt; } > doc/headroom.txt
-	@head -6 doc/headroom.txt
+	  { printf '%s\n' "* headroom $$name refsel=$$refsel" ".lib cornerMOShv.lib mos_ss" ".lib cornerRES.lib res_wcs" \
+	      ".lib cornerCAP.lib cap_wcs" ".temp $$temp" ".param vdd=3.0"; \
+	    for cell in $(HEADROOM_CELLS); do echo ".include ../../../../build/netlist/$$cell.spice"; done; \
+	    printf '%s\n' ".include ../../../../spice/eista_core.spice" ".control" "set tail_limit = $$limit" ".endc" \
+	      ".include ../../../../benches/headroom.sp" ".param refsel=$$refsel"; } > $$folder/run.sp; \
+	  if (cd $$folder && ngspice -b run.sp > run.log 2>&1); then status=0; else status=$$?; fi; \
+	  awk -v run="refsel=$$refsel $$name" -v path=$$folder/run.log -v status=$$status -v expected=$(HEADROOM_MARGINS) \
+	      -v floor=$(HEADROOM_INPUT_UA) -v inputs=build/run/headroom/inputs.txt \
+	    'function number(text) { return text ~ /^-?[0-9.]+(e[-+]?[0-9]+)?$$/ } \
+	    $$2 == "=" && $$1 ~ /^x[12]_/ { if (number($$3)) margin[++count] = run " " $$1 " = " $$3; else garbled++ } \
+	    $$2 == "=" && $$1 ~ /^dac_input_ua_/ { side = substr($$1, 14); input[side] = $$3; if (!number($$3)) garbled++ } \
+	    END { why = status ? "ngspice exited " status : count != expected ? count + 0 " of " expected " margins printed" : \
+	        garbled ? garbled " figures not numbers" : !("low" in input && "high" in input) ? "no DAC input current printed" : \
+	        input["low"] < floor || input["high"] < floor ? "DAC input " input["low"] " and " input["high"] " uA, below " floor : ""; \
+	      if (why != "") { print run " failed: " why ", see " path; exit } \
+	      printf "%s %.2f %.2f\n", run, input["low"], input["high"] >> inputs; \
+	      for (i = 1; i <= count; i++) print margin[i] }' $$folder/run.log >> build/run/headroom/record.txt; \
+	done; done
+	@{ echo "# written by make headroom: full-scale code 255 at 3.0 V with in held at vcm -/+ 0.1 V, at slow_cold (-40 C) and slow_hot (85 C)"; \
+	  echo "# refsel=0: the iref pin feeds the DAC with 10 uA; refsel=1: the reference feeds the DAC and the iref pin is left undriven"; \
+	  echo "# schematic core (spice/eista_core.spice on build/netlist/eista_cccii.spice) with the schematic reference, DAC, divider and buffer (build/netlist/eista_ref.spice, eista_dac.spice, eista_vcm.spice, eista_buffer.spice)"; \
+	  echo "# margin in V: vds less vdsat less 0.1 V for mirrors and pair devices, and for tails vds less vdsat and vds less 4 UT + 50 mV (_limit); a negative margin is marked lost and fails the target, as does a failed run"; \
+	  echo "# current into the DAC in uA, in at vcm - 0.1 V and + 0.1 V:"; \
+	  sed 's/^/#   /' build/run/headroom/inputs.txt 2>/dev/null; \
+	  for refsel in $(HEADROOM_MODES); do \
+	    awk -v mode=refsel=$$refsel '$$1 == mode && $$3 == "failed:" { failed++ } $$1 == mode && $$4 == "=" && (!seen++ || $$5 < low) { low = $$5; where = $$3 " at " $$2 } \
+	      END { if (failed || !seen) print "# smallest margin, " mode ": none, a run failed"; \
+	        else printf "# smallest margin, %s: %.1f mV, %s\n", mode, low * 1000, where }' build/run/headroom/record.txt; \
+	  done; \
+	  grep ' failed: ' build/run/headroom/record.txt; \
+	  echo "# mode corner device = margin"; \
+	  grep ' = ' build/run/headroom/record.txt | sort -k5 -g | awk '{ print $$0 ($$5 < 0 ? " lost" : "") }'; } > doc/headroom.txt
+	@sed -n '6,12p' doc/headroom.txt
+	@! grep -qE ' failed: | lost$$' doc/headroom.txt
 
 # f0 at the nominal code over temperature, from the model bench, recorded in doc/drift.txt
 DRIFT_TEMPS := -40,0,20,27,35,55,85

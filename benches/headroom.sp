@@ -1,5 +1,6 @@
 * eista headroom at full scale with the input held off vcm
-* run by make headroom, which puts the corner's models, temperature, vdd and tail_limit in front
+* run by make headroom, which puts the corner's models, temperature, vdd, cells and tail_limit in front,
+* and the mode (.param refsel) after it
 .include lib/fixture.inc
 vin source vcm dc 0
 
@@ -14,6 +15,11 @@ foreach offset -0.1 0.1
   else
     set side = high
   end
+
+  * current into the DAC, from the pin or from the reference
+  let input = @n.xdut.xdac.xmr.nsg13_hv_nmos[ids] * 1e6
+  echo "dac_input_ua_$side = $&input"
+
   foreach conveyor x1 x2
     * tails, vds less vdsat and less 4 UT + 50 mV
     let vds = @n.xdut.xcore.{$conveyor}.xmnt.nsg13_hv_nmos[vds]
