@@ -97,21 +97,32 @@ headroom: netlists
 	@sed -n '6,12p' doc/headroom.txt
 	@! grep -qE ' failed: | lost$$' doc/headroom.txt
 
-# f0 at the nominal code over temperature, from the model bench, recorded in doc/drift.txt
+# f0 at the nominal code against temperature and supply, iref from the pin and from the reference, recorded in doc/drift.txt
 DRIFT_TEMPS := -40,0,20,27,35,55,85
+DRIFT_SUPPLIES := 3.0,3.3,3.6
+DRIFT_MODES := 0,1
+DRIFT_RUNS := build/signoff/drift
 drift: netlists layout
-	@# the model bench's own row is judged at each temperature, and a miss must stand in the record, not stop it
-	signoff sim signoff/eista.toml model --corner typ --at temp=$(DRIFT_TEMPS) > build/drift.log 2>&1 || true
-	{ echo "# written by make drift: model bench of signoff/eista.toml at code 64, typical process, 3.3 V"; \
-	  echo "# f0_sim_hz from the filter with the extracted core, f0_model_hz from the model fed by the blocks at the same temperature"; \
-	  echo "# temp_c f0_sim_hz f0_model_hz f0_error_pct"; \
-	  for temp in $$(echo $(DRIFT_TEMPS) | tr , ' '); do \
-	    line=$$(grep -E "^model typ temp=$$temp(\.0)?:" build/drift.log); \
-	    row=$$(echo "$$line" | sed -nE 's/.* f0_model_hz=([^,]+), f0_sim_hz=([^,]+), f0_error_pct=([^,]+),.*/\2 \1 \3/p'); \
-	    if test -n "$$row"; then echo "$$temp $$row"; else echo "$$temp failed: $${line:-no line for this temperature in build/drift.log}"; fi; \
-	  done; } > doc/drift.txt
-	cat doc/drift.txt
-	@! grep -q ' failed: ' doc/drift.txt
+	@rm -rf $(DRIFT_RUNS); mkdir -p $(DRIFT_RUNS)
+	@# each bench's own rows are judged at every point, and a miss must stand in the record, not stop it
+	signoff sim signoff/eista.toml ac --corner typ --at refsel=$(DRIFT_MODES) --at temp=$(DRIFT_TEMPS) -j 2 \
+	  --out $(DRIFT_RUNS)/ac_temp > $(DRIFT_RUNS)/ac_temp.log 2>&1 || true
+	signoff sim signoff/eista.toml ac --corner typ --at refsel=$(DRIFT_MODES) --at vdd=$(DRIFT_SUPPLIES) -j 2 \
+	  --out $(DRIFT_RUNS)/ac_vdd > $(DRIFT_RUNS)/ac_vdd.log 2>&1 || true
+	signoff sim signoff/eista.toml model --corner typ --at temp=$(DRIFT_TEMPS) -j 2 \
+	  --out $(DRIFT_RUNS)/model_temp > $(DRIFT_RUNS)/model_temp.log 2>&1 || true
+	signoff sim signoff/eista.toml model --corner typ --at vdd=$(DRIFT_SUPPLIES) -j 2 \
+	  --out $(DRIFT_RUNS)/model_vdd > $(DRIFT_RUNS)/model_vdd.log 2>&1 || true
+	@{ echo "# written by make drift: f0 at code 64, typical process, at $(DRIFT_TEMPS) C and 3.3 V (temp rows) and at $(DRIFT_SUPPLIES) V and 27 C (vdd rows)"; \
+	  echo "# refsel=0: the iref pin feeds the DAC with 10 uA; refsel=1: the reference feeds the DAC and the iref pin is left undriven"; \
+	  echo "# f0_hz: bench ac of signoff/eista.toml in both modes, the -90 degree crossing at node b, extracted core with schematic reference, DAC, divider and buffer"; \
+	  echo "# change_pct: f0_hz against the row of the same mode at 27 C (temp rows) or 3.3 V (vdd rows)"; \
+	  echo "# f0_model_hz: bench model of signoff/eista.toml, the model fed by the blocks alone at the same temperature and supply; f0_error_pct: the model against that bench's own filter run, whose f0 must equal f0_hz within 0.05%"; \
+	  echo "# the model does not carry the reference yet, so the refsel=1 rows hold the filter only"; \
+	  python3 -m eista.drift --ac-temp $(DRIFT_RUNS)/ac_temp.log --ac-vdd $(DRIFT_RUNS)/ac_vdd.log \
+	    --model-temp $(DRIFT_RUNS)/model_temp.log --model-vdd $(DRIFT_RUNS)/model_vdd.log \
+	    --modes $(DRIFT_MODES) --temps=$(DRIFT_TEMPS) --supplies $(DRIFT_SUPPLIES); } > doc/drift.txt; \
+	status=$$?; cat doc/drift.txt; exit $$status
 
 # constants of the trim procedure from the extracted core, committed with their output
 calibrate: netlists layout
