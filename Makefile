@@ -178,7 +178,7 @@ trim-mismatch: netlists layout
 
 # each block's shortest bench at the crossings that the sign-off corners leave out, recorded in doc/crossings.txt
 CROSSINGS := ss_cold_3v6 ff_hot_3v6 ss_fastrc_cold ss_fastrc_hot ff_slowrc_cold ff_slowrc_hot sf_cold sf_hot fs_cold fs_hot
-CROSSING_BENCHES := cccii dac vcm buffer core
+CROSSING_BENCHES := cccii dac vcm buffer core ref
 crossings: netlists layout
 	@mkdir -p build/run/crossings; rm -f build/run/crossings/record.txt
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
