@@ -80,7 +80,7 @@ headroom: netlists
 	      printf "%s %.2f %.2f\n", run, input["low"], input["high"] >> inputs; \
 	      for (i = 1; i <= count; i++) print margin[i] }' $$folder/run.log >> build/run/headroom/record.txt; \
 	done; done
-	@{ echo "# written by make headroom: full-scale code 255 at 3.0 V with in held at vcm -/+ 0.1 V, at slow_cold (-40 C) and slow_hot (85 C)"; \
+	@{ echo "# written by make headroom: full-scale code 255 at 3.0 V with in held at vcm -/+ 0.1 V, ss transistors with wcs resistors and capacitors at $$(echo $(HEADROOM_CORNERS) | sed 's/:\([-0-9]*\)/ (\1 C)/g; s/) /), /g')"; \
 	  echo "# refsel=0: the iref pin feeds the DAC with 10 uA; refsel=1: the reference feeds the DAC and the iref pin is left undriven"; \
 	  echo "# schematic core (spice/eista_core.spice on build/netlist/eista_cccii.spice) with the schematic reference, DAC, divider and buffer (build/netlist/eista_ref.spice, eista_dac.spice, eista_vcm.spice, eista_buffer.spice)"; \
 	  echo "# margin in V: vds less vdsat less 0.1 V for mirrors and pair devices, and for tails vds less vdsat and vds less 4 UT + 50 mV (_limit); a negative margin is marked lost and fails the target, as does a failed run"; \
@@ -94,7 +94,7 @@ headroom: netlists
 	  grep ' failed: ' build/run/headroom/record.txt; \
 	  echo "# mode corner device = margin"; \
 	  grep ' = ' build/run/headroom/record.txt | sort -k5 -g | awk '{ print $$0 ($$5 < 0 ? " lost" : "") }'; } > doc/headroom.txt
-	@sed -n '6,12p' doc/headroom.txt
+	@grep -E '^# smallest| failed: | lost$$' doc/headroom.txt
 	@! grep -qE ' failed: | lost$$' doc/headroom.txt
 
 # f0 at the nominal code against temperature and supply, iref from the pin and from the reference, recorded in doc/drift.txt
