@@ -49,42 +49,80 @@ sim: netlists
 	cd build/run/ac && ngspice -b $(CURDIR)/benches/ac.sp > ac.log 2>&1
 	@grep -E '^(f0_hz|q|passband_gain_db|f3db_hz) +=' build/run/ac/ac.log
 
-# full scale at 3.0 V with in at vcm -/+ 0.1 V, recorded in doc/headroom.txt
+# full scale at 3.0 V with in at vcm -/+ 0.1 V, iref from the pin and from the reference, recorded in doc/headroom.txt
 HEADROOM_CORNERS := slow_cold:-40 slow_hot:85
+HEADROOM_MODES := 0 1
+HEADROOM_CELLS := eista_cccii eista_dac eista_vcm eista_buffer eista_ref
+HEADROOM_MARGINS := 60
+# a DAC input below this means the reference stayed in its zero-current state, where every margin looks wide
+HEADROOM_INPUT_UA := 5
 headroom: netlists
-	@rm -f build/run/headroom.txt
-	@for corner in $(HEADROOM_CORNERS); do \
-	  name=$${corner%%:*}; temp=$${corner##*:}; folder=build/run/headroom/$$name; mkdir -p $$folder; \
+	@rm -rf build/run/headroom; mkdir -p build/run/headroom
+	@for refsel in $(HEADROOM_MODES); do for corner in $(HEADROOM_CORNERS); do \
+	  name=$${corner%%:*}; temp=$${corner##*:}; folder=build/run/headroom/refsel$${refsel}_$$name; mkdir -p $$folder; \
 	  $(SPICEINIT) > $$folder/.spiceinit; \
 	  limit=$$(python3 -c "print(f'{4 * 8.617e-5 * ($$temp + 273.15) + 0.05:.4f}')"); \
-	  printf '%s\n' "* $$name" ".lib cornerMOShv.lib mos_ss" ".lib cornerRES.lib res_wcs" ".lib cornerCAP.lib cap_wcs" \
-	    ".temp $$temp" ".param vdd=3.0" ".include ../../../../build/netlist/eista_cccii.spice" \
-	    ".include ../../../../build/netlist/eista_dac.spice" ".include ../../../../build/netlist/eista_vcm.spice" \
-	    ".include ../../../../build/netlist/eista_buffer.spice" ".control" "set tail_limit = $$limit" ".endc" \
-	    ".include ../../../../benches/headroom.sp" > $$folder/run.sp; \
-	  (cd $$folder && ngspice -b run.sp > run.log 2>&1); \
-	  grep -q '_margin_high' $$folder/run.log || { echo "headroom run failed at $$name" >&2; exit 1; }; \
-	  grep -E '^x[12]_' $$folder/run.log | sed "s/^/$$name /" >> build/run/headroom.txt; \
-	done
-	{ echo "# written by make headroom: corner, device, vds less vdsat (less 0.1 V for mirrors, less 4 UT + 50 mV for tails), in at vcm -/+ 0.1 V"; \
-	  sort -k4 -g build/run/headroom.txt; } > doc/headroom.txt
-	@head -6 doc/headroom.txt
+	  { printf '%s\n' "* headroom $$name refsel=$$refsel" ".lib cornerMOShv.lib mos_ss" ".lib cornerRES.lib res_wcs" \
+	      ".lib cornerCAP.lib cap_wcs" ".temp $$temp" ".param vdd=3.0"; \
+	    for cell in $(HEADROOM_CELLS); do echo ".include ../../../../build/netlist/$$cell.spice"; done; \
+	    printf '%s\n' ".include ../../../../spice/eista_core.spice" ".control" "set tail_limit = $$limit" ".endc" \
+	      ".include ../../../../benches/headroom.sp" ".param refsel=$$refsel"; } > $$folder/run.sp; \
+	  if (cd $$folder && ngspice -b run.sp > run.log 2>&1); then status=0; else status=$$?; fi; \
+	  awk -v run="refsel=$$refsel $$name" -v path=$$folder/run.log -v status=$$status -v expected=$(HEADROOM_MARGINS) \
+	      -v floor=$(HEADROOM_INPUT_UA) -v inputs=build/run/headroom/inputs.txt \
+	    'function number(text) { return text ~ /^-?[0-9.]+(e[-+]?[0-9]+)?$$/ } \
+	    $$2 == "=" && $$1 ~ /^x[12]_/ { if (number($$3)) margin[++count] = run " " $$1 " = " $$3; else garbled++ } \
+	    $$2 == "=" && $$1 ~ /^dac_input_ua_/ { side = substr($$1, 14); input[side] = $$3; if (!number($$3)) garbled++ } \
+	    END { why = status ? "ngspice exited " status : count != expected ? count + 0 " of " expected " margins printed" : \
+	        garbled ? garbled " figures not numbers" : !("low" in input && "high" in input) ? "no DAC input current printed" : \
+	        input["low"] < floor || input["high"] < floor ? "DAC input " input["low"] " and " input["high"] " uA, below " floor : ""; \
+	      if (why != "") { print run " failed: " why ", see " path; exit } \
+	      printf "%s %.2f %.2f\n", run, input["low"], input["high"] >> inputs; \
+	      for (i = 1; i <= count; i++) print margin[i] }' $$folder/run.log >> build/run/headroom/record.txt; \
+	done; done
+	@{ echo "# written by make headroom: full-scale code 255 at 3.0 V with in held at vcm -/+ 0.1 V, ss transistors with wcs resistors and capacitors at $$(echo $(HEADROOM_CORNERS) | sed 's/:\([-0-9]*\)/ (\1 C)/g; s/) /), /g')"; \
+	  echo "# refsel=0: the iref pin feeds the DAC with 10 uA; refsel=1: the reference feeds the DAC and the iref pin is left undriven"; \
+	  echo "# schematic core (spice/eista_core.spice on build/netlist/eista_cccii.spice) with the schematic reference, DAC, divider and buffer (build/netlist/eista_ref.spice, eista_dac.spice, eista_vcm.spice, eista_buffer.spice)"; \
+	  echo "# margin in V: vds less vdsat less 0.1 V for mirrors and pair devices, and for tails vds less vdsat and vds less 4 UT + 50 mV (_limit); a negative margin is marked lost and fails the target, as does a failed run"; \
+	  echo "# current into the DAC in uA, in at vcm - 0.1 V and + 0.1 V:"; \
+	  sed 's/^/#   /' build/run/headroom/inputs.txt 2>/dev/null; \
+	  for refsel in $(HEADROOM_MODES); do \
+	    awk -v mode=refsel=$$refsel '$$1 == mode && $$3 == "failed:" { failed++ } $$1 == mode && $$4 == "=" && (!seen++ || $$5 < low) { low = $$5; where = $$3 " at " $$2 } \
+	      END { if (failed || !seen) print "# smallest margin, " mode ": none, a run failed"; \
+	        else printf "# smallest margin, %s: %.1f mV, %s\n", mode, low * 1000, where }' build/run/headroom/record.txt; \
+	  done; \
+	  grep ' failed: ' build/run/headroom/record.txt; \
+	  echo "# mode corner device = margin"; \
+	  grep ' = ' build/run/headroom/record.txt | sort -k5 -g | awk '{ print $$0 ($$5 < 0 ? " lost" : "") }'; } > doc/headroom.txt
+	@grep -E '^# smallest| failed: | lost$$' doc/headroom.txt
+	@! grep -qE ' failed: | lost$$' doc/headroom.txt
 
-# f0 at the nominal code over temperature, from the model bench, recorded in doc/drift.txt
+# f0 at the nominal code against temperature and supply, iref from the pin and from the reference, recorded in doc/drift.txt
 DRIFT_TEMPS := -40,0,20,27,35,55,85
+DRIFT_SUPPLIES := 3.0,3.3,3.6
+DRIFT_MODES := 0,1
+DRIFT_RUNS := build/signoff/drift
 drift: netlists layout
-	@# the model bench's own row is judged at each temperature, and a miss must stand in the record, not stop it
-	signoff sim signoff/eista.toml model --corner typ --at temp=$(DRIFT_TEMPS) > build/drift.log 2>&1 || true
-	{ echo "# written by make drift: model bench of signoff/eista.toml at code 64, typical process, 3.3 V"; \
-	  echo "# f0_sim_hz from the filter with the extracted core, f0_model_hz from the model fed by the blocks at the same temperature"; \
-	  echo "# temp_c f0_sim_hz f0_model_hz f0_error_pct"; \
-	  for temp in $$(echo $(DRIFT_TEMPS) | tr , ' '); do \
-	    line=$$(grep -E "^model typ temp=$$temp(\.0)?:" build/drift.log); \
-	    row=$$(echo "$$line" | sed -nE 's/.* f0_model_hz=([^,]+), f0_sim_hz=([^,]+), f0_error_pct=([^,]+),.*/\2 \1 \3/p'); \
-	    if test -n "$$row"; then echo "$$temp $$row"; else echo "$$temp failed: $${line:-no line for this temperature in build/drift.log}"; fi; \
-	  done; } > doc/drift.txt
-	cat doc/drift.txt
-	@! grep -q ' failed: ' doc/drift.txt
+	@rm -rf $(DRIFT_RUNS); mkdir -p $(DRIFT_RUNS)
+	@# each bench's own rows are judged at every point, and a miss must stand in the record, not stop it
+	signoff sim signoff/eista.toml ac --corner typ --at refsel=$(DRIFT_MODES) --at temp=$(DRIFT_TEMPS) -j 2 \
+	  --out $(DRIFT_RUNS)/ac_temp > $(DRIFT_RUNS)/ac_temp.log 2>&1 || true
+	signoff sim signoff/eista.toml ac --corner typ --at refsel=$(DRIFT_MODES) --at vdd=$(DRIFT_SUPPLIES) -j 2 \
+	  --out $(DRIFT_RUNS)/ac_vdd > $(DRIFT_RUNS)/ac_vdd.log 2>&1 || true
+	signoff sim signoff/eista.toml model --corner typ --at temp=$(DRIFT_TEMPS) -j 2 \
+	  --out $(DRIFT_RUNS)/model_temp > $(DRIFT_RUNS)/model_temp.log 2>&1 || true
+	signoff sim signoff/eista.toml model --corner typ --at vdd=$(DRIFT_SUPPLIES) -j 2 \
+	  --out $(DRIFT_RUNS)/model_vdd > $(DRIFT_RUNS)/model_vdd.log 2>&1 || true
+	@{ echo "# written by make drift: f0 at code 64, typical process, at $(DRIFT_TEMPS) C and 3.3 V (temp rows) and at $(DRIFT_SUPPLIES) V and 27 C (vdd rows)"; \
+	  echo "# refsel=0: the iref pin feeds the DAC with 10 uA; refsel=1: the reference feeds the DAC and the iref pin is left undriven"; \
+	  echo "# f0_hz: bench ac of signoff/eista.toml in both modes, the -90 degree crossing at node b, extracted core with schematic reference, DAC, divider and buffer"; \
+	  echo "# change_pct: f0_hz against the row of the same mode at 27 C (temp rows) or 3.3 V (vdd rows)"; \
+	  echo "# f0_model_hz: bench model of signoff/eista.toml, the model fed by the blocks alone at the same temperature and supply; f0_error_pct: the model against that bench's own filter run, whose f0 must equal f0_hz within 0.05%"; \
+	  echo "# the model does not carry the reference yet, so the refsel=1 rows hold the filter only"; \
+	  python3 -m eista.drift --ac-temp $(DRIFT_RUNS)/ac_temp.log --ac-vdd $(DRIFT_RUNS)/ac_vdd.log \
+	    --model-temp $(DRIFT_RUNS)/model_temp.log --model-vdd $(DRIFT_RUNS)/model_vdd.log \
+	    --modes $(DRIFT_MODES) --temps=$(DRIFT_TEMPS) --supplies $(DRIFT_SUPPLIES); } > doc/drift.txt; \
+	status=$$?; cat doc/drift.txt; exit $$status
 
 # constants of the trim procedure from the extracted core, committed with their output
 calibrate: netlists layout
@@ -140,7 +178,7 @@ trim-mismatch: netlists layout
 
 # each block's shortest bench at the crossings that the sign-off corners leave out, recorded in doc/crossings.txt
 CROSSINGS := ss_cold_3v6 ff_hot_3v6 ss_fastrc_cold ss_fastrc_hot ff_slowrc_cold ff_slowrc_hot sf_cold sf_hot fs_cold fs_hot
-CROSSING_BENCHES := cccii dac vcm buffer core
+CROSSING_BENCHES := cccii dac vcm buffer core ref
 crossings: netlists layout
 	@mkdir -p build/run/crossings; rm -f build/run/crossings/record.txt
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
