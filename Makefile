@@ -50,7 +50,8 @@ sim: netlists
 	@grep -E '^(f0_hz|q|passband_gain_db|f3db_hz) +=' build/run/ac/ac.log
 
 # full scale at 3.0 V with in at vcm -/+ 0.1 V, iref from the pin and from the reference, recorded in doc/headroom.txt
-HEADROOM_CORNERS := slow_cold:-40 slow_hot:85
+# name:temperature:passives; ss_fastrc_hot is the crossing where the reference's current is highest
+HEADROOM_CORNERS := slow_cold:-40:wcs slow_hot:85:wcs ss_fastrc_hot:85:bcs
 HEADROOM_MODES := 0 1
 HEADROOM_CELLS := eista_cccii eista_dac eista_vcm eista_buffer eista_ref
 HEADROOM_MARGINS := 60
@@ -59,11 +60,11 @@ HEADROOM_INPUT_UA := 5
 headroom: netlists
 	@rm -rf build/run/headroom; mkdir -p build/run/headroom
 	@for refsel in $(HEADROOM_MODES); do for corner in $(HEADROOM_CORNERS); do \
-	  name=$${corner%%:*}; temp=$${corner##*:}; folder=build/run/headroom/refsel$${refsel}_$$name; mkdir -p $$folder; \
+	  name=$${corner%%:*}; rest=$${corner#*:}; temp=$${rest%%:*}; passives=$${rest##*:}; folder=build/run/headroom/refsel$${refsel}_$$name; mkdir -p $$folder; \
 	  $(SPICEINIT) > $$folder/.spiceinit; \
 	  limit=$$(python3 -c "print(f'{4 * 8.617e-5 * ($$temp + 273.15) + 0.05:.4f}')"); \
-	  { printf '%s\n' "* headroom $$name refsel=$$refsel" ".lib cornerMOShv.lib mos_ss" ".lib cornerRES.lib res_wcs" \
-	      ".lib cornerCAP.lib cap_wcs" ".temp $$temp" ".param vdd=3.0"; \
+	  { printf '%s\n' "* headroom $$name refsel=$$refsel" ".lib cornerMOShv.lib mos_ss" ".lib cornerRES.lib res_$$passives" \
+	      ".lib cornerCAP.lib cap_$$passives" ".temp $$temp" ".param vdd=3.0"; \
 	    for cell in $(HEADROOM_CELLS); do echo ".include ../../../../build/netlist/$$cell.spice"; done; \
 	    printf '%s\n' ".include ../../../../spice/eista_core.spice" ".control" "set tail_limit = $$limit" ".endc" \
 	      ".include ../../../../benches/headroom.sp" ".param refsel=$$refsel"; } > $$folder/run.sp; \
@@ -73,18 +74,20 @@ headroom: netlists
 	    'function number(text) { return text ~ /^-?[0-9.]+(e[-+]?[0-9]+)?$$/ } \
 	    $$2 == "=" && $$1 ~ /^x[12]_/ { if (number($$3)) margin[++count] = run " " $$1 " = " $$3; else garbled++ } \
 	    $$2 == "=" && $$1 ~ /^dac_input_ua_/ { side = substr($$1, 14); input[side] = $$3; if (!number($$3)) garbled++ } \
+	    $$2 == "=" && $$1 == "highest_code_with_tail_margin" { code = $$3; if (code !~ /^[0-9]+$$/) garbled++ } \
 	    END { why = status ? "ngspice exited " status : count != expected ? count + 0 " of " expected " margins printed" : \
 	        garbled ? garbled " figures not numbers" : !("low" in input && "high" in input) ? "no DAC input current printed" : \
+	        code == "" ? "no highest code printed" : \
 	        input["low"] < floor || input["high"] < floor ? "DAC input " input["low"] " and " input["high"] " uA, below " floor : ""; \
 	      if (why != "") { print run " failed: " why ", see " path; exit } \
-	      printf "%s %.2f %.2f\n", run, input["low"], input["high"] >> inputs; \
+	      printf "%s %.2f %.2f %d\n", run, input["low"], input["high"], code >> inputs; \
 	      for (i = 1; i <= count; i++) print margin[i] }' $$folder/run.log >> build/run/headroom/record.txt; \
 	done; done
-	@{ echo "# written by make headroom: full-scale code 255 at 3.0 V with in held at vcm -/+ 0.1 V, ss transistors with wcs resistors and capacitors at $$(echo $(HEADROOM_CORNERS) | sed 's/:\([-0-9]*\)/ (\1 C)/g; s/) /), /g')"; \
+	@{ echo "# written by make headroom: full-scale code 255 at 3.0 V with in held at vcm -/+ 0.1 V, ss transistors at $$(echo $(HEADROOM_CORNERS) | sed 's/:\([-0-9]*\):\([a-z]*\)/ (\1 C, \2 resistors and capacitors)/g; s/) /), /g')"; \
 	  echo "# refsel=0: the iref pin feeds the DAC with 10 uA; refsel=1: the reference feeds the DAC and the iref pin is left undriven"; \
 	  echo "# schematic core (spice/eista_core.spice on build/netlist/eista_cccii.spice) with the schematic reference, DAC, divider and buffer (build/netlist/eista_ref.spice, eista_dac.spice, eista_vcm.spice, eista_buffer.spice)"; \
 	  echo "# margin in V: vds less vdsat less 0.1 V for mirrors and pair devices, and for tails vds less vdsat and vds less 4 UT + 50 mV (_limit); a negative margin is marked lost and fails the target, as does a failed run"; \
-	  echo "# current into the DAC in uA, in at vcm - 0.1 V and + 0.1 V:"; \
+	  echo "# current into the DAC in uA with in at vcm - 0.1 V and + 0.1 V, and the highest code at which every tail keeps vds above 4 UT + 50 mV at both:"; \
 	  sed 's/^/#   /' build/run/headroom/inputs.txt 2>/dev/null; \
 	  for refsel in $(HEADROOM_MODES); do \
 	    awk -v mode=refsel=$$refsel '$$1 == mode && $$3 == "failed:" { failed++ } $$1 == mode && $$4 == "=" && (!seen++ || $$5 < low) { low = $$5; where = $$3 " at " $$2 } \

@@ -45,5 +45,41 @@ foreach offset -0.1 0.1
   end
   destroy all
 end
+
+* highest code at which every tail keeps vds above 4 UT + 50 mV, in at vcm -/+ 0.1 V
+set code_low = 64
+set code_high = 256
+repeat 8
+  let span = $code_high - $code_low
+  if span > 1
+    let middle = floor(($code_low + $code_high) / 2)
+    set code_middle = "$&middle"
+    alterparam code = $code_middle
+    reset
+    set held = 1
+    foreach offset -0.1 0.1
+      alter vin dc = $offset
+      op
+      foreach conveyor x1 x2
+        let weak = @n.xdut.xcore.{$conveyor}.xmnt.nsg13_hv_nmos[vds] - $tail_limit
+        if weak < 0
+          set held = 0
+        end
+        let weak = abs(@n.xdut.xcore.{$conveyor}.xmpt.nsg13_hv_pmos[vds]) - $tail_limit
+        if weak < 0
+          set held = 0
+        end
+      end
+      destroy all
+    end
+    let held_now = $held
+    if held_now > 0
+      set code_low = "$code_middle"
+    else
+      set code_high = "$code_middle"
+    end
+  end
+end
+echo "highest_code_with_tail_margin = $code_low"
 .endc
 .end
