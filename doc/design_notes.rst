@@ -145,3 +145,8 @@ Tail headroom with the reference at fast resistors and hot
 ----------------------------------------------------------
 
 The reference's current goes as 1 / (mu Cox R^2), so it is highest where the transistors are slow and hot and the resistors fast. At ss transistors with bcs resistors and capacitors, 85 C and 3.0 V, a crossing that the sign-off corners leave out, it gives 17.0 uA, and at full scale both conveyors' tails fall 47 to 61 mV below 4 UT + 50 mV with the input 0.1 V off vcm (``make headroom``). The conveyors' tails were sized for the 40 uA of full scale from a 10 uA pin. Codes up to 192 keep every tail margin there, and f0 at code 192 is already 2.02 MHz, so neither the trim nor the reach rows use the codes that lose it. The case is recorded in ``doc/headroom.txt`` and listed in ``signoff/pending``, because the tails are drawn in the core and are resized only with the core's next layout.
+
+Divider switch moved vcm
+------------------------
+
+The divider's first power-down switch was one 20u/0.5u PMOS at the top of the string. Its 0.3 to 0.4 kohm sat in the upper half only, so vcm fell by up to 3.3 mV at 3.0 V and the ratio read 0.4989 at the crossings (``make crossings``). A 6u/0.5u NMOS at the bottom of the string now has about the same on-resistance, so the two halves stay equal, and vcm lies within 0.8 mV of vdd/2 at every corner and crossing run (ratio 0.49975 to 0.50008). With pd high both switches open and a small NMOS holds vcm at vss.

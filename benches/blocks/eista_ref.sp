@@ -35,7 +35,7 @@ op
 let iout_ua = i(vout) * 1e6
 let idd_ua = -i(vdd) * 1e6
 let injector_na = @n.xdut.xmsi.nsg13_hv_nmos[ids] * 1e9
-let pullup_ua = -@n.xdut.xmsu.nsg13_hv_pmos[ids] * 1e6
+let pullup_ua = @n.xdut.xmsu.nsg13_hv_pmos[ids] * 1e6
 let sense_v = v(xdut.sense)
 let dac_v = v(dac)
 print iout_ua idd_ua injector_na pullup_ua sense_v dac_v
@@ -59,17 +59,16 @@ let pd_iout_na = i(vout) * 1e9
 let pd_idd_na = -i(vdd) * 1e9
 print pd_iout_na pd_idd_na
 
-* start-up from zero volts, ramp of 10 us
+* start-up from zero volts, ramp of 10 us. iout is counted from t = 0, because the
+* reference starts well before the ramp ends
 alterparam pd = 0
 reset
 tran 10n 40u uic
 meas tran iout_final find i(vout) at=40u
 let band = abs(i(vout) - iout_final) - 0.01 * iout_final
 meas tran settled when band=0 cross=last
-let startup_us = (settled - 10u) * 1e6
-if startup_us < 0
-  let startup_us = 0
-end
-print startup_us
+let iout_settled_us = settled * 1e6
+meas tran vdd_at_settled find v(vdd) at=settled
+print iout_settled_us vdd_at_settled
 .endc
 .end
