@@ -12,10 +12,11 @@ EISTA is a trimmed second-order low-pass filter for the low-IF receiver of a sub
                           C1 10 pF                  C2 5 pF
                             |                        |
                            vss                      vss
- iref, b7..b0 --> [eista_dac] --> ib1, ib2 (conveyor tails), ibuf (buffer)
+ iref, refsel, pd --> [eista_ref] --> idac --> [eista_dac] --> ib1, ib2 (conveyor tails), ibuf (buffer)
+                                     b7..b0 ----^
 ```
 
-EISTA holds no logic, so it has no logic bench, logic model or digital flow. Its datasheet is `doc/datasheet.rst`.
+The DAC takes its reference current either from the iref pin (refsel low, as the specification's benches drive it) or from an on-chip constant-gm reference (refsel high), whose current makes the pair devices' gm follow one resistor and not mobility, so one trim holds f0 over temperature. pd high turns every block off. The few gates that decode refsel and pd sit in the reference's cell and act only on static levels, so EISTA has no logic bench, logic model or digital flow. Its datasheet is `doc/datasheet.rst`.
 
 With R1 and R2 the X-port resistances and k the conveyor's copy gain, f0 = 1 / (2 pi sqrt(C1 C2 R1 R2)) and Q = sqrt(C1 C2 R1 R2) / (C1 R1 + C2 R2 - k C2 R1). C1 = 2 C2, R1 = R2 and k = 1 give Q = 0.707.
 
@@ -99,18 +100,20 @@ The tools are ngspice, xschem, Magic and signoff with the IHP SG13G2 kit under `
 | in | input | Signal at vcm, 100 mV peak nominal, from a source of 1 kohm |
 | out | output | Buffered output into a 2 pF ADC sampling load, 560 to 808 mV above vcm over the corners with a sigma of 8 mV over mismatch samples at typ (`make offset`, recorded in `doc/offset.txt`) |
 | vcm | output | vdd/2 signal ground for the driving stage, for capacitive or gate loads only |
-| iref | input | 10 uA reference current, sunk into the DAC |
-| b0..b7 | input | Trim code, CMOS levels referred to vdd. Codes below 14 are not used. The code is static, but must be trimmed again after a change of more than about 9 C |
+| iref | input | 10 uA reference current, sunk into the DAC while refsel is low. Left undriven with refsel high. A driven pin whose path is open is clamped about 0.5 V above vdd, so its current returns to vdd |
+| b0..b7 | input | Trim code, CMOS levels referred to vdd. Codes below 14 are not used. The code is static. When and why it must be trimmed again is given in the datasheet, section Drift and trimming again |
+| refsel | input | CMOS level referred to vdd. High: the on-chip reference feeds the DAC. Low: the iref pin does |
+| pd | input | CMOS level referred to vdd. High: every block off, out and vcm held at vss, and the supply current is leakage only |
 
 ## Trim
 
-The trim procedure (`eista/trim.py`) fits a second-order step response with offset and delay to one step at out, taken at code 64, and picks the used code whose f0 lies nearest 1 MHz by f0 proportional to code^ALPHA. The fitted f0 is divided by FIT_TO_PHASE, because the filter is not exactly second order and the fit reads a little above the -90 degree crossing that defines f0. Both constants are taken at the typical corner by `make calibrate`, which extracts the core with `signoff extract` and writes `eista/constants.py`. ALPHA = 0.5436 comes from the model over codes 32 to 128. The filter itself gave 0.5392 in the earlier `make calibrate` run that fitted the filter (Design notes, section Trim constants on the extracted core), and the same fit to the filter's f0 in `doc/model_codes.txt` at typ gives 0.5392 as well. FIT_TO_PHASE = 1.0065 is measured on the filter with the extracted core, because no second-order model gives it. The procedure refuses a record that is too short, unsorted, flat, falling or not finite, and a fit whose f0 lies outside 0.35 to 2.6 MHz, whose Q lies outside 0.4 to 1.2 or whose residual exceeds 0.25% of the step. It never returns a code outside 14 to 255.
+The trim procedure (`eista/trim.py`) fits a second-order step response with offset and delay to one step at out, taken at code 64, and picks the used code whose f0 lies nearest 1 MHz by f0 proportional to code^ALPHA. The fitted f0 is divided by FIT_TO_PHASE, because the filter is not exactly second order and the fit reads a little above the -90 degree crossing that defines f0. Both constants are taken at the typical corner by `make calibrate`, which extracts the core with `signoff extract` and writes `eista/constants.py`. ALPHA = 0.5436 comes from the model over codes 32 to 128. The filter itself gave 0.5392 in the earlier `make calibrate` run that fitted the filter (Design notes, section Trim constants on the extracted core), and the same fit to the filter's f0 in `doc/model_codes.txt` at typ gives 0.5392 as well. FIT_TO_PHASE = 1.0065 is measured on the filter with the extracted core, because no second-order model gives it. The procedure refuses a record that is too short, unsorted, flat, falling or not finite, and a fit whose f0 no used code brings to 1 MHz by its own law (from code 64, outside 471.7 kHz to 2.285 MHz), whose Q lies outside 0.4 to 1.2 or whose residual exceeds 0.25% of the step. It never returns a code outside 14 to 255, and it never clamps.
 
 ## Files
 
 | Path | Contents |
 | --- | --- |
-| `cells/` | xschem leaf cells: eista_cccii, eista_dac (typed out by `cells/eista_dac_sch.py`), eista_vcm, eista_buffer |
+| `cells/` | xschem leaf cells: eista_cccii, eista_dac (typed out by `cells/eista_dac_sch.py`), eista_vcm, eista_buffer, eista_ref |
 | `spice/` | SPICE levels above them: eista_core and eista |
 | `layout/` | the core's Magic script, the own rule script for LU.b and wide-line spacing, and the script that draws its picture |
 | `benches/` | ngspice testbenches of the sign-off, shared fixtures in `benches/lib/`, cell testbenches in `benches/blocks/`, the configuration of the crossing runs in `benches/crossings/`, and the benches, configuration and plot script of the datasheet in `benches/datasheet/` |
