@@ -14,7 +14,7 @@ XSCHEM := $(call XSCHEM_RUN)
 
 SPICEINIT := { cat $(KIT)/ngspice/.spiceinit; echo 'set num_threads=1'; }
 
-.PHONY: all netlists layout layout-png plots sim headroom drift calibrate model-codes trim-mismatch crossings psrr offset recovery thd-amplitude check clean
+.PHONY: all netlists layout layout-png plots sim headroom drift calibrate model-codes trim-mismatch crossings psrr offset recovery reference thd-amplitude check clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -199,7 +199,7 @@ crossings: netlists layout
 DATASHEET := benches/datasheet/eista_datasheet.toml
 DATASHEET_RUNS := build/signoff/eista_datasheet.sim
 DATASHEET_CORNERS := typ slow_cold slow_hot fast_cold fast_hot
-DATASHEET_NETLIST := extracted core with schematic DAC, divider and buffer
+DATASHEET_NETLIST := extracted core with schematic reference, DAC, divider and buffer
 DATASHEET_JOBS := 2
 
 # figures $(1) from the logs $(2) in that order, integers as printed and the rest to two decimals;
@@ -264,6 +264,19 @@ recovery: netlists layout
 	  done; } > doc/recovery.txt
 	@cat doc/recovery.txt
 	@! grep -q ' failed: ' doc/recovery.txt
+
+# the reference alone into a DAC diode at each corner, recorded in doc/reference.txt
+REFERENCE_FIGURES := iout_ua supply_pct idd_ua pullup_ua injector_pa sense_mv pin_ua pd_idd_pa iout_settled_us
+reference: netlists
+	@{ echo "# written by make reference: bench reference of $(DATASHEET) (benches/blocks/eista_ref.sp) at $(DATASHEET_CORNERS), schematic reference into the DAC's 64-finger reference diode"; \
+	  echo "# refsel high and iref driven: iout into the diode, its change from 3.0 to 3.6 V in % of iout at 3.3 V, the block's supply current with iout, the start-up pull-up and injector currents and the sense node;"; \
+	  echo "# pin_ua: iout with refsel low, the pin's 10 uA passed through; pd_idd_pa: supply current with pd high; iout_settled_us: from t = 0 until iout stays within 1% on a 10 us supply ramp from zero"; \
+	  echo "# corner $(REFERENCE_FIGURES)"; \
+	  for corner in $(DATASHEET_CORNERS); do \
+	    $(call DATASHEET_ROW,reference,--corner $$corner,$$corner,$(REFERENCE_FIGURES),$(DATASHEET_RUNS).reference/spec/reference/$$corner/run.log); \
+	  done; } > doc/reference.txt
+	@cat doc/reference.txt
+	@! grep -q ' failed: ' doc/reference.txt
 
 # THD at 100 kHz against input amplitude with f0 set to 1 MHz, recorded in doc/thd_amplitude.txt
 THD_AMPLITUDES := 0.1 0.2 0.3 0.4 0.5 0.6

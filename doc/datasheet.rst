@@ -320,37 +320,67 @@ The trim does not touch the output offset. With in held at vcm through 1 kohm an
 Drift and trimming again
 ------------------------
 
-The DAC copies a constant iref, so f0 at a fixed code follows the mobility of the pair devices over temperature. The table below gives f0 at code 64, typical process and 3.3 V (``make drift``, the model bench at each temperature, recorded in ``doc/drift.txt``). The filter column is the extracted core with the schematic DAC, divider and buffer.
+With refsel low the DAC copies the constant current of the iref pin, so f0 at a fixed code follows the mobility of the pair devices. With refsel high the reference's current goes as 1 / (mu Cox R^2), which holds the gm of the pair devices to its resistor, and f0 at a fixed code hardly moves with temperature. In both modes f0 moves with the supply by about 5% per volt, because the conveyors' bias mirrors have 1 um channels whose output conductance no reference removes. The table gives f0 at code 64, typical process, against temperature at 3.3 V and against supply at 27 C (``make drift``, bench ac of ``signoff/eista.toml``, extracted core, schematic reference, DAC, divider and buffer, recorded in ``doc/drift.txt``). The model's f0 with refsel low lies within 0.42% of the filter's at every point of the same record. The model does not carry the reference yet.
 
 .. list-table::
    :header-rows: 1
 
-   * - Temperature (C)
-     - f0, filter (kHz)
-     - f0, model (kHz)
-   * - -40
-     - 1171.3
-     - 1171.6
-   * - 0
+   * - Condition
+     - f0, refsel low (kHz)
+     - Change
+     - f0, refsel high (kHz)
+     - Change
+   * - -40 C
+     - 1171.2
+     - +20.37%
+     - 965.9
+     - +0.59%
+   * - 0 C
      - 1044.2
-     - 1042.7
-   * - 20
+     - +7.32%
+     - 959.6
+     - -0.06%
+   * - 20 C
      - 990.6
-     - 988.4
-   * - 27
-     - 973.1
-     - 970.7
-   * - 35
+     - +1.80%
+     - 959.8
+     - -0.04%
+   * - 27 C, 3.3 V
+     - 973.0
+     -
+     - 960.2
+     -
+   * - 35 C
      - 953.7
-     - 951.2
-   * - 55
-     - 908.7
-     - 905.6
-   * - 85
+     - -1.98%
+     - 960.8
+     - +0.06%
+   * - 55 C
+     - 908.6
+     - -6.62%
+     - 962.8
+     - +0.27%
+   * - 85 C
      - 848.3
-     - 844.8
+     - -12.82%
+     - 966.5
+     - +0.66%
+   * - 3.0 V
+     - 958.4
+     - -1.50%
+     - 946.7
+     - -1.41%
+   * - 3.6 V
+     - 987.1
+     - +1.44%
+     - 973.2
+     - +1.35%
 
-Near 27 C f0 falls by about 2.5 kHz (0.25%) per degree. The trimmed f0 lies within 0.6% of 1 MHz at every corner, so the 3% window holds for about 9 C either side of the temperature at which the code was trimmed. The code must be trimmed again after a larger change of temperature.
+A trimmed code leaves f0 within 0.6% of 1 MHz at every corner (trim bench), so 2.4% of the 3% window remains for a later change of temperature or supply.
+
+With refsel low, f0 moves by 0.25% per degree near 27 C and by up to 0.33% per degree below 0 C, and by 4.9% per volt. The code must be trimmed again once 0.33% per degree of temperature change plus 4.9% per volt of supply change since the trim exceeds 2.4%, that is after about 7 C at a constant supply, or about 0.5 V at a constant temperature.
+
+With refsel high, one trim holds over the whole temperature range. Trimmed once at 27 C at the corner's own process and supply, f0 at the corner's temperature lies within 997.8 kHz to 1.0208 MHz (row ``f0_one_trim``, below). The supply still moves f0 by 4.6% per volt, and the trim must be repeated after a change of more than 0.2 V from the supply at which it was made, because the one-trim figures already take up to 2.1% of the window.
 
 Power and supply rejection
 --------------------------

@@ -34,11 +34,11 @@ save all @n.xdut.xmsi.nsg13_hv_nmos[ids] @n.xdut.xmsu.nsg13_hv_pmos[ids]
 op
 let iout_ua = i(vout) * 1e6
 let idd_ua = -i(vdd) * 1e6
-let injector_na = @n.xdut.xmsi.nsg13_hv_nmos[ids] * 1e9
+let injector_pa = @n.xdut.xmsi.nsg13_hv_nmos[ids] * 1e12
 let pullup_ua = @n.xdut.xmsu.nsg13_hv_pmos[ids] * 1e6
-let sense_v = v(xdut.sense)
+let sense_mv = v(xdut.sense) * 1e3
 let dac_v = v(dac)
-print iout_ua idd_ua injector_na pullup_ua sense_v dac_v
+print iout_ua idd_ua injector_pa pullup_ua sense_mv dac_v
 dc vdd 3.0 3.6 0.3
 let supply_pct = 100 * (i(vout)[2] - i(vout)[0]) / i(vout)[1]
 print supply_pct
@@ -55,9 +55,9 @@ alterparam refsel = 1
 alterparam pd = 1
 reset
 op
-let pd_iout_na = i(vout) * 1e9
-let pd_idd_na = -i(vdd) * 1e9
-print pd_iout_na pd_idd_na
+let pd_iout_pa = i(vout) * 1e12
+let pd_idd_pa = -i(vdd) * 1e12
+print pd_iout_pa pd_idd_pa
 
 * start-up from zero volts, ramp of 10 us. iout is counted from t = 0, because the
 * reference starts well before the ramp ends
