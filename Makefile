@@ -71,23 +71,24 @@ headroom: netlists
 	  if (cd $$folder && ngspice -b run.sp > run.log 2>&1); then status=0; else status=$$?; fi; \
 	  awk -v run="refsel=$$refsel $$name" -v path=$$folder/run.log -v status=$$status -v expected=$(HEADROOM_MARGINS) \
 	      -v floor=$(HEADROOM_INPUT_UA) -v inputs=build/run/headroom/inputs.txt \
-	    'function number(text) { return text ~ /^-?[0-9.]+(e[-+]?[0-9]+)?$$/ } \
+	    'function number(text) { return text ~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$$/ } \
 	    $$2 == "=" && $$1 ~ /^x[12]_/ { if (number($$3)) margin[++count] = run " " $$1 " = " $$3; else garbled++ } \
 	    $$2 == "=" && $$1 ~ /^dac_input_ua_/ { side = substr($$1, 14); input[side] = $$3; if (!number($$3)) garbled++ } \
 	    $$2 == "=" && $$1 == "highest_code_with_tail_margin" { code = $$3; if (code !~ /^[0-9]+$$/) garbled++ } \
+	    $$2 == "=" && $$1 == "f0_at_highest_code_hz" { f0 = $$3; if (!number(f0)) garbled++ } \
 	    END { why = status ? "ngspice exited " status : count != expected ? count + 0 " of " expected " margins printed" : \
 	        garbled ? garbled " figures not numbers" : !("low" in input && "high" in input) ? "no DAC input current printed" : \
-	        code == "" ? "no highest code printed" : \
+	        code == "" || f0 == "" ? "no highest code or its f0 printed" : \
 	        input["low"] < floor || input["high"] < floor ? "DAC input " input["low"] " and " input["high"] " uA, below " floor : ""; \
 	      if (why != "") { print run " failed: " why ", see " path; exit } \
-	      printf "%s %.2f %.2f %d\n", run, input["low"], input["high"], code >> inputs; \
+	      printf "%s %.2f %.2f %d %.4g\n", run, input["low"], input["high"], code, f0 / 1e6 >> inputs; \
 	      for (i = 1; i <= count; i++) print margin[i] }' $$folder/run.log >> build/run/headroom/record.txt; \
 	done; done
 	@{ echo "# written by make headroom: full-scale code 255 at 3.0 V with in held at vcm -/+ 0.1 V, ss transistors at $$(echo $(HEADROOM_CORNERS) | sed 's/:\([-0-9]*\):\([a-z]*\)/ (\1 C, \2 resistors and capacitors)/g; s/) /), /g')"; \
 	  echo "# refsel=0: the iref pin feeds the DAC with 10 uA; refsel=1: the reference feeds the DAC and the iref pin is left undriven"; \
 	  echo "# schematic core (spice/eista_core.spice on build/netlist/eista_cccii.spice) with the schematic reference, DAC, divider and buffer (build/netlist/eista_ref.spice, eista_dac.spice, eista_vcm.spice, eista_buffer.spice)"; \
 	  echo "# margin in V: vds less vdsat less 0.1 V for mirrors and pair devices, and for tails vds less vdsat and vds less 4 UT + 50 mV (_limit); a negative margin is marked lost and fails the target, as does a failed run"; \
-	  echo "# current into the DAC in uA with in at vcm - 0.1 V and + 0.1 V, and the highest code at which every tail keeps vds above 4 UT + 50 mV at both:"; \
+	  echo "# current into the DAC in uA with in at vcm - 0.1 V and + 0.1 V, the highest code at which every tail keeps vds above 4 UT + 50 mV at both, and f0 in MHz at that code with in at vcm:"; \
 	  sed 's/^/#   /' build/run/headroom/inputs.txt 2>/dev/null; \
 	  for refsel in $(HEADROOM_MODES); do \
 	    awk -v mode=refsel=$$refsel '$$1 == mode && $$3 == "failed:" { failed++ } $$1 == mode && $$4 == "=" && (!seen++ || $$5 < low) { low = $$5; where = $$3 " at " $$2 } \

@@ -2,7 +2,7 @@
 * run by make headroom, which puts the corner's models, temperature, vdd, cells and tail_limit in front,
 * and the mode (.param refsel) after it
 .include lib/fixture.inc
-vin source vcm dc 0
+vin source vcm dc 0 ac 1
 
 .control
 alterparam code = 255
@@ -81,5 +81,14 @@ repeat 8
   end
 end
 echo "highest_code_with_tail_margin = $code_low"
+
+* f0 at that code, input back at vcm
+alter vin dc = 0
+alterparam code = $code_low
+reset
+ac dec 100 100k 10meg
+let phase = cph(v(xdut.b) / (v(source) - v(vcm))) * 180 / pi
+meas ac f0_code when phase=-90
+echo "f0_at_highest_code_hz = $&f0_code"
 .endc
 .end

@@ -1,14 +1,14 @@
 EISTA datasheet
 ===============
 
-EISTA is a second-order low-pass filter for the low-IF receiver of a sub-GHz radio on IHP SG13G2. It sits between the mixer and a sampling ADC, and its corner frequency f0 is trimmed to 1 MHz within 3% by an 8-bit code. The biquad is built from two second-generation current-controlled conveyors (CCCII) and two grounded MIM capacitors, C1 = 10 pF on node a and C2 = 5 pF on node b. Each conveyor's X-port resistance falls as the inverse square root of its bias current, and one binary-weighted current DAC biases both conveyors, so f0 follows the code while Q stays at 0.707. An rppd divider provides the mid-supply signal ground vcm, and a PMOS source follower drives the 2 pF ADC load. Every device is sg13_hv.
+EISTA is a second-order low-pass filter for the low-IF receiver of a sub-GHz radio on IHP SG13G2. It sits between the mixer and a sampling ADC, and its corner frequency f0 is trimmed to 1 MHz within 3% by an 8-bit code. The biquad is built from two second-generation current-controlled conveyors (CCCII) and two grounded MIM capacitors, C1 = 10 pF on node a and C2 = 5 pF on node b. Each conveyor's X-port resistance falls as the inverse square root of its bias current, and one binary-weighted current DAC biases both conveyors, so f0 follows the code while Q stays at 0.707. An rppd divider provides the mid-supply signal ground vcm, and a PMOS source follower drives the 2 pF ADC load. The DAC's reference current comes either from the iref pin or from an on-chip constant-gm reference, which holds f0 at a fixed code over temperature, so that one trim serves the whole temperature range. A power-down input turns every block off. Every device is sg13_hv.
 
 .. image:: eista_core.png
    :width: 260
 
-The drawn core (the two conveyors, their bias mirrors and the 4 x 4 MIM array) is drawn by one Magic script. The DAC, the divider and the buffer are schematics. EISTA holds no logic, so there is no logic bench, logic model or digital flow.
+The drawn core (the two conveyors, their bias mirrors and the 4 x 4 MIM array) is drawn by one Magic script. The reference, the DAC, the divider and the buffer are schematics. The few gates that decode refsel and pd act on static levels only, so EISTA has no logic bench, logic model or digital flow.
 
-Every figure below names its netlist and the run that made it. Every run of the whole filter simulates the extraction of the drawn core inside the schematic DAC, divider and buffer, and its netlist is given as *extracted core, schematic DAC, divider and buffer*. *Extracted core, schematic buffer on node b* is the core bench, which drives the core without the DAC and divider, *schematic* means schematics alone, and *model* means the Python model of ``eista/model.py`` fed by block simulations at the same corner. signoff's own tables call the runs of the whole filter schematic, because the DAC, divider and buffer in them are schematics. The CI run is one ``.ci/run`` on a clean clone of commit 8d4928a (``make check``, which ends in ``signoff run`` on ``signoff/eista.toml`` and ``signoff/eista_core.toml``).
+Every figure below names its netlist and the run that made it. Every run of the whole filter simulates the extraction of the drawn core inside the schematic DAC, divider and buffer, and its netlist is given as *extracted core, schematic reference, DAC, divider and buffer*. *Extracted core, schematic buffer on node b* is the core bench, which drives the core without the DAC and divider, *schematic* means schematics alone, and *model* means the Python model of ``eista/model.py`` fed by block simulations at the same corner. signoff's own tables call the runs of the whole filter schematic, because the DAC, divider and buffer in them are schematics. The CI run is one ``.ci/run`` on a clean clone of commit 8d4928a (``make check``, which ends in ``signoff run`` on ``signoff/eista.toml`` and ``signoff/eista_core.toml``).
 
 Ports
 -----
@@ -34,10 +34,16 @@ Ports
      - vdd/2 signal ground for the driving stage, for capacitive or gate loads only
    * - iref
      - input
-     - 10 uA reference current, sunk into the DAC
+     - 10 uA reference current, sunk into the DAC while refsel is low. Left undriven with refsel high
    * - b0 to b7
      - input
      - trim code, CMOS levels referred to vdd, static while the filter is in use. Codes 14 to 255 are used
+   * - refsel
+     - input
+     - CMOS level referred to vdd. High: the on-chip reference feeds the DAC. Low: the iref pin does
+   * - pd
+     - input
+     - CMOS level referred to vdd. High: power-down
 
 Operating conditions
 --------------------
@@ -52,7 +58,7 @@ Operating conditions
      - 3.0 to 3.6 V
    * - Temperature
      - -40 to 85 C
-   * - Reference current
+   * - Reference current at the iref pin, refsel low
      - 10 uA
    * - Source resistance at in
      - 1 kohm
@@ -90,7 +96,7 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 123.1 kHz
      - typ
      - typ only
-     - extracted core, schematic DAC, divider and buffer
+     - extracted core, schematic reference, DAC, divider and buffer
      - ac
    * - Passband gain
      - 10 kHz, source to out, code 64
@@ -99,7 +105,7 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 0.70 dB
      - fast_cold
      - -0.23 to -0.20 dB
-     - extracted core, schematic DAC, divider and buffer
+     - extracted core, schematic reference, DAC, divider and buffer
      - ac
    * - Stopband attenuation
      - 10 MHz against 10 kHz, code 64
@@ -108,7 +114,7 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 4.9 dB
      - fast_cold
      - 34.9 to 45.9 dB
-     - extracted core, schematic DAC, divider and buffer
+     - extracted core, schematic reference, DAC, divider and buffer
      - ac
    * - f0, trimmed
      - one step at code 64, then the trim
@@ -117,7 +123,7 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 24.1 kHz
      - fast_cold
      - 996.7 kHz to 1.0059 MHz
-     - extracted core, schematic DAC, divider and buffer
+     - extracted core, schematic reference, DAC, divider and buffer
      - trim
    * - f0, trimmed, mismatch
      - 10 samples at typ
@@ -126,7 +132,7 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 26.8 kHz
      - sample 2
      - 998.1 kHz to 1.0032 MHz
-     - extracted core, schematic DAC, divider and buffer
+     - extracted core, schematic reference, DAC, divider and buffer
      - trim
    * - f0 at the lowest used code
      - code 14
@@ -135,7 +141,7 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 109.7 kHz
      - fast_cold
      - 302.7 to 590.3 kHz
-     - extracted core, schematic DAC, divider and buffer
+     - extracted core, schematic reference, DAC, divider and buffer
      - range
    * - f0 at full scale
      - code 255
@@ -144,7 +150,7 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 100.9 kHz
      - slow_hot
      - 1.501 to 2.735 MHz
-     - extracted core, schematic DAC, divider and buffer
+     - extracted core, schematic reference, DAC, divider and buffer
      - range
    * - R_x law
      - slope of log R_x against log bias, codes 14 to 255
@@ -162,7 +168,7 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 0.068
      - fast_cold
      - 0.7055 to 0.7096
-     - extracted core, schematic DAC, divider and buffer
+     - extracted core, schematic reference, DAC, divider and buffer
      - trim
    * - Q, mismatch
      - trimmed code, 10 samples at typ
@@ -171,7 +177,7 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 0.061
      - sample 10
      - 0.6974 to 0.7119
-     - extracted core, schematic DAC, divider and buffer
+     - extracted core, schematic reference, DAC, divider and buffer
      - trim
    * - Q of the core alone
      - 10 uA per bias pin, buffer on node b
@@ -189,7 +195,7 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 5.68%
      - fast_cold
      - 4.00 to 4.32%
-     - extracted core, schematic DAC, divider and buffer
+     - extracted core, schematic reference, DAC, divider and buffer
      - step
    * - THD
      - 100 mV peak at 100 kHz, f0 at 1 MHz, nearest code by search
@@ -198,7 +204,7 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 26.7 dB
      - fast_cold
      - -70.5 to -66.7 dBc
-     - extracted core, schematic DAC, divider and buffer
+     - extracted core, schematic reference, DAC, divider and buffer
      - thd
    * - THD, stretch
      - same
@@ -207,7 +213,7 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 16.7 dB
      - fast_cold
      - -70.5 to -66.7 dBc
-     - extracted core, schematic DAC, divider and buffer
+     - extracted core, schematic reference, DAC, divider and buffer
      - thd
    * - Output noise
      - 10 kHz to 1 MHz, f0 at 1 MHz, nearest code by search, from .noise
@@ -216,7 +222,7 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 103.2 uV
      - slow_hot
      - 74.0 to 96.8 uV
-     - extracted core, schematic DAC, divider and buffer
+     - extracted core, schematic reference, DAC, divider and buffer
      - noise
    * - Supply current
      - f0 at 1 MHz, nearest code by search, typ
@@ -225,7 +231,7 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 165.2 uA
      - typ
      - typ only
-     - extracted core, schematic DAC, divider and buffer
+     - extracted core, schematic reference, DAC, divider and buffer
      - idd
    * - Model f0 against the filter
      - code 64
@@ -234,7 +240,7 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 1.61%
      - fast_hot
      - 0.02 to 0.39%
-     - model against extracted core, schematic DAC, divider and buffer
+     - model against extracted core, schematic reference, DAC, divider and buffer
      - model
 
 Every row is from ``signoff/eista.toml`` except Q of the core alone, which is the row ``core_q`` of ``signoff/eista_core.toml``. Both configurations ended SIGNOFF PASS in the CI run. The R_x law is measured on the schematic conveyors as they are terminated in the core, fed by the DAC, because the extracted core is flat and its conveyors can't be driven alone.
@@ -244,7 +250,7 @@ Trim
 
 The trim procedure (``eista/trim.py``) fits a second-order step response to one step at out taken at code 64, divides the fitted f0 by FIT_TO_PHASE = 1.0065 and picks the used code nearest 1 MHz by f0 proportional to code^ALPHA, with ALPHA = 0.5436. ALPHA comes from the model at typ over codes 32 to 128, and FIT_TO_PHASE from the filter with the extracted core at typ, both written into ``eista/constants.py`` by ``make calibrate``. The filter itself gave ALPHA = 0.5392 over the same codes in the earlier ``make calibrate`` run that fitted the filter rather than the model (Design notes, section Trim constants on the extracted core). The same fit to the filter's f0 at codes 32, 45, 64, 90 and 128 at typ in ``doc/model_codes.txt`` (``make model-codes``) gives 0.5392 as well, and 0.5436 for the model. The two values pick the same code at typ.
 
-f0 error before and after trim at each corner, from the trim bench of the CI run (extracted core, schematic DAC, divider and buffer):
+f0 error before and after trim at each corner, from the trim bench of the CI run (extracted core, schematic reference, DAC, divider and buffer):
 
 .. list-table::
    :header-rows: 1
@@ -294,9 +300,9 @@ f0 error before and after trim at each corner, from the trim bench of the CI run
 
 The untrimmed f0 at code 64 thus spreads from 739.5 kHz to 1.3659 MHz over the corners, a ratio of 1.85, from process and temperature in about equal parts (1.35 from slow to fast at -40 C, 1.37 from -40 to 85 C at slow). The ten mismatch samples of the CI run at typ spread it from 968.4 to 977.6 kHz.
 
-Over 100 fixed-seed mismatch samples at typ (``make trim-mismatch``, extracted core, schematic DAC, divider and buffer, recorded in ``doc/trim_mismatch.txt``), the untrimmed f0 at code 64 is 973.1 kHz on average with a sigma of 12.3 kHz (943.9 kHz to 1.0046 MHz). The trim picks codes 64 to 71, and the trimmed f0 is 999.7 kHz on average with a sigma of 2.4 kHz (995.8 kHz to 1.0046 MHz). Q at the trimmed code is 0.7075 on average with a sigma of 0.0043 (0.6929 to 0.7178).
+Over 100 fixed-seed mismatch samples at typ (``make trim-mismatch`` at commit 8d4928a, before the reference and power-down were added, extracted core, schematic DAC, divider and buffer, recorded in ``doc/trim_mismatch.txt``), the untrimmed f0 at code 64 is 973.1 kHz on average with a sigma of 12.3 kHz (943.9 kHz to 1.0046 MHz). The trim picks codes 64 to 71, and the trimmed f0 is 999.7 kHz on average with a sigma of 2.4 kHz (995.8 kHz to 1.0046 MHz). Q at the trimmed code is 0.7075 on average with a sigma of 0.0043 (0.6929 to 0.7178).
 
-The trim does not touch the output offset. With in held at vcm through 1 kohm and code 64, 30 fixed-seed mismatch samples at typ give the offsets below (``make offset``, extracted core, schematic DAC, divider and buffer, recorded in ``doc/offset.txt``). out sits one source-follower Vsg above node b, so its offset from vcm is mostly that level shift.
+The trim does not touch the output offset. With in held at vcm through 1 kohm and code 64, 30 fixed-seed mismatch samples at typ give the offsets below (``make offset``, extracted core, schematic reference, DAC, divider and buffer, recorded in ``doc/offset.txt``). out sits one source-follower Vsg above node b, so its offset from vcm is mostly that level shift.
 
 .. list-table::
    :header-rows: 1
@@ -382,12 +388,183 @@ With refsel low, f0 moves by 0.25% per degree near 27 C and by up to 0.33% per d
 
 With refsel high, one trim holds over the whole temperature range. Trimmed once at 27 C at the corner's own process and supply, f0 at the corner's temperature lies within 997.8 kHz to 1.0208 MHz (row ``f0_one_trim``, below). The supply still moves f0 by 4.6% per volt, and the trim must be repeated after a change of more than 0.2 V from the supply at which it was made, because the one-trim figures already take up to 2.1% of the window.
 
+Reference and power-down
+------------------------
+
+The reference (``cells/eista_ref.sch``) is a constant-gm loop with K = 4. Its NMOS pair, of 1.15 um channels at the current density of the conveyors' NMOS pair devices, sets the loop current so that the gm of its diode device equals 1 / R_s, and R_s is about 8 kohm of rppd in series with about 2.4 kohm of rhigh. The rhigh section gives R_s a negative temperature coefficient, which cancels what the pair devices add to the drift beyond the constant-gm law. Both halves of the loop are cascoded, so its current moves by at most 0.46% from 3.0 to 3.6 V. Two gates decode the pins, and the mode selects the DAC's reference input:
+
+.. list-table::
+   :header-rows: 1
+
+   * - refsel
+     - pd
+     - DAC reference input
+     - Reference
+     - iref pin
+   * - low
+     - low
+     - the iref pin, through an NMOS switch
+     - off, its loop open
+     - sunk into the DAC
+   * - high
+     - low
+     - the reference, 10 uA at typ
+     - on
+     - open
+   * - either
+     - high
+     - held at vss, so every DAC output, both conveyors and the buffer are off
+     - off, its loop open
+     - open
+
+A driven iref pin whose path is open rises until a PMOS clamp returns its current to vdd, 0.50 to 0.64 V above vdd (bench pd). The clamp's drain is a p+ diffusion in the n-well, so part of that current can reach the substrate through the parasitic vertical PNP, which the kit's models do not hold. The system should therefore turn the iref source off while refsel or pd is high.
+
+The reference alone into the DAC's reference diode gives the figures below (``make reference``, schematic, recorded in ``doc/reference.txt``). Its current goes as 1 / (mu Cox R_s^2) and spans 5.9 to 16.0 uA over the corners, and f0 at code 64 spans 756 kHz to 1.262 MHz, so the trimmed codes lie between 42 and 107 (trim bench with refsel high). The start-up circuit injects into the loop only while the loop is off and the block is on, and in steady state its injector leaks at most 1.5 pA into the loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output (uA)
+     - Change from 3.0 to 3.6 V
+     - Supply current with its output (uA)
+     - Start-up pull-up (uA)
+     - Injector, running (pA)
+   * - typ
+     - 9.98
+     - 0.23%
+     - 31.06
+     - 1.13
+     - 0.01
+   * - slow_cold
+     - 5.91
+     - 0.46%
+     - 18.75
+     - 1.03
+     - 0.00
+   * - slow_hot
+     - 10.89
+     - 0.18%
+     - 33.38
+     - 0.72
+     - 0.24
+   * - fast_cold
+     - 8.82
+     - 0.34%
+     - 28.26
+     - 1.80
+     - 0.00
+   * - fast_hot
+     - 16.01
+     - 0.14%
+     - 48.87
+     - 0.84
+     - 1.51
+
+With pd high, out is held at vss by an NMOS in the buffer and vcm by an NMOS in the divider, whose string is opened at both ends, and the DAC's reference input is held at vss. The supply current with iref still driven is given below for both levels of refsel (bench pd of the CI run, extracted core, schematic reference, DAC, divider and buffer, averaged over the last 20 us of a 200 us transient that starts from the operating point with pd high). At the cold corners the slowest nodes still discharge at the end of the run, so those figures read slightly high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - refsel low (nA)
+     - refsel high (nA)
+   * - typ
+     - 0.031
+     - 0.031
+   * - slow_cold
+     - 1.38
+     - 1.37
+   * - slow_hot
+     - 0.34
+     - 0.34
+   * - fast_cold
+     - 0.19
+     - 0.20
+   * - fast_hot
+     - 2.20
+     - 2.22
+
+Start-up and wake-up are given with refsel high, where the reference must start on its own (bench startup of the CI run, row ``startup``). vdd rises from zero to its corner value in 10 us with every node at zero volts, and pd is raised at 40 us and lowered at 50 us. The settling time runs from the end of the ramp, or from pd falling, until out is last outside 5 mV of the running operating point, which the same deck finds with a .nodeset on the reference's gates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - out, running (V)
+     - Start-up (us)
+     - Wake-up from pd (us)
+   * - typ
+     - 2.334
+     - 1.81
+     - 3.69
+   * - slow_cold
+     - 2.276
+     - 2.24
+     - 4.52
+   * - slow_hot
+     - 2.186
+     - 2.29
+     - 4.28
+   * - fast_cold
+     - 2.477
+     - 1.38
+     - 3.28
+   * - fast_hot
+     - 2.098
+     - 1.34
+     - 3.02
+
+One trim with refsel high is given below (bench one_trim of the CI run, row ``f0_one_trim``). The trim procedure runs once at 27 C at the corner's own process and supply, and f0 is then taken with that code at the corner's own temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code trimmed at 27 C
+     - f0 at 27 C
+     - f0 at the corner's temperature
+     - Error
+     - Q
+   * - typ
+     - 69
+     - 999.8 kHz
+     - 999.8 kHz
+     - -0.02%
+     - 0.7076
+   * - slow_cold
+     - 107
+     - 998.9 kHz
+     - 997.8 kHz
+     - -0.22%
+     - 0.7066
+   * - slow_hot
+     - 107
+     - 998.9 kHz
+     - 1.0072 MHz
+     - +0.72%
+     - 0.7055
+   * - fast_cold
+     - 43
+     - 1.0057 MHz
+     - 1.0208 MHz
+     - +2.08%
+     - 0.7097
+   * - fast_hot
+     - 45
+     - 1.0018 MHz
+     - 1.0087 MHz
+     - +0.87%
+     - 0.7080
+
+With refsel high the rows of the specification that the reference could move are judged once more at the corner's own temperature (rows ``q_reference``, ``f0_low_reach_reference``, ``f0_high_reach_reference`` and ``supply_current_reference``): Q at the trimmed code is 0.7055 to 0.7097, f0 at code 14 is 307.7 to 539.4 kHz, f0 at full scale 1.548 to 2.544 MHz, and the supply current at typ with f0 set to 1 MHz is 154.9 uA.
+
 Power and supply rejection
 --------------------------
 
-The supply current is 134.8 uA at typ, 3.3 V and 27 C with f0 set to 1 MHz at the nearest code by search (code 67, bench idd of the CI run, extracted core, schematic DAC, divider and buffer), against the specification's 300 uA. The testbench draws iref (10 uA) from vdd as well, so it is included.
+The supply current is 134.8 uA at typ, 3.3 V and 27 C with f0 set to 1 MHz at the nearest code by search (code 67, bench idd of the CI run, extracted core, schematic reference, DAC, divider and buffer), against the specification's 300 uA. The testbench draws iref (10 uA) from vdd as well, so it is included. With refsel high the reference's own branches add about 21 uA, and the supply current is 154.9 uA (code 69, same bench with refsel high). With pd high it is at most 2.2 nA (section Reference and power-down).
 
-Supply rejection is given at out relative to vcm, with 1 V of ripple on vdd, in held at vcm through 1 kohm and f0 set to 1 MHz at the nearest code by search (``make psrr``, extracted core, schematic DAC, divider and buffer, recorded in ``doc/psrr.txt``). The code pins that are high follow vdd, as logic on the same supply would.
+Supply rejection is given at out relative to vcm, with 1 V of ripple on vdd, in held at vcm through 1 kohm and f0 set to 1 MHz at the nearest code by search (``make psrr``, extracted core, schematic reference, DAC, divider and buffer, recorded in ``doc/psrr.txt``). The code pins that are high follow vdd, as logic on the same supply would.
 
 .. list-table::
    :header-rows: 1
@@ -428,7 +605,7 @@ A ripple of 10 mV on vdd at 100 kHz therefore appears as about 0.6 mV at out rel
 Linearity
 ---------
 
-THD of out for a 100 kHz sine from the source, fed to in through 1 kohm, f0 set to 1 MHz at the nearest code by search, harmonics 2 to 10 over five whole periods (``make thd-amplitude``, extracted core, schematic DAC, divider and buffer, recorded in ``doc/thd_amplitude.txt``). The input is rated at 0.4 V peak, where the worst THD is -49.33 dBc (slow_cold), 9.3 dB inside the -40 dBc limit. The largest level tested that holds -40 dBc at every corner is 0.5 V peak, with a margin of only 1.1 dB at slow_cold (-41.13 dBc). At slow_cold out sits highest, 808 mV above vcm on a 3.0 V supply (see the offset table), so the signal peaks take the buffer's current source out of saturation. THD there falls from -49.33 dBc at 0.4 V to -35.36 dBc at 0.6 V.
+THD of out for a 100 kHz sine from the source, fed to in through 1 kohm, f0 set to 1 MHz at the nearest code by search, harmonics 2 to 10 over five whole periods (``make thd-amplitude``, extracted core, schematic reference, DAC, divider and buffer, recorded in ``doc/thd_amplitude.txt``). The input is rated at 0.4 V peak, where the worst THD is -49.33 dBc (slow_cold), 9.3 dB inside the -40 dBc limit. The largest level tested that holds -40 dBc at every corner is 0.5 V peak, with a margin of only 1.1 dB at slow_cold (-41.13 dBc). At slow_cold out sits highest, 808 mV above vcm on a 3.0 V supply (see the offset table), so the signal peaks take the buffer's current source out of saturation. THD there falls from -49.33 dBc at 0.4 V to -35.36 dBc at 0.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -498,7 +675,7 @@ The plots are made by ``make plots`` (``benches/datasheet/plot.py``) from the be
 Recovery
 --------
 
-A transient ramps vdd and iref from zero over 10 us with code 64 applied and in held at vcm, each through 1 kohm. The code pins are then switched through 1 kohm with 10 ns edges, from 64 to 255 at 30 us, to 14 at 45 us and back to 64 at 60 us (``make recovery``, extracted core, schematic DAC, divider and buffer, recorded in ``doc/recovery.txt``). Settling is counted from the end of the ramp, or from the code edge, until out stays within 1 mV of its final level. The excursion is the largest distance of out from that level.
+A transient ramps vdd and iref from zero over 10 us with code 64 applied and in held at vcm, each through 1 kohm. The code pins are then switched through 1 kohm with 10 ns edges, from 64 to 255 at 30 us, to 14 at 45 us and back to 64 at 60 us (``make recovery``, extracted core, schematic reference, DAC, divider and buffer, recorded in ``doc/recovery.txt``). Settling is counted from the end of the ramp, or from the code edge, until out stays within 1 mV of its final level. The excursion is the largest distance of out from that level.
 
 .. list-table::
    :header-rows: 1
@@ -617,7 +794,7 @@ The noise here is at code 64 over 10 kHz to 1 MHz, so it differs a little from t
 
 The planted model fault (the copy legs' drains tied to the rails, k = 0.332) moves q_model to 0.529 and q_sim to 0.533 at typ, and f0 by about 0.5%, from 970.7 to 975.2 kHz in the model and from 973.1 to 978.0 kHz on the filter (``signoff sim signoff/eista.toml model --corner typ`` on a patched copy, tabled in the Design review, section Model fault). In the CI run it fails row q at every corner (0.532 to 0.534).
 
-Over every used code at every corner the model's f0 stays within 1.43% of the filter's, and its Q within 0.0043 (``make model-codes``, recorded in ``doc/model_codes.txt``). Its error grows at the lowest codes, where the model reads low.
+Over every used code at every corner the model's f0 stays within 1.43% of the filter's, and its Q within 0.0043 (``make model-codes`` at commit 8d4928a, before the reference and power-down were added, recorded in ``doc/model_codes.txt``). Its error grows at the lowest codes, where the model reads low.
 
 Area
 ----
@@ -634,17 +811,20 @@ Area
    * - DAC
      - about 31,900
      - estimate, 7,083 um2 of gate area times 4.5
-   * - Divider and its decoupling
-     - about 16,600
-     - estimate, 6,659 um2 of MIM times 1.93 and 840 um2 of rppd times 4.5
+   * - Divider, its decoupling and power-down switches
+     - about 16,700
+     - estimate, 6,659 um2 of MIM times 1.93 and 855 um2 of rppd and gate times 4.5
    * - Buffer
      - about 500
-     - estimate, 112 um2 of gate area times 4.5
+     - estimate, 113 um2 of gate area times 4.5
+   * - Reference with its mode gates and switches
+     - about 2,900
+     - estimate, 373 um2 of gate and 262 um2 of rppd and rhigh times 4.5
    * - Total
-     - about 79,300
-     - drawn core and estimates
+     - about 82,300
+     - drawn core and estimates, against the 0.09 mm2 budget of the whole IP
 
-The factors are estimates taken from the drawn core. Each conveyor cell covers 4.5 times its own gate area. Its 2,272 um2 is the bounding box of the cell eista_cccii in the GDS that ``make layout`` writes, and its 503 um2 of gate is the sum of W x L over the devices of its schematic. The rest of the core covers 1.93 times its MIM area, trunks included. The DAC, divider and buffer are not drawn.
+The factors are estimates taken from the drawn core. Each conveyor cell covers 4.5 times its own gate area. Its 2,272 um2 is the bounding box of the cell eista_cccii in the GDS that ``make layout`` writes, and its 503 um2 of gate is the sum of W x L over the devices of its schematic. The rest of the core covers 1.93 times its MIM area, trunks included. The reference, DAC, divider and buffer are not drawn.
 
 Verification
 ------------

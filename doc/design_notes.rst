@@ -144,7 +144,7 @@ With refsel high the operating point of the whole filter failed at ss, 3.3 V and
 Tail headroom with the reference at fast resistors and hot
 ----------------------------------------------------------
 
-The reference's current goes as 1 / (mu Cox R^2), so it is highest where the transistors are slow and hot and the resistors fast. At ss transistors with bcs resistors and capacitors, 85 C and 3.0 V, a crossing that the sign-off corners leave out, it gives 17.0 uA, and at full scale both conveyors' tails fall 47 to 61 mV below 4 UT + 50 mV with the input 0.1 V off vcm (``make headroom``). The conveyors' tails were sized for the 40 uA of full scale from a 10 uA pin. Codes up to 192 keep every tail margin there, and f0 at code 192 is already 2.02 MHz, so neither the trim nor the reach rows use the codes that lose it. The case is recorded in ``doc/headroom.txt`` and listed in ``signoff/pending``, because the tails are drawn in the core and are resized only with the core's next layout.
+The reference's current goes as 1 / (mu Cox R^2), so it is highest where the transistors are slow and hot and the resistors fast. At ss transistors with bcs resistors and capacitors, 85 C and 3.0 V, a crossing that the sign-off corners leave out, it gives 17.0 uA, and at full scale both conveyors' tails fall 46 to 62 mV below 4 UT + 50 mV with the input 0.1 V off vcm (``make headroom``, schematic core). The conveyors' tails were sized for the 40 uA of full scale from a 10 uA pin. Codes up to 190 keep every tail margin there, and f0 at code 190 is already 2.04 MHz, so neither the trim nor the reach rows use the codes that lose it. The case is recorded in ``doc/headroom.txt`` and listed in ``signoff/pending``, because the tails are drawn in the core and are resized only with the core's next layout.
 
 Divider switch moved vcm
 ------------------------

@@ -22,28 +22,28 @@ With R1 and R2 the X-port resistances and k the conveyor's copy gain, f0 = 1 / (
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 8d4928a (`make check`, which runs `signoff run` on `signoff/eista.toml` and `signoff/eista_core.toml` over the five corners of the specification, typ, slow_cold, slow_hot, fast_cold and fast_hot, with ten mismatch samples at typ where a row asks for them). Every row of `signoff/eista.toml` but `rx_law` simulates the extracted core (the netlist of the drawn `eista_core` that signoff extracts from `build/gds/eista_core.gds`) inside the schematic DAC, divider and buffer, so their netlist is given as extracted core, schematic DAC, divider and buffer. The `rx` bench simulates the two conveyors alone on the schematic, and the `model` bench compares the model, fed by block simulations at the same corner, with the filter on the extracted core. Both configurations end SIGNOFF PASS. The run on commit 8d4928a took 2 minutes 51 seconds on 8 cores for the whole of `.ci/run`.
+The figures below come from one run of `.ci/run` on a clean clone of commit 8d4928a (`make check`, which runs `signoff run` on `signoff/eista.toml` and `signoff/eista_core.toml` over the five corners of the specification, typ, slow_cold, slow_hot, fast_cold and fast_hot, with ten mismatch samples at typ where a row asks for them). Every row of `signoff/eista.toml` but `rx_law` simulates the extracted core (the netlist of the drawn `eista_core` that signoff extracts from `build/gds/eista_core.gds`) inside the schematic DAC, divider and buffer, so their netlist is given as extracted core, schematic reference, DAC, divider and buffer. The `rx` bench simulates the two conveyors alone on the schematic, and the `model` bench compares the model, fed by block simulations at the same corner, with the filter on the extracted core. Both configurations end SIGNOFF PASS. The run on commit 8d4928a took 2 minutes 51 seconds on 8 cores for the whole of `.ci/run`.
 
 f0 and Q are taken at node b, ahead of the buffer. f0 is the frequency at which the phase of v(b) against the source is -90 degrees, and Q is the gain from the source to node b at f0 over the gain at 10 kHz. The passband gain and the attenuation are taken at out. The `ac` bench also prints the -3 dB frequency of out as f3db_hz, but no record keeps that figure, so none is given here. The THD, noise and supply current rows set f0 to 1 MHz at the nearest code by search (a bisection over ac runs in `benches/lib/search.inc`), not at a trimmed code.
 
 | Figure | Limit | Netlist | Worst over corners | Range over corners |
 | --- | --- | --- | --- | --- |
-| f0 at code 64, untrimmed (typ) | 0.85 to 1.15 MHz | extracted core, schematic DAC, divider and buffer | 973.1 kHz | |
-| f0 after trim | 0.97 to 1.03 MHz | extracted core, schematic DAC, divider and buffer | 1.0059 MHz (fast_cold) | 996.7 kHz to 1.0059 MHz |
-| f0 after trim, 10 mismatch samples | 0.97 to 1.03 MHz | extracted core, schematic DAC, divider and buffer | 1.0032 MHz | 998.1 kHz to 1.0032 MHz |
-| Q at the trimmed code | 0.636 to 0.778 | extracted core, schematic DAC, divider and buffer | 0.710 (fast_cold) | 0.706 to 0.710 |
-| Q, 10 mismatch samples | 0.636 to 0.778 | extracted core, schematic DAC, divider and buffer | 0.697 | 0.697 to 0.712 |
+| f0 at code 64, untrimmed (typ) | 0.85 to 1.15 MHz | extracted core, schematic reference, DAC, divider and buffer | 973.1 kHz | |
+| f0 after trim | 0.97 to 1.03 MHz | extracted core, schematic reference, DAC, divider and buffer | 1.0059 MHz (fast_cold) | 996.7 kHz to 1.0059 MHz |
+| f0 after trim, 10 mismatch samples | 0.97 to 1.03 MHz | extracted core, schematic reference, DAC, divider and buffer | 1.0032 MHz | 998.1 kHz to 1.0032 MHz |
+| Q at the trimmed code | 0.636 to 0.778 | extracted core, schematic reference, DAC, divider and buffer | 0.710 (fast_cold) | 0.706 to 0.710 |
+| Q, 10 mismatch samples | 0.636 to 0.778 | extracted core, schematic reference, DAC, divider and buffer | 0.697 | 0.697 to 0.712 |
 | Q of the core alone (`core` bench) | 0.636 to 0.778 | extracted core, schematic buffer on node b | 0.710 (fast_cold) | 0.707 to 0.710 |
-| f0 at code 14 | at most 700 kHz | extracted core, schematic DAC, divider and buffer | 590 kHz (fast_cold) | 303 to 590 kHz |
-| f0 at code 255 | at least 1.4 MHz | extracted core, schematic DAC, divider and buffer | 1.501 MHz (slow_hot) | 1.501 to 2.735 MHz |
+| f0 at code 14 | at most 700 kHz | extracted core, schematic reference, DAC, divider and buffer | 590 kHz (fast_cold) | 303 to 590 kHz |
+| f0 at code 255 | at least 1.4 MHz | extracted core, schematic reference, DAC, divider and buffer | 1.501 MHz (slow_hot) | 1.501 to 2.735 MHz |
 | Slope of log R_x against log bias | -0.6 to -0.4 | schematic | -0.563 (fast_hot) | -0.563 to -0.531 |
-| Passband gain at 10 kHz | -2 to 0.5 dB | extracted core, schematic DAC, divider and buffer | -0.20 dB | -0.23 to -0.20 dB |
-| Attenuation at 10 MHz | at least 30 dB | extracted core, schematic DAC, divider and buffer | 34.9 dB (fast_cold) | 34.9 to 45.9 dB |
-| Step overshoot, codes 14 and 255 | at most 10% | extracted core, schematic DAC, divider and buffer | 4.32% (fast_cold) | 4.00 to 4.32% |
-| THD, 100 mV peak at 100 kHz, f0 at 1 MHz, nearest code by search | at most -40 dBc (stretch -50) | extracted core, schematic DAC, divider and buffer | -66.7 dBc (fast_cold) | -70.5 to -66.7 dBc |
-| Output noise, 10 kHz to 1 MHz, f0 at 1 MHz, nearest code by search, from .noise | at most 200 uV rms | extracted core, schematic DAC, divider and buffer | 96.8 uV (slow_hot) | 74.0 to 96.8 uV |
-| Supply current, f0 at 1 MHz, nearest code by search (typ) | at most 300 uA | extracted core, schematic DAC, divider and buffer | 134.8 uA | |
-| Model f0 against the filter, code 64 | within 2% | model against extracted core, schematic DAC, divider and buffer | 0.39% (fast_hot) | 0.02 to 0.39% |
+| Passband gain at 10 kHz | -2 to 0.5 dB | extracted core, schematic reference, DAC, divider and buffer | -0.20 dB | -0.23 to -0.20 dB |
+| Attenuation at 10 MHz | at least 30 dB | extracted core, schematic reference, DAC, divider and buffer | 34.9 dB (fast_cold) | 34.9 to 45.9 dB |
+| Step overshoot, codes 14 and 255 | at most 10% | extracted core, schematic reference, DAC, divider and buffer | 4.32% (fast_cold) | 4.00 to 4.32% |
+| THD, 100 mV peak at 100 kHz, f0 at 1 MHz, nearest code by search | at most -40 dBc (stretch -50) | extracted core, schematic reference, DAC, divider and buffer | -66.7 dBc (fast_cold) | -70.5 to -66.7 dBc |
+| Output noise, 10 kHz to 1 MHz, f0 at 1 MHz, nearest code by search, from .noise | at most 200 uV rms | extracted core, schematic reference, DAC, divider and buffer | 96.8 uV (slow_hot) | 74.0 to 96.8 uV |
+| Supply current, f0 at 1 MHz, nearest code by search (typ) | at most 300 uA | extracted core, schematic reference, DAC, divider and buffer | 134.8 uA | |
+| Model f0 against the filter, code 64 | within 2% | model against extracted core, schematic reference, DAC, divider and buffer | 0.39% (fast_hot) | 0.02 to 0.39% |
 
 The planted faults are caught in the same run. Conveyor 1's zp returned to vdd, in the core's netlist and in its layout script, moves the untrimmed f0 at typ to 1.373 MHz with the extracted core. The drains of the conveyor's Y-side copy legs tied to the rails, in its schematic and in the layout script, drop k to 0.33 and Q to 0.532 to 0.534 at every corner. One C2 unit wired to node a in the layout script fails LVS.
 
@@ -73,11 +73,11 @@ The `rx` bench measures both conveyors on the schematic as they are terminated i
 | k, conveyor 1 (Z to the rails) | 1.026 | 1.028 | 1.018 | 1.041 | 1.020 |
 | k, conveyor 2 (Z on node a) | 0.989 | 0.989 | 0.989 | 0.989 | 0.989 |
 
-The trimmed f0 is not held over temperature, because iref is constant and f0 follows mobility. At code 64, typical process and 3.3 V, f0 moves from 1.171 MHz at -40 C to 0.848 MHz at 85 C with the extracted core, about 0.25% per degree near 27 C (`make drift`, which runs the model bench at seven temperatures and records the filter and the model in `doc/drift.txt`). A code therefore holds the 3% window only within about 9 C of the temperature at which it was trimmed, and must be trimmed again after a larger change of temperature.
+With refsel low the trimmed f0 is not held over temperature, because iref is constant and f0 follows mobility. At code 64, typical process and 3.3 V, f0 moves from 1.171 MHz at -40 C to 848 kHz at 85 C, and from 958 kHz at 3.0 V to 987 kHz at 3.6 V. With refsel high the same code gives 959.6 to 966.5 kHz from -40 to 85 C and 947 to 973 kHz from 3.0 to 3.6 V (`make drift`, extracted core with the schematic reference, DAC, divider and buffer, recorded in `doc/drift.txt`). A code trimmed with refsel low must be trimmed again after about 7 C or 0.5 V, while one trimmed with refsel high holds from -40 to 85 C and must be trimmed again only after a supply change of more than 0.2 V (datasheet, section Drift and trimming again).
 
-At full scale, 3.0 V and the input held 0.1 V off vcm, every tail keeps its Vds above 4 UT + 50 mV and every mirror keeps 0.1 V above Vdsat at slow_cold and slow_hot. The smallest margin is 47.5 mV on the NMOS tail of conveyor 2 at slow_hot (`make headroom`, schematic, recorded in `doc/headroom.txt`).
+At full scale, 3.0 V and the input held 0.1 V off vcm, every tail keeps its Vds above 4 UT + 50 mV and every mirror keeps 0.1 V above Vdsat at slow_cold and slow_hot in both modes. The smallest margin is 47.2 mV with refsel low and 34.2 mV with refsel high, both on the NMOS tail of conveyor 2 at slow_hot (`make headroom`, schematic core, recorded in `doc/headroom.txt`). At the crossing of ss transistors with bcs resistors and capacitors at 85 C, the reference gives 17.0 uA, and codes above 190 take both conveyors' tails below that limit (-62 mV at full scale). f0 at code 190 there is already 2.04 MHz, so neither the trim nor the reach rows use those codes, but the case is listed in `signoff/pending` until the tails are resized with the core's next layout.
 
-Each block's shortest bench was also run at the crossings of the specification's ranges that the sign-off corners leave out: ss at -40 C and 3.6 V, ff at 85 C and 3.6 V, ss transistors with bcs resistors and capacitors and ff with wcs ones at -40 and 85 C, and sf and fs at -40 and 85 C (`make crossings`, recorded in `doc/crossings.txt`, the core extracted and the other blocks schematic). Every bench ran at every crossing. The core's Q stays within 0.707 to 0.709, the conveyor's R_x slope within -0.536 to -0.509 with k from 0.985 to 0.991, every tail and mirror margin of the conveyor's block testbench stays positive, and the buffer's pole stays above 27 MHz with a gain above 0.995. No block needed a change.
+Each block's shortest bench was also run at the crossings of the specification's ranges that the sign-off corners leave out: ss at -40 C and 3.6 V, ff at 85 C and 3.6 V, ss transistors with bcs resistors and capacitors and ff with wcs ones at -40 and 85 C, and sf and fs at -40 and 85 C (`make crossings`, recorded in `doc/crossings.txt`, the core extracted and the other blocks schematic). Every bench ran at every crossing. The core's Q stays within 0.707 to 0.709, the conveyor's R_x slope within -0.536 to -0.509 with k from 0.985 to 0.991, every tail and mirror margin of the conveyor's block testbench stays positive, the buffer's pole stays above 27 MHz with a gain above 0.995, vcm lies within 0.9 mV of vdd/2, and the reference's current spans 5.7 to 17.0 uA and moves by at most 0.52% from 3.0 to 3.6 V.
 
 ## Use
 
@@ -86,7 +86,7 @@ make          # netlists from the schematics, then the filter at typical with th
 make check    # the core's layout, pytest, the own rule script, then signoff run on each configuration in signoff/
 ```
 
-`make layout` draws the core and `make layout-png` remakes its picture. `make headroom`, `make drift`, `make crossings`, `make calibrate`, `make model-codes`, `make trim-mismatch`, `make psrr`, `make offset`, `make recovery` and `make thd-amplitude` are the longer runs outside CI, each with its record in `doc/`, and `make plots` remakes the plots of the datasheet, and `make block-eista_cccii` (likewise for each cell) runs a cell's own testbench at typical. `.ci/run` installs what CI needs, calls `make check` and prints `signoff/pending`.
+`make layout` draws the core and `make layout-png` remakes its picture. `make headroom`, `make drift`, `make crossings`, `make calibrate`, `make model-codes`, `make trim-mismatch`, `make psrr`, `make offset`, `make recovery`, `make reference` and `make thd-amplitude` are the longer runs outside CI, each with its record in `doc/`, and `make plots` remakes the plots of the datasheet, and `make block-eista_cccii` (likewise for each cell) runs a cell's own testbench at typical. `.ci/run` installs what CI needs, calls `make check` and prints `signoff/pending`.
 
 The project needs the machine's `signoff` command, which judges the benches against the specification's limits at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every limit that is not met yet, and every part of the specification that is not built, stands in `signoff/pending` with its reason.
 
