@@ -313,15 +313,15 @@ The trim does not touch the output offset. With in held at vcm through 1 kohm an
      - Range of the samples
      - Over the five corners, no mismatch
    * - Node b (core)
-     - 4.61
+     - 4.62
      - 7.76
-     - -14.09 to 15.30
-     - 0.37 to 3.33
+     - -14.11 to 15.29
+     - 0.39 to 3.33
    * - out
-     - 688.25
-     - 8.03
-     - 669.10 to 699.13
-     - 560.50 (fast_hot) to 808.38 (slow_cold)
+     - 688.30
+     - 7.67
+     - 670.89 to 700.07
+     - 560.49 (fast_hot) to 808.40 (slow_cold)
 
 Drift and trimming again
 ------------------------
@@ -576,36 +576,36 @@ Supply rejection is given at out relative to vcm, with 1 V of ripple on vdd, in 
      - 1 MHz (dB)
    * - typ
      - 67
-     - -43.00
-     - -24.05
-     - -15.88
+     - -43.01
+     - -24.06
+     - -15.91
    * - slow_cold
      - 62
-     - -43.13
-     - -24.45
-     - -17.52
+     - -43.14
+     - -24.46
+     - -17.55
    * - slow_hot
      - 113
      - -43.16
-     - -24.58
-     - -17.74
+     - -24.60
+     - -17.78
    * - fast_cold
      - 36
      - -42.79
      - -23.84
-     - -14.09
+     - -14.10
    * - fast_hot
      - 69
      - -42.90
-     - -23.80
-     - -14.25
+     - -23.81
+     - -14.27
 
 A ripple of 10 mV on vdd at 100 kHz therefore appears as about 0.6 mV at out relative to vcm, and one at 1 MHz as 1.3 to 2.0 mV.
 
 Linearity
 ---------
 
-THD of out for a 100 kHz sine from the source, fed to in through 1 kohm, f0 set to 1 MHz at the nearest code by search, harmonics 2 to 10 over five whole periods (``make thd-amplitude``, extracted core, schematic reference, DAC, divider and buffer, recorded in ``doc/thd_amplitude.txt``). The input is rated at 0.4 V peak, where the worst THD is -49.33 dBc (slow_cold), 9.3 dB inside the -40 dBc limit. The largest level tested that holds -40 dBc at every corner is 0.5 V peak, with a margin of only 1.1 dB at slow_cold (-41.13 dBc). At slow_cold out sits highest, 808 mV above vcm on a 3.0 V supply (see the offset table), so the signal peaks take the buffer's current source out of saturation. THD there falls from -49.33 dBc at 0.4 V to -35.36 dBc at 0.6 V.
+THD of out for a 100 kHz sine from the source, fed to in through 1 kohm, f0 set to 1 MHz at the nearest code by search, harmonics 2 to 10 over five whole periods (``make thd-amplitude``, extracted core, schematic reference, DAC, divider and buffer, recorded in ``doc/thd_amplitude.txt``). The input is rated at 0.4 V peak, where the worst THD is -49.40 dBc (slow_cold), 9.4 dB inside the -40 dBc limit. The largest level tested that holds -40 dBc at every corner is 0.5 V peak, with a margin of only 1.2 dB at slow_cold (-41.19 dBc). At slow_cold out sits highest, 808 mV above vcm on a 3.0 V supply (see the offset table), so the signal peaks take the buffer's current source out of saturation. THD there falls from -49.40 dBc at 0.4 V to -35.40 dBc at 0.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -624,34 +624,34 @@ THD of out for a 100 kHz sine from the source, fed to in through 1 kohm, f0 set 
      - -70.20
    * - 0.2
      - -63.57
-     - -60.52
+     - -60.53
      - -64.07
      - -60.62
      - -64.11
    * - 0.3
      - -59.97
-     - -56.03
-     - -59.35
+     - -56.05
+     - -59.36
      - -57.05
      - -60.44
    * - 0.4
      - -57.34
-     - -49.33
-     - -53.48
+     - -49.40
+     - -53.51
      - -54.49
      - -57.59
    * - 0.5
      - -55.07
-     - -41.13
-     - -45.64
+     - -41.19
+     - -45.67
      - -52.47
-     - -54.53
+     - -54.52
    * - 0.6
-     - -52.18
-     - -35.36
-     - -38.83
+     - -52.19
+     - -35.40
+     - -38.85
      - -50.77
-     - -49.26
+     - -49.25
 
 THD is given in dBc. The code at each corner is the nearest code by search (67, 62, 113, 36 and 69). At slow_hot it is one above the trimmed code (112).
 
@@ -686,30 +686,30 @@ A transient ramps vdd and iref from zero over 10 us with code 64 applied and in 
      - 255 to 14 (us, mV)
      - 14 to 64 (us, mV)
    * - typ
-     - 2.71, 133.1
-     - 1.63, 30.6
+     - 2.72, 133.4
+     - 1.64, 30.5
      - 2.28, 31.8
      - 1.13, 8.6
    * - slow_cold
-     - 3.22, 134.5
+     - 3.23, 134.8
      - 1.45, 29.0
      - 2.01, 29.6
      - 0.99, 8.3
    * - slow_hot
-     - 3.39, 152.4
+     - 3.40, 153.4
      - 1.85, 33.1
-     - 2.42, 35.1
+     - 2.43, 35.0
      - 1.30, 9.3
    * - fast_cold
-     - 2.11, 112.0
+     - 2.12, 112.2
      - 1.44, 28.6
-     - 2.05, 28.6
+     - 2.05, 28.5
      - 0.98, 8.0
    * - fast_hot
-     - 2.21, 109.0
+     - 2.22, 109.2
      - 1.84, 31.9
      - 2.57, 34.2
-     - 1.28, 9.1
+     - 1.29, 9.1
 
 A code step moves out by up to 35 mV, and a code change during reception costs up to 2.6 us of settling.
 

@@ -198,7 +198,7 @@ What was built for the specification was read once more: the drawn core (its scr
    * - B8
      - The 0.5 V peak input rating rested on a 1.1 dB margin at slow_cold, where THD falls from -49.3 to -35.4 dBc between 0.4 and 0.6 V as the buffer's current source leaves saturation.
      - medium
-     - The input is rated at 0.4 V peak (9.3 dB of margin at slow_cold), and 0.5 V is given as the largest level tested, with its margin.
+     - The input is rated at 0.4 V peak (9.4 dB of margin at slow_cold), and 0.5 V is given as the largest level tested, with its 1.2 dB margin.
      - ``make thd-amplitude``, recorded in ``doc/thd_amplitude.txt``
    * - B9
      - The re-trim rule (about 9 C) ignores supply. f0 moves about 5%/V at a fixed code, so a 0.3 V change takes half of what the trim leaves, and the cold slope is 0.29%/C. Nothing says what the trim needs from a receiver (step, ADC rate, resolution, record length, noise).
@@ -223,8 +223,8 @@ The plan for one trim, power-down and the drawn macro was read by arithmetic and
    * - D1
      - f0_one_trim with the trim at 3.3 V and use at 3.0 or 3.6 V fails at every corner but typ. The measured 5%/V comes mostly from the conveyors' 1 um mirrors (about 4.4%/V) with iref held constant, and a plain K = 4 loop adds 3 lambda_p + lambda_n per volt (6 to 17%/V in f0).
      - high
-     - The trim runs at the corner's own supply and 27 C. The reference's NMOS pair and PMOS mirror are cascoded (wide swing, each cascode gate set by 30 kohm of rppd in its diode branch), and its block testbench holds iout within 0.47% from 3.0 to 3.6 V at every corner. f0 against supply is recorded in both modes.
-     - row ``f0_one_trim``; ``make block-eista_ref`` (supply_pct); ``make drift``; row ``ref_supply`` of ``signoff/eista_ref.limits.toml`` once the reference is drawn (``signoff/pending``, eista_ref)
+     - The trim runs at the corner's own supply and 27 C. The reference's NMOS pair and PMOS mirror are cascoded (wide swing, each cascode gate set by 30 kohm of rppd in its diode branch), and its block testbench holds iout within 0.46% from 3.0 to 3.6 V at the five corners (0.52% at the crossings). f0 against supply is recorded in both modes.
+     - row ``f0_one_trim``; ``make reference`` (supply_pct, ``doc/reference.txt``); ``make drift``; row ``ref_supply`` of ``signoff/eista_ref.limits.toml`` once the reference is drawn (``signoff/pending``, eista_ref)
    * - D2
      - pd high with refsel low left the iref transmission gate closed, so the bench's 10 uA kept flowing (10.3 uA against 1 uA). A reference turned off by holding its PMOS gate at vdd triggers its own start-up injector for as long as it is off.
      - high
