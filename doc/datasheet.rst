@@ -8,7 +8,7 @@ EISTA is a second-order low-pass filter for the low-IF receiver of a sub-GHz rad
 
 The drawn core (the two conveyors, their bias mirrors and the 4 x 4 MIM array) is drawn by one Magic script. The reference, the DAC, the divider and the buffer are schematics. The few gates that decode refsel and pd act on static levels only, so EISTA has no logic bench, logic model or digital flow.
 
-Every figure below names its netlist and the run that made it. Every run of the whole filter simulates the extraction of the drawn core inside the schematic DAC, divider and buffer, and its netlist is given as *extracted core, schematic reference, DAC, divider and buffer*. *Extracted core, schematic buffer on node b* is the core bench, which drives the core without the DAC and divider, *schematic* means schematics alone, and *model* means the Python model of ``eista/model.py`` fed by block simulations at the same corner. signoff's own tables call the runs of the whole filter schematic, because the DAC, divider and buffer in them are schematics. The CI run is one ``.ci/run`` on a clean clone of commit 8d4928a (``make check``, which ends in ``signoff run`` on ``signoff/eista.toml`` and ``signoff/eista_core.toml``).
+Every figure below names its netlist and the run that made it. Every run of the whole filter simulates the extraction of the drawn core inside the schematic reference, DAC, divider and buffer, and its netlist is given as *extracted core, schematic reference, DAC, divider and buffer*. *Extracted core, schematic buffer on node b* is the core bench, which drives the core without the DAC and divider, *schematic* means schematics alone, and *model* means the Python model of ``eista/model.py`` fed by block simulations at the same corner. signoff's own tables call the runs of the whole filter schematic, because the reference, DAC, divider and buffer in them are schematics. The CI run is one ``.ci/run`` on a clean clone of commit 8a76cc1 with an empty HOME (``make check``, which ends in ``signoff run`` on ``signoff/eista.toml`` and ``signoff/eista_core.toml``).
 
 Ports
 -----
@@ -74,7 +74,7 @@ The sign-off corners are typ (tt, 3.3 V, 27 C), slow_cold (ss, wcs resistors and
 Characteristics
 ---------------
 
-Each row of the specification, from the CI run. The margin is the distance from the worst figure to its limit. f0 and Q are taken at node b, ahead of the buffer. f0 is the frequency at which the phase of v(b) against the source is -90 degrees, and Q is the gain from the source to node b at f0 over the gain at 10 kHz. The passband gain and the stopband attenuation are taken at out. The ac bench also prints the -3 dB frequency of out as f3db_hz, but no record keeps that figure, so none is given here. The nearest code by search is the used code whose f0 lies nearest 1 MHz, found by bisection over ac runs (``benches/lib/search.inc``). It is not the trimmed code, which only the trim bench gives.
+Each row of the specification, from the CI run. The margin is the distance from the worst figure to its limit. f0 and Q are taken at node b, ahead of the buffer. f0 is the frequency at which the phase of v(b) against the source is -90 degrees, and Q is the gain from the source to node b at f0 over the gain at 10 kHz. The passband gain and the stopband attenuation are taken at out. The -3 dB frequency of out itself, which includes the buffer's pole, is 972.0 kHz at typ, 1.0113 MHz at slow_cold, 737.2 kHz at slow_hot, 1.3675 MHz at fast_cold and 956.4 kHz at fast_hot at code 64 (f3db_hz of bench ac in the CI run), within 0.3% of f0 at node b. The nearest code by search is the used code whose f0 lies nearest 1 MHz, found by bisection over ac runs (``benches/lib/search.inc``). It is not the trimmed code, which only the trim bench gives.
 
 .. list-table::
    :header-rows: 1
@@ -92,8 +92,8 @@ Each row of the specification, from the CI run. The margin is the distance from 
    * - f0, untrimmed
      - code 64, typ
      - 0.85 to 1.15 MHz
-     - 973.1 kHz
-     - 123.1 kHz
+     - 973.0 kHz
+     - 123.0 kHz
      - typ
      - typ only
      - extracted core, schematic reference, DAC, divider and buffer
@@ -119,19 +119,19 @@ Each row of the specification, from the CI run. The margin is the distance from 
    * - f0, trimmed
      - one step at code 64, then the trim
      - 0.97 to 1.03 MHz
-     - 1.0059 MHz
-     - 24.1 kHz
+     - 1.0058 MHz
+     - 24.2 kHz
      - fast_cold
-     - 996.7 kHz to 1.0059 MHz
+     - 996.7 kHz to 1.0058 MHz
      - extracted core, schematic reference, DAC, divider and buffer
      - trim
    * - f0, trimmed, mismatch
      - 10 samples at typ
      - 0.97 to 1.03 MHz
-     - 1.0032 MHz
-     - 26.8 kHz
+     - 1.0031 MHz
+     - 26.9 kHz
      - sample 2
-     - 998.1 kHz to 1.0032 MHz
+     - 997.2 kHz to 1.0031 MHz
      - extracted core, schematic reference, DAC, divider and buffer
      - trim
    * - f0 at the lowest used code
@@ -227,8 +227,8 @@ Each row of the specification, from the CI run. The margin is the distance from 
    * - Supply current
      - f0 at 1 MHz, nearest code by search, typ
      - at most 300 uA
-     - 134.8 uA
-     - 165.2 uA
+     - 134.7 uA
+     - 165.3 uA
      - typ
      - typ only
      - extracted core, schematic reference, DAC, divider and buffer
@@ -263,8 +263,8 @@ f0 error before and after trim at each corner, from the trim bench of the CI run
      - Error after trim
      - Q after trim
    * - typ
-     - 973.1 kHz
-     - -2.69%
+     - 973.0 kHz
+     - -2.70%
      - 67
      - 997.3 kHz
      - -0.27%
@@ -273,32 +273,32 @@ f0 error before and after trim at each corner, from the trim bench of the CI run
      - 1.0139 MHz
      - +1.39%
      - 62
-     - 997.0 kHz
-     - -0.30%
+     - 996.9 kHz
+     - -0.31%
      - 0.7065
    * - slow_hot
-     - 739.5 kHz
-     - -26.05%
+     - 739.4 kHz
+     - -26.06%
      - 112
      - 996.7 kHz
      - -0.33%
      - 0.7055
    * - fast_cold
-     - 1.3659 MHz
-     - +36.59%
+     - 1.3658 MHz
+     - +36.58%
      - 36
-     - 1.0059 MHz
-     - +0.59%
+     - 1.0058 MHz
+     - +0.58%
      - 0.7096
    * - fast_hot
      - 956.6 kHz
      - -4.34%
      - 69
-     - 996.9 kHz
-     - -0.31%
+     - 996.8 kHz
+     - -0.32%
      - 0.7082
 
-The untrimmed f0 at code 64 thus spreads from 739.5 kHz to 1.3659 MHz over the corners, a ratio of 1.85, from process and temperature in about equal parts (1.35 from slow to fast at -40 C, 1.37 from -40 to 85 C at slow). The ten mismatch samples of the CI run at typ spread it from 968.4 to 977.6 kHz.
+The untrimmed f0 at code 64 thus spreads from 739.4 kHz to 1.3658 MHz over the corners, a ratio of 1.85, from process and temperature in about equal parts (1.35 from slow to fast at -40 C, 1.37 from -40 to 85 C at slow). The ten mismatch samples of the CI run at typ spread it from 967.1 to 978.4 kHz.
 
 Over 100 fixed-seed mismatch samples at typ (``make trim-mismatch`` at commit 8d4928a, before the reference and power-down were added, extracted core, schematic DAC, divider and buffer, recorded in ``doc/trim_mismatch.txt``), the untrimmed f0 at code 64 is 973.1 kHz on average with a sigma of 12.3 kHz (943.9 kHz to 1.0046 MHz). The trim picks codes 64 to 71, and the trimmed f0 is 999.7 kHz on average with a sigma of 2.4 kHz (995.8 kHz to 1.0046 MHz). Q at the trimmed code is 0.7075 on average with a sigma of 0.0043 (0.6929 to 0.7178).
 
@@ -382,11 +382,11 @@ With refsel low the DAC copies the constant current of the iref pin, so f0 at a 
      - 973.2
      - +1.35%
 
-A trimmed code leaves f0 within 0.6% of 1 MHz at every corner (trim bench), so 2.4% of the 3% window remains for a later change of temperature or supply.
+A trimmed code leaves f0 within 0.6% of 1 MHz at every corner (trim bench of the CI run), so 2.4% of the 3% window remains for a later change of temperature or supply.
 
 With refsel low, f0 moves by 0.25% per degree near 27 C and by up to 0.33% per degree below 0 C, and by 4.9% per volt. The code must be trimmed again once 0.33% per degree of temperature change plus 4.9% per volt of supply change since the trim exceeds 2.4%, that is after about 7 C at a constant supply, or about 0.5 V at a constant temperature.
 
-With refsel high, one trim holds over the whole temperature range. Trimmed once at 27 C at the corner's own process and supply, f0 at the corner's temperature lies within 997.8 kHz to 1.0208 MHz (row ``f0_one_trim``, below). The supply still moves f0 by 4.6% per volt, and the trim must be repeated after a change of more than 0.2 V from the supply at which it was made, because the one-trim figures already take up to 2.1% of the window.
+With refsel high, one trim holds over the whole temperature range. Trimmed once at 27 C at the corner's own process and supply, f0 at the corner's temperature lies within 997.9 kHz to 1.0209 MHz (row ``f0_one_trim``, below). The supply still moves f0 by 4.6% per volt, and the trim must be repeated after a change of more than 0.2 V from the supply at which it was made, because the one-trim figures already take up to 2.1% of the window.
 
 Reference and power-down
 ------------------------
@@ -470,16 +470,16 @@ With pd high, out is held at vss by an NMOS in the buffer and vcm by an NMOS in 
      - refsel low (nA)
      - refsel high (nA)
    * - typ
-     - 0.031
-     - 0.031
+     - 0.032
+     - 0.032
    * - slow_cold
+     - 1.39
      - 1.38
-     - 1.37
    * - slow_hot
      - 0.34
-     - 0.34
+     - 0.35
    * - fast_cold
-     - 0.19
+     - 0.20
      - 0.20
    * - fast_hot
      - 2.20
@@ -534,27 +534,27 @@ One trim with refsel high is given below (bench one_trim of the CI run, row ``f0
      - 0.7076
    * - slow_cold
      - 107
-     - 998.9 kHz
-     - 997.8 kHz
-     - -0.22%
+     - 999.0 kHz
+     - 997.9 kHz
+     - -0.21%
      - 0.7066
    * - slow_hot
      - 107
-     - 998.9 kHz
-     - 1.0072 MHz
-     - +0.72%
+     - 999.0 kHz
+     - 1.0073 MHz
+     - +0.73%
      - 0.7055
    * - fast_cold
      - 43
-     - 1.0057 MHz
-     - 1.0208 MHz
-     - +2.08%
+     - 1.0058 MHz
+     - 1.0209 MHz
+     - +2.09%
      - 0.7097
    * - fast_hot
      - 45
-     - 1.0018 MHz
-     - 1.0087 MHz
-     - +0.87%
+     - 1.0019 MHz
+     - 1.0088 MHz
+     - +0.88%
      - 0.7080
 
 With refsel high the rows of the specification that the reference could move are judged once more at the corner's own temperature (rows ``q_reference``, ``f0_low_reach_reference``, ``f0_high_reach_reference`` and ``supply_current_reference``): Q at the trimmed code is 0.7055 to 0.7097, f0 at code 14 is 307.7 to 539.4 kHz, f0 at full scale 1.548 to 2.544 MHz, and the supply current at typ with f0 set to 1 MHz is 154.9 uA.
@@ -562,7 +562,7 @@ With refsel high the rows of the specification that the reference could move are
 Power and supply rejection
 --------------------------
 
-The supply current is 134.8 uA at typ, 3.3 V and 27 C with f0 set to 1 MHz at the nearest code by search (code 67, bench idd of the CI run, extracted core, schematic reference, DAC, divider and buffer), against the specification's 300 uA. The testbench draws iref (10 uA) from vdd as well, so it is included. With refsel high the reference's own branches add about 21 uA, and the supply current is 154.9 uA (code 69, same bench with refsel high). With pd high it is at most 2.2 nA (section Reference and power-down).
+The supply current is 134.7 uA at typ, 3.3 V and 27 C with f0 set to 1 MHz at the nearest code by search (code 67, bench idd of the CI run, extracted core, schematic reference, DAC, divider and buffer), against the specification's 300 uA. The testbench draws iref (10 uA) from vdd as well, so it is included. With refsel high the reference's own branches add about 21 uA, and the supply current is 154.9 uA (code 69, bench idd of the CI run with refsel high). With pd high it is at most 2.2 nA (section Reference and power-down).
 
 Supply rejection is given at out relative to vcm, with 1 V of ripple on vdd, in held at vcm through 1 kohm and f0 set to 1 MHz at the nearest code by search (``make psrr``, extracted core, schematic reference, DAC, divider and buffer, recorded in ``doc/psrr.txt``). The code pins that are high follow vdd, as logic on the same supply would.
 
@@ -741,8 +741,8 @@ The model bench of the CI run at code 64 gives the figures below. The filter col
      - Noise, filter
    * - typ
      - 970.7 kHz
-     - 973.1 kHz
-     - 0.25%
+     - 973.0 kHz
+     - 0.24%
      - 0.7050
      - 0.7076
      - -0.186 dB
@@ -751,8 +751,8 @@ The model bench of the CI run at code 64 gives the figures below. The filter col
      - 86.1 uV
    * - slow_cold
      - 1.0145 MHz
-     - 1.0140 MHz
-     - 0.05%
+     - 1.0139 MHz
+     - 0.06%
      - 0.7044
      - 0.7065
      - -0.201 dB
@@ -761,8 +761,8 @@ The model bench of the CI run at code 64 gives the figures below. The filter col
      - 76.4 uV
    * - slow_hot
      - 736.7 kHz
-     - 739.5 kHz
-     - 0.38%
+     - 739.4 kHz
+     - 0.37%
      - 0.7042
      - 0.7062
      - -0.200 dB
@@ -771,7 +771,7 @@ The model bench of the CI run at code 64 gives the figures below. The filter col
      - 97.9 uV
    * - fast_cold
      - 1.3662 MHz
-     - 1.3659 MHz
+     - 1.3658 MHz
      - 0.02%
      - 0.7057
      - 0.7093
@@ -829,4 +829,4 @@ The factors are estimates taken from the drawn core. Each conveyor cell covers 4
 Verification
 ------------
 
-CI runs ``.ci/run``, which installs its packages, runs pytest, the project's rule script for LU.b and wide-line spacing on the core, and ``signoff run`` on both configurations. The run on commit 8d4928a took 2 minutes 51 seconds on 8 cores, and both configurations ended SIGNOFF PASS. Three faults are planted by signoff in copies of the project and each must be caught: conveyor 1's zp returned to vdd (row f0_untrimmed_typ), the drains of the conveyor's Y-side copy legs tied to the rails in the schematic and in the layout script (row q), and one C2 unit wired to node a in the layout script (LVS). The longer records named above are make targets outside CI, and each writes its record in ``doc/``.
+CI runs ``.ci/run``, which installs its packages, runs pytest, the project's rule script for LU.b and wide-line spacing on the core, and ``signoff run`` on both configurations. The run on commit 8a76cc1 took 3 minutes 48 seconds on 8 cores, and both configurations ended SIGNOFF PASS. Four faults are planted by signoff in copies of the project and each must be caught: conveyor 1's zp returned to vdd (row f0_untrimmed_typ), the drains of the conveyor's Y-side copy legs tied to the rails in the schematic and in the layout script (row q), the gate of the reference's start-up injector tied to vss in its schematic (row startup, 30 us at every corner) and one C2 unit wired to node a in the layout script (LVS). What is not built yet, and every case that stays open, stands in ``signoff/pending``, which CI prints. The longer records named above are make targets outside CI, and each writes its record in ``doc/``.

@@ -22,15 +22,15 @@ With R1 and R2 the X-port resistances and k the conveyor's copy gain, f0 = 1 / (
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 8d4928a (`make check`, which runs `signoff run` on `signoff/eista.toml` and `signoff/eista_core.toml` over the five corners of the specification, typ, slow_cold, slow_hot, fast_cold and fast_hot, with ten mismatch samples at typ where a row asks for them). Every row of `signoff/eista.toml` but `rx_law` simulates the extracted core (the netlist of the drawn `eista_core` that signoff extracts from `build/gds/eista_core.gds`) inside the schematic DAC, divider and buffer, so their netlist is given as extracted core, schematic reference, DAC, divider and buffer. The `rx` bench simulates the two conveyors alone on the schematic, and the `model` bench compares the model, fed by block simulations at the same corner, with the filter on the extracted core. Both configurations end SIGNOFF PASS. The run on commit 8d4928a took 2 minutes 51 seconds on 8 cores for the whole of `.ci/run`.
+The figures below come from one run of `.ci/run` on a clean clone of commit 8a76cc1 with an empty HOME (`make check`, which runs `signoff run` on `signoff/eista.toml` and `signoff/eista_core.toml` over the five corners of the specification, typ, slow_cold, slow_hot, fast_cold and fast_hot, with ten mismatch samples at typ where a row asks for them). Every row of `signoff/eista.toml` but `rx_law` simulates the extracted core (the netlist of the drawn `eista_core` that signoff extracts from `build/gds/eista_core.gds`) inside the schematic reference, DAC, divider and buffer, so their netlist is given as extracted core, schematic reference, DAC, divider and buffer. The `rx` bench simulates the two conveyors alone on the schematic, and the `model` bench compares the model, fed by block simulations at the same corner, with the filter on the extracted core. Both configurations end SIGNOFF PASS. The run on commit 8a76cc1 took 3 minutes 48 seconds on 8 cores for the whole of `.ci/run`. The rows of the specification are judged with refsel low, as the specification's benches drive the iref pin.
 
-f0 and Q are taken at node b, ahead of the buffer. f0 is the frequency at which the phase of v(b) against the source is -90 degrees, and Q is the gain from the source to node b at f0 over the gain at 10 kHz. The passband gain and the attenuation are taken at out. The `ac` bench also prints the -3 dB frequency of out as f3db_hz, but no record keeps that figure, so none is given here. The THD, noise and supply current rows set f0 to 1 MHz at the nearest code by search (a bisection over ac runs in `benches/lib/search.inc`), not at a trimmed code.
+f0 and Q are taken at node b, ahead of the buffer. f0 is the frequency at which the phase of v(b) against the source is -90 degrees, and Q is the gain from the source to node b at f0 over the gain at 10 kHz. The passband gain and the attenuation are taken at out. The -3 dB frequency of out itself lies within 0.3% of f0 at node b at every corner (972.0 kHz at typ, f3db_hz of the `ac` bench). The THD, noise and supply current rows set f0 to 1 MHz at the nearest code by search (a bisection over ac runs in `benches/lib/search.inc`), not at a trimmed code.
 
 | Figure | Limit | Netlist | Worst over corners | Range over corners |
 | --- | --- | --- | --- | --- |
-| f0 at code 64, untrimmed (typ) | 0.85 to 1.15 MHz | extracted core, schematic reference, DAC, divider and buffer | 973.1 kHz | |
-| f0 after trim | 0.97 to 1.03 MHz | extracted core, schematic reference, DAC, divider and buffer | 1.0059 MHz (fast_cold) | 996.7 kHz to 1.0059 MHz |
-| f0 after trim, 10 mismatch samples | 0.97 to 1.03 MHz | extracted core, schematic reference, DAC, divider and buffer | 1.0032 MHz | 998.1 kHz to 1.0032 MHz |
+| f0 at code 64, untrimmed (typ) | 0.85 to 1.15 MHz | extracted core, schematic reference, DAC, divider and buffer | 973.0 kHz | |
+| f0 after trim | 0.97 to 1.03 MHz | extracted core, schematic reference, DAC, divider and buffer | 1.0058 MHz (fast_cold) | 996.7 kHz to 1.0058 MHz |
+| f0 after trim, 10 mismatch samples | 0.97 to 1.03 MHz | extracted core, schematic reference, DAC, divider and buffer | 1.0031 MHz | 997.2 kHz to 1.0031 MHz |
 | Q at the trimmed code | 0.636 to 0.778 | extracted core, schematic reference, DAC, divider and buffer | 0.710 (fast_cold) | 0.706 to 0.710 |
 | Q, 10 mismatch samples | 0.636 to 0.778 | extracted core, schematic reference, DAC, divider and buffer | 0.697 | 0.697 to 0.712 |
 | Q of the core alone (`core` bench) | 0.636 to 0.778 | extracted core, schematic buffer on node b | 0.710 (fast_cold) | 0.707 to 0.710 |
@@ -42,10 +42,23 @@ f0 and Q are taken at node b, ahead of the buffer. f0 is the frequency at which 
 | Step overshoot, codes 14 and 255 | at most 10% | extracted core, schematic reference, DAC, divider and buffer | 4.32% (fast_cold) | 4.00 to 4.32% |
 | THD, 100 mV peak at 100 kHz, f0 at 1 MHz, nearest code by search | at most -40 dBc (stretch -50) | extracted core, schematic reference, DAC, divider and buffer | -66.7 dBc (fast_cold) | -70.5 to -66.7 dBc |
 | Output noise, 10 kHz to 1 MHz, f0 at 1 MHz, nearest code by search, from .noise | at most 200 uV rms | extracted core, schematic reference, DAC, divider and buffer | 96.8 uV (slow_hot) | 74.0 to 96.8 uV |
-| Supply current, f0 at 1 MHz, nearest code by search (typ) | at most 300 uA | extracted core, schematic reference, DAC, divider and buffer | 134.8 uA | |
+| Supply current, f0 at 1 MHz, nearest code by search (typ) | at most 300 uA | extracted core, schematic reference, DAC, divider and buffer | 134.7 uA | |
 | Model f0 against the filter, code 64 | within 2% | model against extracted core, schematic reference, DAC, divider and buffer | 0.39% (fast_hot) | 0.02 to 0.39% |
 
-The planted faults are caught in the same run. Conveyor 1's zp returned to vdd, in the core's netlist and in its layout script, moves the untrimmed f0 at typ to 1.373 MHz with the extracted core. The drains of the conveyor's Y-side copy legs tied to the rails, in its schematic and in the layout script, drop k to 0.33 and Q to 0.532 to 0.534 at every corner. One C2 unit wired to node a in the layout script fails LVS.
+The project's own rows in `signoff/eista.toml` cover the reference, power-down and the trim. They were judged in the same run, with the specification's limits where it gives them.
+
+| Figure | Limit | Netlist | Worst over corners | Range over corners |
+| --- | --- | --- | --- | --- |
+| Start-up from the supply ramp and wake-up from pd, refsel high (locked row `startup`) | at most 20 us | extracted core, schematic reference, DAC, divider and buffer | 4.52 us (slow_cold) | 1.34 to 4.52 us |
+| f0 with refsel high, trimmed once at 27 C, at the corner's temperature (`f0_one_trim`) | 0.97 to 1.03 MHz | same | 1.0209 MHz (fast_cold) | 997.9 kHz to 1.0209 MHz |
+| Trimmed code against the nearest code by search (`trim_code_error`) | at most 1 | same | 1 (slow_hot) | 0 to 1 |
+| Q at the trimmed code, refsel high (`q_reference`) | 0.636 to 0.778 | same | 0.710 (fast_cold) | 0.706 to 0.710 |
+| f0 at code 14, refsel high (`f0_low_reach_reference`) | at most 700 kHz | same | 539 kHz (fast_cold) | 308 to 539 kHz |
+| f0 at code 255, refsel high (`f0_high_reach_reference`) | at least 1.4 MHz | same | 1.548 MHz (slow_hot) | 1.548 to 2.544 MHz |
+| Supply current, f0 at 1 MHz, refsel high (typ, `supply_current_reference`) | at most 300 uA | same | 154.9 uA | |
+| Supply current with pd high, iref driven, both levels of refsel (`pd_current`) | at most 1 uA | same | 2.2 nA (fast_hot) | 0.03 to 2.2 nA |
+
+The planted faults are caught in the same run. Conveyor 1's zp returned to vdd, in the core's netlist and in its layout script, moves the untrimmed f0 at typ to 1.373 MHz with the extracted core. The drains of the conveyor's Y-side copy legs tied to the rails, in its schematic and in the layout script, drop k to 0.33 and Q to 0.532 to 0.534 at every corner. The gate of the reference's start-up injector tied to vss in its schematic leaves the reference in its zero-current state, and row startup reads 30 us, the whole window, at every corner. One C2 unit wired to node a in the layout script fails LVS.
 
 ### Drawn core
 
