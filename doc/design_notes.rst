@@ -36,7 +36,7 @@ The first buffer (follower 20u/0.5u, source 8u/2u, mirror 4:1) had its pole at 1
 Testbench traps
 ---------------
 
-A ``.save`` list also removes the vectors of a ``.noise`` analysis, so the noise decks save nothing. Vectors made with ``let`` belong to the plot that is current, and are lost to the next analysis, so values carried across analyses are held in ``set`` variables. The kit's model files define a function named ``max``, so control blocks use ``vecmax``.
+A ``.save`` list also removes the vectors of a ``.noise`` analysis, so the noise decks save nothing. Vectors made with ``let`` belong to the plot that is current, and are lost to the next analysis, so values carried across analyses are held in ``set`` variables. The kit's model files define a function named ``max``, so control blocks use ``vecmax``. Once the core came from signoff's extraction, ``spice/eista.spice`` stopped including it, and the headroom decks that the Makefile assembles itself stopped with an unknown eista_core, so they include the core's schematic and the reference's netlist themselves. ngspice prints a long measure name without the space before its equals sign, so a figure that a script reads is echoed under its own name rather than taken from the meas line.
 
 Trim constants on the extracted core
 ------------------------------------
