@@ -46,8 +46,9 @@ foreach offset -0.1 0.1
   destroy all
 end
 
-* highest code at which every tail keeps vds above 4 UT + 50 mV, in at vcm -/+ 0.1 V
-set code_low = 64
+* highest code at which every tail keeps vds above 4 UT + 50 mV, in at vcm -/+ 0.1 V.
+* the search starts below the lowest used code, so 13 means that no used code holds
+set code_low = 13
 set code_high = 256
 repeat 8
   let span = $code_high - $code_low
