@@ -38,15 +38,15 @@ N 240 -600 270 -600 {lab=vdd}
 C {lab_pin.sym} 270 -600 0 1 {name=l12 lab=vdd}
 T {pmos tail, near weak inversion} 190 -540 0 0 0.2 0.2 {}
 T {for headroom at 3.0 v} 190 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -40 120 0 0 {name=MNB l=1u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=5.44p ad=3.04p ps=33.36u pd=16.76u
+C {sg13g2_pr/sg13_hv_nmos.sym} -40 120 0 0 {name=MNB l=4u w=64u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=21.76p ad=12.16p ps=129.36u pd=64.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -60 120 0 0 {name=l13 lab=bn}
 C {lab_pin.sym} -20 90 0 1 {name=l14 lab=bn}
 C {lab_pin.sym} -20 150 0 1 {name=l15 lab=vss}
 N -20 120 10 120 {lab=vss}
 C {lab_pin.sym} 10 120 0 1 {name=l16 lab=vss}
-T {2 : 8 fingers of 8u} -70 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 220 120 0 0 {name=MNT l=1u w=64u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X as=14.56p ad=12.16p ps=83.64u pd=67.04u
+T {2 : 8 fingers of 32u} -70 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 120 0 0 {name=MNT l=4u w=256u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X as=58.24p ad=48.64p ps=323.64u pd=259.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 200 120 0 0 {name=l17 lab=bn}
 C {lab_pin.sym} 240 90 0 1 {name=l18 lab=sn}
@@ -54,7 +54,8 @@ C {lab_pin.sym} 240 150 0 1 {name=l19 lab=vss}
 N 240 120 270 120 {lab=vss}
 C {lab_pin.sym} 270 120 0 1 {name=l20 lab=vss}
 T {nmos tail, near weak inversion} 190 180 0 0 0.2 0.2 {}
-T {for headroom at 3.0 v} 190 200 0 0 0.2 0.2 {}
+T {for headroom at 3.0 v. l = 4u because its vds} 190 200 0 0 0.2 0.2 {}
+T {follows vdd/2 while the diode's stays} 190 220 0 0 0.2 0.2 {}
 T {pmos pair} 160 -440 0 0 0.3 0.3 {}
 T {own n-well on sp, so no body effect} 160 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 220 -300 0 0 {name=MPY l=1u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u

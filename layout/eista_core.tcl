@@ -78,15 +78,15 @@ proc cccii_via2 {x y} {
 }
 
 # landing pads and rails for the assembly, checked by draw_cccii
-set cccii_size {37.560 60.480}
+set cccii_size {37.560 84.480}
 set cccii_pins {
     vdd {metal3 0.000 1.900 37.560 3.400}
     vss {metal3 0.000 0.000 37.560 1.500}
-    ib {metal3 2.000 59.280 3.200 60.480}
-    y {metal3 3.600 59.280 4.800 60.480}
-    x {metal3 5.200 59.280 6.400 60.480}
-    zn {metal3 6.800 59.280 8.000 60.480}
-    zp {metal3 8.400 59.280 9.600 60.480}
+    ib {metal3 2.000 83.280 3.200 84.480}
+    y {metal3 3.600 83.280 4.800 84.480}
+    x {metal3 5.200 83.280 6.400 84.480}
+    zn {metal3 6.800 83.280 8.000 84.480}
+    zp {metal3 8.400 83.280 9.600 84.480}
 }
 
 # device cells
@@ -259,8 +259,10 @@ proc draw_cccii {} {
     cccii_device cccii_pbias sg13_hv_pmos {w 20 l 1 nf 10 topc 0 viasrc 12 viadrn 12}
     cccii_device cccii_pbias_leg sg13_hv_pmos {w 20 l 1 nf 2 topc 0 viasrc 12 viadrn 12}
     cccii_device cccii_ptail sg13_hv_pmos {w 20 l 1 nf 8 topc 0 viasrc 12 viadrn 12}
-    cccii_device cccii_nbias sg13_hv_nmos {w 8 l 1 nf 2 topc 0 viasrc 21 viadrn 21}
-    cccii_device cccii_ntail sg13_hv_nmos {w 8 l 1 nf 8 topc 0 viasrc 21 viadrn 21}
+    # 4 um gates leave no room between full gate pads, so the pads are cut to 20%
+    # for the trunks that cross the n tail row
+    cccii_device cccii_nbias sg13_hv_nmos {w 32 l 4 nf 2 topc 0 viasrc 21 viadrn 21 viagate 20}
+    cccii_device cccii_ntail sg13_hv_nmos {w 32 l 4 nf 8 topc 0 viasrc 21 viadrn 21 viagate 20}
     foreach cell [array names cccii_cell] {
         lassign [dict get $cccii_cell($cell) bbox] x1 y1 x2 y2
         set width($cell) [expr {$x2 - $x1}]
@@ -287,8 +289,9 @@ proc draw_cccii {} {
     set npair_top [expr {$npair_y + $height(cccii_npair)}]
     set ntail_y [expr {$npair_top + 2 * $pitch}]
     set ntail_top [expr {$ntail_y + $height(cccii_nbias)}]
-    # clear of the pads and of the nmos pair's gate stubs
-    set ntail_left 10.2
+    # clear of the pads and of the nmos pair's gate stubs, with the sn and vss
+    # trunks at link between a strip and its gate pad
+    set ntail_left 15.25
     set top [expr {$ntail_top + 0.5}]
 
     set ptail_mid [expr {($ptail_y + $ptail_top) / 2}]
