@@ -14,7 +14,7 @@ XSCHEM := $(call XSCHEM_RUN)
 
 SPICEINIT := { cat $(KIT)/ngspice/.spiceinit; echo 'set num_threads=1'; }
 
-.PHONY: all netlists layout layout-png plots sim headroom drift calibrate model-codes trim-mismatch crossings psrr offset recovery reference thd-amplitude check clean
+.PHONY: all netlists layout layout-png plots sim headroom drift supply-links calibrate model-codes trim-mismatch crossings psrr offset recovery reference thd-amplitude check clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -127,6 +127,17 @@ drift: netlists layout
 	    --model-temp $(DRIFT_RUNS)/model_temp.log --model-vdd $(DRIFT_RUNS)/model_vdd.log \
 	    --modes $(DRIFT_MODES) --temps=$(DRIFT_TEMPS) --supplies $(DRIFT_SUPPLIES); } > doc/drift.txt; \
 	status=$$?; cat doc/drift.txt; exit $$status
+
+# f0's supply coefficient at code 64 split by link, refsel high, schematic core, recorded in doc/supply_links.txt
+LINK_CORNERS := typ,slow_cold,slow_hot,fast_cold,fast_hot
+supply-links: netlists
+	@rm -rf build/run/links; mkdir -p build/run/links
+	@$(SPICEINIT) > build/run/links/.spiceinit
+	@{ echo "# written by make supply-links: f0 at code 64 against vdd, (f0(3.6 V) - f0(3.0 V)) / 0.6 V relative to f0 at 3.3 V, in %/V, refsel high"; \
+	  echo "# schematic core (spice/eista_core.spice on build/netlist/eista_cccii.spice) with the schematic reference, DAC, divider and buffer"; \
+	  echo "# each link is made ideal in turn, in the order of the rows, and its share is the coefficient before less the coefficient after"; \
+	  python3 -m eista.links build/run/links --corners $(LINK_CORNERS); } > build/run/links/record.txt; \
+	status=$$?; cp build/run/links/record.txt doc/supply_links.txt; cat doc/supply_links.txt; exit $$status
 
 # constants of the trim procedure from the extracted core, committed with their output
 calibrate: netlists layout
