@@ -154,7 +154,7 @@ proc cccii_row {row cell dummy roles x0 y0} {
         set name [expr {$role eq "dum" ? $dummy : $cell}]
         set x [expr {$x0 + ($i + 0.5) * ($right - $left)}]
         set y [expr {$y0 - $bottom}]
-        set flip [expr {2 * $i >= $count + 1}]
+        set flip [expr {2 * $i >= $count}]
         cccii_place $name $x $y $flip
         lappend ::cccii_row($row) [list $role $name $x $y $flip]
     }
