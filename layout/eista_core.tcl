@@ -1,9 +1,11 @@
 # capacitor units, top row first
 set units {
-  d a a d
-  a b b a
-  a b b a
-  d a a d
+  d d d d d
+  d a b a d
+  d a b a d
+  d a b a d
+  d a b a d
+  d d d d d
 }
 set plate_net {a a b b d vss}
 
@@ -28,15 +30,30 @@ set wiring {
 # core pins and their side
 set pins {vdd left vss right in left b right ib1 left ib2 right}
 
-# TopMetal1 trunks, top first
-set trunks {vss a b in vdd ib1 ib2}
+# TopMetal1 trunks, top first, with vdd between a and b
+set trunks {vss a vdd b in ib1 ib2}
 
 # array and channel, um
-set pitch 32.0
-set track {a -8 b 0 vss 8}
+set unit 28.87
+set line_width 3.0
+set shield_width 2.0
 set trunk_width 3.0
 set trunk_pitch 5.5
 set conveyor_gap 10.0
+
+# A row or column with no live unit is a dummy strip, as narrow as its TopVia2 tie
+# to vss allows (a 0.9 um cut in 0.5 um of TopMetal1, inside the generator's 0.2 um
+# plate inset). A live unit only sees the facing edge of its neighbour.
+set strip 2.3
+
+# Gaps between unit edges. A column gap keeps its shield 0.765 um clear of the plates
+# on either side, and a row gap leaves TM1.b (1.64 um) between the plates, which the
+# generator insets 0.2 um into the unit.
+set column_gap 3.13
+set row_gap 1.24
+
+# line offsets from the column centre, used only where a column holds both nets
+set track {a -6 b 6}
 
 # The supply pads are rails across the cell, so their risers are set back from the
 # rail's right end, clear of the signal pads and of each other.
@@ -415,15 +432,10 @@ proc draw_cccii {} {
 }
 
 # cells
-device eista_cmim cap_cmim {w 28.87 l 28.87 guard 0}
+device eista_cmim cap_cmim [list w $unit l $unit guard 0]
 save eista_cmim
-lassign [bbox eista_cmim] unit_x1 unit_y1 unit_x2 unit_y2
-box [um $unit_x1] [um $unit_y1] [um $unit_x2] [um $unit_y2]
-select area mimcc
-lassign [select bbox] plate_x1 plate_y1 plate_x2 plate_y2
-set unit_half [expr {($unit_x2 - $unit_x1) / 2}]
-set plate_x [expr {($plate_x1 + $plate_x2) / 2 - $unit_x1 - $unit_half}]
-set plate_y [expr {($plate_y1 + $plate_y2) / 2 - $unit_y1 - $unit_half}]
+lassign [bbox eista_cmim] unit_x1 - unit_x2
+set surround [expr {($unit_x2 - $unit_x1 - $unit) / 2}]
 
 draw_cccii
 lassign [bbox eista_cccii] cell_x1 cell_y1 cell_x2 cell_y2
@@ -433,9 +445,48 @@ dict for {pin pad} $cccii_pins {
   set pad_top [expr {max($pad_top, [lindex $pad 4])}]
 }
 
+# array grid: live columns and rows take a whole unit, the others a dummy strip
+set grid [lmap line [split [string trim $units] \n] {string trim $line}]
+set columns [llength [lindex $grid 0]]
+foreach line $grid {
+  if {[llength $line] != $columns} {
+    error "units: row '$line' is not $columns wide"
+  }
+}
+for {set column 0} {$column < $columns} {incr column} {
+  set nets {}
+  foreach line $grid {
+    set net [dict get $plate_net [lindex $line $column]]
+    if {$net ne "vss" && $net ni $nets} {
+      lappend nets $net
+    }
+  }
+  set column_nets($column) $nets
+  lappend widths [expr {[llength $nets] ? $unit : $strip}]
+}
+foreach line $grid {
+  set nets [lmap letter $line {dict get $plate_net $letter}]
+  lappend heights [expr {[llength [lsearch -all -not -exact $nets vss]] ? $unit : $strip}]
+}
+set array_width [expr {[tcl::mathop::+ {*}$widths] + ($columns - 1) * $column_gap + 2 * $surround}]
+set array_height [expr {[tcl::mathop::+ {*}$heights] + ([llength $grid] - 1) * $row_gap + 2 * $surround}]
+
+# dummy strip cells
+foreach height $heights {
+  foreach width $widths {
+    if {$width != $unit || $height != $unit} {
+      set cell [string map {. p} eista_cmim_${width}x$height]
+      if {![info exists cells($cell)]} {
+        device $cell cap_cmim [list w $width l $height guard 0]
+        save $cell
+        set cells($cell) 1
+      }
+    }
+  }
+}
+
 # floorplan
-set array_half [expr {1.5 * $pitch + $unit_half}]
-set center [expr {ceil(max($cell_width + $conveyor_gap / 2, $array_half + 2))}]
+set center [expr {ceil(max($cell_width + $conveyor_gap / 2, $array_width / 2 + 2))}]
 set core_right [expr {2 * $center}]
 set origin1 [expr {$center - $conveyor_gap / 2 - $cell_width}]
 set origin2 [expr {$center + $conveyor_gap / 2}]
@@ -445,8 +496,23 @@ foreach net [lreverse $trunks] {
   incr index
 }
 set array_bottom [expr {$trunk_y(vss) + $trunk_width / 2 + 3}]
-set array_x1 [expr {$center - $array_half}]
-set array_x2 [expr {$center + $array_half}]
+set array_top [expr {$array_bottom + $array_height}]
+set array_x1 [expr {$center - $array_width / 2}]
+set array_x2 [expr {$center + $array_width / 2}]
+
+# unit centres, columns from the left and rows from the top
+set x [expr {$array_x1 + $surround}]
+foreach width $widths {
+  lappend column_x [expr {$x + $width / 2}]
+  lappend gap_x [expr {$x + $width + $column_gap / 2}]
+  set x [expr {$x + $width + $column_gap}]
+}
+set gap_x [lrange $gap_x 0 end-1]
+set y [expr {$array_top - $surround}]
+foreach height $heights {
+  lappend row_y [expr {$y - $height / 2}]
+  set y [expr {$y - $height - $row_gap}]
+}
 
 file delete -force eista_core.mag
 load eista_core -silent
@@ -478,46 +544,93 @@ foreach {conveyor pin net} $wiring {
   lappend taps($net) $x
 }
 
-# capacitor array
-set count 0
-foreach letter $units {
-  set row [expr {$count / 4}]
-  set column [expr {$count % 4}]
-  incr count
-  set x [expr {$center + ($column - 1.5) * $pitch}]
-  set y [expr {$array_bottom + $unit_half + (3 - $row) * $pitch}]
-  set corner_x [um [expr {$x - $unit_half}]]
-  set corner_y [um [expr {$y - $unit_half}]]
-  box $corner_x $corner_y $corner_x $corner_y
-  getcell eista_cmim
+# capacitor array, each cell drawn centred on its origin
+set shield_half [expr {$shield_width / 2}]
+set strip_columns {}
+foreach line $grid y $row_y height $heights {
+  set column 0
+  foreach letter $line x $column_x width $widths {
+    set net [dict get $plate_net $letter]
+    set cell eista_cmim
+    if {$width != $unit || $height != $unit} {
+      set cell [string map {. p} eista_cmim_${width}x$height]
+    }
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    select clear
 
-  # the right half takes mirrored tracks
-  set net [dict get $plate_net $letter]
-  set offset [dict get $track $net]
-  if {$column >= 2} {
-    set offset [expr {-$offset}]
-  }
-  set line_x [expr {$x + $plate_x + $offset}]
-  set line_y [expr {$y + $plate_y}]
-  rect via6 [expr {$line_x - 0.95}] [expr {$line_y - 1.93}] [expr {$line_x + 0.95}] [expr {$line_y + 1.93}]
-  set key $column,$net
-  if {![info exists line_top($key)] || $line_top($key) < $line_y} {
-    set line_top($key) $line_y
-    set line_at($key) $line_x
+    if {$net ne "vss"} {
+      # live unit, onto its net's line
+      set line_x $x
+      if {[llength $column_nets($column)] > 1} {
+        set line_x [expr {$x + [dict get $track $net]}]
+      }
+      rect via6 [expr {$line_x - 0.95}] [expr {$y - 1.93}] [expr {$line_x + 0.95}] [expr {$y + 1.93}]
+      set key $column,$net
+      if {![info exists line_top($key)] || $line_top($key) < $y} {
+        set line_top($key) $y
+        set line_at($key) $line_x
+      }
+    } elseif {$width != $unit} {
+      # dummy in a strip column, under its vss line
+      square via6 $x $y 0.95
+      if {$column ni $strip_columns} {
+        lappend strip_columns $column
+      }
+    } elseif {$height != $unit} {
+      # dummy strip in a live column, tied at both ends to the shields beside it
+      foreach side {-1 1} {
+        set end [expr {$x + $side * ($width / 2 - 1.65)}]
+        set shield [expr {$x + $side * ($width + $column_gap) / 2}]
+        square via6 $end $y 0.95
+        rect metal7 [expr {$end - $side * 0.95}] [expr {$y - $shield_half}] $shield [expr {$y + $shield_half}]
+      }
+    } else {
+      error "units: a whole dummy unit in row '$line' has no tie to vss"
+    }
+    incr column
   }
 }
 
 # bottom plates, tied along the vss trunk
-set array_top [expr {$array_bottom + 3 * $pitch + 2 * $unit_half}]
 rect metal5 $array_x1 [expr {$trunk_y(vss) - $trunk_width / 2}] $array_x2 $array_top
 rect via5 [expr {$array_x1 + 1}] [expr {$trunk_y(vss) - 0.75}] [expr {$array_x2 - 1}] [expr {$trunk_y(vss) + 0.75}]
 lappend taps(vss) $array_x1 $array_x2
 
-# top plate lines on TopMetal2
+# vss shields on TopMetal2 between the columns, each strip column's line joined to the
+# shield beside it because the two would sit closer than TM2.b
+set shield_top [expr {[lindex $row_y 0] + $shield_half}]
+set shield_bottom [expr {$trunk_y(vss) - $trunk_width / 2}]
+foreach x $gap_x {
+  set shields($x) [list [expr {$x - $shield_half}] [expr {$x + $shield_half}]]
+}
+foreach column $strip_columns {
+  set x [lindex $column_x $column]
+  set left [expr {$x - $shield_half}]
+  set right [expr {$x + $shield_half}]
+  if {$column > 0} {
+    set left [expr {[lindex $gap_x $column-1] - $shield_half}]
+    unset shields([lindex $gap_x $column-1])
+  }
+  if {$column < $columns - 1} {
+    set right [expr {[lindex $gap_x $column] + $shield_half}]
+    unset shields([lindex $gap_x $column])
+  }
+  set shields($x) [list $left $right]
+}
+foreach x [array names shields] {
+  lassign $shields($x) left right
+  rect metal7 $left $shield_bottom $right $shield_top
+  square via6 $x $trunk_y(vss) 0.95
+  lappend taps(vss) $x
+}
+
+# top plate lines on TopMetal2, each over its own units from its trunk
 foreach key [array names line_top] {
   set net [lindex [split $key ,] 1]
   set x $line_at($key)
-  rect metal7 [expr {$x - 1.5}] [expr {$trunk_y($net) - 1.5}] [expr {$x + 1.5}] [expr {$line_top($key) + 2.5}]
+  rect metal7 [expr {$x - $line_width / 2}] [expr {$trunk_y($net) - $trunk_width / 2}] \
+    [expr {$x + $line_width / 2}] [expr {$line_top($key) + 2.5}]
   square via6 $x $trunk_y($net) 0.95
   lappend taps($net) $x
 }

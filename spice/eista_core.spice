@@ -26,10 +26,24 @@ xc2_2 b vss cap_cmim w=28.87u l=28.87u
 xc2_3 b vss cap_cmim w=28.87u l=28.87u
 xc2_4 b vss cap_cmim w=28.87u l=28.87u
 
-* array dummies
-xcd_1 vss vss cap_cmim w=28.87u l=28.87u
-xcd_2 vss vss cap_cmim w=28.87u l=28.87u
-xcd_3 vss vss cap_cmim w=28.87u l=28.87u
-xcd_4 vss vss cap_cmim w=28.87u l=28.87u
+* ring of dummy strips around the array, four corners, eight sides and six ends
+xcd_1 vss vss cap_cmim w=2.3u l=2.3u
+xcd_2 vss vss cap_cmim w=2.3u l=2.3u
+xcd_3 vss vss cap_cmim w=2.3u l=2.3u
+xcd_4 vss vss cap_cmim w=2.3u l=2.3u
+xcd_5 vss vss cap_cmim w=2.3u l=28.87u
+xcd_6 vss vss cap_cmim w=2.3u l=28.87u
+xcd_7 vss vss cap_cmim w=2.3u l=28.87u
+xcd_8 vss vss cap_cmim w=2.3u l=28.87u
+xcd_9 vss vss cap_cmim w=2.3u l=28.87u
+xcd_10 vss vss cap_cmim w=2.3u l=28.87u
+xcd_11 vss vss cap_cmim w=2.3u l=28.87u
+xcd_12 vss vss cap_cmim w=2.3u l=28.87u
+xcd_13 vss vss cap_cmim w=28.87u l=2.3u
+xcd_14 vss vss cap_cmim w=28.87u l=2.3u
+xcd_15 vss vss cap_cmim w=28.87u l=2.3u
+xcd_16 vss vss cap_cmim w=28.87u l=2.3u
+xcd_17 vss vss cap_cmim w=28.87u l=2.3u
+xcd_18 vss vss cap_cmim w=28.87u l=2.3u
 
 .ends eista_core

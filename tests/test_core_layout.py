@@ -1,4 +1,7 @@
 import re
+import shutil
+import subprocess
+from fractions import Fraction
 from pathlib import Path
 
 import pytest
@@ -6,6 +9,42 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "eista_core.tcl"
 CONVEYOR = ROOT / "build" / "gds" / "eista_cccii.mag"
+UNIT_FAULT = ROOT / "tests" / "faults" / "c2_unit_on_a.patch"
+
+LIVE_UNITS = {"a": 8, "b": 4}
+
+
+def units_table(script):
+    match = re.search(r"^set units \{\n(.*?)^\}", script, re.M | re.S)
+    if not match:
+        raise ValueError("the script has no units table")
+    return [line.split() for line in match.group(1).splitlines() if line.strip()]
+
+
+def array_faults(grid):
+    """Ways in which a units table misses a common-centroid array inside a full dummy ring."""
+    if not grid or any(len(row) != len(grid[0]) for row in grid):
+        return ["the table is not rectangular"]
+    faults = []
+    unknown = {letter for row in grid for letter in row} - {"a", "b", "d"}
+    if unknown:
+        faults.append(f"unknown units {sorted(unknown)}")
+    centre = (Fraction(len(grid) - 1, 2), Fraction(len(grid[0]) - 1, 2))
+    for net, count in LIVE_UNITS.items():
+        places = [(i, j) for i, row in enumerate(grid) for j, letter in enumerate(row) if letter == net]
+        if len(places) != count:
+            faults.append(f"{len(places)} units on {net}, not {count}")
+        if not places:
+            continue
+        centroid = (Fraction(sum(i for i, _ in places), len(places)), Fraction(sum(j for _, j in places), len(places)))
+        if centroid != centre:
+            faults.append(f"the units of {net} centre on row {float(centroid[0])}, column {float(centroid[1])}, "
+                          f"not on the array's {float(centre[0])}, {float(centre[1])}")
+        for i, j in places:
+            if not (0 < i < len(grid) - 1 and 0 < j < len(grid[0]) - 1):
+                faults.append(f"the unit of {net} in row {i}, column {j} lacks a neighbour")
+    return faults
+
 
 def conveyor_rows(script):
     """Name, cell, dummy cell and roles of each matched row that the script places."""
@@ -54,6 +93,50 @@ def drawn_row(instances, cell, dummy):
     if len({y for _, _, y, _ in mine}) != 1:
         raise ValueError(f"{cell} is placed at {len({y for _, _, y, _ in mine})} heights, not in one row")
     return [(name == dummy, mirrored) for name, _, _, mirrored in sorted(mine, key=lambda instance: instance[1])]
+
+
+# capacitor array
+
+def test_capacitor_array_of_the_script():
+    assert array_faults(units_table(SCRIPT.read_text())) == []
+
+
+def test_array_without_a_ring_is_refused():
+    grid = [row.split() for row in ["d a a d", "a b b a", "a b b a", "d a a d"]]
+    faults = array_faults(grid)
+    assert len(faults) == 8
+    assert all(fault.startswith("the unit of a ") and fault.endswith("lacks a neighbour") for fault in faults)
+
+
+def test_array_off_centre_is_refused():
+    grid = [row.split() for row in ["d d d d d", "d b a a d", "d b a a d", "d b a a d", "d b a a d", "d d d d d"]]
+    faults = array_faults(grid)
+    assert len(faults) == 2
+    assert "the units of b centre on row 2.5, column 1.0, not on the array's 2.5, 2.0" in faults
+    assert "the units of a centre on row 2.5, column 2.5, not on the array's 2.5, 2.0" in faults
+
+
+def test_array_with_a_unit_moved_between_nets_is_refused(tmp_path):
+    for part in ["layout/eista_core.tcl", "tests/faults/c2_unit_on_a.patch"]:
+        (tmp_path / part).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / part, tmp_path / part)
+    with open(UNIT_FAULT) as patch:
+        subprocess.run(["patch", "-p1", "--quiet"], stdin=patch, cwd=tmp_path, check=True)
+    faults = array_faults(units_table((tmp_path / "layout/eista_core.tcl").read_text()))
+    assert "9 units on a, not 8" in faults
+    assert "3 units on b, not 4" in faults
+
+
+@pytest.mark.parametrize("rows, fault", [(["d d d", "d a", "d d d"], "the table is not rectangular"),
+                                         ([], "the table is not rectangular"),
+                                         (["d d d", "d c d", "d d d"], "unknown units ['c']")])
+def test_garbled_array_is_refused(rows, fault):
+    assert fault in array_faults([row.split() for row in rows])
+
+
+def test_script_without_units_table():
+    with pytest.raises(ValueError, match="no units table"):
+        units_table("set units {d a b a d}\n")
 
 
 # conveyor rows
