@@ -6,7 +6,7 @@ EISTA is a second-order low-pass filter for the low-IF receiver of a sub-GHz rad
 .. image:: eista_core.png
    :width: 260
 
-The drawn core (the two conveyors, their bias mirrors and the 4 x 4 MIM array) is drawn by one Magic script. The reference, the DAC, the divider and the buffer are schematics. The few gates that decode refsel and pd act on static levels only, so EISTA has no logic bench, logic model or digital flow.
+The drawn core (the two conveyors, their bias mirrors and the MIM array) is drawn by one Magic script. The reference, the DAC, the divider and the buffer are schematics. The few gates that decode refsel and pd act on static levels only, so EISTA has no logic bench, logic model or digital flow.
 
 Every figure below names its netlist and the run that made it. Every run of the whole filter simulates the extraction of the drawn core inside the schematic reference, DAC, divider and buffer, and its netlist is given as *extracted core, schematic reference, DAC, divider and buffer*. *Extracted core, schematic buffer on node b* is the core bench, which drives the core without the DAC and divider, *schematic* means schematics alone, and *model* means the Python model of ``eista/model.py`` fed by block simulations at the same corner. signoff's own tables call the runs of the whole filter schematic, because the reference, DAC, divider and buffer in them are schematics. The CI run is one ``.ci/run`` on a clean clone of commit 8a76cc1 with an empty HOME (``make check``, which ends in ``signoff run`` on ``signoff/eista.toml`` and ``signoff/eista_core.toml``).
 
@@ -808,14 +808,14 @@ Area
      - Area (um2)
      - Source
    * - Core (two conveyors, bias mirrors, MIM array)
-     - 30,301 (132.0 x 229.6 um)
+     - 25,406 (110.0 x 231.0 um)
      - measured on the drawn layout by signoff (``eista_core.area_um2``)
    * - DAC
      - about 31,900
      - estimate, 7,083 um2 of gate area times 4.5
    * - Divider, its decoupling and power-down switches
-     - about 16,700
-     - estimate, 6,659 um2 of MIM times 1.93 and 855 um2 of rppd and gate times 4.5
+     - about 16,500
+     - estimate, 6,659 um2 of MIM times 1.90 and 855 um2 of rppd and gate times 4.5
    * - Buffer
      - about 500
      - estimate, 113 um2 of gate area times 4.5
@@ -823,10 +823,10 @@ Area
      - about 2,900
      - estimate, 373 um2 of gate and 262 um2 of rppd and rhigh times 4.5
    * - Total
-     - about 82,300
+     - about 77,200
      - drawn core and estimates, against the 0.09 mm2 budget of the whole IP
 
-The factors are estimates taken from the drawn core. Each conveyor cell covers 4.5 times its own gate area. Its 2,272 um2 is the bounding box of the cell eista_cccii in the GDS that ``make layout`` writes, and its 503 um2 of gate is the sum of W x L over the devices of its schematic. The rest of the core covers 1.93 times its MIM area, trunks included. The reference, DAC, divider and buffer are not drawn.
+The factors are estimates taken from the drawn core. Each conveyor cell covers 4.5 times its own gate area. Its 2,272 um2 is the bounding box of the cell eista_cccii in the GDS that ``make layout`` writes, and its 503 um2 of gate is the sum of W x L over the devices of its schematic. The rest of the core covers 1.90 times its MIM area (the live units and the dummy strips), trunks included. The reference, DAC, divider and buffer are not drawn.
 
 Verification
 ------------

@@ -61,7 +61,7 @@ Each conveyor pad rises on Metal4 to its TopMetal1 trunk. The signal pads are 1.
 Extracted conveyor nets against the estimates
 ---------------------------------------------
 
-The conveyor's wire loads in its schematic (cparasitic) are estimates for the ``rx`` bench and the block testbench. The extraction of the drawn core (``signoff extract signoff/eista_core.toml``, every capacitor on the net summed) gives the figures below. The mirror nodes dpn and dnp come out at about twice the estimate, partly from each load gate to its own guard ring and well, but they stay small against the pair's gate capacitance, and Q of the extracted core is 0.708 at typ. The bias net ib includes its Metal4 riser and TopMetal1 trunk to the core's pin.
+The conveyor's wire loads in its schematic (cparasitic) are estimates for the ``rx`` bench and the block testbench. The extraction of the drawn core (``signoff extract signoff/eista_core.toml``, every capacitor on the net summed) gives the figures below. Nodes a and b leave out the capacitance between them, which has its own row. The mirror nodes dpn and dnp come out at about twice the estimate, partly from each load gate to its own guard ring and well, but they stay small against the pair's gate capacitance, and Q of the extracted core is 0.710 at typ. The bias net ib includes its Metal4 riser and TopMetal1 trunk to the core's pin.
 
 .. list-table::
    :header-rows: 1
@@ -77,24 +77,60 @@ The conveyor's wire loads in its schematic (cparasitic) are estimates for the ``
      - 7.2
    * - sp
      - 20
-     - 38.4
+     - 38.5
    * - sn
      - 5
-     - 16.1
+     - 16.2
    * - ib (ib1, ib2 with their trunks)
      - 20
-     - 98.4, 97.0
+     - 97.1, 96.0
    * - node a, beyond the eight MIM units
      - 80
-     - 222.3
+     - 159.8
    * - node b, beyond the four MIM units
      - 60
-     - 104.7
+     - 60.7
+   * - between nodes a and b
+     - 0
+     - 26.7
    * - in
      - 10
-     - 25.2
+     - 23.0
 
 Node x of each conveyor is node a or b of the core. Their estimates add the core's former wire loads (30 fF each) to those of the conveyor ports that sit on them (x 30 fF, zn and zp 10 fF each).
+
+Capacitor array edges and line crossings
+----------------------------------------
+
+The first array held 4 x 4 whole units, with C2's four in the middle, C1's eight around them and dummies at the corners. Every C1 unit had one outer edge with no neighbour, and each column's TopMetal2 line ran up to its topmost via, so the two middle columns carried a line of node a across both plates of node b. The extraction put 54.8 fF between a and b, which the table of extracted conveyor nets above counted on both nodes, as if it went to ground.
+
+The array now holds three columns of four units (a, b, a) inside a ring of dummy strips, 2.3 um wide with both plates on vss. The units of a and of b centre on the middle of the array, and every unit has a neighbour at the same gap on each side. Each column's line runs over its own units only, a vss shield on TopMetal2 lies in every gap between the columns, and the vdd trunk runs between the trunks of a and b. The core shrank from 132.0 x 229.6 um to 110.0 x 231.0 um (25,406 um2), because the array lost a column and its ring is of strips.
+
+The table compares two extractions (``signoff extract signoff/eista_core.toml eista_core``), of the script before the change and after it. C1 and C2 count their MIM units at 1.2549 pF each (the kit's typical 1.5 fF/um2 and 40 aF/um) and every extracted capacitance from the node to nets other than the other node. The coupling between a and b is given on its own row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 4 x 4 array
+     - Array in a ring of strips
+   * - Wiring from node a to other nets
+     - 167.5 fF (1.67% of C1)
+     - 159.8 fF (1.59%)
+   * - Wiring from node b to other nets
+     - 49.9 fF (1.00% of C2)
+     - 60.7 fF (1.21%)
+   * - C2/C1
+     - 0.4967
+     - 0.4981
+   * - Coupling between a and b
+     - 54.8 fF
+     - 26.7 fF
+   * - Q of the core alone at typ (row core_q, ``signoff run signoff/eista_core.toml``)
+     - 0.7081
+     - 0.7101
+
+Most of the coupling left is not in the array's lines. About 9.5 fF runs between the plates of the a and b columns across their 3.13 um gaps, which vanished in a trial with the gaps widened beyond the extractor's 8 um halo. About 12 fF lies inside conveyor 2, whose X track and trunk (node b) run beside those of Y, zn and zp (node a), as Magic's extraction of the cell eista_cccii alone with its pads labelled shows, and about 5 fF lies on its pad risers. Node a also carries conveyor 1's X port and conveyor 2's Y and Z ports, so C2/C1 stays below 0.5.
 
 Model Q low without the copy delay
 ----------------------------------

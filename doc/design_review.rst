@@ -149,7 +149,7 @@ f0 hardly moves, as case R7 expects, so row ``model_f0`` stays met, and the faul
 Review of the built filter
 --------------------------
 
-What was built for the specification was read once more: the drawn core (its script, GDS, extraction and the kit's decks, rerun), the model, the trim and their tests (36 source mutations, each run against the tests, three also through signoff), and the datasheet against its records. A 300-sample mismatch run of the trim on the extracted core at typ and a run of the filter at seven crossing corners were made beside them. Nothing failed a row. The cases below are the changes asked for. Cases B1 to B4 and B6 are open, because their fixes belong to the drawing of the remaining blocks (B1, B2) and to the next model work (B3, B4, B6), and each stands in ``signoff/pending``.
+What was built for the specification was read once more: the drawn core (its script, GDS, extraction and the kit's decks, rerun), the model, the trim and their tests (36 source mutations, each run against the tests, three also through signoff), and the datasheet against its records. A 300-sample mismatch run of the trim on the extracted core at typ and a run of the filter at seven crossing corners were made beside them. Nothing failed a row. The cases below are the changes asked for. Cases B3, B4 and B6 are open, because their fixes belong to the next model work, and each stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -161,15 +161,15 @@ What was built for the specification was read once more: the drawn core (its scr
      - Fix, or reason for none
      - Covered by
    * - B1
-     - The half devices in the middle of each 8-wide row of ``layout/eista_core.tcl`` are not mirrored (``flip = 2*i >= count+1`` leaves i = 4 unflipped), so the Z halves of both pairs and the L2 halves of the PMOS load sit side by side as two copies, where the script and the README claim common centroid.
+     - The half devices in the middle of each 8-wide row of ``layout/eista_core.tcl`` were not mirrored (``flip = 2*i >= count+1`` left i = 4 unflipped), so the Z halves of both pairs and the L2 halves of the PMOS load sat side by side as two copies, where the script and the README claimed common centroid.
      - medium
-     - Open. ``2*$i >= $count``, with a test of each row's orientations read from the script's table, comes with the drawing of the remaining blocks, when the core's layout is redrawn and signed off again.
-     - none yet (``signoff/pending``, review_b1)
+     - ``2*$i >= $count``, so the right half of every row is mirrored from the middle.
+     - ``tests/test_core_layout.py`` (each row's orientations as Magic placed them in ``eista_cccii.mag``); ``signoff run signoff/eista_core.toml``
    * - B2
-     - In the MIM array every C1 unit has one outer edge with no neighbour and the C2 units none, and each column's TopMetal2 line runs to the topmost via, so the line of node a crosses both plates of node b. Wiring adds 1.67% to C1 and 1.00% to C2 (-0.33% on Q), and a couples 54.8 fF to b, which the design notes book as ground load.
+     - In the MIM array every C1 unit had one outer edge with no neighbour and the C2 units none, and each column's TopMetal2 line ran to the topmost via, so the line of node a crossed both plates of node b. Wiring added 1.67% to C1 and 1.00% to C2 (-0.33% on Q), and a coupled 54.8 fF to b, which the design notes booked as ground load.
      - medium
-     - Open. Each net's line only over its own units, vss between the lines of a and b, and a full dummy ring, with a test of each net's unit centroid and the coupling booked as coupling, come with the drawing of the remaining blocks.
-     - none yet (``signoff/pending``, review_b2)
+     - The array holds three columns of four units (a, b, a) in a ring of dummy strips. Each column's line runs over its own units only, a vss shield lies in every gap between columns, and the vdd trunk runs between those of a and b. Wiring now adds 1.59% to C1 and 1.21% to C2, and a couples 26.7 fF to b, booked as coupling in the design notes.
+     - ``tests/test_core_layout.py`` (each net's unit centroid and four neighbours for every live unit, from the script's table); the layout fault; the extraction in the design notes
    * - B3
      - The model's only judged row is f0, which is nearly blind to k and to which capacitor sits on which node. Swapping the nodes gives q_model 1.398 against q_sim 0.708 and still meets model_f0 (0.58%), and k = 1/3 moves the f0 error by 0.04%.
      - medium

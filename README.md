@@ -64,14 +64,14 @@ The planted faults are caught in the same run. Conveyor 1's zp returned to vdd, 
 
 ![Drawn core](doc/eista_core.png)
 
-The core is drawn by one Magic script, `layout/eista_core.tcl` (`make layout` writes `build/gds/eista_core.gds`, and `make layout-png` this picture). The two conveyors sit side by side in mirror image below the 4 x 4 common-centroid array of MIM units (eight on node a, four on node b, four dummies at the corners). In each conveyor the PMOS and NMOS pairs and the PMOS loads are split into half devices in common-centroid rows (dummy Y X Z Z X Y dummy), and the NMOS loads form one row with the diode in the middle. Each row has a dummy at each end.
+The core is drawn by one Magic script, `layout/eista_core.tcl` (`make layout` writes `build/gds/eista_core.gds`, and `make layout-png` this picture). The two conveyors sit side by side in mirror image below the common-centroid array of MIM units. Its three columns of four units hold node a, node b and node a, so both nets centre on the middle of the array, and a ring of dummy strips tied to vss gives every unit a neighbour on each side. Each column's TopMetal2 line runs over its own units only, and a vss shield runs in every gap between the columns. In each conveyor the PMOS and NMOS pairs and the PMOS loads are split into half devices in common-centroid rows (dummy Y X Z Z X Y dummy, the right half mirrored), and the NMOS loads form one row with the diode in the middle. Each row has a dummy at each end.
 
 | Figure | Value | Source |
 | --- | --- | --- |
-| Core size | 132.0 x 229.6 um, 30,301 um2 | signoff's area figure of `eista_core` |
-| DRC (the kit's KLayout deck) | no violation | `signoff run signoff/eista_core.toml` |
+| Core size | 110.0 x 231.0 um, 25,406 um2 | signoff's area figure of `eista_core` |
+| DRC (the kit's KLayout deck) | no violation | `signoff run signoff/eista_core.toml` after the array was redrawn |
 | LVS | 50 devices and 6 ports match | same run |
-| Wiring capacitance | 670 fF in all, 222 fF on node a and 105 fF on node b beyond the MIM units | extraction of the same run |
+| Wiring capacitance | 643 fF in all; beyond the MIM units 160 fF from node a and 61 fF from node b to other nets, and 27 fF between a and b | extraction of the same run |
 | LU.b, worst distance from N+ to a substrate tie | 4.5 um (limit 20 um) | `layout/check_rules.py`, run by `make check` |
 | Wide-line spacing (M1.e, Mn.e, M1.f, Mn.f, TM2.bR) | no violation | same script |
 
