@@ -71,7 +71,7 @@ The core is drawn by one Magic script, `layout/eista_core.tcl` (`make layout` wr
 | Core size | 110.0 x 231.0 um, 25,406 um2 | signoff's area figure of `eista_core` |
 | DRC (the kit's KLayout deck) | no violation | `signoff run signoff/eista_core.toml` after the array was redrawn |
 | LVS | 64 devices and 6 ports match | same run |
-| Wiring capacitance | 643 fF in all; beyond the MIM units 160 fF from node a and 61 fF from node b to other nets, and 27 fF between a and b | extraction of the same run |
+| Wiring capacitance | 643 fF in all, with 160 fF from node a and 61 fF from node b to other nets beyond the MIM units, and 27 fF between a and b | extraction of the same run |
 | LU.b, worst distance from N+ to a substrate tie | 4.5 um (limit 20 um) | `layout/check_rules.py`, run by `make check` |
 | Wide-line spacing (M1.e, Mn.e, M1.f, Mn.f, TM2.bR) | no violation | same script |
 
