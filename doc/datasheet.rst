@@ -298,7 +298,7 @@ f0 error before and after trim at each corner, from the trim bench of the CI run
      - -0.32%
      - 0.7082
 
-The trim bench also searches, at the same corner, for the used code whose f0 lies nearest 1 MHz, and the trimmed code lies within one code of it at every corner (row ``trim_code_error``): the two agree at four corners, and at slow_hot the trim picks 112 where the search finds 113. The procedure refuses a fit whose f0 no used code brings to 1 MHz by its law (from code 64, outside 471.7 kHz to 2.285 MHz) rather than clamping the code.
+The trim bench also searches, at the same corner, for the used code whose f0 lies nearest 1 MHz, and the trimmed code lies within one code of it at every corner (row ``trim_code_error``): the two agree at four corners, and at slow_hot the trim picks 112 where the search finds 113. The procedure refuses a fit whose f0 no used code brings within 3% of 1 MHz by its law (from code 64, outside 457.5 kHz to 2.353 MHz) rather than clamping the code.
 
 The untrimmed f0 at code 64 thus spreads from 739.4 kHz to 1.3658 MHz over the corners, a ratio of 1.85, from process and temperature in about equal parts (1.35 from slow to fast at -40 C, 1.37 from -40 to 85 C at slow). The ten mismatch samples of the CI run at typ spread it from 967.1 to 978.4 kHz.
 

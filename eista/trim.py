@@ -7,6 +7,8 @@ from .records import RecordError
 from .stepfit import fit_step
 
 TARGET_HZ = 1.0e6
+# the trimmed f0 must land within this share of the target
+WINDOW = 0.03
 NOMINAL_CODE = 64
 LOWEST_CODE = 14
 HIGHEST_CODE = 255
@@ -21,18 +23,19 @@ class TrimError(RecordError):
     """A step response that gives no code."""
 
 
-def choose_code(f0_hz, code=NOMINAL_CODE, alpha=ALPHA, target_hz=TARGET_HZ):
+def choose_code(f0_hz, code=NOMINAL_CODE, alpha=ALPHA, target_hz=TARGET_HZ, window=WINDOW):
     """The used code nearest the target for a filter measured at f0_hz with this code.
 
-    An f0 that no used code brings to the target by the law is refused, never clamped.
+    Past the end of the law the end code is returned while it still lands within the window. An f0 that no
+    used code brings within the window by the law is refused, never clamped.
     """
     if not LOWEST_CODE <= code <= HIGHEST_CODE:
         raise TrimError(f"code {code} is outside the used codes {LOWEST_CODE} to {HIGHEST_CODE}")
-    lowest_hz = target_hz * (code / HIGHEST_CODE) ** alpha
-    highest_hz = target_hz * (code / LOWEST_CODE) ** alpha
+    lowest_hz = target_hz * (1 - window) * (code / HIGHEST_CODE) ** alpha
+    highest_hz = target_hz * (1 + window) * (code / LOWEST_CODE) ** alpha
     if not lowest_hz <= f0_hz <= highest_hz:
-        raise TrimError(f"f0 of {f0_hz:.4g} Hz lies outside {lowest_hz:.4g} to {highest_hz:.4g} Hz, "
-                        f"which codes {LOWEST_CODE} to {HIGHEST_CODE} bring to {target_hz:.4g} Hz from code {code}")
+        raise TrimError(f"f0 of {f0_hz:.4g} Hz lies outside {lowest_hz:.4g} to {highest_hz:.4g} Hz, from which codes "
+                        f"{LOWEST_CODE} to {HIGHEST_CODE} bring it within {window:.0%} of {target_hz:.4g} Hz from code {code}")
     ideal = code * (target_hz / f0_hz) ** (1 / alpha)
 
     # nearest in f0, so the two neighbours are compared on the law itself

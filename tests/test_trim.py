@@ -13,13 +13,7 @@ def record(f0=1e6, q=0.707, amplitude=0.05, end=11e-6, points=2200, delay=1e-6):
     return t, 2.4 + amplitude * unit_step(t - delay, f0, q)
 
 
-# listed miss: 0.5 MHz from code 64 needs code 256 by the square-root law, which the trim now
-# refuses where it used to clamp to 255
-CLAMPED_TO_FULL_SCALE = pytest.mark.xfail(strict=True, raises=trim.TrimError, reason="listed miss: needs code 256")
-
-
-@pytest.mark.parametrize("f0, code", [(1e6, 64), (0.8e6, 100), (1.25e6, 41),
-                                      pytest.param(0.5e6, 255, marks=CLAMPED_TO_FULL_SCALE), (2.0e6, 16)])
+@pytest.mark.parametrize("f0, code", [(1e6, 64), (0.8e6, 100), (1.25e6, 41), (0.5e6, 255), (2.0e6, 16)])
 def test_code_follows_the_square_root_law(f0, code):
     assert trim.choose_code(f0, 64, alpha=0.5) == code
 
@@ -46,32 +40,43 @@ def test_code_never_leaves_the_used_range(f0, code):
     try:
         chosen = trim.choose_code(f0, code)
     except trim.TrimError:
-        assert not law(trim.LOWEST_CODE) <= 1e6 <= law(trim.HIGHEST_CODE)
+        assert law(trim.HIGHEST_CODE) < 0.97e6 or law(trim.LOWEST_CODE) > 1.03e6
         return
     assert trim.LOWEST_CODE <= chosen <= trim.HIGHEST_CODE
+    assert 0.97e6 <= law(chosen) <= 1.03e6
+    if not law(trim.LOWEST_CODE) <= 1e6 <= law(trim.HIGHEST_CODE):
+        assert chosen == (trim.HIGHEST_CODE if law(trim.HIGHEST_CODE) < 1e6 else trim.LOWEST_CODE)
+        return
     # half the step to the neighbour on the target's side
     neighbour = chosen + 1 if law(chosen) < 1e6 else chosen - 1
     assert abs(math.log(law(chosen) / 1e6)) <= abs(math.log(law(neighbour) / law(chosen))) / 2 * (1 + 1e-9)
 
 
 @pytest.mark.parametrize("code", [64, trim.LOWEST_CODE, 100, trim.HIGHEST_CODE])
-@pytest.mark.parametrize("edge, expected", [(trim.HIGHEST_CODE, trim.HIGHEST_CODE), (trim.LOWEST_CODE, trim.LOWEST_CODE)])
-def test_code_at_the_ends_of_the_law(code, edge, expected):
-    bound = 1e6 * (code / edge) ** trim.ALPHA
+@pytest.mark.parametrize("edge, limit", [(trim.HIGHEST_CODE, 0.97e6), (trim.LOWEST_CODE, 1.03e6)])
+def test_code_at_the_ends_of_the_law(code, edge, limit):
+    # either side of the f0 that the end code brings to exactly 1 MHz gives the end code
+    exact = 1e6 * (code / edge) ** trim.ALPHA
+    assert trim.choose_code(exact * (1 + 1e-6), code) == edge
+    assert trim.choose_code(exact * (1 - 1e-6), code) == edge
+
     # inside is above the bound for the slowest filter and below it for the fastest
+    bound = limit * (code / edge) ** trim.ALPHA
     inside, outside = (1 + 1e-6, 1 - 1e-6) if edge == trim.HIGHEST_CODE else (1 - 1e-6, 1 + 1e-6)
-    assert trim.choose_code(bound * inside, code) == expected
+    assert trim.choose_code(bound * inside, code) == edge
     with pytest.raises(trim.TrimError, match="outside"):
         trim.choose_code(bound * outside, code)
 
 
-@pytest.mark.parametrize("f0, code", [(0.4718e6, 255), (2.2845e6, 14)])
+# from code 64 the ends of the law lie at 471.7 kHz and 2.285 MHz, and the window's at 457.5 kHz and 2.353 MHz
+@pytest.mark.parametrize("f0, code", [(0.4718e6, 255), (0.4716e6, 255), (0.4576e6, 255),
+                                      (2.2845e6, 14), (2.2848e6, 14), (2.3530e6, 14)])
 def test_code_at_the_ends_from_the_nominal_code(f0, code):
     assert trim.choose_code(f0) == code
 
 
-@pytest.mark.parametrize("f0", [0.4716e6, 2.2848e6])
-def test_code_refused_just_past_the_ends_from_the_nominal_code(f0):
+@pytest.mark.parametrize("f0", [0.4574e6, 2.3533e6])
+def test_code_refused_just_past_the_window_from_the_nominal_code(f0):
     with pytest.raises(trim.TrimError, match="outside"):
         trim.choose_code(f0)
 

@@ -120,7 +120,7 @@ The tools are ngspice, xschem, Magic and signoff with the IHP SG13G2 kit under `
 
 ## Trim
 
-The trim procedure (`eista/trim.py`) fits a second-order step response with offset and delay to one step at out, taken at code 64, and picks the used code whose f0 lies nearest 1 MHz by f0 proportional to code^ALPHA. The fitted f0 is divided by FIT_TO_PHASE, because the filter is not exactly second order and the fit reads a little above the -90 degree crossing that defines f0. Both constants are taken at the typical corner by `make calibrate`, which extracts the core with `signoff extract` and writes `eista/constants.py`. ALPHA = 0.5436 comes from the model over codes 32 to 128. The filter itself gave 0.5392 in the earlier `make calibrate` run that fitted the filter (Design notes, section Trim constants on the extracted core), and the same fit to the filter's f0 in `doc/model_codes.txt` at typ gives 0.5392 as well. FIT_TO_PHASE = 1.0065 is measured on the filter with the extracted core, because no second-order model gives it. The procedure refuses a record that is too short, unsorted, flat, falling or not finite, and a fit whose f0 no used code brings to 1 MHz by its own law (from code 64, outside 471.7 kHz to 2.285 MHz), whose Q lies outside 0.4 to 1.2 or whose residual exceeds 0.25% of the step. It never returns a code outside 14 to 255, and it never clamps. One pytest case, which expects 0.5 MHz measured at code 64 with alpha 0.5 to give code 255, is kept as a listed miss (strict xfail in `tests/test_trim.py`), because the law needs code 256 there and the procedure now refuses it.
+The trim procedure (`eista/trim.py`) fits a second-order step response with offset and delay to one step at out, taken at code 64, and picks the used code whose f0 lies nearest 1 MHz by f0 proportional to code^ALPHA. The fitted f0 is divided by FIT_TO_PHASE, because the filter is not exactly second order and the fit reads a little above the -90 degree crossing that defines f0. Both constants are taken at the typical corner by `make calibrate`, which extracts the core with `signoff extract` and writes `eista/constants.py`. ALPHA = 0.5436 comes from the model over codes 32 to 128. The filter itself gave 0.5392 in the earlier `make calibrate` run that fitted the filter (Design notes, section Trim constants on the extracted core), and the same fit to the filter's f0 in `doc/model_codes.txt` at typ gives 0.5392 as well. FIT_TO_PHASE = 1.0065 is measured on the filter with the extracted core, because no second-order model gives it. The procedure refuses a record that is too short, unsorted, flat, falling or not finite, and a fit whose f0 no used code brings within 3% of 1 MHz by its own law (from code 64, outside 457.5 kHz to 2.353 MHz), whose Q lies outside 0.4 to 1.2 or whose residual exceeds 0.25% of the step. Where the law needs a code past 14 or 255 but the end code still lands within 3%, the end code is returned. It never returns a code outside 14 to 255.
 
 ## Files
 
