@@ -10,6 +10,15 @@ ERRORS = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) a
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 TEMPERATURE = re.compile(r"^\s*Doing analysis at TEMP = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?) and TNOM = \S+\s*$")
 TEMPERATURE_TOLERANCE = 1e-3
+SUPPLY = re.compile(r"^\s*run_supply_v\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+SUPPLY_TOLERANCE = 1e-4
+
+# control lines that print the supply node of the deck from an operating point, for check_supply
+SUPPLY_PROBE = """\
+op
+let run_supply_v = v(vdd)
+print run_supply_v
+"""
 
 
 class SimulationError(RuntimeError):
@@ -24,28 +33,41 @@ def environment():
     return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
 
 
-def check_temperature(log, wanted, name="ngspice"):
-    """Every analysis in the log ran at wanted degrees C. A log without one, or with a line that can't be read, fails."""
+def read_back(log, marker, pattern, what, wanted, tolerance, unit, name):
+    """Every line of the log that holds marker reads within tolerance of wanted. A log without one, or with
+    such a line that can't be read, fails."""
     readings = []
     for line in log.splitlines():
-        if "Doing analysis at TEMP" not in line:
+        if marker not in line:
             continue
-        match = TEMPERATURE.match(line)
+        match = pattern.match(line)
         if not match:
-            raise SimulationError(f"{name}: unreadable temperature line {line.strip()[:80]!r}")
+            raise SimulationError(f"{name}: unreadable {what} line {line.strip()[:80]!r}")
         readings.append(float(match[1]))
     if not readings:
-        raise SimulationError(f"{name}: the log gives no analysis temperature")
+        raise SimulationError(f"{name}: the log gives no {what}")
     for reading in readings:
-        if not abs(reading - wanted) <= TEMPERATURE_TOLERANCE:
-            raise SimulationError(f"{name}: simulated at {reading:g} C where {wanted:g} C was asked for")
+        if not abs(reading - wanted) <= tolerance:
+            raise SimulationError(f"{name}: simulated at {reading:g} {unit} where {wanted:g} {unit} was asked for")
     return readings[0]
 
 
-def run(deck, folder, name, minutes=10, temperature=None):
+def check_temperature(log, wanted, name="ngspice"):
+    """Every analysis in the log ran at wanted degrees C."""
+    return read_back(log, "Doing analysis at TEMP", TEMPERATURE, "analysis temperature", wanted, TEMPERATURE_TOLERANCE,
+                     "C", name)
+
+
+def check_supply(log, wanted, name="ngspice"):
+    """Every supply that SUPPLY_PROBE printed in the log is wanted volts."""
+    return read_back(log, "run_supply_v", SUPPLY, "supply", wanted, SUPPLY_TOLERANCE, "V", name)
+
+
+def run(deck, folder, name, minutes=10, temperature=None, supply=None):
     """Write the deck, run it in batch mode and return the figures it printed as {name: value}.
 
-    With a temperature, the run fails unless every analysis ran at it.
+    With a temperature, the run fails unless every analysis ran at it, and with a supply, unless every
+    reading of SUPPLY_PROBE gives it.
     """
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
@@ -61,6 +83,8 @@ def run(deck, folder, name, minutes=10, temperature=None):
         raise SimulationError(f"{name}: {line}")
     if temperature is not None:
         check_temperature(log, temperature, name)
+    if supply is not None:
+        check_supply(log, supply, name)
     figures = {}
     for line in log.splitlines():
         if match := FIGURE.match(line):

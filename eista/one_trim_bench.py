@@ -3,6 +3,7 @@
 Run by signoff as a command bench (python3 -m eista.one_trim_bench).
 """
 
+import math
 import os
 import sys
 
@@ -13,12 +14,20 @@ TRIM_TEMP = 27.0
 REFERENCE_ON = ".param refsel=1"
 
 
-def corner_temperature():
-    text = os.environ.get("SIGNOFF_TEMP", "")
+def signoff_number(variable, what):
+    """A number that signoff hands the bench in its environment."""
+    text = os.environ.get(variable, "")
     try:
-        return float(text)
+        value = float(text)
     except ValueError:
-        raise ngspice.SimulationError(f"SIGNOFF_TEMP of {text!r} is not a temperature: run this bench through signoff") from None
+        value = math.nan
+    if not math.isfinite(value):
+        raise ngspice.SimulationError(f"{variable} of {text!r} is not a {what}: run this bench through signoff")
+    return value
+
+
+def corner_temperature():
+    return signoff_number("SIGNOFF_TEMP", "temperature")
 
 
 def main():

@@ -43,7 +43,8 @@ def core_netlist(path):
 def deck(header, netlist, control, setting=""):
     """The filter in its bench, with the corner's header last so that its vdd wins.
 
-    setting holds lines that must win over the header, such as another .temp.
+    setting holds lines that must win over the header, such as another .temp. The control lines start
+    with ngspice.SUPPLY_PROBE, so that a run can check its supply.
     """
     return f"""* eista trim
 .include "{core_netlist(netlist)}"
@@ -51,18 +52,19 @@ def deck(header, netlist, control, setting=""):
 .include "{header}"
 {setting}
 vin source vcm dc 0 ac 1 pwl(0 0 {STEP_TIME:g} 0 {STEP_TIME + 10e-9:g} 0.05)
-.save v(out) v(xdut.b) v(source) v(vcm)
+.save v(out) v(xdut.b) v(source) v(vcm) v(vdd)
 .control
-{control}
+{ngspice.SUPPLY_PROBE}{control}
 .endc
 .end
 """
 
 
-def trim_step(header, netlist, folder, name="untrimmed", setting="", temperature=None):
+def trim_step(header, netlist, folder, name="untrimmed", setting="", temperature=None, supply=None):
     """AC and one step at the nominal code, then the trim. Returns the run's figures, the code and the fit."""
     control = F0_AND_Q.format(name="f0_untrimmed_hz") + STEP_RECORD
-    figures = ngspice.run(deck(header, netlist, control, setting), folder, name, temperature=temperature)
+    figures = ngspice.run(deck(header, netlist, control, setting), folder, name, temperature=temperature,
+                          supply=supply)
     time, value = read_columns(Path(folder) / "step_out.txt")
     code, fit = trim.trim(time, value, trim.NOMINAL_CODE)
     return figures, code, fit

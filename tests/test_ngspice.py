@@ -85,3 +85,68 @@ def test_run_checks_the_temperature_of_the_simulation(tmp_path, temperature):
     assert ngspice.run(deck, tmp_path, "divider", temperature=temperature)["ratio"] == pytest.approx(2 / 3, rel=1e-6)
     with pytest.raises(ngspice.SimulationError, match="where"):
         ngspice.run(deck, tmp_path, "divider", temperature=27.0)
+
+
+SUPPLY_READING = "run_supply_v = {}"
+
+
+@pytest.mark.parametrize("reading, wanted", [("3.3000000000e+00", 3.3), ("3.600000e+00", 3.6), ("3", 3.0)])
+def test_supply_read_back(reading, wanted):
+    log = f"{ANALYSIS.format('27.000000')}\n{SUPPLY_READING.format(reading)}\nf0 = 1e6\n"
+    assert ngspice.check_supply(log, wanted) == wanted
+
+
+@pytest.mark.parametrize("readings, wanted", [
+    (["3.6"], 3.3),
+    (["3.3"], 3.6),
+    (["3.3", "3.0"], 3.3),
+    (["3.0", "3.3"], 3.3),
+    (["3.3005"], 3.3),
+    (["-3.3"], 3.3),
+])
+def test_wrong_supply_is_an_error(readings, wanted):
+    log = "\n".join(SUPPLY_READING.format(reading) for reading in readings)
+    with pytest.raises(ngspice.SimulationError, match="where"):
+        ngspice.check_supply(log, wanted)
+
+
+def test_missing_supply_is_an_error():
+    with pytest.raises(ngspice.SimulationError, match="no supply"):
+        ngspice.check_supply(f"{ANALYSIS.format('27.000000')}\nf0 = 1e6\n", 3.3)
+
+
+@pytest.mark.parametrize("line", [SUPPLY_READING.format("3.3x"), SUPPLY_READING.format(""), "run_supply_v",
+                                  "Error: no such vector run_supply_v", SUPPLY_READING.format("nan")])
+def test_garbled_supply_is_an_error(line):
+    with pytest.raises(ngspice.SimulationError, match="unreadable"):
+        ngspice.check_supply(f"{SUPPLY_READING.format('3.3')}\n{line}\n", 3.3)
+
+
+SUPPLY_DECK = """* supply
+.param vdd=3.3
+vdd vdd 0 {{vdd}}
+r1 vdd middle 1k
+r2 middle 0 2k
+.save v(middle) v(vdd)
+{setting}
+.control
+{probe}op
+let ratio = v(middle) / v(vdd)
+print ratio
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("setting, supply", [("", 3.3), (".param vdd=3.6", 3.6), (".param vdd=3.0", 3.0)])
+def test_run_checks_the_supply_of_the_simulation(tmp_path, setting, supply):
+    deck = SUPPLY_DECK.format(setting=setting, probe=ngspice.SUPPLY_PROBE)
+    assert ngspice.run(deck, tmp_path, "supply", supply=supply)["ratio"] == pytest.approx(2 / 3, rel=1e-6)
+    other = 3.3 if supply != 3.3 else 3.6
+    with pytest.raises(ngspice.SimulationError, match="where"):
+        ngspice.run(deck, tmp_path, "supply", supply=other)
+
+
+def test_run_without_the_probe_fails_its_supply_check(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="no supply"):
+        ngspice.run(SUPPLY_DECK.format(setting="", probe=""), tmp_path, "supply", supply=3.3)
