@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from biquad import biquad_step
 from eista.records import RecordError
 from eista.stepfit import fit_step, unit_step
 
@@ -19,6 +20,14 @@ def test_unit_step_settles_to_one_with_known_overshoot():
     assert y.max() - 1 == pytest.approx(np.exp(-np.pi), rel=1e-3)
 
 
+@pytest.mark.parametrize("f0, q", [(1e6, 0.707), (0.5e6, 0.6), (2.2e6, 0.9), (0.8e6, 0.45), (1e6, 0.5), (1.3e6, 1.2)])
+def test_unit_step_against_scipy(f0, q):
+    t, y = biquad_step(f0, q, amplitude=1, offset=0)
+    assert np.max(np.abs(unit_step(t - 1e-6, f0, q) - y)) < 1e-9
+    # a tenth of a percent off in time scale is already visible
+    assert np.max(np.abs(unit_step(t - 1e-6, 1.001 * f0, q) - y)) > 2e-4
+
+
 def test_unit_step_is_continuous_across_critical_damping():
     t = np.linspace(0, 5e-6, 500)
     a, b, c = (unit_step(t, 1e6, q) for q in (0.5 - 1e-4, 0.5, 0.5 + 1e-4))
@@ -35,6 +44,27 @@ def test_fit_returns_known_f0_and_q(f0, q):
     assert fit.offset == pytest.approx(1.2, abs=1e-5)
     assert fit.delay_s == pytest.approx(1e-6, abs=2e-9)
     assert fit.residual < 1e-4
+
+
+@pytest.mark.parametrize("f0, q", [(1e6, 0.707), (0.5e6, 0.6), (2.2e6, 0.9), (0.8e6, 0.45)])
+def test_fit_of_a_scipy_biquad(f0, q):
+    fit = fit_step(*biquad_step(f0, q))
+    assert fit.f0_hz == pytest.approx(f0, rel=1e-4)
+    assert fit.q == pytest.approx(q, rel=1e-4)
+    assert fit.amplitude == pytest.approx(0.05, rel=1e-4)
+    assert fit.offset == pytest.approx(1.2, abs=1e-6)
+    assert fit.delay_s == pytest.approx(1e-6, abs=1e-10)
+    assert fit.residual < 1e-5
+
+
+@pytest.mark.parametrize("f0, q", [(1e6, 0.707), (0.5e6, 0.6), (2.2e6, 0.9), (0.8e6, 0.45)])
+def test_fit_of_a_scipy_biquad_behind_a_buffer_pole(f0, q):
+    # a 30 MHz pole reads as its delay 1/(2 pi 30 MHz), and moves f0 and Q by at most 0.15%
+    fit = fit_step(*biquad_step(f0, q, buffer_pole_hz=30e6))
+    assert fit.f0_hz == pytest.approx(f0, rel=1.5e-3)
+    assert fit.q == pytest.approx(q, rel=1.5e-3)
+    assert fit.delay_s - 1e-6 == pytest.approx(1 / (2 * np.pi * 30e6), rel=0.1)
+    assert fit.residual < 2.5e-4
 
 
 def test_fit_with_mild_noise_stays_close():

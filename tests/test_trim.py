@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from biquad import biquad_step
 from eista import ngspice, one_trim_bench, trim, trim_bench
 from eista.records import RecordError
 from eista.stepfit import unit_step
@@ -98,6 +99,24 @@ def test_trim_corrects_the_fit_to_the_phase_crossing():
     code, fit = trim.trim(*record(f0=1.01e6), code=64, alpha=0.5, fit_to_phase=1.01)
     assert code == 64
     assert trim.trim(*record(f0=1.01e6), code=64, alpha=0.5, fit_to_phase=1.0)[0] == 63
+
+
+@pytest.mark.parametrize("buffer_pole_hz", [None, 30e6])
+@pytest.mark.parametrize("f0, code", [(0.8e6, 100), (1.25e6, 41), (1e6, 64), (0.6e6, 178), (2.0e6, 16)])
+def test_trim_of_a_scipy_biquad(f0, code, buffer_pole_hz):
+    chosen, fit = trim.trim(*biquad_step(f0, buffer_pole_hz=buffer_pole_hz, offset=2.4), code=64, alpha=0.5,
+                            fit_to_phase=1.0)
+    # the buffer pole reads 0.2% low at 2 MHz
+    assert fit.f0_hz == pytest.approx(f0, rel=2.5e-3)
+    assert chosen == code
+
+
+@pytest.mark.parametrize("buffer_pole_hz", [None, 30e6])
+def test_trim_of_a_scipy_biquad_divides_by_the_fit_to_phase(buffer_pole_hz):
+    # 1.03 MHz read through a fit_to_phase of 1.03 is on target
+    record = biquad_step(1.03e6, buffer_pole_hz=buffer_pole_hz, offset=2.4)
+    assert trim.trim(*record, code=64, alpha=0.5, fit_to_phase=1.03)[0] == 64
+    assert trim.trim(*record, code=64, alpha=0.5, fit_to_phase=1.0)[0] == 60
 
 
 def test_calibrated_constants_are_in_range():
