@@ -90,11 +90,7 @@ headroom: netlists
 	  echo "# margin in V: vds less vdsat less 0.1 V for mirrors and pair devices, and for tails vds less vdsat and vds less 4 UT + 50 mV (_limit); a negative margin is marked lost and fails the target, as does a failed run"; \
 	  echo "# current into the DAC in uA with in at vcm - 0.1 V and + 0.1 V, the highest code at which every tail keeps vds above 4 UT + 50 mV at both, and f0 in MHz at that code with in at vcm:"; \
 	  sed 's/^/#   /' build/run/headroom/inputs.txt 2>/dev/null; \
-	  for refsel in $(HEADROOM_MODES); do \
-	    awk -v mode=refsel=$$refsel '$$1 == mode && $$3 == "failed:" { failed++ } $$1 == mode && $$4 == "=" && (!seen++ || $$5 < low) { low = $$5; where = $$3 " at " $$2 } \
-	      END { if (failed || !seen) print "# smallest margin, " mode ": none, a run failed"; \
-	        else printf "# smallest margin, %s: %.1f mV, %s\n", mode, low * 1000, where }' build/run/headroom/record.txt; \
-	  done; \
+	  python3 -m eista.headroom build/run/headroom/record.txt $(HEADROOM_MODES); \
 	  grep ' failed: ' build/run/headroom/record.txt; \
 	  echo "# mode corner device = margin"; \
 	  grep ' = ' build/run/headroom/record.txt | sort -k5 -g | awk '{ print $$0 ($$5 < 0 ? " lost" : "") }'; } > doc/headroom.txt

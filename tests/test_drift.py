@@ -1,3 +1,5 @@
+import pytest
+
 from eista import drift
 
 AC_TEMP = """\
@@ -67,3 +69,29 @@ def test_missing_logs_fail_every_row(tmp_path):
                          "--model-temp", str(tmp_path / "none"), "--model-vdd", str(tmp_path / "none"),
                          "--temps=-40,27", "--supplies", "3.3"])
     assert status == 1
+
+
+def summary_rows(temp_changes, vdd_changes):
+    rows = []
+    for sweep, changes in (("temp", temp_changes), ("vdd", vdd_changes)):
+        for point, change in changes:
+            row = drift.Row(1, sweep, point if sweep == "temp" else 27.0, point if sweep == "vdd" else 3.3)
+            row.f0_hz, row.change_pct = 1e6 * (1 + change / 100), change
+            rows.append(row)
+    return rows
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_takes_the_largest_change_either_way(order):
+    temps = [(-40.0, 1.5), (27.0, 0.0), (85.0, -2.25)][::order]
+    supplies = [(3.0, -0.8), (3.3, 0.0), (3.6, 1.35)][::order]
+    assert drift.summary(summary_rows(temps, supplies), 1) == \
+        "# largest change, refsel=1: -2.25% at 85 C over temperature, +1.35% at 3.6 V over supply"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_keeps_the_sign_of_the_largest_change_either_way(order):
+    temps = [(-40.0, 3.0), (85.0, -1.0)][::order]
+    supplies = [(3.0, -2.7), (3.6, 2.6)][::order]
+    assert drift.summary(summary_rows(temps, supplies), 1) == \
+        "# largest change, refsel=1: +3.00% at -40 C over temperature, -2.70% at 3.0 V over supply"
