@@ -4,7 +4,7 @@ eista start-up from the supply ramp and wake-up from power-down, reference on
 .option method=gear reltol=1e-4 itl1=1000
 
 .param code=64 ramp=10u edge=10n
-.param pd_rise=40u pd_fall=50u stop=80u
+.param pd_rise=55u pd_fall=65u stop=110u
 .csparam ramp={ramp} pd_rise={pd_rise} pd_fall={pd_fall} stop={stop}
 .func bit(code, n) {floor(code / pow(2, n)) - 2 * floor(code / pow(2, n + 1))}
 
@@ -44,8 +44,10 @@ let expected = v(out)
 set expected = "$&expected"
 echo "out_expected_v = $expected"
 
-* from zero volts, because an operating point could pick either state of the reference
-tran 10n $&stop 0 10n uic
+* from zero volts, because an operating point could pick either state of the reference. The run goes
+* 100 ns past stop, because stop printed for the last window's end can round above the run's own end
+let run_end = stop + 100e-9
+tran 10n $&run_end 0 10n uic
 let deviation = abs(v(out) - $expected)
 
 * last time outside 5 mV in each window. A window that ends outside the band prints its

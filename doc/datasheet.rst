@@ -487,7 +487,7 @@ With pd high, out is held at vss by an NMOS in the buffer and vcm by an NMOS in 
      - 2.20
      - 2.22
 
-Start-up and wake-up are given with refsel high, where the reference must start on its own (bench startup of the CI run, row ``startup``). vdd rises from zero to its corner value in 10 us with every node at zero volts, and pd is raised at 40 us and lowered at 50 us. The settling time runs from the end of the ramp, or from pd falling, until out is last outside 5 mV of the running operating point, which the same deck finds with a .nodeset on the reference's gates.
+Start-up and wake-up are given with refsel high, where the reference must start on its own (bench startup of the CI run, row ``startup``). vdd rises from zero to its corner value in 10 us with every node at zero volts, and pd is raised at 55 us and lowered at 65 us. The settling time runs from the end of the ramp, or from pd falling, until out is last outside 5 mV of the running operating point, which the same deck finds with a .nodeset on the reference's gates.
 
 .. list-table::
    :header-rows: 1
