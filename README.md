@@ -88,6 +88,8 @@ The `rx` bench measures both conveyors on the schematic as they are terminated i
 
 With refsel low the trimmed f0 is not held over temperature, because iref is constant and f0 follows mobility. At code 64, typical process and 3.3 V, f0 moves from 1.171 MHz at -40 C to 848 kHz at 85 C, and from 958 kHz at 3.0 V to 987 kHz at 3.6 V. With refsel high the same code gives 959.6 to 966.5 kHz from -40 to 85 C and 947 to 973 kHz from 3.0 to 3.6 V (`make drift`, extracted core with the schematic reference, DAC, divider and buffer, recorded in `doc/drift.txt`). A code trimmed with refsel low must be trimmed again after about 7 C or 0.5 V, while one trimmed with refsel high holds from -40 to 85 C and must be trimmed again only after a supply change of more than 0.2 V (datasheet, section Drift and trimming again).
 
+A receiver that trims once, at 27 C and 3.3 V, may then run anywhere from 3.0 to 3.6 V. The `supply` bench does the same with refsel high at each corner's process and passives, and measures f0 at the trimmed code at the corner's temperature at 3.3 V and at 3.0 or 3.6 V. Its rows `f0_supply` (at most 1 %/V, the larger half-chord over 0.3 V) and `f0_one_trim_supply` (0.97 to 1.03 MHz) are not met yet and stand in `signoff/pending`. `signoff sim signoff/eista.toml supply` at the five corners, on the extracted core with the schematic reference, DAC, divider and buffer, gave 3.58 to 6.29 %/V, worst at fast_cold, and f0 from 983.0 kHz to 1.0337 MHz, above the window at fast_cold and 3.6 V.
+
 At full scale, 3.0 V and the input held 0.1 V off vcm, every tail keeps its Vds above 4 UT + 50 mV and every mirror keeps 0.1 V above Vdsat at slow_cold and slow_hot in both modes. The smallest margin is 47.2 mV with refsel low and 34.2 mV with refsel high, both on the NMOS tail of conveyor 2 at slow_hot (`make headroom`, schematic core, recorded in `doc/headroom.txt`). At the crossing of ss transistors with bcs resistors and capacitors at 85 C, the reference gives 17.0 uA, and codes above 190 take both conveyors' tails below that limit (-62 mV at full scale). f0 at code 190 there is already 2.04 MHz, so neither the trim nor the reach rows use those codes, but the case is listed in `signoff/pending` until the tails are resized with the core's next layout.
 
 Each block's shortest bench was also run at the crossings of the specification's ranges that the sign-off corners leave out: ss at -40 C and 3.6 V, ff at 85 C and 3.6 V, ss transistors with bcs resistors and capacitors and ff with wcs ones at -40 and 85 C, and sf and fs at -40 and 85 C (`make crossings`, recorded in `doc/crossings.txt`, the core extracted and the other blocks schematic). Every bench ran at every crossing. The core's Q stays within 0.707 to 0.709, the conveyor's R_x slope within -0.536 to -0.509 with k from 0.985 to 0.991, every tail and mirror margin of the conveyor's block testbench stays positive, the buffer's pole stays above 27 MHz with a gain above 0.995, vcm lies within 0.9 mV of vdd/2, and the reference's current spans 5.7 to 17.0 uA and moves by at most 0.52% from 3.0 to 3.6 V.
