@@ -69,17 +69,18 @@ def test_code_at_the_ends_of_the_law(code, edge, limit):
         trim.choose_code(bound * outside, code)
 
 
-# from code 64 the ends of the law lie at 471.7 kHz and 2.285 MHz, and the window's at 457.5 kHz and 2.353 MHz
+# with alpha 0.5436, from code 64 the ends of the law lie at 471.7 kHz and 2.285 MHz, and the
+# window's at 457.5 kHz and 2.353 MHz
 @pytest.mark.parametrize("f0, code", [(0.4718e6, 255), (0.4716e6, 255), (0.4576e6, 255),
                                       (2.2845e6, 14), (2.2848e6, 14), (2.3530e6, 14)])
 def test_code_at_the_ends_from_the_nominal_code(f0, code):
-    assert trim.choose_code(f0) == code
+    assert trim.choose_code(f0, alpha=0.5436) == code
 
 
 @pytest.mark.parametrize("f0", [0.4574e6, 2.3533e6])
 def test_code_refused_just_past_the_window_from_the_nominal_code(f0):
     with pytest.raises(trim.TrimError, match="outside"):
-        trim.choose_code(f0)
+        trim.choose_code(f0, alpha=0.5436)
 
 
 @pytest.mark.parametrize("f0", [0.3e6, 3e6, 30e6, float("nan"), float("inf"), 0.0, -1e6])
