@@ -50,25 +50,34 @@ sim: netlists
 	@grep -E '^(f0_hz|q|passband_gain_db|f3db_hz) +=' build/run/ac/ac.log
 
 # full scale at 3.0 V with in at vcm -/+ 0.1 V, iref from the pin and from the reference, recorded in doc/headroom.txt
-# name:temperature:passives; ss_fastrc_hot is the crossing where the reference's current is highest
-HEADROOM_CORNERS := slow_cold:-40:wcs slow_hot:85:wcs ss_fastrc_hot:85:bcs
+# name:process:temperature:passives, the five corners and the crossings that differ at 3.0 V;
+# ss_fastrc_hot is the crossing where the reference's current is highest
+HEADROOM_CORNERS := typ:tt:27:typ slow_cold:ss:-40:wcs slow_hot:ss:85:wcs fast_cold:ff:-40:bcs fast_hot:ff:85:bcs \
+	ss_fastrc_cold:ss:-40:bcs ss_fastrc_hot:ss:85:bcs ff_slowrc_cold:ff:-40:wcs ff_slowrc_hot:ff:85:wcs \
+	sf_cold:sf:-40:typ sf_hot:sf:85:typ fs_cold:fs:-40:typ fs_hot:fs:85:typ
 HEADROOM_MODES := 0 1
 HEADROOM_CELLS := eista_cccii eista_dac eista_vcm eista_buffer eista_ref
 HEADROOM_MARGINS := 60
+HEADROOM_JOBS := 4
 # a DAC input below this means the reference stayed in its zero-current state, where every margin looks wide
 HEADROOM_INPUT_UA := 5
 headroom: netlists
 	@rm -rf build/run/headroom; mkdir -p build/run/headroom
 	@for refsel in $(HEADROOM_MODES); do for corner in $(HEADROOM_CORNERS); do \
-	  name=$${corner%%:*}; rest=$${corner#*:}; temp=$${rest%%:*}; passives=$${rest##*:}; folder=build/run/headroom/refsel$${refsel}_$$name; mkdir -p $$folder; \
+	  name=$${corner%%:*}; rest=$${corner#*:}; process=$${rest%%:*}; rest=$${rest#*:}; temp=$${rest%%:*}; passives=$${rest##*:}; \
+	  folder=build/run/headroom/refsel$${refsel}_$$name; mkdir -p $$folder; \
 	  $(SPICEINIT) > $$folder/.spiceinit; \
 	  limit=$$(python3 -c "print(f'{4 * 8.617e-5 * ($$temp + 273.15) + 0.05:.4f}')"); \
-	  { printf '%s\n' "* headroom $$name refsel=$$refsel" ".lib cornerMOShv.lib mos_ss" ".lib cornerRES.lib res_$$passives" \
+	  { printf '%s\n' "* headroom $$name refsel=$$refsel" ".lib cornerMOShv.lib mos_$$process" ".lib cornerRES.lib res_$$passives" \
 	      ".lib cornerCAP.lib cap_$$passives" ".temp $$temp" ".param vdd=3.0"; \
 	    for cell in $(HEADROOM_CELLS); do echo ".include ../../../../build/netlist/$$cell.spice"; done; \
 	    printf '%s\n' ".include ../../../../spice/eista_core.spice" ".control" "set tail_limit = $$limit" ".endc" \
 	      ".include ../../../../benches/headroom.sp" ".param refsel=$$refsel"; } > $$folder/run.sp; \
-	  if (cd $$folder && ngspice -b run.sp > run.log 2>&1); then status=0; else status=$$?; fi; \
+	  echo $$folder >> build/run/headroom/folders.txt; \
+	done; done
+	@xargs -P $(HEADROOM_JOBS) -I{} sh -c 'cd {} && { ngspice -b run.sp > run.log 2>&1; echo $$? > status; }' < build/run/headroom/folders.txt
+	@for refsel in $(HEADROOM_MODES); do for corner in $(HEADROOM_CORNERS); do \
+	  name=$${corner%%:*}; folder=build/run/headroom/refsel$${refsel}_$$name; status=$$(cat $$folder/status 2>/dev/null || echo missing); \
 	  awk -v run="refsel=$$refsel $$name" -v path=$$folder/run.log -v status=$$status -v expected=$(HEADROOM_MARGINS) \
 	      -v floor=$(HEADROOM_INPUT_UA) -v inputs=build/run/headroom/inputs.txt \
 	    'function number(text) { return text ~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$$/ } \
@@ -76,7 +85,7 @@ headroom: netlists
 	    $$2 == "=" && $$1 ~ /^dac_input_ua_/ { side = substr($$1, 14); input[side] = $$3; if (!number($$3)) garbled++ } \
 	    $$2 == "=" && $$1 == "highest_code_with_tail_margin" { code = $$3; if (code !~ /^[0-9]+$$/) garbled++ } \
 	    $$2 == "=" && $$1 == "f0_at_highest_code_hz" { f0 = $$3; if (!number(f0)) garbled++ } \
-	    END { why = status ? "ngspice exited " status : count != expected ? count + 0 " of " expected " margins printed" : \
+	    END { why = status != "0" ? "ngspice exited " status : count != expected ? count + 0 " of " expected " margins printed" : \
 	        garbled ? garbled " figures not numbers" : !("low" in input && "high" in input) ? "no DAC input current printed" : \
 	        code == "" || f0 == "" ? "no highest code or its f0 printed" : \
 	        input["low"] < floor || input["high"] < floor ? "DAC input " input["low"] " and " input["high"] " uA, below " floor : ""; \
@@ -84,7 +93,7 @@ headroom: netlists
 	      printf "%s %.2f %.2f %d %.4g\n", run, input["low"], input["high"], code, f0 / 1e6 >> inputs; \
 	      for (i = 1; i <= count; i++) print margin[i] }' $$folder/run.log >> build/run/headroom/record.txt; \
 	done; done
-	@{ echo "# written by make headroom: full-scale code 255 at 3.0 V with in held at vcm -/+ 0.1 V, ss transistors at $$(echo $(HEADROOM_CORNERS) | sed 's/:\([-0-9]*\):\([a-z]*\)/ (\1 C, \2 resistors and capacitors)/g; s/) /), /g')"; \
+	@{ echo "# written by make headroom: full-scale code 255 at 3.0 V with in held at vcm -/+ 0.1 V, at $$(echo $(HEADROOM_CORNERS) | sed 's/:\([a-z]*\):\([-0-9]*\):\([a-z]*\)/ (\1 transistors, \2 C, \3 resistors and capacitors)/g; s/) /), /g')"; \
 	  echo "# refsel=0: the iref pin feeds the DAC with 10 uA; refsel=1: the reference feeds the DAC and the iref pin is left undriven"; \
 	  echo "# schematic core (spice/eista_core.spice on build/netlist/eista_cccii.spice) with the schematic reference, DAC, divider and buffer (build/netlist/eista_ref.spice, eista_dac.spice, eista_vcm.spice, eista_buffer.spice)"; \
 	  echo "# margin in V: vds less vdsat less 0.1 V for mirrors and pair devices, and for tails vds less vdsat and vds less 4 UT + 50 mV (_limit); a negative margin is marked lost and fails the target, as does a failed run"; \
