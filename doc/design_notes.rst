@@ -186,3 +186,16 @@ Divider switch moved vcm
 ------------------------
 
 The divider's first power-down switch was one 20u/0.5u PMOS at the top of the string. Its 0.3 to 0.4 kohm sat in the upper half only, so vcm fell by up to 3.3 mV at 3.0 V and the ratio read 0.4989 at the crossings (``make crossings``). A 6u/0.5u NMOS at the bottom of the string now has about the same on-resistance, so the two halves stay equal, and vcm lies within 0.8 mV of vdd/2 at every corner and crossing run (ratio 0.49970 to 0.50008). With pd high both switches open and a small NMOS holds vcm at vss.
+
+f0 against supply after one trim at 3.3 V
+-----------------------------------------
+
+With refsel high, f0 at a fixed code moved 3.8 to 6.2 %/V over the five corners (``make supply-links`` on the conveyor as it was, code 64), and after one trim at 27 C and 3.3 V the filter reached 1.0337 MHz at fast_cold and 3.6 V (``signoff sim signoff/eista.toml supply``), outside the 3% window. The split by link put 1.95 %/V (2.69 at slow_cold) on the NMOS tail. Its Vds is the pair's source node, which follows vdd/2, while its diode's Vds stays at one Vgs, and near weak inversion at L = 1 um its drain conductance is high. The tail and its diode are now 4 um long at the same W/L, so the tail keeps its Vds and its headroom. Its share fell to 0.49 %/V (0.66 at slow_cold), the coefficient at code 64 to 2.6 to 4.2 %/V, and the supply rows read 2.5 to 4.3 %/V at the trimmed codes, with the filter at 0.987 to 1.021 MHz after one trim (``signoff/pending``, the extracted core).
+
+Row f0_supply (1 %/V) is still missed. Three further steps were tried on the schematic core, each a run of the whole filter with the conveyor's netlist edited outside the project (not kept):
+
+1. Cascodes on the Y devices of both pairs, the NMOS one with its gate on sp and the PMOS one with its gate on sn, so that the Y devices' Vds follows the X devices'. The coefficient fell by 0.6 to 1.0 %/V, but at full scale, 3.0 V and the input 0.1 V above vcm the NMOS cascode sat 0.07 to 0.71 V inside triode. With its gate on a PMOS follower from x it still missed its margin by 20 to 70 mV at slow_cold and slow_hot and by 0.30 V at the crossing ss_fastrc_hot. A cascode on the PMOS pair's NMOS load, with an ideal gate bias, raised the coefficient at the slow corners by 0.3 %/V.
+2. A cascode on the 0.2 ib leg, its gate from a second ib diode stacked under the first. It fits (0.59 V of margin) and takes 0.3 to 0.5 %/V off, but it lowers the ib pins by one Vsg, which the DAC's sinks must give up at 3.0 V, and the coefficient stays at 2.2 to 3.9 %/V.
+3. Every bias link made an ideal copy (the tails, the leg, ideal 10 uA sinks) with both Y cascodes in place. What was left was 0.65 to 0.99 %/V at the five corners, and with the NMOS pair's bulk tied to its source it fell below 0.6 %/V at typ, slow_cold and fast_cold. That remainder is the body effect of the NMOS pair, whose source follows vdd/2 while its bulk stays on the substrate. The reference and the DAC add 0.25 to 0.63 %/V on top (``doc/supply_links.txt``).
+
+So even with every link that fits made ideal, the coefficient stays above 1 %/V at the cold corners, and the row stands in ``signoff/pending`` with its best figure. The practical figure, f0 after one trim at 27 C and 3.3 V and use anywhere from 3.0 to 3.6 V and -40 to 85 C, is met (row ``f0_one_trim_supply``).
