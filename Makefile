@@ -14,7 +14,7 @@ XSCHEM := $(call XSCHEM_RUN)
 
 SPICEINIT := { cat $(KIT)/ngspice/.spiceinit; echo 'set num_threads=1'; }
 
-.PHONY: all netlists layout layout-png plots sim headroom drift supply-links calibrate model-codes trim-mismatch crossings psrr offset recovery reference thd-amplitude check clean
+.PHONY: all netlists layout layout-png plots sim headroom drift supply-links one-trim calibrate model-codes trim-mismatch crossings psrr offset recovery reference thd-amplitude check clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -132,6 +132,32 @@ drift: netlists layout
 	    --model-temp $(DRIFT_RUNS)/model_temp.log --model-vdd $(DRIFT_RUNS)/model_vdd.log \
 	    --modes $(DRIFT_MODES) --temps=$(DRIFT_TEMPS) --supplies $(DRIFT_SUPPLIES); } > doc/drift.txt; \
 	status=$$?; cat doc/drift.txt; exit $$status
+
+# one trim at 27 C and 3.3 V with refsel high, then f0 at each end of the temperature and supply ranges, recorded in doc/one_trim.txt
+ONE_TRIM_CORNERS := typ,slow_cold,fast_cold
+ONE_TRIM_TEMPS := -40,27,85
+ONE_TRIM_SUPPLIES := 3.0,3.6
+ONE_TRIM_RUNS := build/signoff/one_trim
+one-trim: netlists layout
+	@rm -rf $(ONE_TRIM_RUNS); mkdir -p $(ONE_TRIM_RUNS)
+	@# the run's own rows (f0_supply among them) are judged at every point, and a miss must stand in the record, not stop it
+	signoff sim signoff/eista.toml supply --corner $(ONE_TRIM_CORNERS) --at temp=$(ONE_TRIM_TEMPS) --at vdd=$(ONE_TRIM_SUPPLIES) -j 4 \
+	  --out $(ONE_TRIM_RUNS)/supply > $(ONE_TRIM_RUNS)/supply.log 2>&1 || true
+	@{ echo "# written by make one-trim: bench supply of signoff/eista.toml, refsel high, extracted core with schematic reference, DAC, divider and buffer"; \
+	  echo "# trimmed once at 27 C and 3.3 V at the corner's process and passives (trim_code), then f0 at that code at temp and vdd (f0_one_trim_supply_hz)"; \
+	  echo "# typ: tt, typ passives; slow_cold: ss, wcs passives; fast_cold: ff, bcs passives; the corner's own temperature is replaced by temp"; \
+	  echo "# corner temp vdd trim_code f0_3v3_hz f0_one_trim_supply_hz error_pct f0_supply_pct_per_v"; \
+	  for corner in $$(echo $(ONE_TRIM_CORNERS) | tr , ' '); do for temp in $$(echo $(ONE_TRIM_TEMPS) | tr , ' '); do \
+	    for vdd in $$(echo $(ONE_TRIM_SUPPLIES) | tr , ' '); do \
+	      line=$$(grep -E "^supply $$corner (temp=$$temp(\.0)? vdd=$$vdd(\.0)?|vdd=$$vdd(\.0)? temp=$$temp(\.0)?): " $(ONE_TRIM_RUNS)/supply.log); \
+	      row=$$(echo "$$line" | tr ',' '\n' | awk -F= '{ gsub(/ /, "", $$1); value[$$1] = $$2 } \
+	        END { if (!("f0_one_trim_supply_hz" in value) || !("trim_code" in value)) exit 1; \
+	          printf "%d %.6g %.6g %+.2f %.3f", value["trim_code"], value["f0_3v3_hz"], value["f0_one_trim_supply_hz"], \
+	            (value["f0_one_trim_supply_hz"] / 1e6 - 1) * 100, value["f0_supply_pct_per_v"] }'); \
+	      if test -n "$$row"; then echo "$$corner $$temp $$vdd $$row"; else echo "$$corner $$temp $$vdd failed: no figures in $(ONE_TRIM_RUNS)/supply.log"; fi; \
+	  done; done; done; } > doc/one_trim.txt
+	@cat doc/one_trim.txt
+	@! grep -q ' failed: ' doc/one_trim.txt
 
 # f0's supply coefficient at code 64 split by link, refsel high, schematic core, recorded in doc/supply_links.txt
 LINK_CORNERS := typ,slow_cold,slow_hot,fast_cold,fast_hot
