@@ -8,7 +8,7 @@ ireference vdd iref 10u
 rreference vdd iref 10meg
 
 * bias, signal ground and the buffer on ibuf, as in the filter
-xdac vdd 0 iref b0 b1 b2 b3 b4 b5 b6 b7 ib1 ib2 ibuf eista_dac
+xdac vdd 0 iref b0 b1 b2 b3 b4 b5 b6 b7 ib1 ib2 ibuf 0 eista_dac
 xvcm vdd 0 vcm 0 eista_vcm
 xbuffer vdd 0 vcm out ibuf 0 eista_buffer
 cload out 0 2p

@@ -21,6 +21,7 @@ B 5 -142.5 97.5 -137.5 102.5 {name=b7 dir=in}
 B 5 137.5 -62.5 142.5 -57.5 {name=ib1 dir=out}
 B 5 137.5 -22.5 142.5 -17.5 {name=ib2 dir=out}
 B 5 137.5 37.5 142.5 42.5 {name=ibuf dir=out}
+B 5 -142.5 117.5 -137.5 122.5 {name=pd dir=in}
 P 4 5 -100 -130 100 -130 100 130 -100 130 -100 -130 {}
 L 4 0 -160 0 -130 {}
 T {vdd} -10 -125 0 0 0.2 0.2 {}
@@ -50,5 +51,7 @@ L 4 100 -20 140 -20 {}
 T {ib2} 95 -27 0 1 0.2 0.2 {}
 L 4 100 40 140 40 {}
 T {ibuf} 95 33 0 1 0.2 0.2 {}
+L 4 -140 120 -100 120 {}
+T {pd} -95 113 0 0 0.2 0.2 {}
 T {@symname} -50 -20 0 0 0.25 0.25 {}
 T {@name} 105 -155 0 0 0.2 0.2 {}

@@ -26,6 +26,7 @@ def num(v):
 
 out = []
 wires = []
+labels = []
 FMT = 'format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"'
 
 
@@ -33,6 +34,26 @@ def nmos(name, x, y, w, l, ng):
     as_, ad, ps, pd = junction(w, ng)
     out.append('C {sg13g2_pr/sg13_hv_nmos.sym} %d %d 0 0 {name=%s l=%su w=%su ng=%d m=1 model=sg13_hv_nmos spiceprefix=X '
                'as=%sp ad=%sp ps=%su pd=%su\n%s}' % (x, y, name, num(l), num(w), ng, num(as_), num(ad), num(ps), num(pd), FMT))
+
+
+def pmos(name, x, y, w, l, ng):
+    as_, ad, ps, pd = junction(w, ng)
+    out.append('C {sg13g2_pr/sg13_hv_pmos.sym} %d %d 0 0 {name=%s l=%su w=%su ng=%d m=1 model=sg13_hv_pmos spiceprefix=X '
+               'as=%sp ad=%sp ps=%su pd=%su\n%s}' % (x, y, name, num(l), num(w), ng, num(as_), num(ad), num(ps), num(pd), FMT))
+
+
+def label(x, y, lab, right=True):
+    out.append('C {lab_pin.sym} %d %d 0 %d {name=l%d lab=%s}' % (x, y, 1 if right else 0, len(labels) + 1, lab))
+    labels.append(lab)
+
+
+def hold(name, x, y):
+    """power-down pull-up, drain left for the caller to wire"""
+    pmos(name, x, y, HOLD_W, HOLD_L, 1)
+    label(x - 20, y, 'pdb', right=False)
+    label(x + 20, y - 30, 'vdd')
+    wire(x + 20, y, x + 50, y, 'vdd')
+    label(x + 50, y, 'vdd')
 
 
 def cap(name, x, y, c):
@@ -59,11 +80,12 @@ def vrail(x, ys, lab=None):
         wire(x, a, x, b, lab)
 
 
-YB, YIB1, YIB2, YSW, YSINK, YBIAS, YVSS = -30, 40, 10, 100, 200, 280, 340
+YB, YIB1, YIB2, YSW, YHOLD, YSINK, YBIAS, YVSS = -30, 40, 10, 100, 150, 200, 280, 340
 PITCH, PAIR = 320, 150
 X0 = 420
 SWITCH_W = [0.5, 0.5, 0.5, 0.5, 0.5, 1, 2, 4]
 UNIT_W, UNIT_L = 0.5, 24
+HOLD_W, HOLD_L = 0.5, 2
 xend = X0 + 7 * PITCH + PAIR + 110
 
 pins = []
@@ -76,9 +98,35 @@ for i in range(8):
 pins.append('C {opin.sym} %d %d 0 0 {name=p12 lab=ib1}' % (xend, YIB1))
 pins.append('C {opin.sym} %d %d 0 0 {name=p13 lab=ib2}' % (xend + 130, YIB2))
 pins.append('C {opin.sym} 220 -120 0 0 {name=p14 lab=ibuf}')
+pins.append('C {ipin.sym} -120 -420 0 0 {name=p15 lab=pd}')
 
 vss_x = [-120]
 bias_x = []
+
+# power-down
+text('power-down', -120, -620)
+wire(-120, -420, -80, -420, 'pd')
+label(-80, -420, 'pd')
+pmos('MIP', 0, -520, 2, 0.5, 1)
+label(-20, -520, 'pd', right=False)
+label(20, -550, 'vdd')
+label(20, -490, 'pdb')
+wire(20, -520, 50, -520, 'vdd')
+label(50, -520, 'vdd')
+nmos('MIN', 0, -400, 1, 0.5, 1)
+label(-20, -400, 'pd', right=False)
+label(20, -430, 'pdb')
+label(20, -370, 'vss')
+wire(20, -400, 50, -400, 'vss')
+label(50, -400, 'vss')
+text('pd inverter, static level', -60, -340)
+for n, (name, pin) in enumerate((('MHIB1', 'ib1'), ('MHIB2', 'ib2'), ('MHBUF', 'ibuf'))):
+    x = 200 + 160 * n
+    hold(name, x, -520)
+    label(x + 20, -490, pin)
+text('hold the outputs at vdd in power-down, so every tail and mirror they feed is off', 160, -600)
+text('each unit drain has its own hold, because its switch and its sink are both off there', 160, -580)
+text('narrow and long, so a hold carries leakage only and never fights the sinks hard at the pd edge', 160, -560)
 
 # reference diode
 nmos('MR', 0, YSINK, 32, UNIT_L, 64)
@@ -118,7 +166,10 @@ for i in range(8):
         nmos('MS%d_%d' % (side, i), x, YSW, SWITCH_W[i], 0.45, 1)
         nmos('MN%d_%d' % (side, i), x, YSINK, UNIT_W * 2 ** i, UNIT_L, 2 ** i)
         wire(x - 20, YSW, x - 20, YB, 'b%d' % i)
-        wire(x + 20, YSW + 30, x + 20, YSINK - 30)
+        wire(x + 20, YSW + 30, x + 20, YHOLD)
+        wire(x + 20, YHOLD, x + 20, YSINK - 30)
+        hold('MH%d_%d' % (side, i), x - 60, YHOLD - 30)
+        wire(x - 40, YHOLD, x + 20, YHOLD)
         wire(x + 20, YSW, x + 50, YSW, 'vss')
         wire(x + 20, YSINK, x + 50, YSINK, 'vss')
         vrail(x + 50, [YSW, YSINK, YVSS], 'vss')

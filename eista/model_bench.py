@@ -151,7 +151,7 @@ BLOCKS = """\
 vdd vdd 0 {{vdd}}
 ireference vdd iref 10u
 rreference vdd iref 10meg
-xdac vdd 0 iref b0 b1 b2 b3 b4 b5 b6 b7 ib1 ib2 ibuf eista_dac
+xdac vdd 0 iref b0 b1 b2 b3 b4 b5 b6 b7 ib1 ib2 ibuf 0 eista_dac
 
 * conveyor 1, Z to the rails as in the core
 vy1 y1 0 dc {{vdd/2}} ac 0

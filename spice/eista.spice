@@ -4,7 +4,7 @@
 
 xcore vdd vss in b ib1 ib2 eista_core
 xref vdd vss iref refsel pd idac eista_ref
-xdac vdd vss idac b0 b1 b2 b3 b4 b5 b6 b7 ib1 ib2 ibuf eista_dac
+xdac vdd vss idac b0 b1 b2 b3 b4 b5 b6 b7 ib1 ib2 ibuf pd eista_dac
 xvcm vdd vss vcm pd eista_vcm
 xbuffer vdd vss b out ibuf pd eista_buffer
 

@@ -38,7 +38,7 @@ rb6 s6 b6 1k
 vb7 s7 0 {vdd*c7}
 rb7 s7 b7 1k
 
-xdac vdd 0 iref b0 b1 b2 b3 b4 b5 b6 b7 ib1 ib2 ibuf eista_dac
+xdac vdd 0 iref b0 b1 b2 b3 b4 b5 b6 b7 ib1 ib2 ibuf 0 eista_dac
 
 * receiving diodes
 vm1 d1 ib1 0
@@ -60,14 +60,14 @@ rf6 vdd2 f6 1k
 rf7 vdd2 f7 1k
 iref_lo vdd2 iref_lo 10u
 rref_lo vdd2 iref_lo 10meg
-xdac_lo vdd2 0 iref_lo f0 f1 f2 f3 f4 f5 f6 f7 lo1 lo2 lobuf eista_dac
+xdac_lo vdd2 0 iref_lo f0 f1 f2 f3 f4 f5 f6 f7 lo1 lo2 lobuf 0 eista_dac
 vhlo hold_lo 0 1.2
 vhlo1 hold_lo lo1 0
 vhlo2 hold_lo lo2 0
 vhlobuf hold_lo lobuf 0
 iref_hi vdd2 iref_hi 10u
 rref_hi vdd2 iref_hi 10meg
-xdac_hi vdd2 0 iref_hi f0 f1 f2 f3 f4 f5 f6 f7 hi1 hi2 hibuf eista_dac
+xdac_hi vdd2 0 iref_hi f0 f1 f2 f3 f4 f5 f6 f7 hi1 hi2 hibuf 0 eista_dac
 vhhi hold_hi 0 {vdd-0.6}
 vhhi1 hold_hi hi1 0
 vhhi2 hold_hi hi2 0
