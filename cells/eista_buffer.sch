@@ -67,3 +67,12 @@ C {lab_pin.sym} 550 40 0 1 {name=l4 lab=vss}
 N 460 120 480 120 {lab=pd}
 C {lab_pin.sym} 480 120 0 1 {name=l5 lab=pd}
 T {holds out at vss in power-down, small for its drain load on out} 570 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 220 0 0 {name=M5 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 480 220 0 0 {name=l6 lab=pd}
+C {lab_pin.sym} 520 190 0 1 {name=l7 lab=in}
+C {lab_pin.sym} 520 250 0 1 {name=l8 lab=vss}
+N 520 220 550 220 {lab=vss}
+C {lab_pin.sym} 550 220 0 1 {name=l9 lab=vss}
+T {holds node b at vss in power-down, where the conveyor leaves it floating} 570 200 0 0 0.2 0.2 {}
+T {narrow and long like the dac holds, it carries leakage only} 570 220 0 0 0.2 0.2 {}
