@@ -304,3 +304,85 @@ C {lab_pin.sym} 1060 170 0 1 {name=l147 lab=vss}
 N 1060 140 1090 140 {lab=vss}
 C {lab_pin.sym} 1090 140 0 1 {name=l148 lab=vss}
 T {injector} 1110 140 0 0 0.2 0.2 {}
+T {holds while off} -600 460 0 0 0.3 0.3 {}
+T {with pd high or refsel low each node of the loop and of the mode gates has a path to a rail} -600 490 0 0 0.2 0.2 {}
+T {narrow and long, so they carry leakage only and never fight the running loop hard at the pd edge} -600 510 0 0 0.2 0.2 {}
+T {the on_mid and pin_mid holds take the other branch's output as gate, low wherever their own stack can float} -600 530 0 0 0.2 0.2 {}
+T {and high wherever a hold would fight the stack} -600 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -560 640 0 0 {name=MHON l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -580 640 0 0 {name=l149 lab=pin_on}
+C {lab_pin.sym} -540 610 0 1 {name=l150 lab=vdd}
+C {lab_pin.sym} -540 670 0 1 {name=l151 lab=on_mid}
+N -540 640 -510 640 {lab=vdd}
+C {lab_pin.sym} -510 640 0 1 {name=l152 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -360 640 0 0 {name=MHPIN l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -380 640 0 0 {name=l153 lab=on}
+C {lab_pin.sym} -340 610 0 1 {name=l154 lab=vdd}
+C {lab_pin.sym} -340 670 0 1 {name=l155 lab=pin_mid}
+N -340 640 -310 640 {lab=vdd}
+C {lab_pin.sym} -310 640 0 1 {name=l156 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} -160 640 0 0 {name=MHGP l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -180 640 0 0 {name=l157 lab=on}
+C {lab_pin.sym} -140 610 0 1 {name=l158 lab=vdd}
+C {lab_pin.sym} -140 670 0 1 {name=l159 lab=gp}
+N -140 640 -110 640 {lab=vdd}
+C {lab_pin.sym} -110 640 0 1 {name=l160 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 40 640 0 0 {name=MHF1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 20 640 0 0 {name=l161 lab=on}
+C {lab_pin.sym} 60 610 0 1 {name=l162 lab=vdd}
+C {lab_pin.sym} 60 670 0 1 {name=l163 lab=f1}
+N 60 640 90 640 {lab=vdd}
+C {lab_pin.sym} 90 640 0 1 {name=l164 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 640 0 0 {name=MHF2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 220 640 0 0 {name=l165 lab=on}
+C {lab_pin.sym} 260 610 0 1 {name=l166 lab=vdd}
+C {lab_pin.sym} 260 670 0 1 {name=l167 lab=f2}
+N 260 640 290 640 {lab=vdd}
+C {lab_pin.sym} 290 640 0 1 {name=l168 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 640 0 0 {name=MHF3 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 420 640 0 0 {name=l169 lab=on}
+C {lab_pin.sym} 460 610 0 1 {name=l170 lab=vdd}
+C {lab_pin.sym} 460 670 0 1 {name=l171 lab=f3}
+N 460 640 490 640 {lab=vdd}
+C {lab_pin.sym} 490 640 0 1 {name=l172 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 640 0 0 {name=MHH1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 640 0 0 {name=l173 lab=on}
+C {lab_pin.sym} 660 610 0 1 {name=l174 lab=vdd}
+C {lab_pin.sym} 660 670 0 1 {name=l175 lab=h1}
+N 660 640 690 640 {lab=vdd}
+C {lab_pin.sym} 690 640 0 1 {name=l176 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 640 0 0 {name=MHDOUT l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 820 640 0 0 {name=l177 lab=on}
+C {lab_pin.sym} 860 610 0 1 {name=l178 lab=vdd}
+C {lab_pin.sym} 860 670 0 1 {name=l179 lab=dout}
+N 860 640 890 640 {lab=vdd}
+C {lab_pin.sym} 890 640 0 1 {name=l180 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} -560 800 0 0 {name=MHD1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -580 800 0 0 {name=l181 lab=onb}
+C {lab_pin.sym} -540 770 0 1 {name=l182 lab=d1}
+C {lab_pin.sym} -540 830 0 1 {name=l183 lab=vss}
+N -540 800 -510 800 {lab=vss}
+C {lab_pin.sym} -510 800 0 1 {name=l184 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -360 800 0 0 {name=MHD2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -380 800 0 0 {name=l185 lab=onb}
+C {lab_pin.sym} -340 770 0 1 {name=l186 lab=d2}
+C {lab_pin.sym} -340 830 0 1 {name=l187 lab=vss}
+N -340 800 -310 800 {lab=vss}
+C {lab_pin.sym} -310 800 0 1 {name=l188 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -160 800 0 0 {name=MHSUP l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -180 800 0 0 {name=l189 lab=onb}
+C {lab_pin.sym} -140 770 0 1 {name=l190 lab=sup}
+C {lab_pin.sym} -140 830 0 1 {name=l191 lab=vss}
+N -140 800 -110 800 {lab=vss}
+C {lab_pin.sym} -110 800 0 1 {name=l192 lab=vss}
