@@ -182,19 +182,38 @@ trim-mismatch: netlists layout
 
 # each block's shortest bench at the crossings that the sign-off corners leave out, recorded in doc/crossings.txt
 CROSSINGS := ss_cold_3v6 ff_hot_3v6 ss_fastrc_cold ss_fastrc_hot ff_slowrc_cold ff_slowrc_hot sf_cold sf_hot fs_cold fs_hot
-CROSSING_BENCHES := cccii dac vcm buffer core ref
+CROSSING_BENCHES := cccii dac vcm buffer core ref pd
+# pd runs at each level of refsel, and its log gives the way ngspice found the operating point;
+# a transient fallback fails the target as a failed run does
+CROSSING_PD_MODES := 0 1
 crossings: netlists layout
 	@mkdir -p build/run/crossings; rm -f build/run/crossings/record.txt
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
-	  log=build/signoff/eista_crossings.sim.$$bench/spec/$$bench/$$corner/run.log; \
-	  if signoff sim benches/crossings/eista_crossings.toml $$bench --corner $$corner > build/run/crossings/$$bench.$$corner.txt 2>&1; \
-	  then grep -E '^[a-z_0-9]+ += ' $$log | sed "s/^/$$bench $$corner /" >> build/run/crossings/record.txt; \
-	  else echo "$$bench $$corner failed: $$(grep -m1 "^$$bench " build/run/crossings/$$bench.$$corner.txt)" >> build/run/crossings/record.txt; fi; \
+	  if test $$bench = pd; then points="$(CROSSING_PD_MODES:%=refsel=%)"; else points=-; fi; \
+	  for point in $$points; do \
+	    if test $$point = -; then at=; run=$$corner; folder=$$corner; \
+	    else at="--at $$point"; run="$$corner $$point"; folder="$${corner}_$$(echo $$point | tr = _)*"; fi; \
+	    output=build/run/crossings/$$bench.$$(echo $$run | tr ' =' '._').txt; \
+	    if signoff sim benches/crossings/eista_crossings.toml $$bench --corner $$corner $$at > $$output 2>&1; then \
+	      log=$$(echo build/signoff/eista_crossings.sim.$$bench/spec/$$bench/$$folder/run.log); \
+	      if ! grep -qE '^[a-z_0-9]+ += ' $$log; then echo "$$bench $$run failed: no figure in $$log" >> build/run/crossings/record.txt; continue; fi; \
+	      grep -E '^[a-z_0-9]+ += ' $$log | sed "s/^/$$bench $$run /" >> build/run/crossings/record.txt; \
+	      if test $$bench = pd; then \
+	        if grep -q 'Transient op started' $$log; then state=transient_fallback; \
+	        elif grep -q 'Starting source stepping' $$log; then state=source_stepping; \
+	        elif grep -q 'gmin stepping' $$log; then state=gmin_stepping; \
+	        else state=newton; fi; \
+	        echo "$$bench $$run operating_point = $$state" >> build/run/crossings/record.txt; \
+	      fi; \
+	    else echo "$$bench $$run failed: $$(grep -m1 "^$$bench " $$output)" >> build/run/crossings/record.txt; fi; \
+	  done; \
 	done; done
 	{ echo "# written by make crossings: bench, crossing, figure = value (core: extracted core, others: schematic)"; \
+	  echo "# pd at refsel 0 and 1: operating_point is newton, gmin_stepping or source_stepping where ngspice's dc analysis converged, transient_fallback where only its transient did"; \
 	  cat build/run/crossings/record.txt; } > doc/crossings.txt
 	@grep -c ' = ' doc/crossings.txt
-	@! grep -q ' failed: ' doc/crossings.txt
+	@grep -E ' failed: |transient_fallback' doc/crossings.txt || true
+	@! grep -qE ' failed: |transient_fallback' doc/crossings.txt
 
 # datasheet records in doc/, each bench run corner by corner on the extracted core
 DATASHEET := benches/datasheet/eista_datasheet.toml
