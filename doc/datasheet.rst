@@ -463,7 +463,7 @@ The reference alone into the DAC's reference diode gives the figures below (``ma
      - 0.84
      - 1.51
 
-With pd high, out is held at vss by an NMOS in the buffer and vcm by an NMOS in the divider, whose string is opened at both ends, and the DAC's reference input is held at vss. The supply current with iref still driven is given below for both levels of refsel (bench pd of the CI run, extracted core, schematic reference, DAC, divider and buffer, averaged over the last 20 us of a 200 us transient that starts from the operating point with pd high). At the cold corners the slowest nodes still discharge at the end of the run, so those figures read slightly high.
+With pd high, out is held at vss by an NMOS in the buffer and vcm by an NMOS in the divider, whose string is opened at both ends, and the DAC's reference input is held at vss. The buffer also holds its input, node b, at vss. The DAC holds its outputs and the drain of each unit at vdd, so every tail and mirror of the conveyors and the buffer is off, and the reference holds each node of its loop at a rail whenever it is off. The supply current with iref still driven is given below for both levels of refsel (bench pd of the CI run, extracted core, schematic reference, DAC, divider and buffer, averaged over the last 20 us of a 200 us transient that starts from the operating point with pd high). At the cold corners the slowest nodes still discharge at the end of the run, so those figures read slightly high.
 
 .. list-table::
    :header-rows: 1

@@ -150,3 +150,12 @@ Divider switch moved vcm
 ------------------------
 
 The divider's first power-down switch was one 20u/0.5u PMOS at the top of the string. Its 0.3 to 0.4 kohm sat in the upper half only, so vcm fell by up to 3.3 mV at 3.0 V and the ratio read 0.4989 at the crossings (``make crossings``). A 6u/0.5u NMOS at the bottom of the string now has about the same on-resistance, so the two halves stay equal, and vcm lies within 0.8 mV of vdd/2 at every corner and crossing run (ratio 0.49970 to 0.50008). With pd high both switches open and a small NMOS holds vcm at vss.
+
+Floating nodes in power-down
+----------------------------
+
+With pd high the DAC's input is pulled to vss, so every unit, tail and mirror turns off, but many nodes were left with off devices alone around them. In the reference these were the PMOS gate line and its cascode (gp, cp), the cascode sources f1 to f3, h1, dout, d1, d2 and the start-up node sup, and the middle node of either mode gate (on_mid with refsel low, pin_mid with refsel high). In the DAC they were ib1, ib2 and ibuf, which only the idle diodes of the conveyors and the buffer held, and the drain of every unit whose switch was off. In the core they were node b and node a. Their voltages were set by leakage, so the pd bench's operating point was found only by ngspice's transient fallback (``Transient op started`` in the run's log) at slow_cold and at the crossings ss_cold_3v6, ss_fastrc_cold and fs_cold, and at fs transistors, typical passives, -40 C and 3.0 V with refsel low it did not converge (time step too small).
+
+Each of these nodes now has a hold to a rail. The DAC takes pd, inverts it and holds its three outputs and each unit's drain at vdd, so every tail and mirror fed from it is off. The buffer holds node b at vss. The reference holds its loop whenever it is off (PMOS to vdd gated by on, NMOS to vss gated by onb), so the unused reference is also defined with refsel low. on_mid and pin_mid are held at vdd by PMOS gated by the other gate's output, which is low wherever the stack can float and high wherever the hold would fight it. The first holds were 0.5u/0.5u. With them the startup bench's transient stopped at the pd edge at slow_cold (time step too small). At that edge the holds pull the DAC's drains and outputs up while its input is still discharging, so they fight units that still conduct. With every hold at 0.5u/2u, still far stronger than leakage, the startup bench runs at every corner and its planted fault is still caught. Power-down draws at most 2.55 nA (fast_hot) at the five corners. Because node b now wakes from vss, the wake-up at slow_cold takes 5.36 us in place of 4.52 us. f0 at code 64 and typ moves from 973.02 to 972.99 kHz, and the supply current is unchanged.
+
+Node a has no hold, because it lies inside the core, and nothing outside the conveyors can reach it without current. Holding b at vdd instead would pull a up through conveyor 2, but it drew 2.5 to 44 uA through the conveyors. Without a hold on a the fallback remains at typ, slow_cold, ss_cold_3v6 and ss_fastrc_cold, and fs_cold with refsel high does not converge (``make crossings``). With an NMOS of 0.5u/2u from a to vss, gated by pd, added to a copy of the netlist, every pd run at the five corners and the ten crossings converged without the fallback, and the startup row held (5.54 us at slow_cold) with its planted fault still caught. The hold is listed in ``signoff/pending`` until the core is drawn with it.
