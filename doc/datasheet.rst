@@ -811,19 +811,19 @@ Area
      - 30,301 (132.0 x 229.6 um)
      - measured on the drawn layout by signoff (``eista_core.area_um2``)
    * - DAC
-     - about 31,900
-     - estimate, 7,083 um2 of gate area times 4.5
+     - about 32,000
+     - estimate, 7,103 um2 of gate area times 4.5
    * - Divider, its decoupling and power-down switches
      - about 16,700
      - estimate, 6,659 um2 of MIM times 1.93 and 855 um2 of rppd and gate times 4.5
    * - Buffer
      - about 500
-     - estimate, 113 um2 of gate area times 4.5
+     - estimate, 114 um2 of gate area times 4.5
    * - Reference with its mode gates and switches
      - about 2,900
-     - estimate, 373 um2 of gate and 262 um2 of rppd and rhigh times 4.5
+     - estimate, 384 um2 of gate and 262 um2 of rppd and rhigh times 4.5
    * - Total
-     - about 82,300
+     - about 82,400
      - drawn core and estimates, against the 0.09 mm2 budget of the whole IP
 
 The factors are estimates taken from the drawn core. Each conveyor cell covers 4.5 times its own gate area. Its 2,272 um2 is the bounding box of the cell eista_cccii in the GDS that ``make layout`` writes, and its 503 um2 of gate is the sum of W x L over the devices of its schematic. The rest of the core covers 1.93 times its MIM area, trunks included. The reference, DAC, divider and buffer are not drawn.
