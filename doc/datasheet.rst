@@ -463,7 +463,7 @@ The reference alone into the DAC's reference diode gives the figures below (``ma
      - 0.84
      - 1.51
 
-With pd high, out is held at vss by an NMOS in the buffer and vcm by an NMOS in the divider, whose string is opened at both ends, and the DAC's reference input is held at vss. The supply current with iref still driven is given below for both levels of refsel (bench pd of the CI run, extracted core, schematic reference, DAC, divider and buffer, averaged over the last 20 us of a 200 us transient that starts from the operating point with pd high). At the cold corners the slowest nodes still discharge at the end of the run, so those figures read slightly high.
+With pd high, out is held at vss by an NMOS in the buffer and vcm by an NMOS in the divider, whose string is opened at both ends, and the DAC's reference input is held at vss. The buffer also holds its input, node b, at vss. The DAC holds its outputs and the drain of each unit at vdd, so every tail and mirror of the conveyors and the buffer is off, and the reference holds each node of its loop at a rail whenever it is off. The supply current with iref still driven is given below for both levels of refsel (bench pd of the CI run, extracted core, schematic reference, DAC, divider and buffer, averaged over the last 20 us of a 200 us transient that starts from the operating point with pd high). At the cold corners the slowest nodes still discharge at the end of the run, so those figures read slightly high.
 
 .. list-table::
    :header-rows: 1
@@ -811,19 +811,19 @@ Area
      - 25,406 (110.0 x 231.0 um)
      - measured on the drawn layout by signoff (``eista_core.area_um2``)
    * - DAC
-     - about 31,900
-     - estimate, 7,083 um2 of gate area times 4.5
+     - about 32,000
+     - estimate, 7,103 um2 of gate area times 4.5
    * - Divider, its decoupling and power-down switches
      - about 16,500
      - estimate, 6,659 um2 of MIM times 1.90 and 855 um2 of rppd and gate times 4.5
    * - Buffer
      - about 500
-     - estimate, 113 um2 of gate area times 4.5
+     - estimate, 114 um2 of gate area times 4.5
    * - Reference with its mode gates and switches
      - about 2,900
-     - estimate, 373 um2 of gate and 262 um2 of rppd and rhigh times 4.5
+     - estimate, 384 um2 of gate and 262 um2 of rppd and rhigh times 4.5
    * - Total
-     - about 77,200
+     - about 77,300
      - drawn core and estimates, against the 0.09 mm2 budget of the whole IP
 
 The factors are estimates taken from the drawn core. Each conveyor cell covers 4.5 times its own gate area. Its 2,272 um2 is the bounding box of the cell eista_cccii in the GDS that ``make layout`` writes, and its 503 um2 of gate is the sum of W x L over the devices of its schematic. The rest of the core covers 1.90 times its MIM area (the live units and the dummy strips), trunks included. The reference, DAC, divider and buffer are not drawn.
