@@ -10,7 +10,7 @@ rsource source in 1k
 * 10 uA out of each bias pin, as the dac sinks at code 64
 ibias1 ib1 0 10u
 ibias2 ib2 0 10u
-xdut vdd 0 in b ib1 ib2 eista_core
+xdut vdd 0 in b ib1 ib2 0 eista_core
 
 * output buffer with its own sink, and the adc load
 ibuffer ibuf 0 10u

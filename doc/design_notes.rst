@@ -207,4 +207,4 @@ With pd high the DAC's input is pulled to vss, so every unit, tail and mirror tu
 
 Each of these nodes now has a hold to a rail. The DAC takes pd, inverts it and holds its three outputs and each unit's drain at vdd, so every tail and mirror fed from it is off. The buffer holds node b at vss. The reference holds its loop whenever it is off (PMOS to vdd gated by on, NMOS to vss gated by onb), so the unused reference is also defined with refsel low. on_mid and pin_mid are held at vdd by PMOS gated by the other gate's output, which is low wherever the stack can float and high wherever the hold would fight it. The first holds were 0.5u/0.5u. With them the startup bench's transient stopped at the pd edge at slow_cold (time step too small). At that edge the holds pull the DAC's drains and outputs up while its input is still discharging, so they fight units that still conduct. With every hold at 0.5u/2u, still far stronger than leakage, the startup bench runs at every corner and its planted fault is still caught. Power-down draws at most 2.55 nA (fast_hot) at the five corners. Because node b now wakes from vss, the wake-up at slow_cold takes 5.36 us in place of 4.52 us. f0 at code 64 and typ moves from 973.02 to 972.99 kHz, and the supply current is unchanged.
 
-Node a has no hold, because it lies inside the core, and nothing outside the conveyors can reach it without current. Holding b at vdd instead would pull a up through conveyor 2, but it drew 2.5 to 44 uA through the conveyors. Without a hold on a the fallback remains at typ, slow_cold, ss_cold_3v6 and ss_fastrc_cold, and fs_cold with refsel high does not converge (``make crossings``). With an NMOS of 0.5u/2u from a to vss, gated by pd, added to a copy of the netlist, every pd run at the five corners and the ten crossings converged without the fallback, and the startup row held (5.54 us at slow_cold) with its planted fault still caught. The hold is listed in ``signoff/pending`` until the core is drawn with it.
+Node a lies inside the core, and nothing outside the conveyors can reach it without current. Holding b at vdd instead would pull a up through conveyor 2, but it drew 2.5 to 44 uA through the conveyors. Without a hold on a the fallback remained at typ, slow_cold, ss_cold_3v6 and ss_fastrc_cold, and fs_cold with refsel high did not converge (``make crossings``). The core now takes pd and holds a at vss with an NMOS of 0.5u/2u, drawn between the two conveyors with a Metal4 riser from each terminal to its trunk. The pd bench then converges without the fallback at the five corners and both levels of refsel (``signoff sim signoff/eista.toml pd``, extracted core), and the wake-up at slow_cold takes 5.57 us (row ``startup``).

@@ -93,8 +93,8 @@ def ideal_top(text, links, reference_a=None):
         text = text.replace("\n.ends", f"\nvreference_open reference_open vss 0\n"
                                        f"ireference_held vdd idac {reference_a:.6e}\n.ends")
     if "dac" in links:
-        text = replace_once(text, r"^xdac vdd vss idac (.*) ib1 ib2 ibuf eista_dac$",
-                            r"xdac vdd vss idac_sense \1 ib1_open ib2_open ibuf eista_dac", "dac")
+        text = replace_once(text, r"^xdac vdd vss idac (.*) ib1 ib2 ibuf (.*)eista_dac$",
+                            r"xdac vdd vss idac_sense \1 ib1_open ib2_open ibuf \2eista_dac", "dac")
         text = text.replace("\n.ends", f"\nvdac idac idac_sense 0\nvopen1 ib1_open vdd 0\nvopen2 ib2_open vdd 0\n"
                                        f"fib1 ib1 vss vdac {CODE / 64:g}\nfib2 ib2 vss vdac {CODE / 64:g}\n.ends")
     return text

@@ -28,10 +28,10 @@ set wiring {
 }
 
 # core pins and their side
-set pins {vdd left vss right in left b right ib1 left ib2 right}
+set pins {vdd left vss right in left b right ib1 left ib2 right pd right}
 
 # TopMetal1 trunks, top first, with vdd between a and b
-set trunks {vss a vdd b in ib1 ib2}
+set trunks {vss a vdd b in ib1 ib2 pd}
 
 # array and channel, um
 set unit 28.87
@@ -441,6 +441,7 @@ lassign [bbox eista_cmim] unit_x1 - unit_x2
 set surround [expr {($unit_x2 - $unit_x1 - $unit) / 2}]
 
 draw_cccii
+cccii_device eista_hold sg13_hv_nmos {w 0.5 l 2 nf 1 botc 0}
 lassign [bbox eista_cccii] cell_x1 cell_y1 cell_x2 cell_y2
 set cell_width [expr {$cell_x2 - $cell_x1}]
 set pad_top $cell_y2
@@ -526,6 +527,28 @@ getcell eista_cccii
 box [um $origin2] 0 [um $origin2] 0
 getcell eista_cccii
 sideways
+
+# power-down hold of node a between the conveyors, each terminal on Metal3 to its own riser
+set hold_x $center
+set hold_y [expr {$pad_top - $cell_y1 - 4 - [lindex [dict get $cccii_cell(eista_hold) bbox] 3]}]
+cccii_place eista_hold $hold_x $hold_y
+foreach {terminal net offset} {D a -3 S vss 3 G pd 0} {
+  lassign [dict get $cccii_cell(eista_hold) $terminal] dx dy
+  set x [expr {$hold_x + $dx}]
+  set y [expr {$hold_y + $dy}]
+  set riser_x [expr {$hold_x + $offset}]
+  cccii_via2 $x $y
+  # M2.d: the landing alone is below the minimum area
+  rect m2 [expr {$x - 0.1}] [expr {$y - 0.7}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+  rect metal3 $x [expr {$y - 0.1}] $riser_x [expr {$y + 0.1}]
+  square metal3 $riser_x $y 0.5
+  square via3 $riser_x $y 0.4
+  rect metal4 [expr {$riser_x - 0.5}] [expr {$y - 0.5}] [expr {$riser_x + 0.5}] [expr {$trunk_y($net) + 0.6}]
+  square via4 $riser_x $trunk_y($net) 0.5
+  square metal5 $riser_x $trunk_y($net) 0.85
+  rect via5 [expr {$riser_x - 0.35}] [expr {$trunk_y($net) - 0.8}] [expr {$riser_x + 0.35}] [expr {$trunk_y($net) + 0.8}]
+  lappend taps($net) $riser_x
+}
 
 # pad risers on Metal4
 foreach {conveyor pin net} $wiring {

@@ -2,7 +2,7 @@
 
 .subckt eista vdd vss in out vcm iref b0 b1 b2 b3 b4 b5 b6 b7 refsel pd
 
-xcore vdd vss in b ib1 ib2 eista_core
+xcore vdd vss in b ib1 ib2 pd eista_core
 xref vdd vss iref refsel pd idac eista_ref
 xdac vdd vss idac b0 b1 b2 b3 b4 b5 b6 b7 ib1 ib2 ibuf pd eista_dac
 xvcm vdd vss vcm pd eista_vcm

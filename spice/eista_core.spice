@@ -1,6 +1,6 @@
 * eista_core
 
-.subckt eista_core vdd vss in b ib1 ib2
+.subckt eista_core vdd vss in b ib1 ib2 pd
 
 * conveyor 1, Y at the input and X on node a
 * zn goes to vdd and zp to vss so that every Z device conducts forward. Z1 must never
@@ -46,4 +46,7 @@ xcd_16 vss vss cap_cmim w=28.87u l=2.3u
 xcd_17 vss vss cap_cmim w=28.87u l=2.3u
 xcd_18 vss vss cap_cmim w=28.87u l=2.3u
 
+* holds node a at vss in power-down, where both conveyors are off and nothing else
+* defines it; long and narrow, so its leakage and drain capacitance on a stay small
+xhold a pd vss vss sg13_hv_nmos w=0.5u l=2u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends eista_core

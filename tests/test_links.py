@@ -59,7 +59,7 @@ def test_held_reference_and_ideal_dac():
     text = links.ideal_top(TOP, ["reference", "dac"], reference_a=9.5e-6)
     assert re.search(r"^xref .* reference_open eista_ref$", text, re.M)
     assert "ireference_held vdd idac 9.500000e-06" in text
-    assert re.search(r"^xdac vdd vss idac_sense .* ib1_open ib2_open ibuf eista_dac$", text, re.M)
+    assert re.search(r"^xdac vdd vss idac_sense b0 .* b7 ib1_open ib2_open ibuf pd eista_dac$", text, re.M)
     assert "fib1 ib1 vss vdac 1" in text and "fib2 ib2 vss vdac 1" in text
 
 
