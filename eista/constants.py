@@ -5,4 +5,4 @@ ALPHA = 0.5493
 
 # f0 of the step fit at out over f0 of the -90 degree crossing at node b, at code 64,
 # both from the filter with the extracted core
-FIT_TO_PHASE = 1.0089
+FIT_TO_PHASE = 1.0088
