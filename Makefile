@@ -254,8 +254,8 @@ crossings: netlists layout
 	  echo "# pd at refsel 0 and 1: operating_point is newton, gmin_stepping or source_stepping where ngspice's dc analysis converged, transient_fallback where only its transient did"; \
 	  cat build/run/crossings/record.txt; } > doc/crossings.txt
 	@grep -c ' = ' doc/crossings.txt
-	@grep -E ' failed: |transient_fallback' doc/crossings.txt || true
-	@! grep -qE ' failed: |transient_fallback' doc/crossings.txt
+	@grep -vE '^#' doc/crossings.txt | grep -E ' failed: |transient_fallback' || true
+	@! grep -vE '^#' doc/crossings.txt | grep -qE ' failed: |transient_fallback'
 
 # datasheet records in doc/, each bench run corner by corner on the extracted core
 DATASHEET := benches/datasheet/eista_datasheet.toml
