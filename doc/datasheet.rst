@@ -328,7 +328,7 @@ The trim does not touch the output offset. With in held at vcm through 1 kohm an
 Drift and trimming again
 ------------------------
 
-With refsel low the DAC copies the constant current of the iref pin, so f0 at a fixed code follows the mobility of the pair devices. With refsel high the reference's current goes as 1 / (mu Cox R^2), which holds the gm of the pair devices to its resistor, and f0 at a fixed code hardly moves with temperature. In both modes f0 moves with the supply by about 5% per volt, because the conveyors' bias mirrors have 1 um channels whose output conductance no reference removes. The table gives f0 at code 64, typical process, against temperature at 3.3 V and against supply at 27 C (``make drift``, bench ac of ``signoff/eista.toml``, extracted core, schematic reference, DAC, divider and buffer, recorded in ``doc/drift.txt``). The model's f0 with refsel low lies within 0.42% of the filter's at every point of the same record. The model does not carry the reference yet.
+With refsel low the DAC copies the constant current of the iref pin, so f0 at a fixed code follows the mobility of the pair devices. With refsel high the reference's current goes as 1 / (mu Cox R^2), which holds the gm of the pair devices to its resistor, and f0 at a fixed code hardly moves with temperature. In both modes f0 rises with the supply, because the conveyors' pair devices and bias mirrors see a drain voltage that follows vdd/2 (design notes, section f0 against supply after one trim at 3.3 V). The table gives f0 at code 64, typical process, against temperature at 3.3 V and against supply at 27 C (``make drift``, bench ac of ``signoff/eista.toml``, extracted core with the schematic reference, DAC, divider and buffer, recorded in ``doc/drift.txt``). The model's f0 with refsel low lies within 0.23% of the filter's at every point of the same record. The model does not carry the reference yet.
 
 .. list-table::
    :header-rows: 1
@@ -339,56 +339,112 @@ With refsel low the DAC copies the constant current of the iref pin, so f0 at a 
      - f0, refsel high (kHz)
      - Change
    * - -40 C
-     - 1171.2
-     - +20.37%
-     - 965.9
-     - +0.59%
+     - 1171.5
+     - +20.59%
+     - 964.6
+     - +0.63%
    * - 0 C
-     - 1044.2
-     - +7.32%
-     - 959.6
-     - -0.06%
+     - 1043.3
+     - +7.39%
+     - 958.1
+     - -0.05%
    * - 20 C
-     - 990.6
-     - +1.80%
-     - 959.8
+     - 989.2
+     - +1.82%
+     - 958.2
      - -0.04%
    * - 27 C, 3.3 V
-     - 973.0
-     -
-     - 960.2
-     -
+     - 971.5
+     - -
+     - 958.6
+     - -
    * - 35 C
-     - 953.7
-     - -1.98%
-     - 960.8
+     - 952.0
+     - -2.01%
+     - 959.1
      - +0.06%
    * - 55 C
-     - 908.6
-     - -6.62%
-     - 962.8
-     - +0.27%
+     - 906.5
+     - -6.69%
+     - 961.0
+     - +0.26%
    * - 85 C
-     - 848.3
-     - -12.82%
-     - 966.5
-     - +0.66%
+     - 845.6
+     - -12.96%
+     - 964.7
+     - +0.64%
    * - 3.0 V
-     - 958.4
-     - -1.50%
-     - 946.7
-     - -1.41%
+     - 961.0
+     - -1.08%
+     - 949.1
+     - -0.98%
    * - 3.6 V
-     - 987.1
-     - +1.44%
-     - 973.2
-     - +1.35%
+     - 981.4
+     - +1.02%
+     - 967.5
+     - +0.93%
 
-A trimmed code leaves f0 within 0.6% of 1 MHz at every corner (trim bench of the CI run), so 2.4% of the 3% window remains for a later change of temperature or supply.
+With refsel high one trim at 27 C and 3.3 V serves the whole range of the specification. The table gives the error of f0 from 1 MHz when the trim procedure is run once at 27 C and 3.3 V at the process and passive corner of the row, and the filter is then used at the temperature and supply of the column (``make one-trim``, bench supply of ``signoff/eista.toml``, extracted core with the schematic reference, DAC, divider and buffer, recorded in ``doc/one_trim.txt``). The slow and fast rows cover the four sign-off corners outside typ. Every entry lies within -1.41% and +2.06%.
 
-With refsel low, f0 moves by 0.25% per degree near 27 C and by up to 0.33% per degree below 0 C, and by 4.9% per volt. The code must be trimmed again once 0.33% per degree of temperature change plus 4.9% per volt of supply change since the trim exceeds 2.4%, that is after about 7 C at a constant supply, or about 0.5 V at a constant temperature.
+.. list-table::
+   :header-rows: 1
 
-With refsel high, one trim holds over the whole temperature range. Trimmed once at 27 C at the corner's own process and supply, f0 at the corner's temperature lies within 997.9 kHz to 1.0209 MHz (row ``f0_one_trim``, below). The supply still moves f0 by 4.6% per volt, and the trim must be repeated after a change of more than 0.2 V from the supply at which it was made, because the one-trim figures already take up to 2.1% of the window.
+   * - Process and passives
+     - -40 C, 3.0 V
+     - -40 C, 3.6 V
+     - 27 C, 3.0 V
+     - 27 C, 3.6 V
+     - 85 C, 3.0 V
+     - 85 C, 3.6 V
+   * - tt, typ passives (typ)
+     - -0.78%
+     - +1.67%
+     - -1.11%
+     - +0.77%
+     - -0.40%
+     - +1.25%
+   * - ss, wcs passives (slow corners)
+     - -1.29%
+     - +1.04%
+     - -1.41%
+     - +0.40%
+     - -0.71%
+     - +0.90%
+   * - ff, bcs passives (fast corners)
+     - -0.51%
+     - +2.06%
+     - -1.19%
+     - +0.79%
+     - -0.56%
+     - +1.15%
+
+The rule for trimming again is given below for each mode. A trimmed code leaves f0 within TRIM_RESIDUAL of 1 MHz at every corner (trim bench of the CI run), and the rest of the 3% window is left for later changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Change since the trim
+     - f0 moves
+     - Trim again
+   * - refsel low
+     - temperature rises
+     - falls by 0.22 to 0.26% per degree
+     - after about 9 C
+   * - refsel low
+     - temperature falls
+     - rises by 0.26% per degree near 27 C and up to 0.33% per degree below 0 C
+     - after about 7 C
+   * - refsel low
+     - supply rises or falls
+     - rises by 3.4% per volt above 3.3 V and falls by 3.6% per volt below it (typ)
+     - not for the supply alone within 3.0 to 3.6 V, but the supply's share adds to the temperature's
+   * - refsel high
+     - temperature or supply, from a trim at 27 C and 3.3 V
+     - rises with the supply by 2.5 to 4.3% per volt at the trimmed code, and moves less than 0.7% over temperature at typ
+     - never within -40 to 85 C and 3.0 to 3.6 V (table above, row ``f0_one_trim_supply``)
+
+With refsel low both conditions add up, and the code must be trimmed again once 0.33% per degree of temperature change plus 3.6% per volt of supply change since the trim exceeds what the trim left of the window. The supply coefficient with refsel high misses the project's 1 %/V row ``f0_supply`` (``signoff/pending``), but what a receiver sees after one trim stays inside the window.
 
 Reference and power-down
 ------------------------

@@ -50,8 +50,8 @@ Before design work, concrete cases were worked through the plan by reading it an
    * - R8
      - The trimmed f0 and Q rows are judged in a configuration of kind models, which simulates schematics and runs no DRC, LVS or extraction. With k = 1.1, Q is 0.744 on the schematic, and 0.5 pF of layout wiring at node b raises it to 0.785, above the 0.7777 limit, while every row still passes.
      - high
-     - The drawn core gets a configuration of kind analog in which the trimmed f0 and Q hold at every corner with the extracted core inside the schematic DAC, divider and buffer. The planted layout fault is judged there, where LVS runs.
-     - ``signoff/eista_core.toml`` (DRC, LVS, extraction, row ``core_q``, layout fault), and the layout key of ``eista_core`` in ``signoff/eista.toml``
+     - The drawn core has its layout key in ``signoff/eista.toml``, so every row there but ``rx_law`` simulates the extracted core inside the schematic reference, DAC, divider and buffer, the trimmed f0 and Q among them. Its configuration of kind analog runs DRC, LVS and extraction, judges Q of the extracted core alone, and holds the planted layout fault, which LVS catches.
+     - rows ``f0_trimmed``, ``q`` and the other rows of ``signoff/eista.toml`` on the extraction; ``signoff/eista_core.toml`` (DRC, LVS, extraction, row ``core_q``, layout fault)
    * - R9
      - An f0 error read as a signed percentage passes any model that predicts too low, since -10 lies below the 2% maximum of row ``model_f0``.
      - medium
@@ -60,8 +60,8 @@ Before design work, concrete cases were worked through the plan by reading it an
    * - R10
      - A code trimmed at 27 C is not held over temperature, since iref is constant and f0 follows mobility. At about 0.2 to 0.3% per degree, 10 to 15 C spends the whole 3%, while the trim bench trims again at each corner's own temperature and passes.
      - medium
-     - The code must be trimmed again after a change of temperature, and the drift of f0 at a fixed code from -40 to 85 C is given beside the port table.
-     - ``make drift``, recorded in ``doc/drift.txt``, and the drift table of ``doc/datasheet.rst``
+     - With refsel low the code must be trimmed again after a change of temperature, as the datasheet's re-trim table states. With refsel high the on-chip reference holds the gm of the pair devices to its resistor, and one trim at 27 C and 3.3 V holds from -40 to 85 C and from 3.0 to 3.6 V.
+     - rows ``f0_one_trim`` and ``f0_one_trim_supply``; ``make drift`` (``doc/drift.txt``) and ``make one-trim`` (``doc/one_trim.txt``), and the re-trim tables of ``doc/datasheet.rst``
 
 Cases worked through and found sound: the node equations and the sign of the CCCII+ copy, Q = 0.707 with C1 = 2 C2 and its flatness in R1/R2, R_x = 22.5 kohm for 1 MHz with 10 pF and 5 pF, the noise budget, the f0 spread arithmetic, the X-port signal current at 100 kHz (0.31 uA), the stopband at fast_cold, the capacitor area, the layout fault (C1 of 11.25 pF and C2 of 3.75 pF give Q = 0.577) and the run time of a whole sign-off.
 
@@ -149,7 +149,7 @@ f0 hardly moves, as case R7 expects, so row ``model_f0`` stays met, and the faul
 Review of the built filter
 --------------------------
 
-What was built for the specification was read once more: the drawn core (its script, GDS, extraction and the kit's decks, rerun), the model, the trim and their tests (36 source mutations, each run against the tests, three also through signoff), and the datasheet against its records. A 300-sample mismatch run of the trim on the extracted core at typ and a run of the filter at seven crossing corners were made beside them. Nothing failed a row. The cases below are the changes asked for. Cases B3, B4 and B6 are open, because their fixes belong to the next model work, and each stands in ``signoff/pending``.
+What was built for the specification was read once more: the drawn core (its script, GDS, extraction and the kit's decks, rerun), the model, the trim and their tests (36 source mutations, each run against the tests, three also through signoff), and the datasheet against its records. A 300-sample mismatch run of the trim on the extracted core at typ and a run of the filter at seven crossing corners were made beside them. Nothing failed a row. The cases below are the changes asked for. Cases B3, B4, B6 and B9 are open, because their fixes belong to the next model work, and each stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -188,8 +188,8 @@ What was built for the specification was read once more: the drawn core (its scr
    * - B6
      - Eleven meaningful mutations passed all 499 tests: the copy delay dropped from the response, the x2 noise transfer, the node swap, the buffer input dropped from C2, the sign of the noise correlation and the correlation itself, the trim kept at code 64, FIT_TO_PHASE inverted, ALPHA 0.5, the node-a wiring dropped and the divider noise dropped.
      - medium
-     - Open for the model mutations, whose tests on values with a known answer come with the next model work. A trim kept at code 64 would now fail row ``trim_code_error`` at every corner, because the codes found by search lie 2 to 49 codes away from 64 (62 to 113).
-     - none yet for the model (``signoff/pending``, review_b6); row ``trim_code_error`` for the trim
+     - Open for the eight model mutations, whose tests on values with a known answer come with the next model work. The three trim mutations are caught. A trim kept at code 64 fails ``tests/test_benches.py`` and row ``trim_code_error`` at every corner, since the codes found by search lie 3 to 47 codes from 64 (36 to 111). FIT_TO_PHASE inverted fails 22 cases of ``tests/test_trim.py``. ALPHA 0.5 passes every test but fails row ``trim_code_error`` with 6 codes at slow_hot (``signoff sim signoff/eista.toml trim`` on a patched copy).
+     - none yet for the model (``signoff/pending``, review_b6); ``tests/test_benches.py``, ``tests/test_trim.py`` and row ``trim_code_error`` for the trim
    * - B7
      - f0 and Q are taken at node b, and the datasheet did not say so. Its Netlist column said extracted where the DAC, divider and buffer are schematics, codes found by search were called trimmed, out's DC level was given as 0.69 V above vcm where the record gives 560 to 808 mV, and the 1 MHz supply ripple read 1.6 to 2.0 mV where the record gives 1.3 to 2.0 mV.
      - medium
@@ -223,8 +223,8 @@ The plan for one trim, power-down and the drawn macro was read by arithmetic and
    * - D1
      - f0_one_trim with the trim at 3.3 V and use at 3.0 or 3.6 V fails at every corner but typ. The measured 5%/V comes mostly from the conveyors' 1 um mirrors (about 4.4%/V) with iref held constant, and a plain K = 4 loop adds 3 lambda_p + lambda_n per volt (6 to 17%/V in f0).
      - high
-     - The trim runs at the corner's own supply and 27 C. The reference's NMOS pair and PMOS mirror are cascoded (wide swing, each cascode gate set by 30 kohm of rppd in its diode branch), and its block testbench holds iout within 0.46% from 3.0 to 3.6 V at the five corners (0.52% at the crossings). f0 against supply is recorded in both modes.
-     - row ``f0_one_trim``; ``make reference`` (supply_pct, ``doc/reference.txt``); ``make drift``; row ``ref_supply`` of ``signoff/eista_ref.limits.toml`` once the reference is drawn (``signoff/pending``, eista_ref)
+     - Row ``f0_one_trim`` trims at the corner's own supply and 27 C. The reference's NMOS pair and PMOS mirror are cascoded (wide swing, each cascode gate set by 30 kohm of rppd in its diode branch), and its block testbench holds iout within 0.46% from 3.0 to 3.6 V at the five corners (0.52% at the crossings). The conveyors' part, the larger one, is taken up by E1 and F1 to F4 below, with rows ``f0_supply`` and ``f0_one_trim_supply`` for a trim at 3.3 V.
+     - rows ``f0_one_trim``, ``f0_supply`` and ``f0_one_trim_supply``; ``make reference`` (supply_pct, ``doc/reference.txt``); ``make drift``; row ``ref_supply`` of ``signoff/eista_ref.limits.toml`` once the reference is drawn (``signoff/pending``, eista_ref)
    * - D2
      - pd high with refsel low left the iref transmission gate closed, so the bench's 10 uA kept flowing (10.3 uA against 1 uA). A reference turned off by holding its PMOS gate at vdd triggers its own start-up injector for as long as it is off.
      - high
@@ -238,7 +238,7 @@ The plan for one trim, power-down and the drawn macro was read by arithmetic and
    * - D4
      - Per-block rows as first written could not fail or judged the wrong thing. vcm noise is 18 to 30 uV against 200 uV whatever the divider does, while a 9 kohm switch in its string lowers vcm by 60 mV. A stuck bit gives steps of 0 and 2 LSB and passes a monotonic row, the reference's row judged start-up and not its function, and the buffer's row spent the chain's THD limit on the buffer.
      - medium
-     - The locked rows vcm_ratio (0.495 to 0.505), dac_dnl (0.5 LSB with 10 samples), ref_supply (1%) and buffer_bandwidth (20 MHz). The divider's power-down switch is a 20u/0.5u PMOS of about 0.4 kohm at ss, 3.0 V, so vcm moves less than 3 mV. The rows are judged once each block is drawn.
+     - The locked rows vcm_ratio (0.495 to 0.505), dac_dnl (0.5 LSB with 10 samples), ref_supply (1%) and buffer_bandwidth (20 MHz). The divider's string is opened in power-down at both ends by a 20u/0.5u PMOS and a 6u/0.5u NMOS of about the same on-resistance, so vcm stays within 0.9 mV of vdd/2. The rows are judged once each block is drawn.
      - open (``signoff/pending``, eista_dac, eista_ref, eista_vcm, eista_buffer)
    * - D5
      - The area budget of 0.06 mm2 was already exceeded by the blocks as sized (about 0.079 mm2 before the reference and routing).
@@ -247,3 +247,95 @@ The plan for one trim, power-down and the drawn macro was read by arithmetic and
      - open, measured once the macro is drawn (``signoff/pending``, eista_macro)
 
 Cases worked through and found sound in the same reading: temperature tracking with refsel high (the kit's mobility exponents leave about 0.5% of f0, and rppd's drift is one-signed and within the rhigh knob), the reach with refsel high, headroom at slow_hot full scale with about 11 uA from the reference, start-up time, supply current near 157 uA at typ with refsel high, the reference's noise, ringing of the loop, and the CI time.
+
+Review of the reference, power-down and one trim
+------------------------------------------------
+
+What was built for one trim was measured on the project as it stood: a fresh clone's CI, the crossings with the project's rows, a 90-point run of a receiver's own case (trimmed once at 27 C and 3.3 V, used at -40, 27 and 85 C and at 3.0 and 3.6 V, five processes, three passive corners), 300 mismatch samples of the DAC's steps on the schematic, 59 source mutations of the trim and bench code, and every document figure against its record. No limit was eased. E8 is open, because its check comes with the drawn DAC, and it stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - Trimmed once at 27 C and 3.3 V with refsel high and then run at fast_cold (ff, bcs, -40 C, 3.6 V), f0 was 1.0337 MHz, outside the 3% window. At a fixed code f0 moved 3.7 to 6.3 %/V over the corners, worst cold, and the reference only 0.46% over the supply range. Row ``f0_one_trim`` trims at the corner's own supply and missed the case.
+     - high
+     - The links of f0's supply coefficient were measured and the largest, the NMOS tail, was made 4 um long at the same W/L. Two project rows judge the receiver's case: ``f0_one_trim_supply`` is met (0.987 to 1.021 MHz), and ``f0_supply`` is missed at 2.5 to 4.3 %/V against 1 %/V after three further steps recorded in the design notes, so it stands in ``signoff/pending`` with its best figure.
+     - rows ``f0_supply`` and ``f0_one_trim_supply`` (bench ``supply``); ``make supply-links`` (``doc/supply_links.txt``); ``make one-trim`` (``doc/one_trim.txt``)
+   * - E2
+     - The pd bench's operating point converged only through ngspice's transient fallback at every corner, and at fs transistors, typical passives, -40 C and 3.0 V with refsel low it did not converge at all. Nodes with no DC path in power-down left the state undefined.
+     - medium
+     - Every node has a hold to a rail in power-down. The DAC takes pd and holds its outputs and each unit's drain at vdd, so every tail and mirror it feeds is off. The buffer holds node b and the core holds node a at vss, and the reference holds each node of its loop at a rail whenever it is off. At the five corners and at the ten crossings, at both levels of refsel, the operating point is found without the transient fallback (at the crossings by Newton's method in 11 runs and by gmin stepping in 9).
+     - row ``pd_current`` (bench ``pd``) at the five corners; ``make crossings``, which records how each pd operating point was found and fails on a fallback (``doc/crossings.txt``)
+   * - E3
+     - The start-up row's guard against a reference that never starts hung on the deck's windows. With both cut to 20 us and the injector fault planted, the dead reference read 20 us and met the row, and a 50 mV band in place of 5 mV shortened the wake-up from 3.69 to 2.40 us.
+     - medium
+     - Each window is 45 us, more than twice the row's 20 us, and a test reads the windows and the band from the deck. A dead reference reads 45 us.
+     - ``tests/test_startup_deck.py``; ``[[fault]]`` startup_injector_off
+   * - E4
+     - No test ran the code that turns simulations into sign-off figures. Twelve mutations changed a sign-off figure and passed every test and row at the corner run, among them trim_code_error against the trim's own code, a search one step short or taking the farther neighbour, the one-time trim at the corner's temperature, the startup windows and the headroom limit in Celsius.
+     - medium
+     - The trim, one-time trim and supply benches are tested with ngspice.run stood in for, on each run's code, temperature, supply and refsel and on how their figures are formed. ``benches/lib/search.inc`` is tested on a deck with a known law of f0 against code, including a case where the nearest code in f0 and in code differ.
+     - ``tests/test_benches.py``; ``tests/test_search.py``; ``tests/test_ngspice.py`` (supply read-back)
+   * - E5
+     - The synthetic steps of the trim and fit tests came from the function under test, so a factor-2 error in its time scale passed every test, and worst-of picks were tested in one order only.
+     - medium
+     - Steps from ``scipy.signal`` of a known biquad, with and without a buffer pole, stand beside the old cases. The drift summary, the search's neighbour and the headroom record's smallest margin are tested with unequal values in both orders, the last now picked by ``eista.headroom``.
+     - ``tests/biquad.py``, ``tests/test_stepfit.py``, ``tests/test_trim.py``; ``tests/test_drift.py``, ``tests/test_search.py``, ``tests/test_headroom.py``
+   * - E6
+     - The trim refused fits from 457.5 to 471.7 kHz and from 2.285 to 2.353 MHz (from code 64) although a used code lands within the window there, and the listed miss of the trim tests was that case.
+     - low
+     - The trim refuses a fit only when no used code lands within 3% of 1 MHz by its law, and returns the end code just past the law's reach. The listed miss passes and its marker is gone.
+     - ``tests/test_trim.py``
+   * - E7
+     - The refsel-high re-trim rule counted only how far the supply moved, not which way, and no record gave the receiver's case. One figure was stale, several tables lacked netlist labels or left out the reference, three constants and the model-fault table were not dated, and this table was out of date in B6, D1, D4, R8, R10 and its list of open cases.
+     - medium
+     - The datasheet gives the re-trim rule as a table for each mode with the direction of the supply change, and the f0 error after a trim at 27 C and 3.3 V at each end of both ranges. The labels, dates and cases named were corrected.
+     - ``doc/datasheet.rst`` against the CI run; ``make one-trim``; ``make drift``
+   * - E8
+     - On the schematic, 300 mismatch samples give the DAC's step from code 127 to 128 a sigma of 0.09 LSB and a worst of 0.45 LSB, against 0.5 LSB for row dac_dnl, so the drawn array has about 10% of margin for gradients and wiring.
+     - low
+     - Open. The MSB is to be split about the centre of the drawn array, with the sinks' source wiring symmetric, and the units grown or the MSBs segmented if the row is missed.
+     - row ``dac_dnl`` on the extracted DAC, once drawn (``signoff/pending``, eista_dac)
+
+Cases worked through and found sound in the same measurement: every CI figure reproduced from a second clone, the provenance of the command benches, the refusal bounds, the read-back of temperature and the errors on a missing netlist, the start-up fault at every corner, the drift over temperature after one trim at typical (+0.66% at 85 C, +0.59% at -40 C), the refsel-low re-trim rule, and the labels that were present.
+
+Review of the plan for supply
+-----------------------------
+
+The plan's section on supply was read once more and f0's supply coefficient split by link in short runs of the schematic core (typ and slow_cold, refsel high, code 64, 4.56 and 6.17 %/V). No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The plan named the 0.2 ib leg and the tail Vds as the cause. Split by link, the NMOS tail near weak inversion gave 1.96 %/V (2.68 at slow_cold), the conveyor with its tails held fixed 1.57 (1.99), and the 0.2 ib leg only 0.39 (0.52).
+     - high
+     - The links are recorded by a make target at the five corners, and the largest was fixed first. With the NMOS tail at 4 um its share is 0.49 %/V (0.66 at slow_cold).
+     - ``make supply-links`` (``doc/supply_links.txt``, ``eista/links.py``, ``tests/test_links.py``)
+   * - F2
+     - Fixes in the bias chain alone cannot reach 1 %/V. With ideal tails f0 still moved 1.41 to 2.11 %/V, because the NMOS Y device's Vds and the PMOS pair's X copy follow the supply.
+     - high
+     - Cascodes in the signal path were tried where the headroom record showed margin. The NMOS Y cascode takes 0.6 to 1.0 %/V off but does not fit at full scale and 3.0 V, and the NMOS load cascode made the slow corners worse. With every link ideal the NMOS pair's body effect leaves 0.65 to 0.99 %/V, so row ``f0_supply`` stays open with its best figure (design notes).
+     - row ``f0_supply``; ``make headroom`` (``doc/headroom.txt``, five corners and eight crossings in both modes)
+   * - F3
+     - Neither named form of a Vds-matched mirror input works. A fixed-bias cascode leaves the output's Vds moving 0.4 V per volt, and a replica stacked on the diode needs its gate 0.1 V above the tail's drain, which fails at typical 3.3 V.
+     - medium
+     - No such input is used. The NMOS tail was lengthened instead, which needs no loop. A Y cascode gated by a PMOS follower from x was tried and missed its margin at full scale (design notes).
+     - ``make headroom``; the design notes
+   * - F4
+     - The budget did not match the records. At fast_cold the trim leaves 0.58% (half a step at code 43) and temperature 1.50%, and the trim budget's step fit and DAC steps add 0.6%, so 1 %/V gives 2.98%. A row at code 64 with one chord hid the trimmed code (6.24 %/V at code 43 against 5.78 at code 64).
+     - medium
+     - Row ``f0_supply`` is judged at the code trimmed at 27 C and 3.3 V, on the larger half-chord over 0.3 V at the corner's temperature (one run at 3.0 V and one at 3.6 V).
+     - row ``f0_supply`` (bench ``supply``)

@@ -97,11 +97,13 @@ Each block's shortest bench was also run at the crossings of the specification's
 ## Use
 
 ```
+python3 -m pip install scipy pytest matplotlib klayout   # Python packages; numpy comes with the machine
+export PDK_ROOT=/opt/pdk                                  # where ihp-sg13g2 is installed (the Makefile's default)
 make          # netlists from the schematics, then the filter at typical with the schematic core: prints f0 and Q
 make check    # the core's layout, pytest, the own rule script, then signoff run on each configuration in signoff/
 ```
 
-`make layout` draws the core and `make layout-png` remakes its picture. `make headroom`, `make drift`, `make crossings`, `make calibrate`, `make model-codes`, `make trim-mismatch`, `make psrr`, `make offset`, `make recovery`, `make reference` and `make thd-amplitude` are the longer runs outside CI, each with its record in `doc/`, and `make plots` remakes the plots of the datasheet, and `make block-eista_cccii` (likewise for each cell) runs a cell's own testbench at typical. `.ci/run` installs what CI needs, calls `make check` and prints `signoff/pending`.
+`make layout` draws the core and `make layout-png` remakes its picture. `make headroom`, `make drift`, `make one-trim`, `make supply-links`, `make crossings`, `make calibrate`, `make model-codes`, `make trim-mismatch`, `make psrr`, `make offset`, `make recovery`, `make reference` and `make thd-amplitude` are the longer runs outside CI, each with its record in `doc/`, and `make plots` remakes the plots of the datasheet, and `make block-eista_cccii` (likewise for each cell) runs a cell's own testbench at typical. `.ci/run` installs what CI needs, calls `make check` and prints `signoff/pending`.
 
 The project needs the machine's `signoff` command, which judges the benches against the specification's limits at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every limit that is not met yet, and every part of the specification that is not built, stands in `signoff/pending` with its reason.
 
