@@ -40,7 +40,7 @@ Before design work, concrete cases were worked through the plan by reading it an
    * - R6
      - The input step handed to the trim in place of out passes every record check. A fit to a 10 ns edge gives f0 of tens of MHz and a code that rounds to 0, which turns both conveyors off.
      - medium
-     - The trim refuses a fit whose f0 no used code brings to 1 MHz by its own law (from code 64, outside 471.7 kHz to 2.285 MHz), Q outside 0.4 to 1.2 or a residual over 0.25% of the step, and never returns a code outside 14 to 255.
+     - The trim refuses a fit whose f0 no used code brings within 3% of 1 MHz by its own law (from code 64 and with ALPHA 0.5493, outside 453.9 kHz to 2.374 MHz), Q outside 0.4 to 1.2 or a residual over 0.25% of the step, and never returns a code outside 14 to 255.
      - ``tests/test_trim.py`` (swapped, clipped, noisy, flat, inverted, non-finite, unsorted, short and input-step records)
    * - R7
      - Doubling the Z2 copy moves Q but not f0, and a model bench that prints only f0 would let the planned model fault move no printed figure.
@@ -98,11 +98,11 @@ The plan for the drawn core and the model was read once more against the specifi
      - A core bench that forces 10 uA into ib1 and ib2 turns both tails off, because each ib pin is a PMOS diode to vdd. Listing the buffer in the core's configuration to load node b fails every row, because a listed cell without a layout fails every row of kind analog.
      - medium
      - The core bench sinks 10 uA from each ib pin, and the buffer comes in as a plain include of its netlist with its own 10 uA sink.
-     - row ``core_q``, 0.7065 to 0.7099 over the five corners on the extraction
+     - row ``core_q``, 0.7081 to 0.7121 over the five corners on the extraction (CI run on commit 468a94e)
    * - L5
      - FIT_TO_PHASE is not second-order behaviour, and a model gives about 1.0003 where the filter gives about 1.01. Taking it, and ALPHA, from such a model moves the trimmed f0 by half of the 3% window.
      - medium
-     - FIT_TO_PHASE stays measured on the extracted core at typ by ``make calibrate`` (1.0065). ALPHA comes from the model at typ in the same run (0.5436 over codes 32 to 128, against 0.5392 from the filter itself). The model gives each X port Z_x = R_x + s L_x, fitted from 100 kHz to 2 MHz, and counts the MIM units, the extracted wiring and the buffer's input on nodes a and b.
+     - FIT_TO_PHASE stays measured on the extracted core at typ by ``make calibrate``, and ALPHA comes from the model at typ in the same run, over codes 32 to 128. At commit 8d4928a they were 1.0065 and 0.5436 (0.5392 from the filter itself), and with the 4 um NMOS tail, the redrawn array and the power-down holds they are 1.0088 and 0.5493 (commit 505f5c3). The model gives each X port Z_x = R_x + s L_x, fitted from 100 kHz to 2 MHz, and counts the MIM units, the extracted wiring and the buffer's input on nodes a and b.
      - ``eista/constants.py``; rows ``f0_trimmed`` and ``f0_trimmed_mismatch``; row ``model_f0``
 
 Cases worked through and found sound: the layout fault (nine units on node a and three on node b give Q = 0.577 and an LVS mismatch once its build remakes the GDS), the Q margin against layout capacitance (about 0.95 pF more at node b would reach 0.7777), matching of k (Q moves by half of its error), unit matching for C1 = 2 C2, the model fault at k = 1/3 (Q = 0.530), the reach at full scale at slow_hot, and the CI time with extraction, DRC and LVS added.
@@ -110,7 +110,7 @@ Cases worked through and found sound: the layout fault (nine units on node a and
 Model fault
 -----------
 
-The planted model fault (``tests/faults/copy_legs_to_rails.patch``) ties the drains of the conveyor's Y-side copy legs, MPL3 and MNL3, to vdd and vss in place of zp and zn, in ``cells/eista_cccii.sch`` and in the wiring of ``layout/eista_core.tcl``. Its build remakes both conveyor netlists and the GDS, and LVS of the patched core matches. The model bench was run once at typ on a patched copy (``signoff sim signoff/eista.toml model --corner typ``), against the same bench on the project as built:
+The planted model fault (``tests/faults/copy_legs_to_rails.patch``) ties the drains of the conveyor's Y-side copy legs, MPL3 and MNL3, to vdd and vss in place of zp and zn, in ``cells/eista_cccii.sch`` and in the wiring of ``layout/eista_core.tcl``. Its build remakes both conveyor netlists and the GDS, and LVS of the patched core matches. The model bench was run once at typ on a patched copy of commit 3469b63 (``signoff sim signoff/eista.toml model --corner typ``), against the same bench on the project as built:
 
 .. list-table::
    :header-rows: 1
@@ -120,30 +120,30 @@ The planted model fault (``tests/faults/copy_legs_to_rails.patch``) ties the dra
      - With the fault
    * - k of conveyor 2
      - 0.989
-     - 0.332
+     - 0.331
    * - q_model
-     - 0.7050
-     - 0.5295
+     - 0.7048
+     - 0.5281
    * - q_sim (extracted)
-     - 0.7076
-     - 0.5326
+     - 0.7095
+     - 0.5289
    * - f0_model
-     - 970.7 kHz
-     - 975.2 kHz
+     - 971.1 kHz
+     - 977.5 kHz
    * - f0_sim (extracted)
-     - 973.1 kHz
-     - 978.0 kHz
+     - 971.5 kHz
+     - 973.2 kHz
    * - f0_error_pct
-     - 0.25
-     - 0.28
+     - 0.04
+     - 0.44
    * - Gain at 10 kHz, model and extracted
-     - -0.186 and -0.211 dB
-     - -0.186 and -0.286 dB
+     - -0.183 and -0.213 dB
+     - -0.183 and -0.231 dB
    * - Output noise, model and extracted
-     - 85.6 and 86.1 uV
-     - 79.2 and 79.0 uV
+     - 85.7 and 86.1 uV
+     - 77.9 and 77.9 uV
 
-f0 hardly moves, as case R7 expects, so row ``model_f0`` stays met, and the fault is aimed at row ``q``. In the CI run, signoff's ``[[fault]]`` entry caught it there at every corner, with Q from 0.532 to 0.534.
+f0 hardly moves, as case R7 expects, so row ``model_f0`` stays met, and the fault is aimed at row ``q``. In the CI run on commit 468a94e, signoff's ``[[fault]]`` entry caught it there at every corner, with Q from 0.528 to 0.530.
 
 
 Review of the built filter
@@ -188,7 +188,7 @@ What was built for the specification was read once more: the drawn core (its scr
    * - B6
      - Eleven meaningful mutations passed all 499 tests: the copy delay dropped from the response, the x2 noise transfer, the node swap, the buffer input dropped from C2, the sign of the noise correlation and the correlation itself, the trim kept at code 64, FIT_TO_PHASE inverted, ALPHA 0.5, the node-a wiring dropped and the divider noise dropped.
      - medium
-     - Open for the eight model mutations, whose tests on values with a known answer come with the next model work. The three trim mutations are caught. A trim kept at code 64 fails ``tests/test_benches.py`` and row ``trim_code_error`` at every corner, since the codes found by search lie 3 to 47 codes from 64 (36 to 111). FIT_TO_PHASE inverted fails 22 cases of ``tests/test_trim.py``. ALPHA 0.5 passes every test but fails row ``trim_code_error`` with 6 codes at slow_hot (``signoff sim signoff/eista.toml trim`` on a patched copy).
+     - Open for the eight model mutations, whose tests on values with a known answer come with the next model work. The three trim mutations are caught. A trim kept at code 64 fails ``tests/test_benches.py`` and row ``trim_code_error`` at every corner, since the codes found by search in the CI run on commit 468a94e lie 3 to 48 codes from 64 (36 to 112). FIT_TO_PHASE inverted fails 22 cases of ``tests/test_trim.py``. ALPHA 0.5 passes every test but fails row ``trim_code_error`` with 6 codes at slow_hot (``signoff sim signoff/eista.toml trim`` on a patched copy).
      - none yet for the model (``signoff/pending``, review_b6); ``tests/test_benches.py``, ``tests/test_trim.py`` and row ``trim_code_error`` for the trim
    * - B7
      - f0 and Q are taken at node b, and the datasheet did not say so. Its Netlist column said extracted where the DAC, divider and buffer are schematics, codes found by search were called trimmed, out's DC level was given as 0.69 V above vcm where the record gives 560 to 808 mV, and the 1 MHz supply ripple read 1.6 to 2.0 mV where the record gives 1.3 to 2.0 mV.
@@ -229,12 +229,12 @@ The plan for one trim, power-down and the drawn macro was read by arithmetic and
      - pd high with refsel low left the iref transmission gate closed, so the bench's 10 uA kept flowing (10.3 uA against 1 uA). A reference turned off by holding its PMOS gate at vdd triggers its own start-up injector for as long as it is off.
      - high
      - on = refsel and not pd runs the reference, and not refsel and not pd passes the pin. The injector is gated by on, and the block turns off by a series switch in its loop. With pd high both paths are open and the DAC input is pulled to vss. The pin passes through an NMOS switch with a PMOS clamp to vdd, because a transmission gate's PMOS half turned on once the driven pin rose above vdd (see the design notes).
-     - row ``pd_current`` at both levels of refsel, 31 pA (typ) to 2.2 nA (fast_hot)
+     - row ``pd_current`` at both levels of refsel, 0.3 pA to 2.1 nA over the corners (CI run on commit 468a94e)
    * - D3
      - A reference that never starts passed startup as first written, because out and iout sat at their dead values from t = 0, so the time to reach "their final value" read 0 us.
      - high
-     - The expected value is the running operating point, found in the same deck with a .nodeset on the reference's gates. A window whose end lies outside the 5 mV band prints its whole length (30 us), past the limit.
-     - row ``startup``; ``[[fault]]`` startup_injector_off, caught at every corner with 30 us
+     - The expected value is the running operating point, found in the same deck with a .nodeset on the reference's gates. A window whose end lies outside the 5 mV band prints its whole length (45 us since E3), past the limit.
+     - row ``startup``; ``[[fault]]`` startup_injector_off, caught at every corner with 45 us
    * - D4
      - Per-block rows as first written could not fail or judged the wrong thing. vcm noise is 18 to 30 uV against 200 uV whatever the divider does, while a 9 kohm switch in its string lowers vcm by 60 mV. A stuck bit gives steps of 0 and 2 LSB and passes a monotonic row, the reference's row judged start-up and not its function, and the buffer's row spent the chain's THD limit on the buffer.
      - medium

@@ -528,6 +528,17 @@ box [um $origin2] 0 [um $origin2] 0
 getcell eista_cccii
 sideways
 
+# Metal4 from y up to the net's trunk. One TopVia1 column, as pads 1.6 um apart can
+# land on the same trunk.
+proc riser {x y net} {
+  global trunk_y taps
+  rect metal4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$trunk_y($net) + 0.6}]
+  square via4 $x $trunk_y($net) 0.5
+  square metal5 $x $trunk_y($net) 0.85
+  rect via5 [expr {$x - 0.35}] [expr {$trunk_y($net) - 0.8}] [expr {$x + 0.35}] [expr {$trunk_y($net) + 0.8}]
+  lappend taps($net) $x
+}
+
 # power-down hold of node a between the conveyors, each terminal on Metal3 to its own riser
 set hold_x $center
 set hold_y [expr {$pad_top - $cell_y1 - 4 - [lindex [dict get $cccii_cell(eista_hold) bbox] 3]}]
@@ -543,11 +554,7 @@ foreach {terminal net offset} {D a -3 S vss 3 G pd 0} {
   rect metal3 $x [expr {$y - 0.1}] $riser_x [expr {$y + 0.1}]
   square metal3 $riser_x $y 0.5
   square via3 $riser_x $y 0.4
-  rect metal4 [expr {$riser_x - 0.5}] [expr {$y - 0.5}] [expr {$riser_x + 0.5}] [expr {$trunk_y($net) + 0.6}]
-  square via4 $riser_x $trunk_y($net) 0.5
-  square metal5 $riser_x $trunk_y($net) 0.85
-  rect via5 [expr {$riser_x - 0.35}] [expr {$trunk_y($net) - 0.8}] [expr {$riser_x + 0.35}] [expr {$trunk_y($net) + 0.8}]
-  lappend taps($net) $riser_x
+  riser $riser_x $y $net
 }
 
 # pad risers on Metal4
@@ -562,12 +569,7 @@ foreach {conveyor pin net} $wiring {
   if {[string match *3 $layer]} {
     square via3 $x $y 0.4
   }
-  rect metal4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$trunk_y($net) + 0.6}]
-  square via4 $x $trunk_y($net) 0.5
-  square metal5 $x $trunk_y($net) 0.85
-  # one TopVia1 column, as pads 1.6 um apart can land on the same trunk
-  rect via5 [expr {$x - 0.35}] [expr {$trunk_y($net) - 0.8}] [expr {$x + 0.35}] [expr {$trunk_y($net) + 0.8}]
-  lappend taps($net) $x
+  riser $x $y $net
 }
 
 # capacitor array, each cell drawn centred on its origin
