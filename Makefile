@@ -200,7 +200,7 @@ model-codes: netlists layout
 TRIM_SAMPLES := 100
 trim-mismatch: netlists layout
 	@runs=build/signoff/eista.sim.trim/spec/trim; \
-	{ echo "# written by make trim-mismatch: bench trim of signoff/eista.toml, $(TRIM_SAMPLES) mismatch samples at typ, extracted core with schematic DAC, divider and buffer"; \
+	{ echo "# written by make trim-mismatch: bench trim of signoff/eista.toml, $(TRIM_SAMPLES) mismatch samples at typ, extracted core with the schematic reference, DAC, divider and buffer"; \
 	  echo "# sample seed f0_untrimmed_hz trim_code f0_trimmed_hz q"; \
 	  if output=$$(signoff sim signoff/eista.toml trim --corner typ --samples $(TRIM_SAMPLES) -j 3 2>&1); then \
 	    for sample in $$(seq $(TRIM_SAMPLES)); do \

@@ -850,7 +850,7 @@ The model bench of the CI run at code 64 gives the figures below. The filter col
 
 The noise here is at code 64 over 10 kHz to 1 MHz, so it differs a little from the noise row, which first sets f0 to 1 MHz at the nearest code by search. With the MIM units alone, C1 and C2 would be 2.0% and 2.3% lower at typ and the model would read about 2.1% high. The capacitances it counts at typ are 10.245 pF on node a (eight MIM units and 206.2 fF of extracted wiring) and 5.136 pF on node b (four units, 92.3 fF of wiring and 24.1 fF of buffer input).
 
-The planted model fault (the copy legs' drains tied to the rails) fails row q at every corner in the CI run, with Q from 0.528 to 0.530. The model bench was run on it once, at typ on a patched copy (``signoff sim signoff/eista.toml model --corner typ``, tabled in the Design review, section Model fault), on the circuit as it stood before the reference, the power-down holds, the NMOS tail at 4 um and the redrawn capacitor array, and was not rerun. There k fell to 0.332, q_model to 0.529 and q_sim to 0.533, and f0 moved by about 0.5%, from 970.7 to 975.2 kHz in the model and from 973.1 to 978.0 kHz on the filter.
+The planted model fault (the copy legs' drains tied to the rails) fails row q at every corner in the CI run, with Q from 0.528 to 0.530. The model bench was run on it once, at typ on a patched copy of commit 3469b63, whose circuit is that of the CI run (``signoff sim signoff/eista.toml model --corner typ``, tabled in the Design review, section Model fault). There k fell from 0.989 to 0.331, q_model from 0.705 to 0.528 and q_sim from 0.710 to 0.529, while f0 moved by less than 0.7%, from 971.1 to 977.5 kHz in the model and from 971.5 to 973.2 kHz on the filter.
 
 Over every used code at every corner the model's f0 stayed within 1.43% of the filter's, and its Q within 0.0043, in ``make model-codes`` at commit 8d4928a (recorded in ``doc/model_codes.txt``). That record was not rerun. It predates the reference, the power-down holds, the NMOS tail at 4 um and the redrawn capacitor array, so it does not hold for the circuit of the CI run. Its error grew at the lowest codes, where the model read low.
 
@@ -867,22 +867,22 @@ Area
      - 34,902 (134.0 x 260.5 um)
      - measured on the drawn layout by signoff in the CI run (``eista_core.area_um2``)
    * - DAC
-     - about 21,700
-     - estimate, 7,103 um2 of gate area times 3.05
+     - about 32,000
+     - estimate, 7,103 um2 of gate area times 4.5
    * - Divider, its decoupling and power-down switches
-     - about 17,500
-     - estimate, 6,659 um2 of MIM times 2.24 and 855 um2 of rppd and gate times 3.05
+     - about 18,800
+     - estimate, 6,659 um2 of MIM times 2.24 and 855 um2 of rppd and gate times 4.5
    * - Buffer
-     - about 350
-     - estimate, 114 um2 of gate area times 3.05
+     - about 500
+     - estimate, 114 um2 of gate area times 4.5
    * - Reference with its mode gates and switches
-     - about 2,000
-     - estimate, 384 um2 of gate and 262 um2 of rppd and rhigh times 3.05
+     - about 2,900
+     - estimate, 384 um2 of gate and 262 um2 of rppd and rhigh times 4.5
    * - Total
-     - about 76,500
+     - about 89,100
      - drawn core and estimates, against the 0.09 mm2 budget of the whole IP
 
-The factors are estimates taken from the drawn core. Each conveyor cell covers 3.05 times its own gate area. Its 5,197 um2 (61.5 x 84.5 um) is the bounding box of the cell eista_cccii in the GDS of the CI run, and its 1,703 um2 of gate is the sum of W x L over the devices of its schematic, 1,280 um2 of it in the NMOS tail and its diode. The rest of the core covers 2.24 times its 10,953 um2 of MIM (the live units and the dummy strips), trunks and the hold on node a included. Before the tail was drawn at 4 um the conveyor cell covered 4.5 times its gate and the rest of the core 1.90 times its MIM. Those factors would give a total of about 86,800 um2, which also lies within the budget. The reference, DAC, divider and buffer are not drawn.
+The factors are estimates taken from the drawn core. The rest of the core, trunks and the hold on node a included, covers 2.24 times its 10,953 um2 of MIM (the live units and the dummy strips). The conveyor cell now covers 3.05 times its gate area (5,197 um2, 61.5 x 84.5 um, over 1,703 um2 of gate, the bounding box of the cell eista_cccii in the GDS of the CI run), but 1,280 um2 of that gate lies in the long NMOS tails and their diodes, which pack densely. Before the tails were lengthened the cell covered 4.5 times its gate, and that factor is kept for the DAC, the buffer and the reference, whose devices are small like the conveyor's other devices. With 3.05 in its place the total would be about 76,400 um2. The total lies within 1% of the budget, so the DAC's unit length and the divider's decoupling, named in the design review (D5) as the places to save, must be looked at when those blocks are drawn. The reference, DAC, divider and buffer are not drawn.
 
 Verification
 ------------

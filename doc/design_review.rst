@@ -243,7 +243,7 @@ The plan for one trim, power-down and the drawn macro was read by arithmetic and
    * - D5
      - The area budget of 0.06 mm2 was already exceeded by the blocks as sized (about 0.079 mm2 before the reference and routing).
      - medium
-     - The whole IP is budgeted at 0.09 mm2, with the DAC's unit length and the divider's decoupling named as the places to save. The datasheet's estimate with the reference is about 0.082 mm2.
+     - The whole IP is budgeted at 0.09 mm2, with the DAC's unit length and the divider's decoupling named as the places to save. The datasheet's estimate, with the core measured and the other blocks estimated, is about 0.089 mm2.
      - open, measured once the macro is drawn (``signoff/pending``, eista_macro)
 
 Cases worked through and found sound in the same reading: temperature tracking with refsel high (the kit's mobility exponents leave about 0.5% of f0, and rppd's drift is one-signed and within the rhigh knob), the reach with refsel high, headroom at slow_hot full scale with about 11 uA from the reference, start-up time, supply current near 157 uA at typ with refsel high, the reference's noise, ringing of the loop, and the CI time.
