@@ -7,7 +7,6 @@ the model and the transistors at each of those codes into a table, for the long 
 import argparse
 import os
 import re
-import sys
 from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
@@ -423,8 +422,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RecordError, model.ModelError, ngspice.SimulationError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.run_command(main, model.ModelError)

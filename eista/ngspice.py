@@ -3,7 +3,10 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
+
+from .records import RecordError
 
 ERRORS = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"unable to open|undefined parameter|^\s*meas\w*\s.*failed!", re.I | re.M)
@@ -90,3 +93,12 @@ def run(deck, folder, name, minutes=10, temperature=None, supply=None):
         if match := FIGURE.match(line):
             figures[match[1].lower()] = float(match[2])
     return figures
+
+
+def run_command(main, *errors):
+    """Exit with the status of a command bench's main, or with 1 and the error where a run or record can't be used."""
+    try:
+        sys.exit(main())
+    except (RecordError, SimulationError, *errors) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

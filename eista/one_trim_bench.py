@@ -5,10 +5,8 @@ Run by signoff as a command bench (python3 -m eista.one_trim_bench).
 
 import math
 import os
-import sys
 
 from . import ngspice, trim_bench
-from .records import RecordError
 
 TRIM_TEMP = 27.0
 REFERENCE_ON = ".param refsel=1"
@@ -41,9 +39,7 @@ def main():
     trimmed = ngspice.run(trim_bench.deck(header, netlist, trim_bench.at_code(code, "f0_27c_hz"), at_trim),
                           folder, "trimmed_27c", temperature=TRIM_TEMP)
     print(f"f0_untrimmed_27c_hz = {untrimmed['f0_untrimmed_hz']:.6g}")
-    print(f"f0_fit_hz = {fit.f0_hz:.6g}")
-    print(f"q_fit = {fit.q:.5g}")
-    print(f"fit_residual = {fit.residual:.3g}")
+    trim_bench.print_fit(fit)
     print(f"trim_code = {code}")
     print(f"f0_27c_hz = {trimmed['f0_27c_hz']:.6g}")
     print(f"q_27c = {trimmed['gain_f0'] / trimmed['gain_low']:.5g}")
@@ -59,8 +55,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RecordError, ngspice.SimulationError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.run_command(main)

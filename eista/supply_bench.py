@@ -5,10 +5,8 @@ Run by signoff as a command bench (python3 -m eista.supply_bench).
 """
 
 import math
-import sys
 
 from . import ngspice, one_trim_bench, trim_bench
-from .records import RecordError
 
 TRIM_SUPPLY = 3.3
 
@@ -46,9 +44,7 @@ def main():
     untrimmed, code, fit = trim_bench.trim_step(header, netlist, folder, "untrimmed_27c_3v3", at_trim,
                                                 one_trim_bench.TRIM_TEMP, TRIM_SUPPLY)
     print(f"f0_untrimmed_27c_3v3_hz = {untrimmed['f0_untrimmed_hz']:.6g}")
-    print(f"f0_fit_hz = {fit.f0_hz:.6g}")
-    print(f"q_fit = {fit.q:.5g}")
-    print(f"fit_residual = {fit.residual:.3g}")
+    trim_bench.print_fit(fit)
     print(f"trim_code = {code}")
 
     # that code at the corner's temperature, which the header sets, first at 3.3 V
@@ -72,8 +68,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RecordError, ngspice.SimulationError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.run_command(main)

@@ -5,11 +5,10 @@ Run by signoff as a command bench (python3 -m eista.trim_bench).
 """
 
 import re
-import sys
 from pathlib import Path
 
 from . import ngspice, trim
-from .records import RecordError, read_columns
+from .records import read_columns
 
 ROOT = Path(__file__).resolve().parents[1]
 STEP_TIME = 1e-6
@@ -70,6 +69,13 @@ def trim_step(header, netlist, folder, name="untrimmed", setting="", temperature
     return figures, code, fit
 
 
+def print_fit(fit):
+    """The step fit's figures, as every trim bench prints them."""
+    print(f"f0_fit_hz = {fit.f0_hz:.6g}")
+    print(f"q_fit = {fit.q:.5g}")
+    print(f"fit_residual = {fit.residual:.3g}")
+
+
 def at_code(code, name):
     """Control lines for f0 and Q at this code."""
     return f"alterparam code = {code}\nreset\n" + F0_AND_Q.format(name=name)
@@ -91,9 +97,7 @@ def main():
     # untrimmed: AC for the record, one step at out for the trim
     untrimmed, code, fit = trim_step(header, netlist, folder)
     print(f"f0_untrimmed_hz = {untrimmed['f0_untrimmed_hz']:.6g}")
-    print(f"f0_fit_hz = {fit.f0_hz:.6g}")
-    print(f"q_fit = {fit.q:.5g}")
-    print(f"fit_residual = {fit.residual:.3g}")
+    print_fit(fit)
     print(f"alpha = {trim.ALPHA:g}")
     print(f"fit_to_phase = {trim.FIT_TO_PHASE:g}")
     print(f"trim_code = {code}")
@@ -110,8 +114,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RecordError, ngspice.SimulationError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    ngspice.run_command(main)
