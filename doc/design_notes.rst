@@ -36,7 +36,7 @@ The first buffer (follower 20u/0.5u, source 8u/2u, mirror 4:1) had its pole at 1
 Testbench traps
 ---------------
 
-A ``.save`` list also removes the vectors of a ``.noise`` analysis, so the noise decks save nothing. Vectors made with ``let`` belong to the plot that is current, and are lost to the next analysis, so values carried across analyses are held in ``set`` variables. The kit's model files define a function named ``max``, so control blocks use ``vecmax``. Once the core came from signoff's extraction, ``spice/eista.spice`` stopped including it, and the headroom decks that the Makefile assembles itself stopped with an unknown eista_core, so they include the core's schematic and the reference's netlist themselves. ngspice prints a long measure name without the space before its equals sign, so a figure that a script reads is echoed under its own name rather than taken from the meas line.
+A ``.save`` list also removes the vectors of a ``.noise`` analysis, so the noise decks save nothing. Vectors made with ``let`` belong to the plot that is current, and are lost to the next analysis, so values carried across analyses are held in ``set`` variables. The kit's model files define a function named ``max``, so control blocks use ``vecmax``. Once the core came from signoff's extraction, ``spice/eista.spice`` stopped including it, and the headroom decks that the Makefile assembles itself stopped with an unknown eista_core, so they include the core's schematic and the reference's netlist themselves. ngspice prints a long measure name without the space before its equals sign, so a figure that a script reads is echoed under its own name rather than taken from the meas line. With the start-up windows lengthened to 45 us, the measure at the end of the last window failed, because the stop time printed into the control block rounds above the transient's own end, so the run now goes 100 ns past it. The first crossings target that recorded how each pd operating point was found failed on its own header, which names transient_fallback, so it now searches the record lines alone. The trim's bound tests carried figures worked out for ALPHA = 0.5436 and failed once make calibrate gave 0.5493, so they now pass that alpha explicitly.
 
 Trim constants on the extracted core
 ------------------------------------
@@ -186,6 +186,11 @@ Divider switch moved vcm
 ------------------------
 
 The divider's first power-down switch was one 20u/0.5u PMOS at the top of the string. Its 0.3 to 0.4 kohm sat in the upper half only, so vcm fell by up to 3.3 mV at 3.0 V and the ratio read 0.4989 at the crossings (``make crossings``). A 6u/0.5u NMOS at the bottom of the string now has about the same on-resistance, so the two halves stay equal, and vcm lies within 0.8 mV of vdd/2 at every corner and crossing run (ratio 0.49970 to 0.50008). With pd high both switches open and a small NMOS holds vcm at vss.
+
+Trunks shorted through the 4 um tail row
+----------------------------------------
+
+With the NMOS tail and its diode redrawn at L = 4 um, LVS put every terminal of both devices on vss (``signoff run signoff/eista_core.toml --only drc,lvs``). The generator's Metal2 gate pad spans nearly the whole 4 um gate, so the sn and vss trunks that cross the row from the tail's tracks to channel bc touched a gate pad, and before that the row's left guard ring met a gate stub of the NMOS pair (M2.a). The gate pads are now cut to 20% of the gate (viagate 20), and the row starts at 15.25 um so that both trunks fall between a strip and its gate pad and the ring clears the pair's stubs. DRC and LVS then pass. The small NMOS that holds node a in power-down first broke M2.d, because its via landings alone are below Metal2's minimum area, and each landing is now extended along its strip.
 
 f0 against supply after one trim at 3.3 V
 -----------------------------------------
