@@ -4,7 +4,7 @@ export PDK := ihp-sg13g2
 
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 CELLS := eista_cccii eista_dac eista_vcm eista_buffer eista_ref
-NETLISTS := $(CELLS:%=build/netlist/%.spice) build/lvs/eista_cccii.spice
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/lvs/%.spice)
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 
 # xschem exits 1 with no netlist where HOME lacks .xschem, so it gets a home of its own
@@ -22,11 +22,15 @@ all: sim
 
 netlists: $(NETLISTS)
 
-# the drawn core, remade every time because a planted fault patches its script
+# the drawn leaves, each script in a folder of its own, remade every time because a planted fault patches a script
+LEAVES := eista_core eista_dac eista_ref eista_vcm eista_buffer
+DRAWN = $(foreach leaf,$(LEAVES),$(if $(wildcard layout/$(leaf).tcl),$(leaf)))
+LAYOUT_JOBS := 4
 layout:
 	@rm -rf build/gds; mkdir -p build/gds
-	cd build/gds && $(MAGIC) ../../layout/eista_core.tcl > magic.log 2>&1
-	@test -s build/gds/eista_core.gds || { tail -20 build/gds/magic.log >&2; exit 1; }
+	@echo $(DRAWN) | tr ' ' '\n' | xargs -P $(LAYOUT_JOBS) -I{} sh -c \
+	  'mkdir -p build/gds/{} && cd build/gds/{} && $(MAGIC) ../../../layout/{}.tcl > magic.log 2>&1; test -s {}.gds && cp {}.gds ..'
+	@for leaf in $(DRAWN); do test -s build/gds/$$leaf.gds || { tail -20 build/gds/$$leaf/magic.log >&2; echo "layout: $$leaf.gds not written" >&2; exit 1; }; done
 
 # picture of the drawn core for the README, committed
 layout-png: layout
@@ -369,7 +373,7 @@ thd-amplitude: netlists layout
 
 check: netlists layout
 	python3 -m pytest -q tests
-	python3 layout/check_rules.py build/gds/eista_core.gds --top eista_core
+	for leaf in $(DRAWN); do python3 layout/check_rules.py build/gds/$$leaf.gds --top $$leaf || exit 1; done
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 build/netlist/%.spice: cells/%.sch
@@ -377,7 +381,7 @@ build/netlist/%.spice: cells/%.sch
 	$(XSCHEM) -o build/netlist $<
 	@test -s $@
 
-# the conveyor as LVS compares it, without its estimated wire loads
+# each leaf as LVS compares it, without its estimated wire loads
 build/lvs/%.spice: cells/%.sch
 	@mkdir -p build/lvs build/home/.xschem
 	$(call XSCHEM_RUN,; set lvs_ignore 1) -o build/lvs $<

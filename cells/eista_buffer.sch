@@ -51,11 +51,11 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M1 l=0.5u w=80u ng=8 m=1 model=sg
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 T {follower in its own n-well, bulk on out} 360 20 0 0 0.2 0.2 {}
 T {near weak inversion for gm and low vsg} 360 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 160 -50 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 160 -50 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
 T {bias route from the dac} 40 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 240 30 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 240 30 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
 T {route from node b} 180 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 380 -30 0 0 {name=C3 model=cparasitic C=40f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 380 -30 0 0 {name=C3 model=cparasitic C=40f spiceprefix=X lvs_ignore=open}
 T {follower n-well and route to the adc} 440 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 40 0 0 {name=M4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

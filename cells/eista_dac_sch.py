@@ -57,7 +57,7 @@ def hold(name, x, y):
 
 
 def cap(name, x, y, c):
-    out.append('C {sg13g2_pr/cap_cpara.sym} %d %d 0 0 {name=%s model=cparasitic C=%s spiceprefix=X}' % (x, y, name, c))
+    out.append('C {sg13g2_pr/cap_cpara.sym} %d %d 0 0 {name=%s model=cparasitic C=%s spiceprefix=X lvs_ignore=open}' % (x, y, name, c))
 
 
 def text(s, x, y):

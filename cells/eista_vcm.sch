@@ -58,7 +58,7 @@ C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C4 model=cap_cmim w=40.8e-6 l=40.8e-6
 C {lab_pin.sym} 600 -30 0 0 {name=l23 lab=vcm}
 C {lab_pin.sym} 600 30 0 0 {name=l24 lab=vss}
 T {vcm runs to the driving stage} 700 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 0 0 0 {name=C5 model=cparasitic C=50f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 700 0 0 0 {name=C5 model=cparasitic C=50f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 700 -30 0 0 {name=l25 lab=vcm}
 C {lab_pin.sym} 700 30 0 0 {name=l26 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 460 0 0 {name=MSWN l=0.5u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=2.04p ad=1.14p ps=13.36u pd=6.76u
