@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "eista_core.tcl"
-CONVEYOR = ROOT / "build" / "gds" / "eista_cccii.mag"
+CONVEYOR = ROOT / "build" / "gds" / "eista_core" / "eista_cccii.mag"
 UNIT_FAULT = ROOT / "tests" / "faults" / "c2_unit_on_a.patch"
 
 LIVE_UNITS = {"a": 8, "b": 4}

@@ -1,4 +1,5 @@
 eista_vcm block testbench
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../../build/netlist/eista_vcm.spice
