@@ -213,3 +213,51 @@ With pd high the DAC's input is pulled to vss, so every unit, tail and mirror tu
 Each of these nodes now has a hold to a rail. The DAC takes pd, inverts it and holds its three outputs and each unit's drain at vdd, so every tail and mirror fed from it is off. The buffer holds node b at vss. The reference holds its loop whenever it is off (PMOS to vdd gated by on, NMOS to vss gated by onb), so the unused reference is also defined with refsel low. on_mid and pin_mid are held at vdd by PMOS gated by the other gate's output, which is low wherever the stack can float and high wherever the hold would fight it. The first holds were 0.5u/0.5u. With them the startup bench's transient stopped at the pd edge at slow_cold (time step too small). At that edge the holds pull the DAC's drains and outputs up while its input is still discharging, so they fight units that still conduct. With every hold at 0.5u/2u, still far stronger than leakage, the startup bench runs at every corner and its planted fault is still caught. Power-down draws at most 2.55 nA (fast_hot) at the five corners. Because node b now wakes from vss, the wake-up at slow_cold takes 5.36 us in place of 4.52 us. f0 at code 64 and typ moves from 973.02 to 972.99 kHz, and the supply current is unchanged.
 
 Node a lies inside the core, and nothing outside the conveyors can reach it without current. Holding b at vdd instead would pull a up through conveyor 2, but it drew 2.5 to 44 uA through the conveyors. Without a hold on a the fallback remained at typ, slow_cold, ss_cold_3v6 and ss_fastrc_cold, and fs_cold with refsel high did not converge (``make crossings``). The core now takes pd and holds a at vss with an NMOS of 0.5u/2u, drawn between the two conveyors with a Metal4 riser from each terminal to its trunk. The pd bench then converges without the fallback at the five corners and both levels of refsel (``signoff sim signoff/eista.toml pd``, extracted core), and the wake-up at slow_cold takes 5.57 us (row ``startup``).
+
+Drawn divider
+-------------
+
+The divider is drawn by ``layout/eista_vcm.tcl``. Its eight rppd sections (1u x 105u, ``bar 0``) and two dummies stand in one row of ten columns with their guard rings abutting, so the shared ring sides form one substrate tie on vss. Every section has the same orientation, with its first schematic terminal at the top. From the left the columns are dummy, R4, R5, R3, R6, R7, R2, R8, R1 and dummy, which puts the centroid of the upper half (R1 to R4) and of the lower half (R5 to R8) on the middle of the row. Each link between sections is a Metal2 line on a ring side between its two columns, reached from the heads through Metal3 jogs above and below the row. The dummies' heads are tied to the ring. ``tests/test_vcm_layout.py`` checks the column table against the schematic's sections and both centroids.
+
+The four MIM units (40.8 um) form a 2 x 2 block beside the row. Abutting units would leave their top plates 1.6 um apart, under TM1.b, so the top plates are joined into one TopMetal1 plate, which carries the vcm port on the right edge. The bottom plates merge on Metal5 and reach vss through a Metal5 tab over the channel between the row and the block. The switches sit in one row under the block (hold, NMOS switch, inverter, PMOS switch), with string brought down the channel on Metal4. TopMetal2 is not used, and Metal5 and TopMetal1 carry only the MIM block and the port stacks.
+
+The cell is 112.0 x 116.08 um (13,001 um2), with its origin at the lower left corner. Every port is a 3 x 3 um TopMetal1 square on the cell's edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Square (um)
+     - Edge
+   * - vdd
+     - x 43.23 to 46.23, y 0 to 3
+     - bottom
+   * - vss
+     - x 23.00 to 26.00, y 0 to 3
+     - bottom
+   * - vcm
+     - x 109.00 to 112.00, y 72.58 to 75.58
+     - right
+   * - pd
+     - x 38.08 to 41.08, y 0 to 3
+     - bottom
+
+``signoff run signoff/eista_vcm.toml`` ends SIGNOFF PASS, with zero DRC errors and a unique LVS match, and ``layout/check_rules.py`` finds no LU.b or wide-line violation. The bench ``benches/vcm.sp`` holds pd low through 1 kohm and loads vcm with the gate of a 10u/1u sg13_hv_nmos, as the driving stage's input device would. On the extracted layout the ratio vcm/vdd is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vcm/vdd
+   * - typ
+     - 0.49994
+   * - slow_cold
+     - 0.49975
+   * - slow_hot
+     - 0.49986
+   * - fast_cold
+     - 0.49997
+   * - fast_hot
+     - 0.50005
+
+The decoupling keeps its four units. Fewer units would still meet the noise budget: the string's 54.8 kohm, shaped by its own pole and by the filter's response (1 MHz, Q = 0.707) and integrated from 10 kHz to 1 MHz, gives 17.8 uV at the output with four units, 22.3 uV with two and 25.7 uV with one at 27 C, and 19.8, 25.6 and 30.3 uV at 85 C with the resistors 25% high (a calculation, not a run), all within the 40 uV that the budget gives vcm. The decoupling, however, also sets the divider's pole at about 290 kHz, and the supply rejection of out against vcm at 1 MHz (-14.1 to -17.8 dB in ``doc/psrr.txt``) comes mostly from supply ripple on vcm. Two units would move the pole to about 580 kHz and, by the same arithmetic, lose about 5 dB there. Drawn with four units the divider takes 13,001 um2, about 5,800 um2 less than the estimate in the datasheet's area table, so the estimated total falls to about 83,300 um2 against the 90,000 um2 budget without that loss.

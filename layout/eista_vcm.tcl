@@ -24,14 +24,14 @@ set mim_columns 2
 set mim_rows 2
 
 # floor plan, um
-set array_x 1.0
+set array_x 0.5
 set ring_bottom 7.0
 set track_pitch 0.8
-set string_x 23.5
-set vss_x 25.0
-set vcm_x 26.8
-set mim_x 26.5
-set switch_x 28.5
+set string_x 23.0
+set vss_x 24.5
+set vcm_x 26.3
+set mim_x 26.0
+set switch_x 28.0
 set switch_bottom 7.0
 
 # switch row from the left: cell, the net of each strip from the first, gate net
@@ -195,7 +195,6 @@ foreach {name nets} $columns {
   }
   incr index
 }
-set array_right [expr {$array_x + $index * $pitch}]
 
 # link lines on the ring sides; vcm goes on down to its exit track
 lappend line_ends(vcm) $vcm_y
@@ -208,7 +207,8 @@ dict for {net side} $gap_lines {
 set vcm_line [expr {$array_x + [dict get $gap_lines vcm] * $pitch}]
 via2 $vcm_line $vcm_y
 
-# decoupling block, bottom plates merged and top plates joined in TopMetal1
+# Decoupling block. Units abut, so their top plates would sit 1.6 um apart, under
+# TM1.b, and are joined into one TopMetal1 plate. The bottom plates merge into one vss plate.
 lassign [dict get $cell(eista_vcm_cmim) bbox] x1 y1 x2 y2
 set unit [expr {$x2 - $x1}]
 set mim_top [expr {[dict get $tracks(top) a] + 0.3}]
