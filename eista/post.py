@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import overshoot, rxlaw, thd
+from . import dnl, overshoot, rxlaw, thd
 from .records import RecordError, read_columns
 
 
@@ -25,6 +25,15 @@ def _overshoot(arguments):
         print(f"overshoot_pct = {overshoot.overshoot_pct(time, value, arguments.step_time):.4f}")
 
 
+def _dnl(arguments):
+    # columns: code, current into iref, ib1, ib2
+    code, reference, output1, output2 = read_columns(arguments.files[0], columns=4)
+    departure, step, output = dnl.worst_step(code, reference, (output1, output2))
+    print(f"dnl_lsb = {departure:.5f}")
+    print(f"dnl_code = {step}")
+    print(f"dnl_output = {output + 1}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m eista.post")
     kinds = parser.add_subparsers(dest="kind", required=True)
@@ -40,6 +49,9 @@ def main(argv=None):
     one.add_argument("files", nargs="+")
     one.add_argument("--step-time", type=float, required=True)
     one.set_defaults(run=_overshoot)
+    one = kinds.add_parser("dnl")
+    one.add_argument("files", nargs=1)
+    one.set_defaults(run=_dnl)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

@@ -1,0 +1,414 @@
+# unit array, live part, um
+set columns 8
+set rows 72
+set unit_l 24
+set column_gap 0.8
+set row_pitch 1.3
+set slot_pitch 0.7
+set track_pitch 0.6
+set switch_w {0.5 0.5 0.5 0.5 0.5 1 2 4}
+
+# drain lines in every live column, iref in the middle
+set slots {n1_7 n2_7 n1_6 n2_6 n1_5 n2_5 n1_4 n2_4 iref n1_3 n2_3 n1_2 n2_2 n1_1 n2_1 n1_0 n2_0}
+set buses [concat $slots vss]
+set upper_tracks {n1_7 n2_7 n1_6 n2_6 n1_5 n2_5 n1_4 n2_4 n1_3 n2_3 n1_2 n2_2 n1_1 n2_1 n1_0 n2_0 vss vdd ib1 ib2 ibuf pdb}
+set lower_tracks {pdb pd b0 b1 b2 b3 b4 b5 b6 b7 iref}
+set ports {vdd vss iref b0 b1 b2 b3 b4 b5 b6 b7 ib1 ib2 ibuf pd}
+
+# Delete a stale .mag first, because load would read it and the generator would paint over it.
+proc device {name kind params} {
+  file delete -force $name.mag
+  load $name -silent
+  box 0 0 0 0
+  sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] $params]
+}
+
+proc um {value} {
+  return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+  box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+  paint $layer
+}
+
+proc square {layer x y half} {
+  rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc place {cell x y {flip 0}} {
+  box 0 0 0 0
+  getcell $cell child 0 0 parent [um $x] [um $y] {*}[expr {$flip ? "h" : ""}]
+  select clear
+}
+
+# terminal labels and ring outline read back from the saved cell
+proc terminals {name} {
+  set file [open $name.mag]
+  set text [read $file]
+  close $file
+  set cell {}
+  foreach {- x y label} [regexp -all -inline -line {^rlabel \S+ (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)$} $text] {
+    set terminal [string index $label 0]
+    if {![dict exists $cell $terminal]} {
+      dict set cell $terminal [list [expr {$x * 0.005}] [expr {$y * 0.005}]]
+    }
+  }
+  if {[regexp {FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $text - x1 y1 x2 y2]} {
+    dict set cell bbox [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+  }
+  return $cell
+}
+
+proc via2 {x y} {
+  rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+  rect m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+  rect m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
+}
+
+proc cut2 {x y} {
+  square via2 $x $y 0.1
+}
+
+# metal3 down to metal4
+proc via3 {x y} {
+  rect m3 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+  square via3 $x $y 0.1
+  rect m4 [expr {$x - 0.145}] [expr {$y - 0.15}] [expr {$x + 0.145}] [expr {$y + 0.15}]
+}
+
+# metal2 line between two via2 points on metal3
+proc trunk {x y1 y2} {
+  via2 $x $y1
+  via2 $x $y2
+  rect m2 [expr {$x - 0.1}] [expr {min($y1, $y2) - 0.145}] [expr {$x + 0.1}] [expr {max($y1, $y2) + 0.145}]
+}
+
+# metal2 from a device terminal to its track
+proc stub {x y track} {
+  via2 $x $track
+  rect m2 [expr {$x - 0.1}] [expr {min($y, $track - 0.145)}] [expr {$x + 0.1}] [expr {max($y, $track + 0.145)}]
+}
+
+# substrate tie strip along x or y
+proc tap {x1 y1 x2 y2} {
+  if {$x2 - $x1 > $y2 - $y1} {
+    set y [expr {($y1 + $y2) / 2}]
+    rect hvpsubdiff $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect hvpsubdiffcont [expr {$x1 + 0.2}] [expr {$y - 0.08}] [expr {$x2 - 0.2}] [expr {$y + 0.08}]
+    rect m1 [expr {$x1 + 0.15}] [expr {$y - 0.25}] [expr {$x2 - 0.15}] [expr {$y + 0.25}]
+  } else {
+    set x [expr {($x1 + $x2) / 2}]
+    rect hvpsubdiff [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    rect hvpsubdiffcont [expr {$x - 0.08}] [expr {$y1 + 0.2}] [expr {$x + 0.08}] [expr {$y2 - 0.2}]
+    rect m1 [expr {$x - 0.105}] [expr {$y1 + 0.15}] [expr {$x + 0.105}] [expr {$y2 - 0.15}]
+  }
+}
+
+# unit sink and its dummy, whose drain and source are tied to the gate in metal2
+device eista_dac_unit sg13_hv_nmos [list w 0.5 l $unit_l nf 1 topc 0]
+save eista_dac_unit
+set unit [terminals eista_dac_unit]
+lassign [dict get $unit S] source_x pad_y
+lassign [dict get $unit G] - gate_y
+set half_length [expr {$source_x + 0.15}]
+set stripe_end [expr {$unit_l / 2 - 0.11}]
+
+device eista_dac_dummy sg13_hv_nmos [list w 0.5 l $unit_l nf 1 topc 0]
+foreach side {-1 1} {
+  rect m2 [expr {$side * ($source_x + 0.1)}] [expr {$gate_y - 0.145}] [expr {$side * $stripe_end}] [expr {$pad_y + 0.22}]
+}
+save eista_dac_dummy
+
+# peripheral devices, each in its own ring
+set ring {guard 1 viagl 100 set_y_to_guard 0.42 topc 0}
+foreach {cell kind w l} [list \
+  eista_dac_switch0 sg13_hv_nmos 0.5 0.45 eista_dac_switch1 sg13_hv_nmos 1 0.45 \
+  eista_dac_switch2 sg13_hv_nmos 2 0.45 eista_dac_switch3 sg13_hv_nmos 4 0.45 \
+  eista_dac_buffer sg13_hv_nmos 15.5 12 eista_dac_pdn sg13_hv_nmos 1 0.5 \
+  eista_dac_hold sg13_hv_pmos 0.5 2 eista_dac_pdp sg13_hv_pmos 2 0.5] {
+  device $cell $kind [dict merge $ring [list w $w l $l nf 1]]
+  save $cell
+  set cells($cell) [terminals $cell]
+}
+
+# array assignment: the upper half in sequence from the centre out, the lower half its point mirror
+# Within the sequence every ninth unit is the reference diode, and the outputs alternate. Unit u of an
+# output (1 to 128) belongs to bit 7 - (trailing zeros of u), so every bit is spread evenly; u = 128 is
+# bit 0 of ib1, whose mirror is bit 0 of ib2, and the spare beside it is a dummy.
+proc trailing_zeros {value} {
+  set count 0
+  while {$value % 2 == 0} {
+    set value [expr {$value / 2}]
+    incr count
+  }
+  return $count
+}
+
+set sequence {}
+for {set index 0} {$index < $columns * $rows / 2} {incr index} {
+  if {$index % 9 == 0} {
+    lappend sequence iref
+    continue
+  }
+  set slot [expr {255 - ($index / 9 * 8 + $index % 9 - 1)}]
+  set output [expr {$slot % 2 + 1}]
+  set u [expr {$slot / 2 + 1}]
+  if {$u < 128} {
+    lappend sequence n${output}_[expr {7 - [trailing_zeros $u]}]
+  } elseif {$output == 1} {
+    lappend sequence n1_0
+  } else {
+    lappend sequence dummy
+  }
+}
+
+# columns from the centre out
+set order {3 4 2 5 1 6 0 7}
+set index 0
+for {set r [expr {$rows / 2}]} {$r < $rows} {incr r} {
+  foreach c $order {
+    set net [lindex $sequence $index]
+    set assign($c,$r) $net
+    set mirror [string map {n1_0 n2_0} $net]
+    set assign([expr {$columns - 1 - $c}],[expr {$rows - 1 - $r}]) $mirror
+    incr index
+  }
+}
+
+# array floor plan: live units inside a ring of dummies, a tie strip in every column gap
+set margin 14.0
+set column_pitch [expr {2 * $half_length + $column_gap}]
+set tap_left [expr {$margin + 0.4}]
+set array_bottom 0.0
+set first_row [expr {$array_bottom + 1.3}]
+for {set c 0} {$c < $columns + 2} {incr c} {
+  set column_x($c) [expr {$tap_left + $column_gap / 2 + $half_length + $c * $column_pitch}]
+}
+for {set r 0} {$r < $rows + 2} {incr r} {
+  set row_y($r) [expr {$first_row + $r * $row_pitch}]
+}
+set tap_right [expr {$column_x([expr {$columns + 1}]) + $half_length + $column_gap / 2}]
+set array_top [expr {$row_y([expr {$rows + 1}]) + 1.3}]
+
+file delete -force eista_dac.mag
+load eista_dac -silent
+
+# ties
+tap [expr {$tap_left - 0.3}] [expr {$array_bottom - 0.3}] [expr {$tap_right + 0.3}] [expr {$array_bottom + 0.3}]
+tap [expr {$tap_left - 0.3}] [expr {$array_top - 0.3}] [expr {$tap_right + 0.3}] [expr {$array_top + 0.3}]
+for {set c 0} {$c <= $columns + 2} {incr c} {
+  tap [expr {$tap_left + $c * $column_pitch - 0.15}] [expr {$array_bottom - 0.3}] \
+    [expr {$tap_left + $c * $column_pitch + 0.15}] [expr {$array_top + 0.3}]
+}
+
+# units, odd columns mirrored so that sources face sources across a gap
+set live_x {}
+for {set c 0} {$c < $columns + 2} {incr c} {
+  set flip [expr {$c % 2}]
+  set x $column_x($c)
+  set side [expr {$flip ? 1 : -1}]
+  for {set r 0} {$r < $rows + 2} {incr r} {
+    set y $row_y($r)
+    set net dummy
+    if {$c > 0 && $c <= $columns && $r > 0 && $r <= $rows} {
+      set net $assign([expr {$c - 1}],[expr {$r - 1}])
+    }
+    if {$net eq "dummy"} {
+      place eista_dac_dummy $x $y $flip
+      continue
+    }
+    place eista_dac_unit $x $y $flip
+
+    # drain jog to the net's line, gate onto the iref line
+    set line_x [expr {$x + ([lsearch $slots $net] - 8) * $slot_pitch}]
+    set drain_x [expr {$x + $side * ($source_x + 0.1)}]
+    rect m2 $drain_x [expr {$y + $pad_y - 0.1}] [expr {$line_x - $side * 0.145}] [expr {$y + $pad_y + 0.1}]
+    cut2 $line_x [expr {$y + $pad_y}]
+    cut2 $x [expr {$y + $gate_y}]
+    foreach key [list $c,$net $c,iref] {
+      set line_top($key) [expr {$y + $pad_y + 0.145}]
+    }
+  }
+}
+
+# source bridges across every source gap, onto a vss line
+set bus_y0 [expr {$array_bottom - 1.5}]
+set k 0
+foreach net $buses {
+  set bus_y($net) [expr {$bus_y0 - $k * $slot_pitch}]
+  incr k
+}
+set vss_lines {}
+for {set c 0} {$c < $columns + 2} {incr c 2} {
+  set x [expr {$column_x($c) + $half_length + $column_gap / 2}]
+  for {set r 0} {$r < $rows + 2} {incr r} {
+    set y [expr {$row_y($r) + $pad_y}]
+    rect m2 [expr {$x - 0.65}] [expr {$y - 0.22}] [expr {$x + 0.65}] [expr {$y + 0.22}]
+    cut2 $x $y
+  }
+  rect m3 [expr {$x - 0.1}] [expr {$bus_y(vss) - 0.145}] [expr {$x + 0.1}] [expr {$array_top + 0.145}]
+  via3 $x $bus_y(vss)
+  lappend vss_lines $x
+}
+
+# tie grid onto the vss lines at the bottom and top strips, which a metal3 rail joins on top
+foreach x $vss_lines {
+  foreach y [list $array_bottom $array_top] {
+    square via1 $x $y 0.1
+    rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    cut2 $x $y
+  }
+}
+rect m3 [expr {[lindex $vss_lines 0] - 0.1}] [expr {$array_top - 0.1}] [expr {[lindex $vss_lines end] + 0.1}] [expr {$array_top + 0.145}]
+
+# drain lines down to their buses
+foreach key [array names line_top] {
+  lassign [split $key ,] c net
+  set x [expr {$column_x($c) + ([lsearch $slots $net] - 8) * $slot_pitch}]
+  rect m3 [expr {$x - 0.1}] [expr {$bus_y($net) - 0.145}] [expr {$x + 0.1}] $line_top($key)
+  via3 $x $bus_y($net)
+  lappend bus_taps($net) $x
+}
+foreach x $vss_lines {
+  lappend bus_taps(vss) $x
+}
+
+# channels below the buses, tracks top first
+set y [expr {$bus_y(vss) - 1.2}]
+foreach net $upper_tracks {
+  set track(upper,$net) $y
+  set y [expr {$y - $track_pitch}]
+}
+set row_top [expr {$y - 0.6}]
+
+# peripheral row, tops aligned: switches by bit, the buffer sink, then the holds
+set devices {}
+for {set bit 0} {$bit < 8} {incr bit} {
+  set size [expr {$bit < 5 ? 0 : $bit - 4}]
+  foreach output {1 2} {
+    lappend devices eista_dac_switch$size ib$output b$bit n${output}_$bit vss
+  }
+}
+lappend devices eista_dac_buffer ibuf iref vss vss eista_dac_pdn pdb pd vss vss
+for {set bit 0} {$bit < 8} {incr bit} {
+  foreach output {1 2} {
+    lappend devices eista_dac_hold n${output}_$bit pdb vdd vdd
+  }
+}
+lappend devices eista_dac_hold ib1 pdb vdd vdd eista_dac_hold ib2 pdb vdd vdd eista_dac_hold ibuf pdb vdd vdd
+lappend devices eista_dac_pdp pdb pd vdd vdd
+
+proc extent {cell} {
+  load $cell
+  select top cell
+  set box [select bbox]
+  load eista_dac
+  return [lmap value $box {expr {$value}}]
+}
+
+proc upper {net x} {
+  global track span
+  set key upper,$net
+  set span($key) [expr {[info exists span($key)] ? [list [expr {min([lindex $span($key) 0], $x)}] [expr {max([lindex $span($key) 1], $x)}]] : [list $x $x]}]
+  return $track($key)
+}
+
+proc lower {net x} {
+  global track span
+  set key lower,$net
+  set span($key) [expr {[info exists span($key)] ? [list [expr {min([lindex $span($key) 0], $x)}] [expr {max([lindex $span($key) 1], $x)}]] : [list $x $x]}]
+  return $track($key)
+}
+
+set x [expr {$column_x(0) + 3}]
+set row_bottom $row_top
+set previous ""
+foreach {cell drain gate source ring} $devices {
+  lassign [extent $cell] x1 y1 x2 y2
+  set kind [expr {[string match *hold $cell] || [string match *pdp $cell] ? "p" : "n"}]
+  if {$previous ne "" && $previous ne $kind} {
+    set x [expr {$x + 2}]
+  }
+  set previous $kind
+  set origin_x [expr {$x - $x1}]
+  set origin_y [expr {$row_top - $y2}]
+  place $cell $origin_x $origin_y
+  lappend placed [list $cell $origin_x $origin_y $drain $gate $source $ring]
+  set row_bottom [expr {min($row_bottom, $origin_y + $y1)}]
+  set x [expr {$x + $x2 - $x1 + ($kind eq "p" ? 0.8 : 0.6)}]
+}
+set row_right $x
+
+set y [expr {$row_bottom - 1.0}]
+foreach net $lower_tracks {
+  set track(lower,$net) $y
+  set y [expr {$y - $track_pitch}]
+}
+set bottom [expr {$y - 0.6}]
+
+# terminals: drain and source up, gate down, ring up from its via column
+foreach device $placed {
+  lassign $device cell x y drain gate source ring
+  set terminals $cells($cell)
+  foreach terminal {D S} net [list $drain $source] {
+    lassign [dict get $terminals $terminal] dx dy
+    stub [expr {$x + $dx}] [expr {$y + $dy}] [upper $net [expr {$x + $dx}]]
+  }
+  lassign [dict get $terminals G] dx dy
+  stub [expr {$x + $dx}] [expr {$y + $dy}] [lower $gate [expr {$x + $dx}]]
+  set left [expr {$x + [lindex [dict get $terminals bbox] 0]}]
+  stub $left $y [upper $ring $left]
+}
+
+# bus to track
+set x [expr {$column_x(0) - 11.5}]
+foreach net $buses {
+  set channel [expr {[info exists track(upper,$net)] ? "upper" : "lower"}]
+  trunk $x $bus_y($net) [$channel $net $x]
+  via3 $x $bus_y($net)
+  square m3 $x $bus_y($net) 0.2
+  lappend bus_taps($net) $x
+  set x [expr {$x + $slot_pitch}]
+}
+trunk [expr {$row_right + 0.5}] [upper pdb [expr {$row_right + 0.5}]] [lower pdb [expr {$row_right + 0.5}]]
+
+foreach net $buses {
+  set xs $bus_taps($net)
+  rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}] [expr {$bus_y($net) - 0.15}] \
+    [expr {[tcl::mathfunc::max {*}$xs] + 0.145}] [expr {$bus_y($net) + 0.15}]
+}
+
+# pins on the left edge, each riser on metal2 from its track
+set index 0
+foreach net $ports {
+  set channel [expr {[info exists track(upper,$net)] ? "upper" : "lower"}]
+  set riser_x [expr {4 + $index * $track_pitch}]
+  set pin_y [expr {$bus_y(vss) + 1.5 + $index * 5.0}]
+  trunk $riser_x [$channel $net $riser_x] $pin_y
+  rect m3 1.5 [expr {$pin_y - 0.1}] $riser_x [expr {$pin_y + 0.1}]
+  set pin($net) $pin_y
+  incr index
+}
+
+foreach key [array names span] {
+  lassign $span($key) low high
+  rect m3 [expr {$low - 0.145}] [expr {$track($key) - 0.1}] [expr {$high + 0.145}] [expr {$track($key) + 0.1}]
+}
+
+foreach net $ports {
+  set y $pin($net)
+  square m3 1.5 $y 0.5
+  square via3 1.5 $y 0.4
+  square metal4 1.5 $y 0.6
+  square via4 1.5 $y 0.5
+  square metal5 1.5 $y 0.85
+  rect via5 1.15 [expr {$y - 0.8}] 1.85 [expr {$y + 0.8}]
+  square metal6 1.5 $y 1.5
+  label $net FreeSans 0.1 0 0 0 c metal6
+  port make
+}
+
+save eista_dac
+gds write eista_dac.gds
+quit -noprompt
