@@ -3,7 +3,7 @@ set columns 8
 set rows 72
 set unit_l 24
 set column_gap 0.8
-set row_pitch 1.3
+set row_pitch 1.24
 set slot_pitch 0.7
 set track_pitch 0.6
 set switch_w {0.5 0.5 0.5 0.5 0.5 1 2 4}
@@ -53,6 +53,7 @@ proc terminals {name} {
     if {![dict exists $cell $terminal]} {
       dict set cell $terminal [list [expr {$x * 0.005}] [expr {$y * 0.005}]]
     }
+    dict lappend cell all [list $terminal [expr {$x * 0.005}] [expr {$y * 0.005}]]
   }
   if {[regexp {FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $text - x1 y1 x2 y2]} {
     dict set cell bbox [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
@@ -122,14 +123,22 @@ save eista_dac_dummy
 
 # peripheral devices, each in its own ring
 set ring {guard 1 viagl 100 set_y_to_guard 0.42 topc 0}
-foreach {cell kind w l} [list \
-  eista_dac_switch0 sg13_hv_nmos 0.5 0.45 eista_dac_switch1 sg13_hv_nmos 1 0.45 \
-  eista_dac_switch2 sg13_hv_nmos 2 0.45 eista_dac_switch3 sg13_hv_nmos 4 0.45 \
-  eista_dac_buffer sg13_hv_nmos 15.5 12 eista_dac_pdn sg13_hv_nmos 1 0.5 \
-  eista_dac_hold sg13_hv_pmos 0.5 2 eista_dac_pdp sg13_hv_pmos 2 0.5] {
-  device $cell $kind [dict merge $ring [list w $w l $l nf 1]]
+# the buffer sink in four fingers, to keep the row low
+foreach {cell kind w l fingers} [list \
+  eista_dac_switch0 sg13_hv_nmos 0.5 0.45 1 eista_dac_switch1 sg13_hv_nmos 1 0.45 1 \
+  eista_dac_switch2 sg13_hv_nmos 2 0.45 1 eista_dac_switch3 sg13_hv_nmos 4 0.45 1 \
+  eista_dac_buffer sg13_hv_nmos 3.875 12 4 eista_dac_pdn sg13_hv_nmos 1 0.5 1 \
+  eista_dac_hold sg13_hv_pmos 0.5 2 1 eista_dac_pdp sg13_hv_pmos 2 0.5 1] {
+  device $cell $kind [dict merge $ring [list w $w l $l nf $fingers]]
   save $cell
   set cells($cell) [terminals $cell]
+
+  # the generator labels every strip but the last
+  if {$fingers > 1} {
+    lassign [dict get $cells($cell) D] drain_x strip_y
+    set step [expr {[lindex [dict get $cells($cell) S] 0] - $drain_x}]
+    dict lappend cells($cell) all [list [expr {$fingers % 2 ? "S" : "D"}] [expr {$drain_x + $fingers * $step}] $strip_y]
+  }
 }
 
 # array assignment: the upper half in sequence from the centre out, the lower half its point mirror
@@ -351,12 +360,14 @@ set bottom [expr {$y - 0.6}]
 foreach device $placed {
   lassign $device cell x y drain gate source ring
   set terminals $cells($cell)
-  foreach terminal {D S} net [list $drain $source] {
-    lassign [dict get $terminals $terminal] dx dy
-    stub [expr {$x + $dx}] [expr {$y + $dy}] [upper $net [expr {$x + $dx}]]
+  foreach terminal [dict get $terminals all] {
+    lassign $terminal letter dx dy
+    switch $letter {
+      D {stub [expr {$x + $dx}] [expr {$y + $dy}] [upper $drain [expr {$x + $dx}]]}
+      S {stub [expr {$x + $dx}] [expr {$y + $dy}] [upper $source [expr {$x + $dx}]]}
+      G {stub [expr {$x + $dx}] [expr {$y + $dy}] [lower $gate [expr {$x + $dx}]]}
+    }
   }
-  lassign [dict get $terminals G] dx dy
-  stub [expr {$x + $dx}] [expr {$y + $dy}] [lower $gate [expr {$x + $dx}]]
   set left [expr {$x + [lindex [dict get $terminals bbox] 0]}]
   stub $left $y [upper $ring $left]
 }
