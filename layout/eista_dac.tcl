@@ -5,7 +5,8 @@ set unit_l 24
 set column_gap 0.8
 set row_pitch 1.24
 set slot_pitch 0.7
-set track_pitch 0.6
+set track_pitch 0.5
+set bus_pitch 0.5
 set switch_w {0.5 0.5 0.5 0.5 0.5 1 2 4}
 
 # drain lines in every live column, iref in the middle
@@ -75,7 +76,7 @@ proc cut2 {x y} {
 proc via3 {x y} {
   rect m3 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
   square via3 $x $y 0.1
-  rect m4 [expr {$x - 0.145}] [expr {$y - 0.15}] [expr {$x + 0.145}] [expr {$y + 0.15}]
+  rect m4 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
 }
 
 # metal2 line between two via2 points on metal3
@@ -186,7 +187,7 @@ for {set r [expr {$rows / 2}]} {$r < $rows} {incr r} {
 }
 
 # array floor plan: live units inside a ring of dummies, a tie strip in every column gap
-set margin 14.0
+set margin 12.0
 set column_pitch [expr {2 * $half_length + $column_gap}]
 set tap_left [expr {$margin + 0.4}]
 set array_bottom 0.0
@@ -245,7 +246,7 @@ for {set c 0} {$c < $columns + 2} {incr c} {
 set bus_y0 [expr {$array_bottom - 1.5}]
 set k 0
 foreach net $buses {
-  set bus_y($net) [expr {$bus_y0 - $k * $slot_pitch}]
+  set bus_y($net) [expr {$bus_y0 - $k * $bus_pitch}]
   incr k
 }
 set vss_lines {}
@@ -386,8 +387,8 @@ trunk [expr {$row_right + 0.5}] [upper pdb [expr {$row_right + 0.5}]] [lower pdb
 
 foreach net $buses {
   set xs $bus_taps($net)
-  rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}] [expr {$bus_y($net) - 0.15}] \
-    [expr {[tcl::mathfunc::max {*}$xs] + 0.145}] [expr {$bus_y($net) + 0.15}]
+  rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}] [expr {$bus_y($net) - 0.1}] \
+    [expr {[tcl::mathfunc::max {*}$xs] + 0.145}] [expr {$bus_y($net) + 0.1}]
 }
 
 # pins on the left edge, each riser on metal2 from its track
