@@ -213,3 +213,51 @@ With pd high the DAC's input is pulled to vss, so every unit, tail and mirror tu
 Each of these nodes now has a hold to a rail. The DAC takes pd, inverts it and holds its three outputs and each unit's drain at vdd, so every tail and mirror fed from it is off. The buffer holds node b at vss. The reference holds its loop whenever it is off (PMOS to vdd gated by on, NMOS to vss gated by onb), so the unused reference is also defined with refsel low. on_mid and pin_mid are held at vdd by PMOS gated by the other gate's output, which is low wherever the stack can float and high wherever the hold would fight it. The first holds were 0.5u/0.5u. With them the startup bench's transient stopped at the pd edge at slow_cold (time step too small). At that edge the holds pull the DAC's drains and outputs up while its input is still discharging, so they fight units that still conduct. With every hold at 0.5u/2u, still far stronger than leakage, the startup bench runs at every corner and its planted fault is still caught. Power-down draws at most 2.55 nA (fast_hot) at the five corners. Because node b now wakes from vss, the wake-up at slow_cold takes 5.36 us in place of 4.52 us. f0 at code 64 and typ moves from 973.02 to 972.99 kHz, and the supply current is unchanged.
 
 Node a lies inside the core, and nothing outside the conveyors can reach it without current. Holding b at vdd instead would pull a up through conveyor 2, but it drew 2.5 to 44 uA through the conveyors. Without a hold on a the fallback remained at typ, slow_cold, ss_cold_3v6 and ss_fastrc_cold, and fs_cold with refsel high did not converge (``make crossings``). The core now takes pd and holds a at vss with an NMOS of 0.5u/2u, drawn between the two conveyors with a Metal4 riser from each terminal to its trunk. The pd bench then converges without the fallback at the five corners and both levels of refsel (``signoff sim signoff/eista.toml pd``, extracted core), and the wake-up at slow_cold takes 5.57 us (row ``startup``).
+
+Bias DAC layout
+---------------
+
+The DAC is drawn by ``layout/eista_dac.tcl``. Every sink unit of both outputs and the 64 units of the reference diode MR are 0.5u/24u devices in one array of 8 columns by 72 rows, inside a ring of dummy units whose terminals are tied to vss. The upper half of the array is filled from the centre out in a sequence in which every ninth unit belongs to MR and the two outputs alternate. Unit u of an output (1 to 128) belongs to bit 7 less the number of trailing zeros of u, so every bit is spread evenly over the sequence. The lower half is the point mirror of the upper half, so every net has its centroid at the centre of the array and the MSB of each output is split about it. The single bit-0 units of ib1 and ib2 are each other's mirror beside the centre, and the spare position beside them is a dummy. Odd columns are mirrored, so sources face sources across a gap, where a Metal2 bridge in every row joins them onto a vss line. The five vss lines lie symmetrically about the centre and are tied together by a bus below the array and a rail above it. A substrate tie runs in every column gap and around the array. Each column carries one Metal3 drain line per net, which joins that net's Metal4 bus below the array. The switches, the holds, the buffer sink MB (four fingers of 3.875u/12u) and the pd inverter stand in one row below the buses, in bit order, between two channels of Metal3 tracks.
+
+The cell is 268.125 um by 128.945 um (34,573 um2). Every pin is a 3 um TopMetal1 square on the left edge, centred 1.5 um from it.
+
+===========  ============
+Pin          Centre y (um)
+===========  ============
+vdd          -8.5
+vss          -3.5
+iref         1.5
+b0 to b7     6.5 to 41.5, 5 um apart
+ib1          46.5
+ib2          51.5
+ibuf         56.5
+pd           61.5
+===========  ============
+
+The bench ``benches/dac.sp`` feeds iref from 10 uA with 10 Mohm across it, drives each code pin through 1 kohm and loads ib1 and ib2 with the conveyor's bias diode (200u/1u in 10 fingers, MPB of the conveyor) and ibuf with the buffer's 6u/3u diode. It steps through codes 14 to 255 with ``alter`` in one run, so a sample keeps its mismatch, and ``python3 -m eista.post dnl`` takes each step of ib1 and ib2 against iref/64.
+
+=========  ===========  ===============  ============================================
+Netlist    Mismatch     dac_dnl (LSB)    Run
+=========  ===========  ===============  ============================================
+Schematic  none         0.005            ``signoff sim ... --schematic --samples 0``
+Schematic  10 samples   0.124 to 0.393   ``signoff sim ... --schematic``
+Extracted  none         0.005            ``signoff sim ... --samples 0``
+Extracted  10 samples   0.170 to 0.461   ``signoff run signoff/eista_dac.toml``
+=========  ===========  ===============  ============================================
+
+The step from 127 to 128 or from 63 to 64 (or 191 to 192) is the worst in every sample. The extraction gives every drawn unit as a device of its own, and the kit models a width error of 3 nm on each device whatever its size. A unit of 0.5 um therefore carries a current error that the schematic's multi-finger sinks do not, and the step from 127 to 128 spreads far more on the extraction than on the schematic. Its rms over the 20 steps of the signoff run is 0.223 LSB, and over 76 steps of 38 samples of the schematic with every sink expanded into single units (``signoff sim --schematic`` on a netlist not kept) it is 0.164 LSB, against 0.09 LSB on the schematic as drawn in xschem. The row is met, but with 8% of margin, and which units a seed favours changes whenever the extraction's device order changes (an earlier draft of this layout gave 0.385 LSB with the same seeds). At 0.164 LSB rms about one set of 10 samples in 20 would miss the row. The next step, should it miss, is a larger unit, not a shorter one.
+
+Unit length kept at 24 um
+-------------------------
+
+A 12 um unit would halve the array's width, but with each unit a device of its own (as the extraction gives it) 10 samples on the schematic reached 0.574 LSB, and two of them missed the 0.5 LSB row (``signoff sim`` with every sink expanded into 0.5u/12u units, not kept). The kit models a width error of 3 nm on each device, whatever its size, so a unit drawn on its own carries about 0.6% of current error that a multi-finger device in the schematic does not, and the step from 127 to 128 sums 255 of them. The unit stays at 0.5u/24u.
+
+Buffer sink and the generator's finger width
+--------------------------------------------
+
+MB drawn as one 15.5u/12u finger made the peripheral row 17.7 um tall, twice any other device. It is now four fingers. The kit's generator takes w per finger, so the first try gave W = 62 um in LVS, and it labels every strip but the last, so the fifth strip was first left unconnected. The script now adds the last strip itself.
+
+Writing a record from the control block
+---------------------------------------
+
+Vectors created after an analysis belong to that analysis's plot, and ``wrdata`` writes every vector against the scale of the current plot. The bench therefore creates its vectors before the first ``op``, fills them by index, and writes them from the constants plot with the code vector as its scale.
