@@ -7,7 +7,6 @@ set row_pitch 1.24
 set slot_pitch 0.7
 set track_pitch 0.5
 set bus_pitch 0.5
-set switch_w {0.5 0.5 0.5 0.5 0.5 1 2 4}
 
 # drain lines in every live column, iref in the middle
 set slots {n1_7 n2_7 n1_6 n2_6 n1_5 n2_5 n1_4 n2_4 iref n1_3 n2_3 n1_2 n2_2 n1_1 n2_1 n1_0 n2_0}
@@ -183,6 +182,22 @@ for {set r [expr {$rows / 2}]} {$r < $rows} {incr r} {
     set mirror [string map {n1_0 n2_0} $net]
     set assign([expr {$columns - 1 - $c}],[expr {$rows - 1 - $r}]) $mirror
     incr index
+  }
+}
+
+# every net its units, and its centroid on the centre but for the two bit-0 units
+foreach key [array names assign] {
+  lassign [split $key ,] c r
+  dict incr count $assign($key)
+  dict lappend across $assign($key) [expr {2 * $c - $columns + 1}]
+  dict lappend along $assign($key) [expr {2 * $r - $rows + 1}]
+}
+dict for {net weight} $count {
+  set expected [expr {$net eq "iref" ? 64 : $net eq "dummy" ? 2 : 2 ** [string index $net end]}]
+  set x [tcl::mathop::+ 0 {*}[dict get $across $net]]
+  set y [tcl::mathop::+ 0 {*}[dict get $along $net]]
+  if {$weight != $expected || ($weight > 1 && ($x != 0 || $y != 0))} {
+    error "array: $net has $weight units where $expected are expected, centroid off by $x, $y half pitches"
   }
 }
 
