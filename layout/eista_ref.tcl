@@ -62,8 +62,8 @@ set chains {n {cn gn} p {gp cp} s {rmid src}}
 set rows {
   {pair}
   {ncascode {MI1N MO1N MO2N MI2N MS1N MS2N MPD MSC MSF MSI}}
-  {{MCN} {MTN MSO MSL MSD} {MHD1 MHD2 MHSUP}}
-  {mirror pcascode}
+  {{MCN} {MTN MSO MSL MSD}}
+  {mirror pcascode {MHD1 MHD2 MHSUP}}
   {{MO1P MO2P MS1P MS2P MCL} {MI1P MI2P} {MSU}}
   {{MCP} {MSE MHON MHPIN MHGP MHF1 MHF2 MHF3 MHH1 MHDOUT}}
 }
@@ -83,13 +83,14 @@ set groups {
 # block pins on the top edge, in the subcircuit's order
 set pins {vdd vss iref refsel pd iout}
 set pin_pitch 6.0
+set probes {gp gn sense}
 
 # um
 set pitch 0.5
 set margin 0.7
 set group_gap 2.5
 set row_gap 1.0
-set bar_gap 1.0
+set bar_gap 0.75
 set section_length 28.75
 set rs_length 30
 
@@ -401,6 +402,9 @@ foreach stub $stubs {
   set end [expr {$track > $from ? $track + 0.145 : $track - 0.145}]
   rect m2 [expr {$x - 0.1}] $from [expr {$x + 0.1}] $end
   via2 $x $track
+  if {$net in $probes && ![info exists probe($net)]} {
+    set probe($net) [list $x $track]
+  }
 }
 foreach key [array names span] {
   lassign [split $key ,] r side net
@@ -434,6 +438,13 @@ foreach net $pins {
   square metal6 $x $pin_y 1.5
   label $net FreeSans 0.1 0 0 0 c metal6
   port make
+}
+
+# inner nets that the benches set or probe, labelled so that they keep their names
+foreach net $probes {
+  lassign $probe($net) x y
+  box [um $x] [um $y] [um $x] [um $y]
+  label $net FreeSans 0.1 0 0 0 c metal3
 }
 
 save eista_ref
