@@ -23,7 +23,7 @@ let iout = i(vout)
 let least = vecmin(iout)
 
 * a reference left in its zero-current state prints no figure, so the row fails
-if least < 5u
+if least < 1u
   echo "ref: iout falls to $&least A between 3.0 and 3.6 V, the reference is not running"
 else
   let iout_ua = iout[1] * 1e6

@@ -213,3 +213,22 @@ With pd high the DAC's input is pulled to vss, so every unit, tail and mirror tu
 Each of these nodes now has a hold to a rail. The DAC takes pd, inverts it and holds its three outputs and each unit's drain at vdd, so every tail and mirror fed from it is off. The buffer holds node b at vss. The reference holds its loop whenever it is off (PMOS to vdd gated by on, NMOS to vss gated by onb), so the unused reference is also defined with refsel low. on_mid and pin_mid are held at vdd by PMOS gated by the other gate's output, which is low wherever the stack can float and high wherever the hold would fight it. The first holds were 0.5u/0.5u. With them the startup bench's transient stopped at the pd edge at slow_cold (time step too small). At that edge the holds pull the DAC's drains and outputs up while its input is still discharging, so they fight units that still conduct. With every hold at 0.5u/2u, still far stronger than leakage, the startup bench runs at every corner and its planted fault is still caught. Power-down draws at most 2.55 nA (fast_hot) at the five corners. Because node b now wakes from vss, the wake-up at slow_cold takes 5.36 us in place of 4.52 us. f0 at code 64 and typ moves from 973.02 to 972.99 kHz, and the supply current is unchanged.
 
 Node a lies inside the core, and nothing outside the conveyors can reach it without current. Holding b at vdd instead would pull a up through conveyor 2, but it drew 2.5 to 44 uA through the conveyors. Without a hold on a the fallback remained at typ, slow_cold, ss_cold_3v6 and ss_fastrc_cold, and fs_cold with refsel high did not converge (``make crossings``). The core now takes pd and holds a at vss with an NMOS of 0.5u/2u, drawn between the two conveyors with a Metal4 riser from each terminal to its trunk. The pd bench then converges without the fallback at the five corners and both levels of refsel (``signoff sim signoff/eista.toml pd``, extracted core), and the wake-up at slow_cold takes 5.57 us (row ``startup``).
+
+Drawing the reference
+---------------------
+
+The reference is drawn by ``layout/eista_ref.tcl``. The diode M1 and the K-fold device M2 are 15 unit fingers of 1.25u/1.15u in one row, M1's three units at the row's centre and a quarter from either end, with a dummy at each end. The NMOS cascodes, the PMOS mirror and the PMOS cascodes each stand in a common-centroid row with dummies (1 2 2 1 and 1 2 3 3 2 1). RN and RP are each four series sections of 1u x 28.75u, interleaved about RS (1u x 30u) in one column of equal-width rppd bars with a dummy bar at each end. Every device has its own guard ring, and each row's terminals reach Metal3 tracks above and below it, joined by Metal4 trunks.
+
+The first draft brought the resistors' upper heads into the lower channel of the mirror row above them. The mirror's drain and source stubs come down into that channel, so a stub from either side could land on the same x, and DRC found one such pair 0.2 um apart (M2.b). The resistor column now has a channel of its own between the rows beside it and the mirror row. Bars 0.6 um apart then left the EXTBlock marks that ``layout/resistor_marks.py`` grows 0.2 um past each body only 0.2 um apart (EXTB.b, 0.31 um), so the bars are 0.75 um apart. A track or trunk that carried a single via was below the minimum area of Metal3 and Metal4 (M3.d, M4.d), so every track is at least 0.8 um long.
+
+The extracted reference holds iout within 0.45% from 3.0 to 3.6 V at the five corners, against 0.46% on the schematic, and gives 9.97 uA at typ (``signoff run signoff/eista_ref.toml``, row ``ref_supply``):
+
+=========  ========  ===========
+Corner     iout, uA  Change, %
+=========  ========  ===========
+typ        9.97      0.23
+slow_cold  5.92      0.45
+slow_hot   10.90     0.18
+fast_cold  8.80      0.33
+fast_hot   16.02     0.14
+=========  ========  ===========
