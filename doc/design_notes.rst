@@ -217,11 +217,11 @@ Node a lies inside the core, and nothing outside the conveyors can reach it with
 Drawing the reference
 ---------------------
 
-The reference is drawn by ``layout/eista_ref.tcl``. The diode M1 and the K-fold device M2 are 15 unit fingers of 1.25u/1.15u in one row, M1's three units at the row's centre and a quarter from either end, with a dummy at each end. The NMOS cascodes, the PMOS mirror and the PMOS cascodes each stand in a common-centroid row with dummies (1 2 2 1 and 1 2 3 3 2 1). RN and RP are each four series sections of 1u x 28.75u, interleaved about RS (1u x 30u) in one column of equal-width rppd bars with a dummy bar at each end. Every device has its own guard ring, and each row's terminals reach Metal3 tracks above and below it, joined by Metal4 trunks.
+The reference is drawn by ``layout/eista_ref.tcl``. The diode M1 and the K-fold device M2 are 15 unit fingers of 1.25u/1.15u in one row, M1 taking units 3, 8 and 13 of the 15, so that both devices centre on the row, with a dummy at each end. The NMOS cascodes, the PMOS mirror and the PMOS cascodes each stand in a common-centroid row with dummies (1 2 2 1 and 1 2 3 3 2 1). RN and RP are each four series sections of 1u x 28.75u, interleaved about RS (1u x 30u) in one column of equal-width rppd bars with a dummy bar at each end. Every device has its own guard ring, and each row's terminals reach Metal3 tracks above and below it, joined by Metal4 trunks.
 
 The first draft brought the resistors' upper heads into the lower channel of the mirror row above them. The mirror's drain and source stubs come down into that channel, so a stub from either side could land on the same x, and DRC found one such pair 0.2 um apart (M2.b). The resistor column now has a channel of its own between the rows beside it and the mirror row. Bars 0.6 um apart then left the EXTBlock marks that ``layout/resistor_marks.py`` grows 0.2 um past each body only 0.2 um apart (EXTB.b, 0.31 um), so the bars are 0.75 um apart. A track or trunk that carried a single via was below the minimum area of Metal3 and Metal4 (M3.d, M4.d), so every track is at least 0.8 um long.
 
-The extracted reference holds iout within 0.45% from 3.0 to 3.6 V at the five corners, against 0.46% on the schematic, and gives 9.97 uA at typ (``signoff run signoff/eista_ref.toml``, row ``ref_supply``):
+The extracted reference holds iout within 0.45% from 3.0 to 3.6 V at the five corners, against 0.46% on the schematic (``make reference``), and gives 9.97 uA at typ (``signoff run signoff/eista_ref.toml``, row ``ref_supply``):
 
 =========  ========  ===========
 Corner     iout, uA  Change, %

@@ -57,8 +57,8 @@ set devices {
 set sections {d n p n p s p n p n d}
 set chains {n {cn gn} p {gp cp} s {rmid src}}
 
-# rows, bottom first, each a list of groups set 2.5 um apart; the resistors
-# stand at the left of the rows below beside, with a channel of their own above
+# Rows, bottom first, each a list of groups set 2.5 um apart. The resistor column
+# stands at the left of the rows below row beside, with a channel of its own above.
 set rows {
   {pair}
   {ncascode {MI1N MO1N MO2N MI2N MS1N MS2N MPD MSC MSF MSI}}
