@@ -4,7 +4,7 @@ export PDK := ihp-sg13g2
 
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 CELLS := eista_cccii eista_dac eista_vcm eista_buffer eista_ref
-NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/lvs/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/lvs/%.spice) build/lvs/eista.spice
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 
 # xschem exits 1 with no netlist where HOME lacks .xschem, so it gets a home of its own
@@ -14,7 +14,7 @@ XSCHEM := $(call XSCHEM_RUN)
 
 SPICEINIT := { cat $(KIT)/ngspice/.spiceinit; echo 'set num_threads=1'; }
 
-.PHONY: all netlists layout layout-png plots sim headroom drift supply-links one-trim calibrate model-codes trim-mismatch crossings psrr offset recovery reference thd-amplitude check clean
+.PHONY: all netlists layout lef layout-png plots sim headroom drift supply-links one-trim calibrate model-codes trim-mismatch crossings psrr offset recovery reference thd-amplitude check clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -31,6 +31,15 @@ layout:
 	@echo $(DRAWN) | tr ' ' '\n' | xargs -P $(LAYOUT_JOBS) -I{} sh -c \
 	  'mkdir -p build/gds/{} && cd build/gds/{} && $(MAGIC) ../../../layout/{}.tcl > magic.log 2>&1; test -s {}.gds && cp {}.gds ..'
 	@for leaf in $(DRAWN); do test -s build/gds/$$leaf.gds || { tail -20 build/gds/$$leaf/magic.log >&2; echo "layout: $$leaf.gds not written" >&2; exit 1; }; done
+	@mkdir -p build/gds/eista && cd build/gds/eista && $(MAGIC) ../../../layout/eista.tcl > magic.log 2>&1; \
+	  test -s eista.gds && test -s eista.lef || { tail -20 magic.log >&2; echo "layout: the macro's eista.gds or eista.lef not written" >&2; exit 1; }
+	@sed -i '1i # written by Magic from layout/eista.tcl (make layout, copied by make lef)' build/gds/eista/eista.lef
+	cp build/gds/eista/eista.gds build/gds/eista/eista.lef build/gds/
+
+# the macro's abstract, committed
+lef: layout
+	@mkdir -p lef
+	cp build/gds/eista.lef lef/eista.lef
 
 # picture of the drawn core for the README, committed
 layout-png: layout
@@ -373,13 +382,18 @@ thd-amplitude: netlists layout
 
 check: netlists layout
 	python3 -m pytest -q tests
-	for leaf in $(DRAWN); do python3 layout/check_rules.py build/gds/$$leaf.gds --top $$leaf || exit 1; done
+	for cell in $(DRAWN) eista; do python3 layout/check_rules.py build/gds/$$cell.gds --top $$cell || exit 1; done
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist build/home/.xschem
 	$(XSCHEM) -o build/netlist $<
 	@test -s $@
+
+# the top level as LVS compares it with the macro, without the estimated wiring between the blocks
+build/lvs/eista.spice: spice/eista.spice
+	@mkdir -p build/lvs
+	grep -v '^xwire_' $< > $@
 
 # each leaf as LVS compares it, without its estimated wire loads
 build/lvs/%.spice: cells/%.sch
