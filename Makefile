@@ -41,9 +41,10 @@ lef: layout
 	@mkdir -p lef
 	cp build/gds/eista.lef lef/eista.lef
 
-# picture of the drawn core for the README, committed
+# pictures of the drawn core and of the macro for the README, committed
 layout-png: layout
-	python3 layout/plot_core.py build/gds/eista_core.gds doc/eista_core.png
+	python3 layout/plot_layout.py build/gds/eista_core.gds doc/eista_core.png
+	python3 layout/plot_layout.py build/gds/eista.gds doc/eista.png 900 600
 
 # datasheet plots in doc/ from the datasheet benches, the core picture among them, committed
 plots: netlists layout

@@ -269,9 +269,9 @@ def main(argv=None):
 
     # the drawn core, by the script of make layout-png
     sys.path.insert(0, str(ROOT / "layout"))
-    import plot_core
+    import plot_layout
 
-    return plot_core.main(arguments.layout, into / "eista_core.png")
+    return plot_layout.main(arguments.layout, into / "eista_core.png")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""PNG of the drawn core in the kit's layer colours: python3 layout/plot_core.py GDS PNG (make layout-png)."""
+"""PNG of a drawn cell in the kit's layer colours: python3 layout/plot_layout.py GDS PNG [WIDTH HEIGHT] (make layout-png)."""
 
 import os
 import sys
@@ -23,4 +23,4 @@ def main(gds, png, width=520, height=900):
 
 
 if __name__ == "__main__":
-    sys.exit(main(*sys.argv[1:3]))
+    sys.exit(main(*sys.argv[1:3], *map(int, sys.argv[3:5])))
