@@ -84,7 +84,10 @@ YB, YIB1, YIB2, YSW, YHOLD, YSINK, YBIAS, YVSS = -30, 40, 10, 100, 150, 200, 280
 PITCH, PAIR = 320, 150
 X0 = 420
 SWITCH_W = [0.5, 0.5, 0.5, 0.5, 0.5, 1, 2, 4]
-UNIT_W, UNIT_L = 0.5, 24
+UNIT_W, UNIT_L = 1, 24
+HALF_W = 0.535   # a 0.5 um device carries 6.8% less than half a unit
+UNIT_PITCH, UNIT_ROW, UNITS_PER_ROW = 100, 120, 16
+YUNITS = 600
 HOLD_W, HOLD_L = 0.5, 2
 xend = X0 + 7 * PITCH + PAIR + 110
 
@@ -129,8 +132,9 @@ text('each unit drain has its own hold, because its switch and its sink are both
 text('narrow and long, so a hold carries leakage only and never fights the sinks hard at the pd edge', 160, -560)
 
 # reference diode
-nmos('MR', 0, YSINK, 32, UNIT_L, 64)
-text('64 unit fingers, code 64 = iref', -60, YVSS + 20)
+# MR stays one device, because benches probe its current by name. Its width error only sets the gain.
+nmos('MR', 0, YSINK, 32, UNIT_L, 32)
+text('32 unit fingers, code 64 = iref', -60, YVSS + 20)
 wire(20, YSINK - 30, 20, 140, 'iref')
 wire(20, 140, 20, 40, 'iref')
 wire(20, 140, -20, 140, 'iref')
@@ -164,26 +168,49 @@ for i in range(8):
     rail(YB, [x1 - 20, xp, x1 + PAIR - 20], 'b%d' % i)
     for side, x in ((1, x1), (2, x1 + PAIR)):
         nmos('MS%d_%d' % (side, i), x, YSW, SWITCH_W[i], 0.45, 1)
-        nmos('MN%d_%d' % (side, i), x, YSINK, UNIT_W * 2 ** i, UNIT_L, 2 ** i)
+        if i == 0:
+            nmos('MN%d_0' % side, x, YSINK, HALF_W, UNIT_L, 1)
+        else:
+            label(x + 20, YSINK - 30, 'n%d_%d' % (side, i))
         wire(x - 20, YSW, x - 20, YB, 'b%d' % i)
         wire(x + 20, YSW + 30, x + 20, YHOLD)
         wire(x + 20, YHOLD, x + 20, YSINK - 30)
         hold('MH%d_%d' % (side, i), x - 60, YHOLD - 30)
         wire(x - 40, YHOLD, x + 20, YHOLD)
         wire(x + 20, YSW, x + 50, YSW, 'vss')
-        wire(x + 20, YSINK, x + 50, YSINK, 'vss')
-        vrail(x + 50, [YSW, YSINK, YVSS], 'vss')
-        wire(x + 20, YSINK + 30, x + 20, YVSS, 'vss')
-        vss_x += [x + 20, x + 50]
-        wire(x - 20, YSINK, x - 20, YBIAS, 'iref')
-        bias_x.append(x - 20)
+        if i == 0:
+            wire(x + 20, YSINK, x + 50, YSINK, 'vss')
+            vrail(x + 50, [YSW, YSINK, YVSS], 'vss')
+            wire(x + 20, YSINK + 30, x + 20, YVSS, 'vss')
+            vss_x += [x + 20, x + 50]
+            wire(x - 20, YSINK, x - 20, YBIAS, 'iref')
+            bias_x.append(x - 20)
+        else:
+            vrail(x + 50, [YSW, YVSS], 'vss')
+            vss_x.append(x + 50)
         ytop = YIB1 if side == 1 else YIB2
         wire(x + 20, YSW - 30, x + 20, ytop, 'ib%d' % side)
         (ib1_x if side == 1 else ib2_x).append(x + 20)
-    text('%d unit finger%s' % (2 ** i, 's' if i else ''), x1 + 40, YVSS + 20)
+    text('%s' % ('half unit' if i == 0 else '%d unit%s' % (2 ** (i - 1), 's' if i > 1 else '')), x1 + 40, YVSS + 20)
     if i == 0:
-        text('unit finger 0.5u x 24u, long l for matching', x1 - 30, YVSS + 80)
+        text('unit 1u x 24u for two lsb, long l for matching, bit 0 0.535u x 24u', x1 - 30, YVSS + 80)
 text('switches at min l, w scaled with bit current', X0 + 5 * PITCH, YB - 110)
+
+# unit sinks, one instance per drawn unit so that each carries its own mismatch
+y = YUNITS
+for side in (1, 2):
+    for i in range(1, 8):
+        text('bit %d of ib%d' % (i, side), X0 - 140, y - 10)
+        for k in range(2 ** (i - 1)):
+            x = X0 + (k % UNITS_PER_ROW) * UNIT_PITCH
+            yk = y + (k // UNITS_PER_ROW) * UNIT_ROW
+            nmos('MN%d_%d_%d' % (side, i, k), x, yk, UNIT_W, UNIT_L, 1)
+            label(x + 20, yk - 30, 'n%d_%d' % (side, i))
+            label(x - 20, yk, 'iref', right=False)
+            label(x + 20, yk + 30, 'vss')
+            wire(x + 20, yk, x + 50, yk, 'vss')
+            label(x + 50, yk, 'vss')
+        y += ((2 ** (i - 1) - 1) // UNITS_PER_ROW + 1) * UNIT_ROW + 40
 
 # output wire loads
 cap('C1', xend, YIB1 + 30, '20f')

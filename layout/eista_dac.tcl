@@ -1,9 +1,11 @@
 # unit array, live part, um
-set columns 8
-set rows 72
+set columns 6
+set rows 48
 set unit_l 24
+set half_w 0.535
 set column_gap 0.8
-set row_pitch 1.24
+set row_pitch 1.74
+set end_l 2
 set slot_pitch 0.7
 set track_pitch 0.5
 set bus_pitch 0.5
@@ -106,20 +108,33 @@ proc tap {x1 y1 x2 y2} {
   }
 }
 
-# unit sink and its dummy, whose drain and source are tied to the gate in metal2
-device eista_dac_unit sg13_hv_nmos [list w 0.5 l $unit_l nf 1 topc 0]
+# unit sink of two LSBs, the half unit of bit 0, and dummies whose drain and source are tied to the gate in metal2
+device eista_dac_unit sg13_hv_nmos [list w 1 l $unit_l nf 1 topc 0]
 save eista_dac_unit
 set unit [terminals eista_dac_unit]
 lassign [dict get $unit S] source_x pad_y
 lassign [dict get $unit G] - gate_y
 set half_length [expr {$source_x + 0.15}]
-set stripe_end [expr {$unit_l / 2 - 0.11}]
 
-device eista_dac_dummy sg13_hv_nmos [list w 0.5 l $unit_l nf 1 topc 0]
-foreach side {-1 1} {
-  rect m2 [expr {$side * ($source_x + 0.1)}] [expr {$gate_y - 0.145}] [expr {$side * $stripe_end}] [expr {$pad_y + 0.22}]
+# Half of a unit's width would carry 6.8% less than half its current (narrow-width effect), so
+# the bit-0 device is drawn 0.535 um wide.
+device eista_dac_half sg13_hv_nmos [list w $half_w l $unit_l nf 1 topc 0]
+save eista_dac_half
+lassign [dict get [terminals eista_dac_half] G] - half_gate_y
+
+# The end columns of the ring are short dummies, because the live units only see the
+# diffusion across the source gap and a full-length dummy there costs 22 um of width.
+foreach {cell length} [list eista_dac_dummy $unit_l eista_dac_end $end_l] {
+  device $cell sg13_hv_nmos [list w 1 l $length nf 1 topc 0]
+  save $cell
+  set terminal [terminals $cell]
+  set x [expr {[lindex [dict get $terminal S] 0] + 0.1}]
+  foreach side {-1 1} {
+    rect m2 [expr {$side * $x}] [expr {$gate_y - 0.145}] [expr {$side * ($length / 2 - 0.3)}] [expr {$pad_y + 0.22}]
+  }
+  save $cell
+  set dummy_half($cell) [expr {$x + 0.05}]
 }
-save eista_dac_dummy
 
 # peripheral devices, each in its own ring
 set ring {guard 1 viagl 100 set_y_to_guard 0.42 topc 0}
@@ -143,8 +158,9 @@ foreach {cell kind w l fingers} [list \
 
 # array assignment: the upper half in sequence from the centre out, the lower half its point mirror
 # Within the sequence every ninth unit is the reference diode, and the outputs alternate. Unit u of an
-# output (1 to 128) belongs to bit 7 - (trailing zeros of u), so every bit is spread evenly; u = 128 is
-# bit 0 of ib1, whose mirror is bit 0 of ib2, and the spare beside it is a dummy.
+# output (1 to 63) belongs to bit 7 - (trailing zeros of u), so every bit is spread evenly. The last
+# pair of the sequence is bit 1 of ib1 and the half unit of bit 0 of ib2, whose mirrors are bit 1 of
+# ib2 and bit 0 of ib1, so the two single devices of each output sit in opposite corners.
 proc trailing_zeros {value} {
   set count 0
   while {$value % 2 == 0} {
@@ -160,32 +176,32 @@ for {set index 0} {$index < $columns * $rows / 2} {incr index} {
     lappend sequence iref
     continue
   }
-  set slot [expr {255 - ($index / 9 * 8 + $index % 9 - 1)}]
+  set slot [expr {$index / 9 * 8 + $index % 9 - 1}]
   set output [expr {$slot % 2 + 1}]
   set u [expr {$slot / 2 + 1}]
-  if {$u < 128} {
+  if {$u < 64} {
     lappend sequence n${output}_[expr {7 - [trailing_zeros $u]}]
   } elseif {$output == 1} {
-    lappend sequence n1_0
+    lappend sequence n1_1
   } else {
-    lappend sequence dummy
+    lappend sequence n2_0
   }
 }
 
 # columns from the centre out
-set order {3 4 2 5 1 6 0 7}
+set order {2 3 1 4 0 5}
 set index 0
 for {set r [expr {$rows / 2}]} {$r < $rows} {incr r} {
   foreach c $order {
     set net [lindex $sequence $index]
     set assign($c,$r) $net
-    set mirror [string map {n1_0 n2_0} $net]
+    set mirror [string map {n1_1 n2_1 n2_0 n1_0} $net]
     set assign([expr {$columns - 1 - $c}],[expr {$rows - 1 - $r}]) $mirror
     incr index
   }
 }
 
-# every net its units, and its centroid on the centre but for the two bit-0 units
+# every net its units, and its centroid on the centre but for the single devices of bits 0 and 1
 foreach key [array names assign] {
   lassign [split $key ,] c r
   dict incr count $assign($key)
@@ -193,7 +209,8 @@ foreach key [array names assign] {
   dict lappend along $assign($key) [expr {2 * $r - $rows + 1}]
 }
 dict for {net weight} $count {
-  set expected [expr {$net eq "iref" ? 64 : $net eq "dummy" ? 2 : 2 ** [string index $net end]}]
+  set bit [string index $net end]
+  set expected [expr {$net eq "iref" ? 32 : $bit == 0 ? 1 : 2 ** ($bit - 1)}]
   set x [tcl::mathop::+ 0 {*}[dict get $across $net]]
   set y [tcl::mathop::+ 0 {*}[dict get $along $net]]
   if {$weight != $expected || ($weight > 1 && ($x != 0 || $y != 0))} {
@@ -202,19 +219,24 @@ dict for {net weight} $count {
 }
 
 # array floor plan: live units inside a ring of dummies, a tie strip in every column gap
-set margin 12.0
-set column_pitch [expr {2 * $half_length + $column_gap}]
+set margin 22.2
+set trunk_left 13.65
+set row_left 28.15
 set tap_left [expr {$margin + 0.4}]
 set array_bottom 0.0
-set first_row [expr {$array_bottom + 1.3}]
-for {set c 0} {$c < $columns + 2} {incr c} {
-  set column_x($c) [expr {$tap_left + $column_gap / 2 + $half_length + $c * $column_pitch}]
+set first_row [expr {$array_bottom + 1.55}]
+set last_column [expr {$columns + 1}]
+set gap_x(0) $tap_left
+for {set c 0} {$c <= $last_column} {incr c} {
+  set column_half($c) [expr {$c == 0 || $c == $last_column ? $dummy_half(eista_dac_end) : $half_length}]
+  set column_x($c) [expr {$gap_x($c) + $column_gap / 2 + $column_half($c)}]
+  set gap_x([expr {$c + 1}]) [expr {$column_x($c) + $column_half($c) + $column_gap / 2}]
 }
 for {set r 0} {$r < $rows + 2} {incr r} {
   set row_y($r) [expr {$first_row + $r * $row_pitch}]
 }
-set tap_right [expr {$column_x([expr {$columns + 1}]) + $half_length + $column_gap / 2}]
-set array_top [expr {$row_y([expr {$rows + 1}]) + 1.3}]
+set tap_right $gap_x([expr {$last_column + 1}])
+set array_top [expr {$row_y([expr {$rows + 1}]) + 1.55}]
 
 file delete -force eista_dac.mag
 load eista_dac -silent
@@ -222,9 +244,8 @@ load eista_dac -silent
 # ties
 tap [expr {$tap_left - 0.3}] [expr {$array_bottom - 0.3}] [expr {$tap_right + 0.3}] [expr {$array_bottom + 0.3}]
 tap [expr {$tap_left - 0.3}] [expr {$array_top - 0.3}] [expr {$tap_right + 0.3}] [expr {$array_top + 0.3}]
-for {set c 0} {$c <= $columns + 2} {incr c} {
-  tap [expr {$tap_left + $c * $column_pitch - 0.15}] [expr {$array_bottom - 0.3}] \
-    [expr {$tap_left + $c * $column_pitch + 0.15}] [expr {$array_top + 0.3}]
+for {set c 0} {$c <= $last_column + 1} {incr c} {
+  tap [expr {$gap_x($c) - 0.15}] [expr {$array_bottom - 0.3}] [expr {$gap_x($c) + 0.15}] [expr {$array_top + 0.3}]
 }
 
 # units, odd columns mirrored so that sources face sources across a gap
@@ -240,17 +261,23 @@ for {set c 0} {$c < $columns + 2} {incr c} {
       set net $assign([expr {$c - 1}],[expr {$r - 1}])
     }
     if {$net eq "dummy"} {
-      place eista_dac_dummy $x $y $flip
+      place [expr {$c == 0 || $c == $last_column ? "eista_dac_end" : "eista_dac_dummy"}] $x $y $flip
       continue
     }
-    place eista_dac_unit $x $y $flip
+    set net_gate_y $gate_y
+    if {[string index $net end] eq "0"} {
+      place eista_dac_half $x $y $flip
+      set net_gate_y $half_gate_y
+    } else {
+      place eista_dac_unit $x $y $flip
+    }
 
     # drain jog to the net's line, gate onto the iref line
     set line_x [expr {$x + ([lsearch $slots $net] - 8) * $slot_pitch}]
     set drain_x [expr {$x + $side * ($source_x + 0.1)}]
     rect m2 $drain_x [expr {$y + $pad_y - 0.1}] [expr {$line_x - $side * 0.145}] [expr {$y + $pad_y + 0.1}]
     cut2 $line_x [expr {$y + $pad_y}]
-    cut2 $x [expr {$y + $gate_y}]
+    cut2 $x [expr {$y + $net_gate_y}]
     foreach key [list $c,$net $c,iref] {
       set line_top($key) [expr {$y + $pad_y + 0.145}]
     }
@@ -265,8 +292,8 @@ foreach net $buses {
   incr k
 }
 set vss_lines {}
-for {set c 0} {$c < $columns + 2} {incr c 2} {
-  set x [expr {$column_x($c) + $half_length + $column_gap / 2}]
+for {set c 0} {$c <= $last_column} {incr c 2} {
+  set x $gap_x([expr {$c + 1}])
   for {set r 0} {$r < $rows + 2} {incr r} {
     set y [expr {$row_y($r) + $pad_y}]
     rect m2 [expr {$x - 0.65}] [expr {$y - 0.22}] [expr {$x + 0.65}] [expr {$y + 0.22}]
@@ -346,9 +373,11 @@ proc lower {net x} {
   return $track($key)
 }
 
-set x [expr {$column_x(0) + 3}]
+# Equal neighbours share a ring side, which saves a ring and a gap per device.
+set x $row_left
 set row_bottom $row_top
 set previous ""
+set previous_cell ""
 foreach {cell drain gate source ring} $devices {
   lassign [extent $cell] x1 y1 x2 y2
   set kind [expr {[string match *hold $cell] || [string match *pdp $cell] ? "p" : "n"}]
@@ -357,6 +386,12 @@ foreach {cell drain gate source ring} $devices {
   }
   set previous $kind
   set origin_x [expr {$x - $x1}]
+  if {$cell eq $previous_cell} {
+    lassign [dict get $cells($cell) bbox] ring_x1 - ring_x2
+    set origin_x [expr {$origin_x - ($x2 - $x1 + ($kind eq "p" ? 0.8 : 0.6)) + $ring_x2 - $ring_x1}]
+    set x [expr {$origin_x + $x1}]
+  }
+  set previous_cell $cell
   set origin_y [expr {$row_top - $y2}]
   place $cell $origin_x $origin_y
   lappend placed [list $cell $origin_x $origin_y $drain $gate $source $ring]
@@ -389,7 +424,7 @@ foreach device $placed {
 }
 
 # bus to track
-set x [expr {$column_x(0) - 11.5}]
+set x $trunk_left
 foreach net $buses {
   set channel [expr {[info exists track(upper,$net)] ? "upper" : "lower"}]
   trunk $x $bus_y($net) [$channel $net $x]
