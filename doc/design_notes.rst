@@ -265,9 +265,13 @@ The decoupling keeps its four units. Fewer units would still meet the noise budg
 Bias DAC layout
 ---------------
 
-The DAC is drawn by ``layout/eista_dac.tcl``. Every sink unit of both outputs and the 64 units of the reference diode MR are 0.5u/24u devices in one array of 8 columns by 72 rows, inside a ring of dummy units whose terminals are tied to vss. The upper half of the array is filled from the centre out in a sequence in which every ninth unit belongs to MR and the two outputs alternate. Unit u of an output (1 to 128) belongs to bit 7 less the number of trailing zeros of u, so every bit is spread evenly over the sequence. The lower half is the point mirror of the upper half, so every net has its centroid at the centre of the array and the MSB of each output is split about it. The single bit-0 units of ib1 and ib2 are each other's mirror beside the centre, and the spare position beside them is a dummy. Odd columns are mirrored, so sources face sources across a gap, where a Metal2 bridge in every row joins them onto a vss line. The five vss lines lie symmetrically about the centre and are tied together by a bus below the array and a rail above it. A substrate tie runs in every column gap and around the array. Each column carries one Metal3 drain line per net, which joins that net's Metal4 bus below the array. The switches, the holds, the buffer sink MB (four fingers of 3.875u/12u) and the pd inverter stand in one row below the buses, in bit order, between two channels of Metal3 tracks.
+The DAC is drawn by ``layout/eista_dac.tcl``. The sinks of both outputs and the 32 units of the reference diode MR are 1u/24u units, each carrying two LSBs, in one array of 6 columns by 48 rows inside a ring of dummies whose terminals are tied to vss. Bits 1 to 7 of an output take 1 to 64 units, and bit 0 is one device of 0.535u/24u in a unit's place. The upper half of the array is filled from the centre out in a sequence in which every ninth unit belongs to MR and the two outputs alternate. Unit u of an output (1 to 63) belongs to bit 7 less the number of trailing zeros of u, so every bit is spread evenly over the sequence. The lower half is the point mirror of the upper half, so every net of more than one unit has its centroid at the centre of the array and the MSB of each output is split about it. The last pair of the sequence is bit 1 of ib1 and bit 0 of ib2, whose mirrors are bit 1 of ib2 and bit 0 of ib1, so these single devices sit in the four corners of the live array. The script checks every net's unit count and centroid before drawing.
 
-The cell is 268.125 um by 128.945 um (34,573 um2). Every pin is a 3 um TopMetal1 square on the left edge, centred 1.5 um from it.
+Odd columns are mirrored, so sources face sources across a gap, where a Metal2 bridge in every row joins them onto a vss line. The four vss lines lie symmetrically about the centre and are tied together by a Metal4 bus below the array and a Metal3 rail above it. A substrate tie runs in every column gap and around the array. Each live column carries one Metal3 drain line per net over its units, which joins that net's Metal4 bus below the array. The dummy rows above and below are full units. The dummy columns at either end are 1u/2u devices, because a live unit sees only the diffusion across its source gap, and a full-length dummy there would cost 22 um of width on each side.
+
+The switches, the holds, the buffer sink MB (four fingers of 3.875u/12u) and the pd inverter stand in one row below the buses, in bit order, between two channels of Metal3 tracks. Neighbouring devices of the same size share a side of their guard rings (ten switches of bit 0 to 4, each pair of bits 5 to 7, and the 19 holds), which shortens the row from 223 um to 164 um. The array starts 22.6 um from the left edge, so that its first vss line and drain lines stay clear of the bus trunks.
+
+The cell is 193.135 um by 124.185 um (23,984 um2), with its lower left corner at y = -35.255 um. Every pin is a 3 um TopMetal1 square on the left edge, centred 1.5 um from it.
 
 ===========  ============
 Pin          Centre y (um)
@@ -282,23 +286,40 @@ ibuf         56.5
 pd           61.5
 ===========  ============
 
-The bench ``benches/dac.sp`` feeds iref from 10 uA with 10 Mohm across it, drives each code pin through 1 kohm and loads ib1 and ib2 with the conveyor's bias diode (200u/1u in 10 fingers, MPB of the conveyor) and ibuf with the buffer's 6u/3u diode. It steps through codes 14 to 255 with ``alter`` in one run, so a sample keeps its mismatch, and ``python3 -m eista.post dnl`` takes each step of ib1 and ib2 against iref/64.
+The schematic (``cells/eista_dac_sch.py``) gives every 1u/24u unit of the outputs an instance of its own, as the extraction does, so that each carries its own mismatch. MR stays one device of 32 fingers, because the headroom and supply-link benches read its current by name, and its width error moves only the gain. With this schematic the filter reaches 402.6 kHz at the lowest used code and 1.984 MHz at full scale at typ, and 396.4 kHz and 1.960 MHz with refsel high (``signoff sim signoff/eista.toml range --corner typ``).
 
-=========  ===========  ===============  ============================================
-Netlist    Mismatch     dac_dnl (LSB)    Run
-=========  ===========  ===============  ============================================
-Schematic  none         0.005            ``signoff sim ... --schematic --samples 0``
-Schematic  10 samples   0.124 to 0.393   ``signoff sim ... --schematic``
-Extracted  none         0.005            ``signoff sim ... --samples 0``
-Extracted  10 samples   0.170 to 0.461   ``signoff run signoff/eista_dac.toml``
-=========  ===========  ===============  ============================================
+The bench ``benches/dac.sp`` feeds iref from 10 uA with 10 Mohm across it, drives each code pin through 1 kohm and loads ib1 and ib2 with the conveyor's bias diode (200u/1u in 10 fingers, MPB of the conveyor) and ibuf with the buffer's 6u/3u diode. It steps through codes 14 to 255 with ``alter`` in one run, so a sample keeps its mismatch, and ``python3 -m eista.post dnl`` takes each step of ib1 and ib2 against iref/64. The rms of the step from 127 to 128 is taken over both outputs of the 10 samples.
 
-The step from 127 to 128 or from 63 to 64 (or 191 to 192) is the worst in every sample. The extraction gives every drawn unit as a device of its own, and the kit models a width error of 3 nm on each device whatever its size. A unit of 0.5 um therefore carries a current error that the schematic's multi-finger sinks do not, and the step from 127 to 128 spreads far more on the extraction than on the schematic. Its rms over the 20 steps of the signoff run is 0.223 LSB, and over 76 steps of 38 samples of the schematic with every sink expanded into single units (``signoff sim --schematic`` on a netlist not kept) it is 0.164 LSB, against 0.09 LSB on the schematic as drawn in xschem. The row is met, but with 8% of margin, and which units a seed favours changes whenever the extraction's device order changes (an earlier draft of this layout gave 0.385 LSB with the same seeds). At 0.164 LSB rms about one set of 10 samples in 20 would miss the row. The next step, should it miss, is a larger unit, not a shorter one.
+=========  ==========  ==============  ====================  ===========================================
+Netlist    Mismatch    dac_dnl (LSB)   127 to 128 rms (LSB)  Run
+=========  ==========  ==============  ====================  ===========================================
+Schematic  none        0.005           n/a                   ``signoff sim ... --schematic --samples 0``
+Schematic  10 samples  0.119 to 0.293  0.141                 ``signoff sim ... --schematic``
+Extracted  none        0.013           n/a                   ``signoff sim ... --samples 0``
+Extracted  10 samples  0.085 to 0.303  0.144                 ``signoff run signoff/eista_dac.toml``
+=========  ==========  ==============  ====================  ===========================================
+
+On the extraction the worst step is 127 to 128 in four samples and 31 to 32, 63 to 64, 191 to 192 or 239 to 240 in the others.
+
+Step spread and the unit's width
+--------------------------------
+
+The kit gives every device a width error of 3 nm whatever its width, and a threshold error of 7 mV um over the square root of its gate area. The earlier array of 0.5u/24u units took 255 devices in the step from 127 to 128, and its rms on the extraction was 0.223 LSB, against 0.09 LSB on a schematic of multi-finger sinks. A unit of 1u/24u halves the relative width error per LSB and the number of devices in that step. The gate area per LSB (12 um2) is unchanged, so the threshold term is not reduced, and it is now the larger part of the spread. The rms of 0.14 to 0.17 LSB is therefore close to what this area allows. The first draft of this array, with bit 0 at 0.5 um, gave 0.182 to 0.351 LSB and an rms of 0.173 LSB on the extraction (``signoff run signoff/eista_dac.toml``), and a set of 10 samples can still reach about 0.35 LSB. A smaller spread needs more gate area per LSB, at the same W/L.
+
+Bit 0 narrower than half a unit
+-------------------------------
+
+Drawn 0.5u/24u, bit 0 carried 0.932 LSB, because of the narrow-width effect, so every odd step was 0.068 LSB short and every even step 0.073 to 0.076 LSB long without mismatch (``signoff sim ... --samples 0``, schematic and extracted alike). At 0.53 um the schematic's worst step fell to 0.015 LSB and at 0.535 um to 0.005 LSB, so bit 0 is drawn 0.535u/24u.
+
+Trunks in the first live column
+-------------------------------
+
+With the short end columns the first live column moved 22 um to the left, over the 17 bus trunks at 13.65 to 24.85 um. The drain line of n2_6 met a trunk's Metal3 landing, so LVS found n2_6 on vss, and the first vss line broke M3.b beside another landing (``signoff run signoff/eista_dac.toml --only drc,lvs``). The array now starts at 22.6 um, so both stay right of the trunks, and the width is set by the peripheral row in any case.
 
 Unit length kept at 24 um
 -------------------------
 
-A 12 um unit would halve the array's width, but with each unit a device of its own (as the extraction gives it) 10 samples on the schematic reached 0.574 LSB, and two of them missed the 0.5 LSB row (``signoff sim`` with every sink expanded into 0.5u/12u units, not kept). The kit models a width error of 3 nm on each device, whatever its size, so a unit drawn on its own carries about 0.6% of current error that a multi-finger device in the schematic does not, and the step from 127 to 128 sums 255 of them. The unit stays at 0.5u/24u.
+A 12 um unit would halve the array's width, but with each unit a device of its own (as the extraction gives it) 10 samples on the schematic reached 0.574 LSB, and two of them missed the 0.5 LSB row (``signoff sim`` with every sink expanded into 0.5u/12u units, not kept). Halving the length halves the gate area, which raises the threshold term by a factor of 1.4.
 
 Buffer sink and the generator's finger width
 --------------------------------------------
