@@ -8,16 +8,16 @@ set leaves {eista_core eista_dac eista_ref eista_vcm eista_buffer}
 set west_channel 9.0
 set ib1_x -2.5
 set vdd_x -5.0
-set east_tracks {pd out vdd iref vss refsel ib2 ibuf iout b}
-set track_pitch 2.5
-set channel_margin 2.0
+# out, iref and refsel lie three tracks apart, so their ports on the top edge keep TM1.b
+set east_tracks {out pd vdd iref vss ib2 refsel ibuf iout b}
+set track_pitch 2.0
+set channel_margin 1.5
 set stub 3.5
-set line_pitch 2.5
-set leaf_gap 4.0
+set line_pitch 2.0
+set leaf_gap 3.0
 
 set line_width 1.0
 set port_half 1.5
-set port_pitch 5.0
 
 # lines in the channel above the DAC, lowest first, and in the one above the reference
 set dac_channel {vdd vss pd iout iref refsel}
@@ -177,7 +177,8 @@ if {!$clear} {
 }
 place eista_dac $east_x $dac_lift
 lassign [outline eista_dac] - - dac_right dac_top
-set dac_channel_y [expr {$dac_top + $leaf_gap}]
+# the channel's lines cross the east tracks, so they stay clear of the core's junction pads too
+set dac_channel_y [expr {max($dac_top + $leaf_gap, [tcl::mathfunc::max {*}$core_joints] + 0.85 + 0.3 - $line_width / 2)}]
 set row_y [expr {$dac_channel_y + [llength $dac_channel] * $line_pitch + $stub}]
 place eista_ref $east_x $row_y 1
 lassign [outline eista_ref] - - ref_right ref_top
