@@ -857,32 +857,37 @@ Over every used code at every corner the model's f0 stayed within 1.43% of the f
 Area
 ----
 
+Every block is drawn, and every area is the bounding box of the cell in its GDS, measured by signoff (``CELL.area_um2``) in ``signoff run`` of the cell's own configuration on the extracted layout.
+
 .. list-table::
    :header-rows: 1
 
-   * - Block
+   * - Cell
+     - Size (um)
      - Area (um2)
-     - Source
-   * - Core (two conveyors, bias mirrors, MIM array, hold on node a)
-     - 34,902 (134.0 x 260.5 um)
-     - measured on the drawn layout by signoff in the CI run (``eista_core.area_um2``)
-   * - DAC
-     - about 32,000
-     - estimate, 7,103 um2 of gate area times 4.5
-   * - Divider, its decoupling and power-down switches
-     - about 18,800
-     - estimate, 6,659 um2 of MIM times 2.24 and 855 um2 of rppd and gate times 4.5
-   * - Buffer
-     - about 500
-     - estimate, 114 um2 of gate area times 4.5
-   * - Reference with its mode gates and switches
-     - about 2,900
-     - estimate, 384 um2 of gate and 262 um2 of rppd and rhigh times 4.5
-   * - Total
-     - about 89,100
-     - drawn core and estimates, against the 0.09 mm2 budget of the whole IP
+   * - Core (two conveyors, bias mirrors, MIM array, hold on node a), ``eista_core``
+     - 134.0 x 260.5
+     - 34,902
+   * - DAC, ``eista_dac``
+     - 193.1 x 124.2
+     - 23,984
+   * - Reference with its mode gates and switches, ``eista_ref``
+     - 69.8 x 82.0
+     - 5,723
+   * - Divider, its decoupling and power-down switches, ``eista_vcm``
+     - 112.0 x 116.1
+     - 13,001
+   * - Buffer, ``eista_buffer``
+     - 37.9 x 26.6
+     - 1,008
+   * - Leaves together
+     -
+     - 78,618
+   * - Macro with its wiring, ``eista``
+     - 364.1 x 278.2
+     - 101,304
 
-The factors are estimates taken from the drawn core. The rest of the core, trunks and the hold on node a included, covers 2.24 times its 10,953 um2 of MIM (the live units and the dummy strips). The conveyor cell now covers 3.05 times its gate area (5,197 um2, 61.5 x 84.5 um, over 1,703 um2 of gate, the bounding box of the cell eista_cccii in the GDS of the CI run), but 1,280 um2 of that gate lies in the long NMOS tails and their diodes, which pack densely. Before the tails were lengthened the cell covered 4.5 times its gate, and that factor is kept for the DAC, the buffer and the reference, whose devices are small like the conveyor's other devices. With 3.05 in its place the total would be about 76,400 um2. The total lies within 1% of the budget, so the DAC's unit length and the divider's decoupling, named in the design review (D5) as the places to save, must be looked at when those blocks are drawn. The reference, DAC, divider and buffer are not drawn.
+The macro exceeds the budget of 90,000 um2 for the whole IP by 13%. The leaves alone take 87% of the budget, and the rest of the macro is its two wiring channels beside the core, the channels above the DAC and above the reference, and the space that the leaves' heights leave over the core and beside the divider. The two places named for savings were tried. A DAC unit of 12 um missed row ``dac_dnl`` on the schematic (0.574 LSB), and units of 1u/24u for two LSBs took the DAC from 34,573 to 23,984 um2 while its worst step fell from 0.461 to 0.303 LSB. Halving the divider's decoupling would save about 3,300 um2 of MIM and let the buffer sit beside the reference, but it would also double the divider's pole and lose about 5 dB of supply rejection at 1 MHz (a calculation, not a run), so the four units are kept. The overrun stands in ``signoff/pending``.
 
 Verification
 ------------

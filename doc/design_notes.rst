@@ -349,3 +349,16 @@ slow_hot   10.90     0.18
 fast_cold  8.80      0.33
 fast_hot   16.02     0.14
 =========  ========  ===========
+
+Drawing the buffer
+------------------
+
+The buffer is drawn by ``layout/eista_buffer.tcl`` as one row: the follower (eight fingers of 10u/0.5u) in a well of its own tied to out, the current source beside its mirror in one vdd ring, then the two holds. Strips reach Metal3 tracks below the row, and gates reach tracks above it. Three slips were met on the way. The Metal4 of the bottom pins was drawn from 0.5 um past the track, away from the via, so four pins were left open and LVS found the devices on unnamed nets. The two holds first shared a ring side, but their cells differ in height, so the ring contacts of the two cells overlapped into bars that CntB.a1, CntB.b and CntB.h1 refused. They now sit 1 um apart. The input hold's drain runs up past its own gate pad to the in track, and at 0.2 um from the pad it broke M2.b, so an end strip that runs past the gate is moved 50 nm outward. The extracted buffer gives 27.0 to 36.2 MHz into 2 pF at the five corners (``signoff run signoff/eista_buffer.toml``).
+
+Drawing the macro
+-----------------
+
+``layout/eista.tcl`` places the five leaves from their own build folders and reads each leaf's outline and pins from its saved cell, so a leaf can change size without the script being edited. Vertical wires run on Metal4 and horizontal ones on Metal5, and a core pin leaves on TopMetal1, so two nets never cross on one layer. Node b's wire to the buffer is labelled, so that the macro's testbench can probe it in the extraction.
+
+The first macro shorted pd to ib2, which LVS found. The DAC's pd line crosses the east channel to its track at 96.8 um, and the junction of the core's ib2 stub with its track has a Metal5 pad from 94.6 to 96.3 um, which the line touched. The script now lifts the DAC until every one of its lines clears every such pad by M5.b. Once the tracks were packed at 2 um, the lowest line of the channel above the DAC passed over the core's vss junction at 128.5 um and shorted vdd to vss, so that channel now also starts clear of the core's junctions. Both shorts passed DRC, because the two nets' shapes merge into one legal polygon.
+

@@ -209,7 +209,7 @@ What was built for the specification was read once more: the drawn core (its scr
 Review of the plan beyond the specification
 -------------------------------------------
 
-The plan for one trim, power-down and the drawn macro was read by arithmetic and against the project's records, with no simulation. No limit was eased. D4 and D5 are open, because their checks come with the drawn blocks, and each stands in ``signoff/pending``.
+The plan for one trim, power-down and the drawn macro was read by arithmetic and against the project's records, with no simulation. No limit was eased. D4 is closed by the drawn blocks and their rows. D5 is measured on the drawn macro and missed, and it stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -224,7 +224,7 @@ The plan for one trim, power-down and the drawn macro was read by arithmetic and
      - f0_one_trim with the trim at 3.3 V and use at 3.0 or 3.6 V fails at every corner but typ. The measured 5%/V comes mostly from the conveyors' 1 um mirrors (about 4.4%/V) with iref held constant, and a plain K = 4 loop adds 3 lambda_p + lambda_n per volt (6 to 17%/V in f0).
      - high
      - Row ``f0_one_trim`` trims at the corner's own supply and 27 C. The reference's NMOS pair and PMOS mirror are cascoded (wide swing, each cascode gate set by 30 kohm of rppd in its diode branch), and its block testbench holds iout within 0.46% from 3.0 to 3.6 V at the five corners (0.52% at the crossings). The conveyors' part, the larger one, is taken up by E1 and F1 to F4 below, with rows ``f0_supply`` and ``f0_one_trim_supply`` for a trim at 3.3 V.
-     - rows ``f0_one_trim``, ``f0_supply`` and ``f0_one_trim_supply``; ``make reference`` (supply_pct, ``doc/reference.txt``); ``make drift``; row ``ref_supply`` of ``signoff/eista_ref.limits.toml`` once the reference is drawn (``signoff/pending``, eista_ref)
+     - rows ``f0_one_trim``, ``f0_supply`` and ``f0_one_trim_supply``; ``make reference`` (supply_pct, ``doc/reference.txt``); ``make drift``; row ``ref_supply`` of ``signoff/eista_ref.toml`` on the extracted reference, 0.142 to 0.452%
    * - D2
      - pd high with refsel low left the iref transmission gate closed, so the bench's 10 uA kept flowing (10.3 uA against 1 uA). A reference turned off by holding its PMOS gate at vdd triggers its own start-up injector for as long as it is off.
      - high
@@ -238,20 +238,20 @@ The plan for one trim, power-down and the drawn macro was read by arithmetic and
    * - D4
      - Per-block rows as first written could not fail or judged the wrong thing. vcm noise is 18 to 30 uV against 200 uV whatever the divider does, while a 9 kohm switch in its string lowers vcm by 60 mV. A stuck bit gives steps of 0 and 2 LSB and passes a monotonic row, the reference's row judged start-up and not its function, and the buffer's row spent the chain's THD limit on the buffer.
      - medium
-     - The locked rows vcm_ratio (0.495 to 0.505), dac_dnl (0.5 LSB with 10 samples), ref_supply (1%) and buffer_bandwidth (20 MHz). The divider's string is opened in power-down at both ends by a 20u/0.5u PMOS and a 6u/0.5u NMOS of about the same on-resistance, so vcm stays within 0.9 mV of vdd/2. The rows are judged once each block is drawn.
-     - open (``signoff/pending``, eista_dac, eista_ref, eista_vcm, eista_buffer)
+     - The locked rows vcm_ratio (0.495 to 0.505), dac_dnl (0.5 LSB with 10 samples), ref_supply (1%) and buffer_bandwidth (20 MHz). The divider's string is opened in power-down at both ends by a 20u/0.5u PMOS and a 6u/0.5u NMOS of about the same on-resistance, so vcm stays within 0.9 mV of vdd/2. Each row is judged on its drawn block's extraction.
+     - rows ``vcm_ratio`` (0.49975 to 0.50005), ``dac_dnl`` (0.085 to 0.303 LSB), ``ref_supply`` (0.142 to 0.452%) and ``buffer_bandwidth`` (27.0 to 36.2 MHz), each in ``signoff run`` of the block's own configuration (``signoff/eista_vcm.toml``, ``signoff/eista_dac.toml``, ``signoff/eista_ref.toml``, ``signoff/eista_buffer.toml``)
    * - D5
      - The area budget of 0.06 mm2 was already exceeded by the blocks as sized (about 0.079 mm2 before the reference and routing).
      - medium
-     - The whole IP is budgeted at 0.09 mm2, with the DAC's unit length and the divider's decoupling named as the places to save. The datasheet's estimate, with the core measured and the other blocks estimated, is about 0.089 mm2.
-     - open, measured once the macro is drawn (``signoff/pending``, eista_macro)
+     - The whole IP is budgeted at 0.09 mm2, with the DAC's unit length and the divider's decoupling named as the places to save. The drawn macro measures 101,304 um2, of which its leaves take 78,618 um2. A 12 um DAC unit missed row ``dac_dnl``, and 1u/24u units for two LSBs took the DAC from 34,573 to 23,984 um2. Halving the decoupling would cost about 5 dB of supply rejection at 1 MHz, so it was not done. Missed.
+     - ``eista.area_um2`` of ``signoff run signoff/eista_macro.toml``; open (``signoff/pending``, eista_area)
 
 Cases worked through and found sound in the same reading: temperature tracking with refsel high (the kit's mobility exponents leave about 0.5% of f0, and rppd's drift is one-signed and within the rhigh knob), the reach with refsel high, headroom at slow_hot full scale with about 11 uA from the reference, start-up time, supply current near 157 uA at typ with refsel high, the reference's noise, ringing of the loop, and the CI time.
 
 Review of the reference, power-down and one trim
 ------------------------------------------------
 
-What was built for one trim was measured on the project as it stood: a fresh clone's CI, the crossings with the project's rows, a 90-point run of a receiver's own case (trimmed once at 27 C and 3.3 V, used at -40, 27 and 85 C and at 3.0 and 3.6 V, five processes, three passive corners), 300 mismatch samples of the DAC's steps on the schematic, 59 source mutations of the trim and bench code, and every document figure against its record. No limit was eased. E8 is open, because its check comes with the drawn DAC, and it stands in ``signoff/pending``.
+What was built for one trim was measured on the project as it stood: a fresh clone's CI, the crossings with the project's rows, a 90-point run of a receiver's own case (trimmed once at 27 C and 3.3 V, used at -40, 27 and 85 C and at 3.0 and 3.6 V, five processes, three passive corners), 300 mismatch samples of the DAC's steps on the schematic, 59 source mutations of the trim and bench code, and every document figure against its record. No limit was eased. E8 is closed by the drawn DAC and its row.
 
 .. list-table::
    :header-rows: 1
@@ -300,8 +300,8 @@ What was built for one trim was measured on the project as it stood: a fresh clo
    * - E8
      - On the schematic, 300 mismatch samples give the DAC's step from code 127 to 128 a sigma of 0.09 LSB and a worst of 0.45 LSB, against 0.5 LSB for row dac_dnl, so the drawn array has about 10% of margin for gradients and wiring.
      - low
-     - Open. The MSB is to be split about the centre of the drawn array, with the sinks' source wiring symmetric, and the units grown or the MSBs segmented if the row is missed.
-     - row ``dac_dnl`` on the extracted DAC, once drawn (``signoff/pending``, eista_dac)
+     - The drawn DAC splits each MSB about the centre of one common-centroid array, with the sources joined symmetrically. Drawn as 0.5u/24u units, each extracted as a device of its own with its own width error, the worst step of 10 samples was 0.461 LSB. Units of 1u/24u for two LSBs, with bit 0 a single 0.535u/24u device, halve the width error per LSB, and the worst step is 0.303 LSB (127 to 128 step 0.144 LSB rms). Every unit of the schematic is now an instance of its own, so schematic runs carry the same spread.
+     - row ``dac_dnl`` of ``signoff/eista_dac.toml``, 10 samples on the extracted DAC
 
 Cases worked through and found sound in the same measurement: every CI figure reproduced from a second clone, the provenance of the command benches, the refusal bounds, the read-back of temperature and the errors on a missing netlist, the start-up fault at every corner, the drift over temperature after one trim at typical (+0.66% at 85 C, +0.59% at -40 C), the refsel-low re-trim rule, and the labels that were present.
 

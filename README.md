@@ -62,6 +62,25 @@ The project's own rows in `signoff/eista.toml` cover the reference, power-down, 
 
 The planted faults are caught in the same run. Conveyor 1's zp returned to vdd, in the core's netlist and in its layout script, moves the untrimmed f0 at typ to 1.369 MHz with the extracted core. The drains of the conveyor's Y-side copy legs tied to the rails, in its schematic and in the layout script, cut the conveyor's copy gain to about a third and drop Q to 0.528 to 0.530 at every corner. The gate of the reference's start-up injector tied to vss in its schematic leaves the reference in its zero-current state, and row startup reads 45 us, the whole window, at every corner. One C2 unit wired to node a in the layout script fails LVS.
 
+### Drawn macro
+
+![Drawn macro](doc/eista.png)
+
+EISTA is delivered as one macro, `eista`, with its GDS written by `make layout` (`build/gds/eista.gds`) and its abstract `lef/eista.lef`, written by Magic from the same script and committed (`make lef`). Every leaf is drawn by a Magic script of its own in `layout/`, and `layout/eista.tcl` places the five leaves and wires them. The core takes the left of the macro. The DAC sits beside the core's conveyors, with the reference, the buffer above it and the divider in a row over the DAC. Vertical wires run on Metal4 in a channel on each side of the core and horizontal ones on Metal5, so no two nets cross on one layer. The code pins, vss and pd cross the core's conveyors on Metal5, below its TopMetal1 trunks. The ports are TopMetal1 squares on the edge: in, vdd, vss, pd and b0 to b7 on the left, out, iref and refsel on the top, and vcm on the right.
+
+| Cell | Size (um) | Area (um2) | Matching | Row, over the five corners |
+| --- | --- | --- | --- | --- |
+| eista_core | 134.0 x 260.5 | 34,902 | common-centroid MIM array in a dummy ring, conveyors in mirror image | core_q 0.708 to 0.712 |
+| eista_dac | 193.1 x 124.2 | 23,984 | 1u/24u units of both outputs and of the reference diode in one common-centroid array with a dummy ring, MSBs split about the centre, outputs interleaved | dac_dnl 0.085 to 0.303 LSB over 10 mismatch samples at typ |
+| eista_ref | 69.8 x 82.0 | 5,723 | diode and K-fold device interdigitated with dummies, cascodes and mirror in common-centroid rows, resistor sections interleaved | ref_supply 0.142 to 0.452% |
+| eista_vcm | 112.0 x 116.1 | 13,001 | the two rppd halves interleaved about the centre with end dummies | vcm_ratio 0.49975 to 0.50005 |
+| eista_buffer | 37.9 x 26.6 | 1,008 | mirror beside its current source, follower in a well of its own | buffer_bandwidth 27.0 to 36.2 MHz |
+| eista (macro) | 364.1 x 278.2 | 101,304 | | macro_q 0.708 to 0.712 |
+
+Each figure is from `signoff run` of the cell's own configuration (`signoff/eista_core.toml`, `signoff/eista_dac.toml` and so on, and `signoff/eista_macro.toml` for the macro), on the extracted layout. Every cell is DRC clean in the kit's deck, matches its schematic in LVS and passes the project's rule script. The macro matches the top level without the estimated wiring (432 devices and 16 ports) and its extraction holds 5,491 fF of wiring. It exceeds the area budget of 90,000 um2 by 13%, because the leaves alone take 78,618 um2. That figure stands in `signoff/pending`.
+
+Every row of `signoff/eista.toml` but rx simulates the extracted leaves inside the SPICE top level `spice/eista.spice`, with the wiring between the blocks estimated there. The `rx` bench measures the conveyor alone, which is drawn only inside the core, so it stays on the conveyor's schematic.
+
 ### Drawn core
 
 ![Drawn core](doc/eista_core.png)
@@ -102,10 +121,10 @@ Each block's shortest bench was also run at the crossings of the specification's
 python3 -m pip install scipy pytest matplotlib klayout   # Python packages; numpy comes with the machine
 export PDK_ROOT=/opt/pdk                                  # where ihp-sg13g2 is installed (the Makefile's default)
 make          # netlists from the schematics, then the filter at typical with the schematic core: prints f0 and Q
-make check    # the core's layout, pytest, the own rule script, then signoff run on each configuration in signoff/
+make check    # the layout, pytest, the own rule script, then signoff run on each configuration in signoff/
 ```
 
-`make layout` draws the core and `make layout-png` remakes its picture. `make headroom`, `make drift`, `make one-trim`, `make supply-links`, `make crossings`, `make calibrate`, `make model-codes`, `make trim-mismatch`, `make psrr`, `make offset`, `make recovery`, `make reference` and `make thd-amplitude` are the longer runs outside CI, each with its record in `doc/`, and `make plots` remakes the plots of the datasheet, and `make block-eista_cccii` (likewise for each cell) runs a cell's own testbench at typical. `.ci/run` installs what CI needs, calls `make check` and prints `signoff/pending`.
+`make layout` draws every leaf and the macro, `make lef` copies the macro's fresh LEF to `lef/`, and `make layout-png` remakes the pictures of the core and of the macro. `make headroom`, `make drift`, `make one-trim`, `make supply-links`, `make crossings`, `make calibrate`, `make model-codes`, `make trim-mismatch`, `make psrr`, `make offset`, `make recovery`, `make reference` and `make thd-amplitude` are the longer runs outside CI, each with its record in `doc/`, and `make plots` remakes the plots of the datasheet, and `make block-eista_cccii` (likewise for each cell) runs a cell's own testbench at typical. `.ci/run` installs what CI needs, calls `make check` and prints `signoff/pending`.
 
 The project needs the machine's `signoff` command, which judges the benches against the specification's limits at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every limit that is not met yet, and every part of the specification that is not built, stands in `signoff/pending` with its reason.
 
@@ -134,9 +153,10 @@ The trim procedure (`eista/trim.py`) fits a second-order step response with offs
 | --- | --- |
 | `cells/` | xschem leaf cells: eista_cccii, eista_dac (typed out by `cells/eista_dac_sch.py`), eista_vcm, eista_buffer, eista_ref |
 | `spice/` | SPICE levels above them: eista_core and eista |
-| `layout/` | the core's Magic script, the own rule script for LU.b and wide-line spacing, and the script that draws its picture |
+| `layout/` | the Magic script of each leaf and of the macro, the script that adds Magic's missing resistor marks to a GDS, the own rule script for LU.b and wide-line spacing, and the script that draws the pictures |
+| `lef/` | the macro's LEF, written by Magic from `layout/eista.tcl` (`make lef`) |
 | `benches/` | ngspice testbenches of the sign-off, shared fixtures in `benches/lib/`, cell testbenches in `benches/blocks/`, the configuration of the crossing runs in `benches/crossings/`, and the benches, configuration and plot script of the datasheet in `benches/datasheet/` |
 | `eista/` | the model and its bench, trim procedure, step fit, the trim, one-trim and supply benches, the split of f0's supply coefficient by link, and the measurements the benches use |
-| `signoff/` | sign-off configurations of the filter (kind models) and of the drawn core (kind analog), the specification's limits and the pending list |
+| `signoff/` | sign-off configurations of the filter (kind models), of each drawn leaf and of the macro (kind analog), the specification's limits and the pending list |
 | `tests/` | pytest cases, their input records in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | datasheet and its plots, design review table, design notes and the records of the runs outside CI |
