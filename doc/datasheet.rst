@@ -3,12 +3,12 @@ EISTA datasheet
 
 EISTA is a second-order low-pass filter for the low-IF receiver of a sub-GHz radio on IHP SG13G2. It sits between the mixer and a sampling ADC, and its corner frequency f0 is trimmed to 1 MHz within 3% by an 8-bit code. The biquad is built from two second-generation current-controlled conveyors (CCCII) and two grounded MIM capacitors, C1 = 10 pF on node a and C2 = 5 pF on node b. Each conveyor's X-port resistance falls as the inverse square root of its bias current, and one binary-weighted current DAC biases both conveyors, so f0 follows the code while Q stays at 0.707. An rppd divider provides the mid-supply signal ground vcm, and a PMOS source follower drives the 2 pF ADC load. The DAC's reference current comes either from the iref pin or from an on-chip constant-gm reference, which holds f0 at a fixed code over temperature, so that one trim serves the whole temperature range. A power-down input turns every block off. Every device is sg13_hv.
 
-.. image:: eista_core.png
-   :width: 260
+.. image:: eista.png
+   :width: 450
 
-The drawn core (the two conveyors, their bias mirrors, the MIM array and the NMOS that holds node a in power-down) is drawn by one Magic script. The reference, the DAC, the divider and the buffer are schematics. The few gates that decode refsel and pd act on static levels only, so EISTA has no logic bench, logic model or digital flow.
+EISTA is delivered as one macro, ``eista``, with its GDS from ``make layout`` and its LEF in ``lef/eista.lef``. Each of its five leaves (the core with both conveyors, their bias mirrors, the MIM array and the NMOS that holds node a in power-down, the DAC, the reference, the divider and the buffer) is drawn by a Magic script of its own, and one more script places and wires them. The few gates that decode refsel and pd act on static levels only, so EISTA has no logic bench, logic model or digital flow.
 
-Every figure below names its netlist and the run that made it. Every run of the whole filter simulates the extraction of the drawn core inside the schematic reference, DAC, divider and buffer, and its netlist is given as *extracted core with the schematic reference, DAC, divider and buffer*. *Extracted core, schematic buffer on node b* is the core bench, which drives the core without the DAC and divider, *schematic* means schematics alone, and *model* means the Python model of ``eista/model.py`` fed by block simulations at the same corner. signoff's own tables call the runs of the whole filter schematic, because the reference, DAC, divider and buffer in them are schematics. The CI run is one ``.ci/run`` on a clean clone of commit 468a94e with an empty HOME (``make check``, which ends in ``signoff run`` on ``signoff/eista.toml`` and ``signoff/eista_core.toml``). The records in ``doc/`` were written by their make targets at commits 6c06084 and 041d5a8, on the same circuit as the CI run, except ``doc/model_codes.txt`` (section Model).
+Every figure below names its netlist and the run that made it. Since commit e0c8a66 every leaf is drawn, and its CI run simulates every row of the whole filter on the extracted leaves. It met every row but ``f0_supply`` (2.51 to 4.28 %/V), and its figures are given in the README (section Results), in section Area and in section Verification. The tables and records of the other sections were made before the DAC, reference, divider and buffer were drawn, and they are kept as they were measured then. In them every run of the whole filter simulates the extraction of the drawn core inside the schematic reference, DAC, divider and buffer, and its netlist is given as *extracted core with the schematic reference, DAC, divider and buffer*. *Extracted core, schematic buffer on node b* is the core bench, which drives the core without the DAC and divider, *schematic* means schematics alone, and *model* means the Python model of ``eista/model.py`` fed by block simulations at the same corner. signoff's own tables call the runs of the whole filter schematic, because the reference, DAC, divider and buffer in them are schematics. The CI run is one ``.ci/run`` on a clean clone of commit 468a94e with an empty HOME (``make check``, which ends in ``signoff run`` on ``signoff/eista.toml`` and ``signoff/eista_core.toml``). The records in ``doc/`` were written by their make targets at commits 6c06084 and 041d5a8, on the same circuit as the CI run, except ``doc/model_codes.txt`` (section Model).
 
 Ports
 -----
@@ -892,4 +892,4 @@ The macro exceeds the budget of 90,000 um2 for the whole IP by 13%. The leaves a
 Verification
 ------------
 
-CI runs ``.ci/run``, which installs its packages, runs pytest, the project's rule script for LU.b and wide-line spacing on the core, and ``signoff run`` on both configurations. The run on commit 468a94e took 6 minutes 10 seconds on 8 cores. ``signoff/eista_core.toml`` ended SIGNOFF PASS, and ``signoff/eista.toml`` ended SIGNOFF OPEN with row ``f0_supply`` missed and listed in ``signoff/pending``, so ``.ci/run`` exited 0. Four faults are planted by signoff in copies of the project and each was caught: conveyor 1's zp returned to vdd (row f0_untrimmed_typ, 1.369 MHz at typ), the drains of the conveyor's Y-side copy legs tied to the rails in the schematic and in the layout script (row q, 0.528 to 0.530), the gate of the reference's start-up injector tied to vss in its schematic (row startup, 45 us at every corner) and one C2 unit wired to node a in the layout script (LVS). What is not built yet, and every case that stays open, stands in ``signoff/pending``, which CI prints. The longer records named above are make targets outside CI, and each writes its record in ``doc/``.
+CI runs ``.ci/run``, which installs its packages, runs pytest, the project's rule script for LU.b and wide-line spacing on every drawn leaf and on the macro, and ``signoff run`` on every configuration in ``signoff/``. The run on a clean clone of commit e0c8a66 with an empty HOME took 17 minutes 5 seconds on 8 cores. ``signoff/eista.toml`` ended SIGNOFF OPEN with row ``f0_supply`` missed and listed in ``signoff/pending``, and the configurations of the core, the DAC, the reference, the divider, the buffer and the macro ended SIGNOFF PASS, so ``.ci/run`` exited 0. Each drawn leaf and the macro had no DRC violation in the kit's deck and matched LVS (core 65 devices, DAC 295, reference 50, divider 17, buffer 5, macro 432 with 16 ports), and the macro's LEF matched a freshly written one. Their rows on the extraction were ``core_q`` 0.708 to 0.712, ``dac_dnl`` 0.085 to 0.303 LSB over 10 mismatch samples at typ, ``ref_supply`` 0.142 to 0.452%, ``vcm_ratio`` 0.49975 to 0.50005, ``buffer_bandwidth`` 27.0 to 36.2 MHz and ``macro_q`` 0.708 to 0.712. In power-down the pd bench found every operating point without ngspice's transient fallback, at the five corners and both levels of refsel, on the extracted leaves. Four faults are planted by signoff in copies of the project and each was caught: conveyor 1's zp returned to vdd (row f0_untrimmed_typ, 1.370 MHz at typ), the drains of the conveyor's Y-side copy legs tied to the rails in the schematic and in the layout script (row q, 0.528 to 0.529), the gate of the reference's start-up injector tied to vss in its schematic and in its layout script (row startup, 45 us for the wake-up at every corner) and one C2 unit wired to node a in the layout script (LVS of the core). What is not built yet, and every case that stays open, stands in ``signoff/pending``, which CI prints. The longer records named above are make targets outside CI, and each writes its record in ``doc/``.

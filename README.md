@@ -22,45 +22,45 @@ With R1 and R2 the X-port resistances and k the conveyor's copy gain, f0 = 1 / (
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 468a94e with an empty HOME (`make check`, which runs `signoff run` on `signoff/eista.toml` and `signoff/eista_core.toml` over the five corners of the specification, typ, slow_cold, slow_hot, fast_cold and fast_hot, with ten mismatch samples at typ where a row asks for them). Every row of `signoff/eista.toml` but `rx_law` simulates the extracted core (the netlist of the drawn `eista_core` that signoff extracts from `build/gds/eista_core.gds`) inside the schematic reference, DAC, divider and buffer, so their netlist is given as extracted core, schematic reference, DAC, divider and buffer. The `rx` bench simulates the two conveyors alone on the schematic, and the `model` bench compares the model, fed by block simulations at the same corner, with the filter on the extracted core. `signoff/eista_core.toml` ends SIGNOFF PASS, and `signoff/eista.toml` ends SIGNOFF OPEN, because its project row `f0_supply` is missed and stands in `signoff/pending`. The whole of `.ci/run` took 6 minutes 10 seconds on 8 cores. The rows of the specification are judged with refsel low, as the specification's benches drive the iref pin.
+The figures below come from one run of `.ci/run` on a clean clone of commit e0c8a66 with an empty HOME (`make check`, which runs `signoff run` on every configuration in `signoff/` over the five corners of the specification, typ, slow_cold, slow_hot, fast_cold and fast_hot, with ten mismatch samples at typ where a row asks for them). Every row of `signoff/eista.toml` but `rx_law` simulates the extracted leaves (the netlists that signoff extracts from the GDS of the drawn core, DAC, reference, divider and buffer) inside the SPICE top level, so their netlist is given as extracted leaves. The `rx` bench simulates the two conveyors alone on the schematic, fed by the extracted DAC, and the `model` bench compares the model, fed by block simulations at the same corner, with the filter on the extracted leaves. `signoff/eista.toml` ends SIGNOFF OPEN, because its project row `f0_supply` is missed and stands in `signoff/pending`, and every other configuration ends SIGNOFF PASS. The whole of `.ci/run` took 17 minutes 5 seconds on 8 cores. The rows of the specification are judged with refsel low, as the specification's benches drive the iref pin.
 
-f0 and Q are taken at node b, ahead of the buffer. f0 is the frequency at which the phase of v(b) against the source is -90 degrees, and Q is the gain from the source to node b at f0 over the gain at 10 kHz. The passband gain and the attenuation are taken at out. The -3 dB frequency of out itself lies within 0.5% of f0 at node b at every corner (973.1 kHz at typ, f3db_hz of the `ac` bench). The THD, noise and supply current rows set f0 to 1 MHz at the nearest code by search (a bisection over ac runs in `benches/lib/search.inc`), not at a trimmed code.
+f0 and Q are taken at node b, ahead of the buffer. f0 is the frequency at which the phase of v(b) against the source is -90 degrees, and Q is the gain from the source to node b at f0 over the gain at 10 kHz. The passband gain and the attenuation are taken at out. The -3 dB frequency of out itself lies within 0.5% of f0 at node b at every corner (972.5 kHz at typ, f3db_hz of the `ac` bench). The THD, noise and supply current rows set f0 to 1 MHz at the nearest code by search (a bisection over ac runs in `benches/lib/search.inc`), not at a trimmed code.
 
 | Figure | Limit | Netlist | Worst over corners | Range over corners |
 | --- | --- | --- | --- | --- |
-| f0 at code 64, untrimmed (typ) | 0.85 to 1.15 MHz | extracted core, schematic reference, DAC, divider and buffer | 971.5 kHz | |
-| f0 after trim | 0.97 to 1.03 MHz | extracted core, schematic reference, DAC, divider and buffer | 1.0079 MHz (fast_cold) | 995.9 kHz to 1.0079 MHz |
-| f0 after trim, 10 mismatch samples | 0.97 to 1.03 MHz | extracted core, schematic reference, DAC, divider and buffer | 1.0042 MHz | 999.3 kHz to 1.0042 MHz |
-| Q at the trimmed code | 0.636 to 0.778 | extracted core, schematic reference, DAC, divider and buffer | 0.712 (fast_cold) | 0.707 to 0.712 |
-| Q, 10 mismatch samples | 0.636 to 0.778 | extracted core, schematic reference, DAC, divider and buffer | 0.716 | 0.699 to 0.716 |
+| f0 at code 64, untrimmed (typ) | 0.85 to 1.15 MHz | extracted leaves | 972.1 kHz | |
+| f0 after trim | 0.97 to 1.03 MHz | extracted leaves | 1.0080 MHz (fast_cold) | 993.5 kHz to 1.0080 MHz |
+| f0 after trim, 10 mismatch samples | 0.97 to 1.03 MHz | extracted leaves | 1.0038 MHz | 996.8 kHz to 1.0038 MHz |
+| Q at the trimmed code | 0.636 to 0.778 | extracted leaves | 0.711 (fast_cold) | 0.706 to 0.711 |
+| Q, 10 mismatch samples | 0.636 to 0.778 | extracted leaves | 0.698 | 0.698 to 0.715 |
 | Q of the core alone (`core` bench) | 0.636 to 0.778 | extracted core, schematic buffer on node b | 0.712 (fast_cold) | 0.708 to 0.712 |
-| f0 at code 14 | at most 700 kHz | extracted core, schematic reference, DAC, divider and buffer | 579 kHz (fast_cold) | 302 to 579 kHz |
-| f0 at code 255 | at least 1.4 MHz | extracted core, schematic reference, DAC, divider and buffer | 1.515 MHz (slow_hot) | 1.515 to 2.734 MHz |
-| Slope of log R_x against log bias | -0.6 to -0.4 | schematic | -0.568 (fast_hot) | -0.568 to -0.539 |
-| Passband gain at 10 kHz | -2 to 0.5 dB | extracted core, schematic reference, DAC, divider and buffer | -0.21 dB | -0.23 to -0.21 dB |
-| Attenuation at 10 MHz | at least 30 dB | extracted core, schematic reference, DAC, divider and buffer | 35.0 dB (fast_cold) | 35.0 to 45.8 dB |
-| Step overshoot, codes 14 and 255 | at most 10% | extracted core, schematic reference, DAC, divider and buffer | 4.35% (fast_cold) | 4.00 to 4.35% |
-| THD, 100 mV peak at 100 kHz, f0 at 1 MHz, nearest code by search | at most -40 dBc (stretch -50) | extracted core, schematic reference, DAC, divider and buffer | -71.5 dBc (slow_cold) | -75.9 to -71.5 dBc |
-| Output noise, 10 kHz to 1 MHz, f0 at 1 MHz, nearest code by search, from .noise | at most 200 uV rms | extracted core, schematic reference, DAC, divider and buffer | 96.9 uV (slow_hot) | 74.0 to 96.9 uV |
-| Supply current, f0 at 1 MHz, nearest code by search (typ) | at most 300 uA | extracted core, schematic reference, DAC, divider and buffer | 134.6 uA | |
-| Model f0 against the filter, code 64 | within 2% | model against extracted core, schematic reference, DAC, divider and buffer | 0.28% (slow_cold) | 0.04 to 0.28% |
+| f0 at code 14 | at most 700 kHz | extracted leaves | 579 kHz (fast_cold) | 302 to 579 kHz |
+| f0 at code 255 | at least 1.4 MHz | extracted leaves | 1.516 MHz (slow_hot) | 1.516 to 2.736 MHz |
+| Slope of log R_x against log bias | -0.6 to -0.4 | schematic conveyors, extracted DAC | -0.569 (fast_hot) | -0.569 to -0.539 |
+| Passband gain at 10 kHz | -2 to 0.5 dB | extracted leaves | -0.21 dB | -0.23 to -0.21 dB |
+| Attenuation at 10 MHz | at least 30 dB | extracted leaves | 34.9 dB (fast_cold) | 34.9 to 45.7 dB |
+| Step overshoot, codes 14 and 255 | at most 10% | extracted leaves | 4.31% (fast_cold) | 3.98 to 4.31% |
+| THD, 100 mV peak at 100 kHz, f0 at 1 MHz, nearest code by search | at most -40 dBc (stretch -50) | extracted leaves | -71.0 dBc (slow_cold) | -75.7 to -71.0 dBc |
+| Output noise, 10 kHz to 1 MHz, f0 at 1 MHz, nearest code by search, from .noise | at most 200 uV rms | extracted leaves | 96.9 uV (slow_hot) | 73.9 to 96.9 uV |
+| Supply current, f0 at 1 MHz, nearest code by search (typ) | at most 300 uA | extracted leaves | 138.0 uA | |
+| Model f0 against the filter, code 64 | within 2% | model against extracted leaves | 0.28% (slow_cold) | 0.04 to 0.28% |
 
-The project's own rows in `signoff/eista.toml` cover the reference, power-down, the trim and one trim over supply. They were judged in the same run, with the specification's limits where it gives them, and every netlist is the extracted core with the schematic reference, DAC, divider and buffer.
+The project's own rows in `signoff/eista.toml` cover the reference, power-down, the trim and one trim over supply. They were judged in the same run, with the specification's limits where it gives them, and every netlist is that of the extracted leaves.
 
 | Figure | Limit | Worst over corners | Range over corners |
 | --- | --- | --- | --- |
-| Start-up from the supply ramp and wake-up from pd, refsel high (locked row `startup`) | at most 20 us | 5.57 us (slow_cold) | 1.34 to 5.57 us |
-| f0 with refsel high, trimmed once at 27 C at the corner's supply, at the corner's temperature (`f0_one_trim`) | 0.97 to 1.03 MHz | 1.0079 MHz (fast_cold) | 997.2 kHz to 1.0079 MHz |
-| f0 with refsel high, trimmed once at 27 C and 3.3 V, at the corner's temperature and 3.0 or 3.6 V (`f0_one_trim_supply`) | 0.97 to 1.03 MHz | 1.0206 MHz (fast_cold, 3.6 V) | 987.1 kHz to 1.0206 MHz |
-| Change of f0 with supply at that code, the larger half-chord over 0.3 V (`f0_supply`) | at most 1 %/V | 4.32 %/V (fast_cold, 3.0 V), missed | 2.54 to 4.32 %/V |
+| Start-up from the supply ramp and wake-up from pd, refsel high (locked row `startup`) | at most 20 us | 5.92 us (slow_cold) | 1.34 to 5.92 us |
+| f0 with refsel high, trimmed once at 27 C at the corner's supply, at the corner's temperature (`f0_one_trim`) | 0.97 to 1.03 MHz | 1.0079 MHz (fast_hot) | 997.5 kHz to 1.0079 MHz |
+| f0 with refsel high, trimmed once at 27 C and 3.3 V, at the corner's temperature and 3.0 or 3.6 V (`f0_one_trim_supply`) | 0.97 to 1.03 MHz | 1.0208 MHz (fast_cold, 3.6 V) | 987.3 kHz to 1.0208 MHz |
+| Change of f0 with supply at that code, the larger half-chord over 0.3 V (`f0_supply`) | at most 1 %/V | 4.28 %/V (fast_cold, 3.0 V), missed | 2.51 to 4.28 %/V |
 | Trimmed code against the nearest code by search (`trim_code_error`) | at most 1 | 1 (slow_hot) | 0 to 1 |
-| Q at the trimmed code, refsel high (`q_reference`) | 0.636 to 0.778 | 0.712 (fast_cold) | 0.707 to 0.712 |
+| Q at the trimmed code, refsel high (`q_reference`) | 0.636 to 0.778 | 0.711 (fast_cold) | 0.706 to 0.711 |
 | f0 at code 14, refsel high (`f0_low_reach_reference`) | at most 700 kHz | 528 kHz (fast_cold) | 309 to 528 kHz |
-| f0 at code 255, refsel high (`f0_high_reach_reference`) | at least 1.4 MHz | 1.563 MHz (slow_hot) | 1.563 to 2.541 MHz |
-| Supply current, f0 at 1 MHz, refsel high (typ, `supply_current_reference`) | at most 300 uA | 154.8 uA | |
-| Supply current with pd high, iref driven, both levels of refsel (`pd_current`) | at most 1 uA | 2.1 nA (fast_hot) | 0.3 pA to 2.1 nA |
+| f0 at code 255, refsel high (`f0_high_reach_reference`) | at least 1.4 MHz | 1.564 MHz (slow_hot) | 1.564 to 2.541 MHz |
+| Supply current, f0 at 1 MHz, refsel high (typ, `supply_current_reference`) | at most 300 uA | 158.0 uA | |
+| Supply current with pd high, iref driven, both levels of refsel (`pd_current`) | at most 1 uA | 2.0 nA (fast_hot) | 1.1 pA to 2.0 nA |
 
-The planted faults are caught in the same run. Conveyor 1's zp returned to vdd, in the core's netlist and in its layout script, moves the untrimmed f0 at typ to 1.369 MHz with the extracted core. The drains of the conveyor's Y-side copy legs tied to the rails, in its schematic and in the layout script, cut the conveyor's copy gain to about a third and drop Q to 0.528 to 0.530 at every corner. The gate of the reference's start-up injector tied to vss in its schematic leaves the reference in its zero-current state, and row startup reads 45 us, the whole window, at every corner. One C2 unit wired to node a in the layout script fails LVS.
+The planted faults are caught in the same run. Conveyor 1's zp returned to vdd, in the core's netlist and in its layout script, moves the untrimmed f0 at typ to 1.370 MHz. The drains of the conveyor's Y-side copy legs tied to the rails, in its schematic and in the layout script, cut the conveyor's copy gain to about a third and drop Q to 0.528 to 0.529 at every corner. The gate of the reference's start-up injector tied to vss, in its schematic and in its layout script, leaves the reference in its zero-current state after power-down, and row startup reads 45 us, the whole window, for the wake-up at every corner. From the supply ramp the drawn reference without its injector still settled at fast_hot (5.58 us), took 27 to 38 us at typ, slow_hot and fast_cold, and did not settle at slow_cold. One C2 unit wired to node a in the layout script fails LVS of the core.
 
 ### Drawn macro
 
@@ -109,7 +109,7 @@ The `rx` bench measures both conveyors on the schematic as they are terminated i
 
 With refsel low the trimmed f0 is not held over temperature, because iref is constant and f0 follows mobility. At code 64, typical process and 3.3 V, f0 moves from 1.172 MHz at -40 C to 846 kHz at 85 C, and from 961 kHz at 3.0 V to 981 kHz at 3.6 V. With refsel high the same code gives 958.1 to 964.7 kHz from -40 to 85 C and 949.1 to 967.5 kHz from 3.0 to 3.6 V (`make drift`, extracted core with the schematic reference, DAC, divider and buffer, recorded in `doc/drift.txt`). A code trimmed with refsel low must be trimmed again after about 7 C. With refsel high one trim at 27 C and 3.3 V holds from -40 to 85 C and from 3.0 to 3.6 V (datasheet, section Drift and trimming again).
 
-A receiver that trims once, at 27 C and 3.3 V, may then run anywhere from 3.0 to 3.6 V. The `supply` bench does the same with refsel high at each corner's process and passives, and measures f0 at the trimmed code at the corner's temperature at 3.3 V and at 3.0 or 3.6 V. Row `f0_one_trim_supply` is met. Row `f0_supply` asks that f0 move by at most 1% per volt there, and it is missed at 2.54 to 4.32 %/V. The largest link of that coefficient, the NMOS tail, was made 4 um long, which took f0's coefficient at code 64 from 3.8 to 6.2 %/V down to 2.6 to 4.2 %/V (`make supply-links`, schematic core, recorded in `doc/supply_links.txt`). The steps tried beyond it, and why none brings the row within reach, are in the design notes (section f0 against supply after one trim at 3.3 V), and the row stands in `signoff/pending` with its best figure. `make one-trim` records the error of f0 after one trim at 27 C and 3.3 V at each end of both ranges, -1.41% to +2.06% over the typ, slow and fast processes (`doc/one_trim.txt`).
+A receiver that trims once, at 27 C and 3.3 V, may then run anywhere from 3.0 to 3.6 V. The `supply` bench does the same with refsel high at each corner's process and passives, and measures f0 at the trimmed code at the corner's temperature at 3.3 V and at 3.0 or 3.6 V. Row `f0_one_trim_supply` is met. Row `f0_supply` asks that f0 move by at most 1% per volt there, and it is missed at 2.51 to 4.28 %/V. The largest link of that coefficient, the NMOS tail, was made 4 um long, which took f0's coefficient at code 64 from 3.8 to 6.2 %/V down to 2.6 to 4.2 %/V (`make supply-links`, schematic core, recorded in `doc/supply_links.txt`). The steps tried beyond it, and why none brings the row within reach, are in the design notes (section f0 against supply after one trim at 3.3 V), and the row stands in `signoff/pending` with its best figure. `make one-trim` records the error of f0 after one trim at 27 C and 3.3 V at each end of both ranges, -1.41% to +2.06% over the typ, slow and fast processes (`doc/one_trim.txt`).
 
 At full scale, 3.0 V and the input held 0.1 V off vcm, every tail keeps its Vds above 4 UT + 50 mV and every mirror keeps 0.1 V above Vdsat in both modes at the five corners and at the eight crossings that differ at 3.0 V, but one. The smallest margin at slow_cold and slow_hot is 34.3 mV with refsel low and 20.2 mV with refsel high, both on the NMOS tail of conveyor 2 at slow_hot, and the smallest anywhere else that keeps its margin is 1.4 mV at sf_hot with refsel high (`make headroom`, schematic core, recorded in `doc/headroom.txt`). At the crossing of ss transistors with bcs resistors and capacitors at 85 C, the reference gives 17.0 uA, and codes above 179 take both conveyors' tails below that limit (-70 mV at full scale). f0 at code 179 there is already 2.01 MHz, so neither the trim nor the reach rows use those codes, but the case is listed in `signoff/pending` until the tails are resized.
 
