@@ -32,18 +32,8 @@ foreach leaf $leaves {
   addpath ../$leaf
 }
 
-proc um {value} {
-  return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-  box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-  paint $layer
-}
-
-proc square {layer x y half} {
-  rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+# drawing helpers shared by the layout scripts, each run in build/gds/<cell>/
+source ../../../layout/draw.tcl
 
 # leaf outline and its pins (TopMetal1 squares), in the leaf's own um
 proc leaf_view {leaf} {

@@ -59,31 +59,13 @@ set track {a -6 b 6}
 # rail's right end, clear of the signal pads and of each other.
 set rail_riser {vss 1.0 vdd 3.0}
 
-# Delete a stale .mag first, because load would read it and the generator would paint over it.
-proc device {name kind params} {
-  file delete -force $name.mag
-  load $name -silent
-  box 0 0 0 0
-  sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] $params]
-}
+# drawing helpers shared by the layout scripts, each run in build/gds/<cell>/
+source ../../../layout/draw.tcl
 
 proc bbox {cell} {
   load $cell
   select top cell
   return [select bbox]
-}
-
-proc um {value} {
-  return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-  box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-  paint $layer
-}
-
-proc square {layer x y half} {
-  rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # conveyor cell

@@ -17,26 +17,8 @@ set upper_tracks {n1_7 n2_7 n1_6 n2_6 n1_5 n2_5 n1_4 n2_4 n1_3 n2_3 n1_2 n2_2 n1
 set lower_tracks {pdb pd b0 b1 b2 b3 b4 b5 b6 b7 iref}
 set ports {vdd vss iref b0 b1 b2 b3 b4 b5 b6 b7 ib1 ib2 ibuf pd}
 
-# Delete a stale .mag first, because load would read it and the generator would paint over it.
-proc device {name kind params} {
-  file delete -force $name.mag
-  load $name -silent
-  box 0 0 0 0
-  sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] $params]
-}
-
-proc um {value} {
-  return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-  box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-  paint $layer
-}
-
-proc square {layer x y half} {
-  rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+# drawing helpers shared by the layout scripts, each run in build/gds/<cell>/
+source ../../../layout/draw.tcl
 
 proc place {cell x y {flip 0}} {
   box 0 0 0 0
@@ -61,12 +43,6 @@ proc terminals {name} {
     dict set cell bbox [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
   }
   return $cell
-}
-
-proc via2 {x y} {
-  rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-  rect m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
-  rect m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
 }
 
 proc cut2 {x y} {

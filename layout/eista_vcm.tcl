@@ -44,12 +44,8 @@ set switches {
 }
 set switch_gap {1.5 1.5 4.0 2.5}
 
-# Delete a stale .mag first, because load would read it and the generator would paint over it.
-proc device {name kind params} {
-  file delete -force $name.mag
-  load $name -silent
-  box 0 0 0 0
-  sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] $params]
+proc vcm_device {name kind params} {
+  device $name $kind $params
   save $name
   readback $name
 }
@@ -72,18 +68,8 @@ proc readback {name} {
   set ::cell($name) $cell
 }
 
-proc um {value} {
-  return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-  box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-  paint $layer
-}
-
-proc square {layer x y half} {
-  rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+# drawing helpers shared by the layout scripts, each run in build/gds/<cell>/
+source ../../../layout/draw.tcl
 
 proc place {cell x y} {
   box 0 0 0 0
@@ -95,12 +81,6 @@ proc via1 {x y} {
   rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
   rect m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
   rect m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
-}
-
-proc via2 {x y} {
-  rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-  rect m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
-  rect m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
 }
 
 proc via3 {x y} {
@@ -148,16 +128,16 @@ proc pad {net x y} {
 }
 
 # devices
-device eista_vcm_rppd rppd {w 1 l 105 bar 0 guard 1}
-device eista_vcm_cmim cap_cmim {w 40.8 l 40.8 guard 0}
+vcm_device eista_vcm_rppd rppd {w 1 l 105 bar 0 guard 1}
+vcm_device eista_vcm_cmim cap_cmim {w 40.8 l 40.8 guard 0}
 # The ring is set 0.42 um off the core, as in the conveyor, because the generator's
 # 0.22 um on the side without a gate contact breaks pSD.i1 and pSD.j1.
 set ring {guard 1 viagl 100 botc 0 set_y_to_guard 0.42}
-device eista_vcm_switch_p sg13_hv_pmos [dict merge $ring {w 5 l 0.5 nf 4}]
-device eista_vcm_switch_n sg13_hv_nmos [dict merge $ring {w 3 l 0.5 nf 2}]
-device eista_vcm_inv_p sg13_hv_pmos [dict merge $ring {w 2 l 0.5 nf 1}]
-device eista_vcm_inv_n sg13_hv_nmos [dict merge $ring {w 1 l 0.5 nf 1}]
-device eista_vcm_hold sg13_hv_nmos [dict merge $ring {w 1 l 0.5 nf 1}]
+vcm_device eista_vcm_switch_p sg13_hv_pmos [dict merge $ring {w 5 l 0.5 nf 4}]
+vcm_device eista_vcm_switch_n sg13_hv_nmos [dict merge $ring {w 3 l 0.5 nf 2}]
+vcm_device eista_vcm_inv_p sg13_hv_pmos [dict merge $ring {w 2 l 0.5 nf 1}]
+vcm_device eista_vcm_inv_n sg13_hv_nmos [dict merge $ring {w 1 l 0.5 nf 1}]
+vcm_device eista_vcm_hold sg13_hv_nmos [dict merge $ring {w 1 l 0.5 nf 1}]
 
 file delete -force eista_vcm.mag
 load eista_vcm -silent
