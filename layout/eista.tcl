@@ -264,7 +264,7 @@ channel_lines $dac_channel [expr {$dac_channel_y + $line_width}] dac
 channel_lines $buffer_channel [expr {$buffer_channel_y + $line_width}] buffer
 channel_lines $above_buffer $buffer_top_y top
 
-proc channel_pins {name leaf nets side} {
+proc channel_pins {name leaf nets} {
   global line_y track span
   foreach net $nets {
     lassign [pin $leaf $net] x y
@@ -275,12 +275,12 @@ proc channel_pins {name leaf nets side} {
     lappend span($name,$track_net) $x
   }
 }
-channel_pins dac eista_ref {vdd vss pd iout iref refsel} bottom
-channel_pins dac eista_vcm {vdd vss pd} bottom
+channel_pins dac eista_ref {vdd vss pd iout iref refsel}
+channel_pins dac eista_vcm {vdd vss pd}
 set line_y(buffer,ib) $line_y(buffer,ibuf)
-channel_pins buffer eista_buffer {vdd vss out ib} bottom
+channel_pins buffer eista_buffer {vdd vss out ib}
 set line_y(top,in) $line_y(top,b)
-channel_pins top eista_buffer {in pd} top
+channel_pins top eista_buffer {in pd}
 
 foreach key [array names span] {
   lassign [split $key ,] name net
@@ -305,7 +305,6 @@ lappend reach(iout) $dac_y(iref)
 via45 $track(iout) $dac_y(iref)
 
 # ports on the top edge, and pd's on the west edge through the low band
-set port_left [expr {$core_right + $channel_margin}]
 foreach net {out iref refsel} {
   lappend reach($net) $top_port_y
   via46 $track($net) $top_port_y
