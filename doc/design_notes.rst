@@ -273,7 +273,7 @@ The switches, the holds, the buffer sink MB (four fingers of 3.875u/12u) and the
 
 The cell is 193.135 um by 124.185 um (23,984 um2), with its lower left corner at y = -35.255 um. Every pin is a 3 um TopMetal1 square on the left edge, centred 1.5 um from it.
 
-===========  =====
+===========  ============
 Pin          Centre y (um)
 ===========  ============
 vdd          -8.5
@@ -330,7 +330,7 @@ Writing a record from the control block
 ---------------------------------------
 
 Vectors created after an analysis belong to that analysis's plot, and ``wrdata`` writes every vector against the scale of the current plot. The bench therefore creates its vectors before the first ``op``, fills them by index, and writes them from the constants plot with the code vector as its scale.
-=======
+
 Drawing the reference
 ---------------------
 
