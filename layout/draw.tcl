@@ -19,6 +19,20 @@ proc square {layer x y half} {
   rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# TopVia1 from a Metal5 pad up to a 3 um TopMetal1 square
+proc topvia {x y} {
+  square metal5 $x $y 0.85
+  rect via5 [expr {$x - 0.35}] [expr {$y - 0.8}] [expr {$x + 0.35}] [expr {$y + 0.8}]
+  square metal6 $x $y 1.5
+}
+
+# port on a labelled 3 um TopMetal1 square, numbered in the order of the calls
+proc port_square {net x y} {
+  square metal6 $x $y 1.5
+  label $net FreeSans 0.1 0 0 0 c metal6
+  port make
+}
+
 # metal2 to metal3 at a point
 proc via2 {x y} {
   rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]

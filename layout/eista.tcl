@@ -100,15 +100,9 @@ proc via45 {x y} {
   square metal5 $x $y 0.85
 }
 
-proc via56 {x y} {
-  square metal5 $x $y 0.85
-  rect via5 [expr {$x - 0.35}] [expr {$y - 0.8}] [expr {$x + 0.35}] [expr {$y + 0.8}]
-  square metal6 $x $y $::port_half
-}
-
 proc via46 {x y} {
   via45 $x $y
-  via56 $x $y
+  topvia $x $y
 }
 
 # a leaf pin carried out of its leaf on TopMetal1, then down to Metal5
@@ -118,14 +112,8 @@ proc pin_out {leaf net dx dy} {
   set ey [expr {$y + $dy}]
   rect metal6 [expr {min($x, $ex) - $::port_half}] [expr {min($y, $ey) - $::port_half}] \
     [expr {max($x, $ex) + $::port_half}] [expr {max($y, $ey) + $::port_half}]
-  via56 $ex $ey
+  topvia $ex $ey
   return [list $ex $ey]
-}
-
-proc edge_port {net x y} {
-  square metal6 $x $y $::port_half
-  label $net FreeSans 0.1 0 0 0 c metal6
-  port make
 }
 
 # leaf views, then the cell
@@ -218,8 +206,8 @@ foreach net $crossing {
 
 # ports of the low band and the west channel
 foreach net {vss b0 b1 b2 b3 b4 b5 b6 b7} {
-  via56 $port_x $dac_y($net)
-  edge_port $net $port_x $dac_y($net)
+  topvia $port_x $dac_y($net)
+  port_square $net $port_x $dac_y($net)
 }
 
 # core pins on the west side: in and vdd to the edge, ib1 from its channel line
@@ -228,9 +216,9 @@ foreach net {in vdd ib1} {
   set core_y($net) $y
 }
 hline metal6 $core_y(in) $port_x 0
-edge_port in $port_x $core_y(in)
+port_square in $port_x $core_y(in)
 hline metal6 $core_y(vdd) $port_x 0
-edge_port vdd $port_x $core_y(vdd)
+port_square vdd $port_x $core_y(vdd)
 vline $vdd_x $dac_y(vdd) $core_y(vdd)
 via45 $vdd_x $dac_y(vdd)
 via46 $vdd_x $core_y(vdd)
@@ -308,13 +296,13 @@ via45 $track(iout) $dac_y(iref)
 foreach net {out iref refsel} {
   lappend reach($net) $top_port_y
   via46 $track($net) $top_port_y
-  edge_port $net $track($net) $top_port_y
+  port_square $net $track($net) $top_port_y
 }
 lappend reach(pd) $pd_port_y
 via45 $track(pd) $pd_port_y
 hline metal5 $pd_port_y $port_x $track(pd)
-via56 $port_x $pd_port_y
-edge_port pd $port_x $pd_port_y
+topvia $port_x $pd_port_y
+port_square pd $port_x $pd_port_y
 
 foreach net [array names reach] {
   vline $track($net) [tcl::mathfunc::min {*}$reach($net)] [tcl::mathfunc::max {*}$reach($net)]
@@ -323,7 +311,7 @@ foreach net [array names reach] {
 # divider output to the east edge
 lassign [pin eista_vcm vcm] x y
 hline metal6 $y $x $right
-edge_port vcm [expr {$right - $port_half}] $y
+port_square vcm [expr {$right - $port_half}] $y
 
 save eista
 gds write eista.gds

@@ -145,11 +145,8 @@ foreach {net side} $pins {
   square via3 $x $y 0.3
   rect metal4 [expr {$x - 0.5}] [expr {min($y, $pin_y) - 0.5}] [expr {$x + 0.5}] [expr {max($y, $pin_y) + 0.5}]
   square via4 $x $pin_y 0.5
-  square metal5 $x $pin_y 0.85
-  rect via5 [expr {$x - 0.35}] [expr {$pin_y - 0.8}] [expr {$x + 0.35}] [expr {$pin_y + 0.8}]
-  square metal6 $x $pin_y 1.5
-  label $net FreeSans 0.1 0 0 0 c metal6
-  port make
+  topvia $x $pin_y
+  port_square $net $x $pin_y
 }
 
 save eista_buffer

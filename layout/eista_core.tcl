@@ -658,9 +658,7 @@ foreach net $trunks {
 
 # pins
 foreach {net side} $pins {
-  square metal6 $pin_x($net) $trunk_y($net) 1.5
-  label $net FreeSans 0.1 0 0 0 c metal6
-  port make
+  port_square $net $pin_x($net) $trunk_y($net)
 }
 
 save eista_core

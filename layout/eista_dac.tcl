@@ -440,11 +440,8 @@ foreach net $ports {
   square via3 1.5 $y 0.4
   square metal4 1.5 $y 0.6
   square via4 1.5 $y 0.5
-  square metal5 1.5 $y 0.85
-  rect via5 1.15 [expr {$y - 0.8}] 1.85 [expr {$y + 0.8}]
-  square metal6 1.5 $y 1.5
-  label $net FreeSans 0.1 0 0 0 c metal6
-  port make
+  topvia 1.5 $y
+  port_square $net 1.5 $y
 }
 
 save eista_dac

@@ -410,11 +410,8 @@ foreach net $pins {
   set x $trunk_x($net)
   rect m4 [expr {$x - 0.5}] [expr {$pin_y - 0.6}] [expr {$x + 0.5}] [expr {$pin_y + 0.6}]
   square via4 $x $pin_y 0.5
-  square metal5 $x $pin_y 0.85
-  rect via5 [expr {$x - 0.35}] [expr {$pin_y - 0.8}] [expr {$x + 0.35}] [expr {$pin_y + 0.8}]
-  square metal6 $x $pin_y 1.5
-  label $net FreeSans 0.1 0 0 0 c metal6
-  port make
+  topvia $x $pin_y
+  port_square $net $x $pin_y
 }
 
 # inner nets that the benches set or probe, labelled so that they keep their names

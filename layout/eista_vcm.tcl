@@ -116,15 +116,13 @@ proc riser {x y1 y2 vias} {
 
 proc stack {x y} {
   via4 $x $y
-  rect via5 [expr {$x - 0.35}] [expr {$y - 0.8}] [expr {$x + 0.35}] [expr {$y + 0.8}]
-  square metal6 $x $y 1.5
+  topvia $x $y
 }
 
 # TopMetal1 port square on metal4, through Metal5
 proc pad {net x y} {
   stack $x $y
-  label $net FreeSans 0.1 0 0 0 c metal6
-  port make
+  port_square $net $x $y
 }
 
 # devices
@@ -317,9 +315,7 @@ dict for {net y} $gate_tracks {
 # ports in the order of the subcircuit, on the bottom edge and, for vcm, the right one
 pad vdd $vdd_x $rail_y
 pad vss $vss_x $rail_y
-square metal6 [expr {$mim_right + 0.5}] [expr {($mim_bottom + $mim_top) / 2}] 1.5
-label vcm FreeSans 0.1 0 0 0 c metal6
-port make
+port_square vcm [expr {$mim_right + 0.5}] [expr {($mim_bottom + $mim_top) / 2}]
 pad pd $pd_x $rail_y
 
 save eista_vcm
