@@ -15,8 +15,11 @@ give v_b / v_in = g1 g2 / D(s) with
          = 1 + s (C1 R1 + C2 R2 - g2 k C2 R1)
              + s^2 (C1 C2 R1 R2 + (C1 - g2 k C2) L1 + C2 L2 + g2 k tau C2 R1) + O(s^3)
 
-so f0 and Q are read from the first two coefficients. The buffer adds a gain
-and one pole between node b and out.
+whose first two coefficients give the pole frequency and pole Q. The benches
+take f0 as the -90 degree crossing of v_b / v_in and Q as |v_b / v_in| there
+over its value at 10 kHz, so the model reads both the same way off its own
+response, follower delays included. The buffer adds a gain and one pole
+between node b and out.
 """
 
 import math
@@ -25,6 +28,9 @@ from dataclasses import dataclass
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
+
+# Q is the gain at f0 over the gain here, as the benches read it
+LOW_HZ = 10e3
 
 
 class ModelError(ValueError):
@@ -98,10 +104,10 @@ class Filter:
             raise ModelError(f"D(s) = 1 + {a1:.3g} s + {a2:.3g} s^2 is not a stable low-pass")
         return a1, a2
 
-    def f0_hz(self):
+    def pole_hz(self):
         return 1 / (2 * math.pi * math.sqrt(self.coefficients()[1]))
 
-    def q(self):
+    def pole_q(self):
         a1, a2 = self.coefficients()
         return math.sqrt(a2) / a1
 
@@ -111,11 +117,36 @@ class Filter:
         z1, z2 = self.conveyor1.impedance(s), self.conveyor2.impedance(s)
         return (1 + s * self.c1_f * z1) * (1 + s * self.c2_f * z2) - self.copy(s) * s * self.c2_f * z1
 
+    def node_b(self, frequency):
+        """v_b / v_in."""
+        s = 2j * math.pi * np.asarray(frequency, dtype=float)
+        return self.conveyor1.follower(s) * self.conveyor2.follower(s) / self.denominator(frequency)
+
     def response(self, frequency):
         """v_out / v_in."""
-        s = 2j * math.pi * np.asarray(frequency, dtype=float)
-        gain = self.conveyor1.follower(s) * self.conveyor2.follower(s)
-        return gain / self.denominator(frequency) * self.buffer.response(frequency)
+        return self.node_b(frequency) * self.buffer.response(frequency)
+
+    def f0_hz(self):
+        """The -90 degree crossing of v_b / v_in."""
+        pole = self.pole_hz()
+        grid = np.geomspace(pole / 10, pole * 10, 801)
+        phase = np.unwrap(np.angle(self.node_b(grid)))
+        below = np.flatnonzero(phase <= -math.pi / 2)
+        if not len(below) or below[0] == 0:
+            raise ModelError(f"v_b / v_in does not cross -90 degrees between {grid[0]:.4g} and {grid[-1]:.4g} Hz")
+        low, high = grid[below[0] - 1], grid[below[0]]
+        # the phase lies well inside (-180, 0) degrees here, so angle() needs no unwrapping
+        for _ in range(60):
+            middle = math.sqrt(low * high)
+            if np.angle(self.node_b(middle)) > -math.pi / 2:
+                low = middle
+            else:
+                high = middle
+        return math.sqrt(low * high)
+
+    def q(self):
+        """|v_b / v_in| at f0 over its value at LOW_HZ."""
+        return float(abs(self.node_b(self.f0_hz())) / abs(self.node_b(LOW_HZ)))
 
     def gain_db(self, frequency=10e3):
         return float(20 * np.log10(abs(self.response(frequency))))

@@ -400,11 +400,14 @@ def main(argv=None):
     print(f"buffer_input_ff = {blocks.buffer_input_f * 1e15:.4g}")
     print(f"buffer_gain = {blocks.buffer.gain:.5g}")
     print(f"buffer_pole_mhz = {blocks.buffer.pole_hz / 1e6:.4g}")
+    print(f"f0_pole_hz = {filter.pole_hz():.6g}")
+    print(f"q_pole = {filter.pole_q():.5g}")
     print(f"f0_model_hz = {filter.f0_hz():.6g}")
     print(f"f0_sim_hz = {f0_sim:.6g}")
     print(f"f0_error_pct = {model.error_pct(filter.f0_hz(), f0_sim):.4f}")
     print(f"q_model = {filter.q():.5g}")
     print(f"q_sim = {q_sim:.5g}")
+    print(f"q_error_pct = {model.error_pct(filter.q(), q_sim):.4f}")
     print(f"gain_error_db_model = {filter.gain_db(GAIN_HZ):.4f}")
     print(f"gain_error_db_sim = {gain_sim:.4f}")
     print(f"noise_uvrms_model = {model_noise_vrms(filter, blocks, temp_c) * 1e6:.4g}")
@@ -412,12 +415,12 @@ def main(argv=None):
 
     if arguments.table:
         with open(folder / arguments.table, "w") as table:
-            table.write("code f0_model_hz f0_sim_hz f0_error_pct q_model q_sim\n")
+            table.write("code f0_model_hz f0_sim_hz f0_error_pct q_model q_sim q_error_pct\n")
             for code in codes:
                 filter = filter_model(blocks, capacitors, code)
                 f0, q, _ = simulated[code]
                 table.write(f"{code} {filter.f0_hz():.6g} {f0:.6g} {model.error_pct(filter.f0_hz(), f0):.4f} "
-                            f"{filter.q():.5g} {q:.5g}\n")
+                            f"{filter.q():.5g} {q:.5g} {model.error_pct(filter.q(), q):.4f}\n")
     return 0
 
 

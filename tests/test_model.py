@@ -17,9 +17,12 @@ def biquad(c1=10e-12, c2=5e-12, r1=22.5e3, r2=22.5e3, k=1.0, **more):
 
 def test_butterworth_with_c1_twice_c2():
     filter = biquad()
-    assert filter.q() == pytest.approx(1 / math.sqrt(2), rel=1e-9)
-    assert filter.f0_hz() == pytest.approx(1 / (2 * math.pi * math.sqrt(10e-12 * 5e-12) * 22.5e3), rel=1e-9)
+    assert filter.pole_q() == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+    assert filter.pole_hz() == pytest.approx(1 / (2 * math.pi * math.sqrt(10e-12 * 5e-12) * 22.5e3), rel=1e-9)
+    # without delays the -90 degree crossing is the pole itself, and the gain there is Q
+    assert filter.f0_hz() == pytest.approx(filter.pole_hz(), rel=1e-9)
     assert filter.f0_hz() == pytest.approx(1.0003e6, rel=1e-4)
+    assert filter.q() == pytest.approx(1 / math.sqrt(2), rel=1e-3)
 
 
 @pytest.mark.parametrize("field", ["c1", "c2"])
@@ -31,7 +34,8 @@ def test_factor_of_two_in_a_capacitance(field):
 
 def test_copy_gain_of_a_third():
     # the Z device alone carries a third of the X current
-    assert biquad(k=1 / 3).q() == pytest.approx(math.sqrt(2) / (3 - 1 / 3), rel=1e-9)
+    assert biquad(k=1 / 3).pole_q() == pytest.approx(math.sqrt(2) / (3 - 1 / 3), rel=1e-9)
+    assert biquad(k=1 / 3).q() == pytest.approx(math.sqrt(2) / (3 - 1 / 3), rel=1e-3)
     assert biquad(k=1 / 3).f0_hz() == pytest.approx(biquad().f0_hz(), rel=1e-9)
 
 
@@ -41,9 +45,9 @@ def test_inductance_and_delay_add_to_the_square_term():
     filter = model.Filter(c1, c2, model.Conveyor(r1, l1), model.Conveyor(r2, l2, gain2, delay2), k, k_delay_s=k_delay)
     a2 = c1 * c2 * r1 * r2 + (c1 - gain2 * k * c2) * l1 + c2 * l2 + gain2 * k * (delay2 + k_delay) * c2 * r1
     a1 = c1 * r1 + c2 * r2 - gain2 * k * c2 * r1
-    assert filter.f0_hz() == pytest.approx(1 / (2 * math.pi * math.sqrt(a2)), rel=1e-12)
-    assert filter.q() == pytest.approx(math.sqrt(a2) / a1, rel=1e-12)
-    assert filter.f0_hz() < model.Filter(c1, c2, model.Conveyor(r1), model.Conveyor(r2, 0, gain2), k).f0_hz()
+    assert filter.pole_hz() == pytest.approx(1 / (2 * math.pi * math.sqrt(a2)), rel=1e-12)
+    assert filter.pole_q() == pytest.approx(math.sqrt(a2) / a1, rel=1e-12)
+    assert filter.pole_hz() < model.Filter(c1, c2, model.Conveyor(r1), model.Conveyor(r2, 0, gain2), k).pole_hz()
 
 
 def test_full_denominator_against_its_coefficients():
