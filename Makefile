@@ -138,7 +138,7 @@ drift: netlists layout
 	  --out $(DRIFT_RUNS)/model_vdd > $(DRIFT_RUNS)/model_vdd.log 2>&1 || true
 	@{ echo "# written by make drift: f0 at code 64, typical process, at $(DRIFT_TEMPS) C and 3.3 V (temp rows) and at $(DRIFT_SUPPLIES) V and 27 C (vdd rows)"; \
 	  echo "# refsel=0: the iref pin feeds the DAC with 10 uA; refsel=1: the reference feeds the DAC and the iref pin is left undriven"; \
-	  echo "# f0_hz: bench ac of signoff/eista.toml in both modes, the -90 degree crossing at node b, extracted core with schematic reference, DAC, divider and buffer"; \
+	  echo "# f0_hz: bench ac of signoff/eista.toml in both modes, the -90 degree crossing at node b, extracted leaves"; \
 	  echo "# change_pct: f0_hz against the row of the same mode at 27 C (temp rows) or 3.3 V (vdd rows)"; \
 	  echo "# f0_model_hz: bench model of signoff/eista.toml, the model fed by the blocks alone at the same temperature and supply; f0_error_pct: the model against that bench's own filter run, whose f0 must equal f0_hz within 0.05%"; \
 	  echo "# the model does not carry the reference yet, so the refsel=1 rows hold the filter only"; \
@@ -157,7 +157,7 @@ one-trim: netlists layout
 	@# the run's own rows (f0_supply among them) are judged at every point, and a miss must stand in the record, not stop it
 	signoff sim signoff/eista.toml supply --corner $(ONE_TRIM_CORNERS) --at temp=$(ONE_TRIM_TEMPS) --at vdd=$(ONE_TRIM_SUPPLIES) -j 4 \
 	  --out $(ONE_TRIM_RUNS)/supply > $(ONE_TRIM_RUNS)/supply.log 2>&1 || true
-	@{ echo "# written by make one-trim: bench supply of signoff/eista.toml, refsel high, extracted core with schematic reference, DAC, divider and buffer"; \
+	@{ echo "# written by make one-trim: bench supply of signoff/eista.toml, refsel high, extracted leaves"; \
 	  echo "# trimmed once at 27 C and 3.3 V at the corner's process and passives (trim_code), then f0 at that code at temp and vdd (f0_one_trim_supply_hz)"; \
 	  echo "# typ: tt, typ passives; slow_cold: ss, wcs passives; fast_cold: ff, bcs passives; the corner's own temperature is replaced by temp"; \
 	  echo "# corner temp vdd trim_code f0_3v3_hz f0_one_trim_supply_hz error_pct f0_supply_pct_per_v"; \
@@ -195,7 +195,7 @@ calibrate: netlists layout
 # the model against the transistors at every used code and corner, recorded in doc/model_codes.txt
 model-codes: netlists layout
 	@{ echo "# written by make model-codes: bench model_codes of $(DATASHEET) at $(DATASHEET_CORNERS)"; \
-	  echo "# f0_model_hz and q_model from the model fed by the blocks alone at that code and corner, f0_sim_hz and q_sim from the filter with the extracted core"; \
+	  echo "# f0_model_hz and q_model from the model fed by the blocks alone at that code and corner, f0_sim_hz and q_sim from the filter with the extracted leaves"; \
 	  echo "# corner code f0_model_hz f0_sim_hz f0_error_pct q_model q_sim"; \
 	  for corner in $(DATASHEET_CORNERS); do \
 	    table=$(DATASHEET_RUNS).model_codes/spec/model_codes/$$corner/model_codes.txt; rm -f $$table; \
@@ -214,7 +214,7 @@ model-codes: netlists layout
 TRIM_SAMPLES := 100
 trim-mismatch: netlists layout
 	@runs=build/signoff/eista.sim.trim/spec/trim; \
-	{ echo "# written by make trim-mismatch: bench trim of signoff/eista.toml, $(TRIM_SAMPLES) mismatch samples at typ, extracted core with the schematic reference, DAC, divider and buffer"; \
+	{ echo "# written by make trim-mismatch: bench trim of signoff/eista.toml, $(TRIM_SAMPLES) mismatch samples at typ, extracted leaves"; \
 	  echo "# sample seed f0_untrimmed_hz trim_code f0_trimmed_hz q"; \
 	  if output=$$(signoff sim signoff/eista.toml trim --corner typ --samples $(TRIM_SAMPLES) -j 3 2>&1); then \
 	    for sample in $$(seq $(TRIM_SAMPLES)); do \
@@ -275,7 +275,7 @@ crossings: netlists layout
 DATASHEET := benches/datasheet/eista_datasheet.toml
 DATASHEET_RUNS := build/signoff/eista_datasheet.sim
 DATASHEET_CORNERS := typ slow_cold slow_hot fast_cold fast_hot
-DATASHEET_NETLIST := extracted core with schematic reference, DAC, divider and buffer
+DATASHEET_NETLIST := extracted leaves
 DATASHEET_JOBS := 2
 
 # figures $(1) from the logs $(2) in that order, integers as printed and the rest to two decimals;
