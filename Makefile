@@ -14,7 +14,7 @@ XSCHEM := $(call XSCHEM_RUN)
 
 SPICEINIT := { cat $(KIT)/ngspice/.spiceinit; echo 'set num_threads=1'; }
 
-.PHONY: all netlists layout lef layout-png plots sim headroom drift supply-links one-trim calibrate model-codes trim-mismatch crossings psrr offset recovery reference thd-amplitude check clean
+.PHONY: all netlists layout lef layout-png plots record-plots sim headroom drift supply-links one-trim calibrate model-codes trim-mismatch crossings psrr offset recovery reference thd-amplitude check clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -55,6 +55,10 @@ plots: netlists layout
 	python3 benches/datasheet/plot.py --layout build/gds/eista_core.gds --into doc \
 	  $(DATASHEET_RUNS).response/spec/response/typ $(DATASHEET_RUNS).step/spec/step/typ $(DATASHEET_RUNS).thd/spec/thd/typ \
 	  $(DATASHEET_RUNS).noise_density/spec/noise_density/typ $(DATASHEET_RUNS).noise_density/spec/noise_density/slow_hot
+
+# plots of f0 against code and of drift from their records in doc/, committed
+record-plots:
+	python3 benches/datasheet/plot_records.py --into doc
 
 # the filter at typical, outside signoff
 sim: netlists
@@ -120,7 +124,8 @@ headroom: netlists
 	@grep -E '^# smallest| failed: | lost$$' doc/headroom.txt
 	@! grep -qE ' failed: | lost$$' doc/headroom.txt
 
-# f0 at the nominal code against temperature and supply, iref from the pin and from the reference, recorded in doc/drift.txt
+# f0 at the nominal code and after one trim against temperature and supply, in both modes, filter and model
+# side by side, recorded in doc/drift.txt
 DRIFT_TEMPS := -40,0,20,27,35,55,85
 DRIFT_SUPPLIES := 3.0,3.3,3.6
 DRIFT_MODES := 0,1
@@ -132,18 +137,18 @@ drift: netlists layout
 	  --out $(DRIFT_RUNS)/ac_temp > $(DRIFT_RUNS)/ac_temp.log 2>&1 || true
 	signoff sim signoff/eista.toml ac --corner typ --at refsel=$(DRIFT_MODES) --at vdd=$(DRIFT_SUPPLIES) -j 2 \
 	  --out $(DRIFT_RUNS)/ac_vdd > $(DRIFT_RUNS)/ac_vdd.log 2>&1 || true
-	signoff sim signoff/eista.toml model --corner typ --at temp=$(DRIFT_TEMPS) -j 2 \
+	signoff sim $(DATASHEET) model_drift --corner typ --at refsel=$(DRIFT_MODES) --at temp=$(DRIFT_TEMPS) -j 2 \
 	  --out $(DRIFT_RUNS)/model_temp > $(DRIFT_RUNS)/model_temp.log 2>&1 || true
-	signoff sim signoff/eista.toml model --corner typ --at vdd=$(DRIFT_SUPPLIES) -j 2 \
+	signoff sim $(DATASHEET) model_drift --corner typ --at refsel=$(DRIFT_MODES) --at vdd=$(DRIFT_SUPPLIES) -j 2 \
 	  --out $(DRIFT_RUNS)/model_vdd > $(DRIFT_RUNS)/model_vdd.log 2>&1 || true
-	@{ echo "# written by make drift: f0 at code 64, typical process, at $(DRIFT_TEMPS) C and 3.3 V (temp rows) and at $(DRIFT_SUPPLIES) V and 27 C (vdd rows)"; \
+	@{ echo "# written by make drift at commit $$(git rev-parse --short HEAD): typical process, at $(DRIFT_TEMPS) C and 3.3 V (temp rows) and at $(DRIFT_SUPPLIES) V and 27 C (vdd rows), extracted leaves"; \
 	  echo "# refsel=0: the iref pin feeds the DAC with 10 uA; refsel=1: the reference feeds the DAC and the iref pin is left undriven"; \
-	  echo "# f0_hz: bench ac of signoff/eista.toml in both modes, the -90 degree crossing at node b, extracted leaves"; \
-	  echo "# change_pct: f0_hz against the row of the same mode at 27 C (temp rows) or 3.3 V (vdd rows)"; \
-	  echo "# f0_model_hz: bench model of signoff/eista.toml, the model fed by the blocks alone at the same temperature and supply; f0_error_pct: the model against that bench's own filter run, whose f0 must equal f0_hz within 0.05%"; \
-	  echo "# the model does not carry the reference yet, so the refsel=1 rows hold the filter only"; \
-	  python3 -m eista.drift --ac-temp $(DRIFT_RUNS)/ac_temp.log --ac-vdd $(DRIFT_RUNS)/ac_vdd.log \
-	    --model-temp $(DRIFT_RUNS)/model_temp.log --model-vdd $(DRIFT_RUNS)/model_vdd.log \
+	  echo "# f0_hz: f0 at code 64, bench ac of signoff/eista.toml, the -90 degree crossing at node b; change_pct: against the row of the same mode at 27 C (temp rows) or 3.3 V (vdd rows)"; \
+	  echo "# f0_model_hz: bench model_drift of $(DATASHEET), the model at code 64 fed by the blocks alone at the same mode, temperature and supply (with refsel=1 the DAC takes the reference's current from the reference's own block simulation);"; \
+	  echo "#   f0_error_pct: the model against that bench's own filter run, whose f0 must equal f0_hz within 0.05%"; \
+	  echo "# trim_code_model: the code whose model f0 lies nearest 1 MHz at 27 C and 3.3 V in that mode; one_trim_model_pct and one_trim_sim_pct: f0 with that code at the row's temperature and supply, from the model and from the filter, in % from 1 MHz"; \
+	  python3 -m eista.drift --ac-temp $(DRIFT_RUNS)/ac_temp --ac-vdd $(DRIFT_RUNS)/ac_vdd \
+	    --model-temp $(DRIFT_RUNS)/model_temp --model-vdd $(DRIFT_RUNS)/model_vdd \
 	    --modes $(DRIFT_MODES) --temps=$(DRIFT_TEMPS) --supplies $(DRIFT_SUPPLIES); } > doc/drift.txt; \
 	status=$$?; cat doc/drift.txt; exit $$status
 
@@ -192,22 +197,33 @@ calibrate: netlists layout
 	python3 -m eista.calibrate build/run/calibrate build/extracted/eista_core.spice > build/run/calibrate/constants.py
 	mv build/run/calibrate/constants.py eista/constants.py
 
-# the model against the transistors at every used code and corner, recorded in doc/model_codes.txt
+# the model against the transistors at every used code and corner in both modes, recorded in doc/model_codes.txt
+MODEL_CODES_MODES := 0 1
+MODEL_CODES_JOBS := 4
+MODEL_CODES_RUNS := build/signoff/model_codes
 model-codes: netlists layout
-	@{ echo "# written by make model-codes: bench model_codes of $(DATASHEET) at $(DATASHEET_CORNERS)"; \
-	  echo "# f0_model_hz and q_model from the model fed by the blocks alone at that code and corner, f0_sim_hz and q_sim from the filter with the extracted leaves"; \
-	  echo "# corner code f0_model_hz f0_sim_hz f0_error_pct q_model q_sim"; \
-	  for corner in $(DATASHEET_CORNERS); do \
-	    table=$(DATASHEET_RUNS).model_codes/spec/model_codes/$$corner/model_codes.txt; rm -f $$table; \
-	    if output=$$(signoff sim $(DATASHEET) model_codes --corner $$corner 2>&1) && test -s $$table; \
-	    then sed 1d $$table | sed "s/^/$$corner /"; else echo "$$corner failed: $$(echo "$$output" | grep -m1 '^model_codes ')"; fi; \
-	  done; } > build/model_codes.txt
-	@{ sed -n '1,3p' build/model_codes.txt; \
-	  echo "# worst f0_error_pct at each corner: corner code f0_error_pct"; \
-	  awk '!/^#/ && $$2 != "failed:" { if ($$5 + 0 > worst[$$1] + 0) { worst[$$1] = $$5; code[$$1] = $$2 } } \
-	    END { for (corner in worst) print "# " corner, code[corner], worst[corner] }' build/model_codes.txt | sort; \
-	  sed 1,3d build/model_codes.txt; } > doc/model_codes.txt
-	@grep '^# [a-z_]* [0-9]' doc/model_codes.txt
+	@rm -rf $(MODEL_CODES_RUNS); mkdir -p $(MODEL_CODES_RUNS)
+	signoff sim $(DATASHEET) model_codes --corner $$(echo $(DATASHEET_CORNERS) | tr ' ' ,) \
+	  --at refsel=$$(echo $(MODEL_CODES_MODES) | tr ' ' ,) -j $(MODEL_CODES_JOBS) --out $(MODEL_CODES_RUNS)/runs \
+	  > $(MODEL_CODES_RUNS)/runs.log 2>&1 || true
+	@{ echo "# written by make model-codes at commit $$(git rev-parse --short HEAD): bench model_codes of $(DATASHEET) at $(DATASHEET_CORNERS), refsel $(MODEL_CODES_MODES), $(DATASHEET_NETLIST)"; \
+	  echo "# f0_model_hz and q_model from the model fed by the blocks alone at that code, corner and mode (with refsel=1 the DAC takes the reference's current from the reference's own block simulation), f0_sim_hz and q_sim from the filter"; \
+	  echo "# f0 is the -90 degree crossing of node b against the source and Q the gain there over the gain at 10 kHz, read the same way off the model's response and the filter's"; \
+	  echo "# corner refsel code f0_model_hz f0_sim_hz f0_error_pct q_model q_sim q_error_pct"; \
+	  for corner in $(DATASHEET_CORNERS); do for mode in $(MODEL_CODES_MODES); do \
+	    table=$$(ls $(MODEL_CODES_RUNS)/runs/spec/model_codes/$${corner}_refsel_$$mode*/model_codes.txt 2>/dev/null | head -1); \
+	    if test -s "$$table" && grep -qE "^model_codes $$corner refsel=$$mode(\.0)?: [a-z_0-9]+=[-+.0-9]" $(MODEL_CODES_RUNS)/runs.log; \
+	    then sed 1d $$table | sed "s/^/$$corner $$mode /"; \
+	    else echo "$$corner $$mode failed: $$(grep -m1 "^model_codes $$corner refsel=$$mode" $(MODEL_CODES_RUNS)/runs.log || echo no table)"; fi; \
+	  done; done; } > $(MODEL_CODES_RUNS)/record.txt
+	@{ sed -n '1,4p' $(MODEL_CODES_RUNS)/record.txt; \
+	  echo "# worst errors at each corner and mode: corner refsel code f0_error_pct code q_error_pct"; \
+	  awk '!/^#/ && $$3 != "failed:" { key = $$1 " " $$2; \
+	      if (!(key in f0) || $$6 + 0 > f0[key] + 0) { f0[key] = $$6; f0code[key] = $$3 } \
+	      if (!(key in q) || $$9 + 0 > q[key] + 0) { q[key] = $$9; qcode[key] = $$3 } } \
+	    END { for (key in f0) print "# " key, f0code[key], f0[key], qcode[key], q[key] }' $(MODEL_CODES_RUNS)/record.txt | sort; \
+	  sed 1,4d $(MODEL_CODES_RUNS)/record.txt; } > doc/model_codes.txt
+	@grep '^# [a-z_]* [01] [0-9]' doc/model_codes.txt
 	@! grep -q ' failed: ' doc/model_codes.txt
 
 # the trim over fixed-seed mismatch samples at typ, recorded in doc/trim_mismatch.txt

@@ -16,6 +16,14 @@ from .stepfit import fit_step
 from .trim_bench import F0_AND_Q, ROOT, STEP_RECORD, deck
 
 CODES = (32, 45, 64, 90, 128)
+
+
+def law_exponent(codes, f0_hz):
+    """ALPHA of f0 proportional to code^ALPHA, by least squares in log-log."""
+    codes, f0_hz = np.asarray(codes, dtype=float), np.asarray(f0_hz, dtype=float)
+    if len(codes) < 2 or len(set(codes)) != len(codes) or np.any(codes <= 0) or not np.all(np.isfinite(f0_hz) & (f0_hz > 0)):
+        raise ValueError(f"no law from codes {codes.tolist()} and f0 {f0_hz.tolist()}")
+    return float(np.polyfit(np.log(codes), np.log(f0_hz), 1)[0])
 LEAVES = ("eista_cccii", "eista_dac", "eista_vcm", "eista_buffer", "eista_ref")
 
 
@@ -29,7 +37,7 @@ def main(folder, core):
     capacitors = model_bench.read_core(cells)
     blocks = model_bench.simulate_blocks(typical, cells, folder, CODES, capacitors.sizes)
     f0 = np.array([model_bench.filter_model(blocks, capacitors, code).f0_hz() for code in CODES])
-    alpha = float(np.polyfit(np.log(CODES), np.log(f0), 1)[0])
+    alpha = law_exponent(CODES, f0)
 
     # step fit at out against the phase crossing at node b, at the nominal code
     control = F0_AND_Q.format(name="f0_phase") + STEP_RECORD

@@ -1,10 +1,14 @@
 """Model bench: the blocks simulated alone at this corner, the model built from them, and the filter on transistors.
 
 Run by signoff as a command bench (python3 -m eista.model_bench). With --codes and --table it also writes
-the model and the transistors at each of those codes into a table, for the long records.
+the model and the transistors at each of those codes into a table, for the long records. With refsel high
+the DAC in the block simulations is fed by the reference's current, taken from the reference's own block
+simulation at the same corner, temperature and supply. With --one-trim the model also picks the code
+nearest 1 MHz at 27 C and 3.3 V and predicts f0 with that code at the run's temperature and supply.
 """
 
 import argparse
+import math
 import os
 import re
 from collections import defaultdict
@@ -13,11 +17,14 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model, ngspice
+from . import model, ngspice, one_trim_bench, trim
 from .records import RecordError, read_columns
 from .trim_bench import ROOT, core_netlist
 
 NOMINAL_CODE = 64
+PIN_DRIVE = "ireference vdd iref 10u\nrreference vdd iref 10meg"
+TRIM_TEMP = 27.0
+TRIM_SUPPLY = 3.3
 PORT_BAND_HZ = (100e3, 2e6)
 GAIN_HZ = 10e3
 NOISE_SWEEP = "dec 20 10k 1meg"
@@ -144,12 +151,12 @@ BLOCKS = """\
 * eista model, blocks alone
 .include "{netlist}"
 .include "{header}"
+{setting}
 .option method=gear reltol=1e-4
 .include "{root}/benches/lib/code.inc"
 
 vdd vdd 0 {{vdd}}
-ireference vdd iref 10u
-rreference vdd iref 10meg
+{drive}
 xdac vdd 0 iref b0 b1 b2 b3 b4 b5 b6 b7 ib1 ib2 ibuf 0 eista_dac
 
 * conveyor 1, Z to the rails as in the core
@@ -177,6 +184,34 @@ vunit unit 0 dc 0 ac 0
 
 .control
 {control}
+.endc
+.end
+"""
+
+# the DAC's outputs sink from vdd, and only its input diode loads the reference
+REFERENCE = """\
+* eista model, the reference alone into the dac's input
+.include "{netlist}"
+.include "{header}"
+{setting}
+.option method=gear reltol=1e-4 itl1=1000
+.include "{root}/benches/lib/code.inc"
+
+vdd vdd 0 {{vdd}}
+rrefsel vdd refsel 1k
+rpd pd 0 1k
+rreference vdd iref 10meg
+xref vdd 0 iref refsel pd iout eista_ref
+vsense iout idac 0
+xdac vdd 0 idac b0 b1 b2 b3 b4 b5 b6 b7 vdd vdd vdd 0 eista_dac
+
+* running state, not the loop's zero-current one
+.nodeset v(xref.gp)={{vdd-1.3}} v(xref.gn)=0.85
+
+.control
+{probe}op
+let reference_ua = i(vsense) * 1e6
+print reference_ua
 .endc
 .end
 """
@@ -272,16 +307,43 @@ def unit_lines(sizes):
     return "\n".join(f"xunit{n} unit 0 cap_cmim w={w:.6g} l={l:.6g}" for n, (w, l) in enumerate(sizes, 1))
 
 
-def simulate_blocks(header, netlist, folder, codes, sizes):
-    """Run the blocks alone at every code, then the noise, the buffer and the MIM units at the nominal code."""
-    control = "".join(PORT.format(code=code, low=PORT_BAND_HZ[0], high=PORT_BAND_HZ[1]) for code in codes)
+def conditions(temperature=None, supply=None):
+    """Lines that set another temperature or supply after the corner's header."""
+    lines = [] if temperature is None else [f".temp {temperature:g}"]
+    return "\n".join(lines + ([] if supply is None else [f".param vdd={supply:g}"]))
+
+
+def reference_current(header, netlist, folder, temperature=None, supply=None):
+    """The reference's current into the DAC's input in A, refsel high, at the corner or at the given conditions."""
+    deck = REFERENCE.format(netlist=netlist, header=header, root=ROOT, setting=conditions(temperature, supply),
+                            probe=ngspice.SUPPLY_PROBE if supply is not None else "")
+    figures = ngspice.run(deck, folder, "reference", temperature=temperature, supply=supply)
+    if "reference_ua" not in figures:
+        raise ngspice.SimulationError("the reference's run printed no current")
+    current = figures["reference_ua"] * 1e-6
+    # below this the loop sits in its zero-current state
+    if not 1e-6 < current < 100e-6:
+        raise ngspice.SimulationError(f"the reference gives {current * 1e6:.4g} uA into the DAC")
+    return current
+
+
+def simulate_blocks(header, netlist, folder, codes, sizes, iref_a=None, temperature=None, supply=None):
+    """Run the blocks alone at every code, then the noise, the buffer and the MIM units at the nominal code.
+
+    The DAC's input is driven as the benches drive the iref pin, or fed iref_a alone where given (the
+    reference's current). Temperature and supply, where given, replace the corner's own.
+    """
+    # the benches' 10 meg from vdd adds a few percent to the pin's current
+    drive = PIN_DRIVE if iref_a is None else f"ireference vdd iref {iref_a:.6g}"
+    control = ngspice.SUPPLY_PROBE if supply is not None else ""
+    control += "".join(PORT.format(code=code, low=PORT_BAND_HZ[0], high=PORT_BAND_HZ[1]) for code in codes)
     control += f"alterparam code = {NOMINAL_CODE}\nreset\n"
     control += "".join(NOISE.format(output=output, source=source, name=name, sweep=NOISE_SWEEP)
                        for output, source, name in NOISE_RUNS)
     control += BUFFER_AND_UNITS
     ngspice.run(BLOCKS.format(netlist=netlist, header=header, root=ROOT, units=unit_lines(sizes), combine=COMBINE_OHM,
-                              control=control),
-                folder, "blocks", minutes=30)
+                              control=control, drive=drive, setting=conditions(temperature, supply)),
+                folder, "blocks", minutes=30, temperature=temperature, supply=supply)
     return read_blocks(folder, codes, sizes)
 
 
@@ -362,10 +424,57 @@ def simulate_filter(header, netlist, folder, codes):
     return result, figures["noise_uvrms_sim"]
 
 
+def run_mode():
+    """refsel of the run, which signoff hands the bench where it sweeps it and the decks default to low."""
+    text = os.environ.get("SIGNOFF_REFSEL", "0")
+    try:
+        mode = float(text)
+    except ValueError:
+        mode = math.nan
+    if mode not in (0, 1):
+        raise ngspice.SimulationError(f"SIGNOFF_REFSEL of {text!r} is neither 0 nor 1")
+    return int(mode)
+
+
+def nearest_code(f0_by_code, target_hz=trim.TARGET_HZ):
+    """The code whose f0 lies nearest the target, in ratio."""
+    if not f0_by_code:
+        raise model.ModelError("no code to choose from")
+    return min(sorted(f0_by_code), key=lambda code: abs(math.log(f0_by_code[code] / target_hz)))
+
+
+def model_trim(header, netlist, folder, capacitors, reference):
+    """The used code whose model f0 lies nearest 1 MHz at 27 C and 3.3 V, and that f0.
+
+    The law from code 64 gives the first guess, and the search walks on while the nearest code sits at
+    the edge of the codes simulated.
+    """
+    folder.mkdir(exist_ok=True)
+    iref_a = reference_current(header, netlist, folder, TRIM_TEMP, TRIM_SUPPLY) if reference else None
+    run = lambda codes: simulate_blocks(header, netlist, folder, codes, capacitors.sizes, iref_a, TRIM_TEMP, TRIM_SUPPLY)
+    blocks = run([NOMINAL_CODE])
+    f0_nominal = filter_model(blocks, capacitors, NOMINAL_CODE).f0_hz()
+    guess = NOMINAL_CODE * (trim.TARGET_HZ / f0_nominal) ** (1 / trim.ALPHA)
+    center = min(max(round(guess), trim.LOWEST_CODE + 1), trim.HIGHEST_CODE - 1)
+    f0_by_code = {}
+    for _ in range(8):
+        codes = [code for code in range(center - 1, center + 2) if code not in f0_by_code]
+        if codes:
+            blocks = run(codes)
+            f0_by_code.update({code: filter_model(blocks, capacitors, code).f0_hz() for code in codes})
+        code = nearest_code(f0_by_code)
+        if code == center or code in (trim.LOWEST_CODE, trim.HIGHEST_CODE):
+            return code, f0_by_code[code], iref_a
+        center = code
+    raise model.ModelError(f"no code nearest {trim.TARGET_HZ:g} Hz after eight steps from code {round(guess)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m eista.model_bench")
     parser.add_argument("--codes", default=str(NOMINAL_CODE), help="codes to compare, as 14,64 or 14-255")
     parser.add_argument("--table", help="file, in the run folder, for the model and the transistors at each code")
+    parser.add_argument("--one-trim", action="store_true",
+                        help="trim the model at 27 C and 3.3 V and predict f0 with that code at the run's conditions")
     arguments = parser.parse_args(argv)
     codes = set()
     for part in arguments.codes.split(","):
@@ -375,9 +484,17 @@ def main(argv=None):
 
     header, netlist, folder = ngspice.environment()
     netlist = core_netlist(netlist)
-    temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    temp_c = one_trim_bench.corner_temperature()
+    reference = run_mode() == 1
     capacitors = read_core(netlist)
-    blocks = simulate_blocks(header, netlist, folder, codes, capacitors.sizes)
+
+    # one trim by the model, in a folder of its own
+    if arguments.one_trim:
+        trim_code, f0_trim, trim_iref = model_trim(header, netlist, folder / "trim_27c_3v3", capacitors, reference)
+        codes = sorted(set(codes) | {trim_code})
+
+    iref_a = reference_current(header, netlist, folder) if reference else None
+    blocks = simulate_blocks(header, netlist, folder, codes, capacitors.sizes, iref_a)
     simulated, noise_sim = simulate_filter(header, netlist, folder, codes)
 
     filter = filter_model(blocks, capacitors, NOMINAL_CODE)
@@ -412,6 +529,20 @@ def main(argv=None):
     print(f"gain_error_db_sim = {gain_sim:.4f}")
     print(f"noise_uvrms_model = {model_noise_vrms(filter, blocks, temp_c) * 1e6:.4g}")
     print(f"noise_uvrms_sim = {noise_sim:.4g}")
+    print(f"refsel = {int(reference)}")
+    if reference:
+        print(f"reference_ua = {iref_a * 1e6:.5g}")
+
+    if arguments.one_trim:
+        f0_model_trimmed = filter_model(blocks, capacitors, trim_code).f0_hz()
+        f0_sim_trimmed = simulated[trim_code][0]
+        if reference:
+            print(f"trim_reference_ua = {trim_iref * 1e6:.5g}")
+        print(f"trim_code_model = {trim_code}")
+        print(f"f0_trim_model_hz = {f0_trim:.6g}")
+        print(f"f0_one_trim_model_hz = {f0_model_trimmed:.6g}")
+        print(f"f0_one_trim_sim_hz = {f0_sim_trimmed:.6g}")
+        print(f"one_trim_error_pct = {model.error_pct(f0_model_trimmed, f0_sim_trimmed):.4f}")
 
     if arguments.table:
         with open(folder / arguments.table, "w") as table:

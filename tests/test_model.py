@@ -257,3 +257,111 @@ def test_model_bench_refuses_a_netlist_without_the_core(bench_without_core, tmp_
     assert done.returncode == 1
     assert "does not define eista_core" in done.stderr
     assert not list(tmp_path.glob("*.sp"))
+
+
+# the model against its own node equations, solved directly
+
+def solved_out(filter, frequency, v_in=0.0, e_x1=0.0, e_x2=0.0, i_z2=0.0):
+    """v_out for one set of sources, from the node equations of the biquad solved as a linear system.
+
+    Conveyor 2's follower must have no delay here, so that its gain and the copy's delay stay apart.
+    """
+    out = []
+    for f in frequency:
+        s = 2j * math.pi * f
+        z1, z2 = filter.conveyor1.impedance(s), filter.conveyor2.impedance(s)
+        g1, g2 = filter.conveyor1.follower(s), filter.conveyor2.gain
+        copy = filter.k * (1 - s * filter.k_delay_s)
+        # node a: (g1 v_in + e_x1 - v_a) / Z1 + copy i_x2 + i_z2 = s C1 v_a, with i_x2 = s C2 v_b
+        # X2: g2 v_a + e_x2 - v_b = Z2 i_x2
+        matrix = np.array([[1 / z1 + s * filter.c1_f, -copy * s * filter.c2_f], [-g2, 1 + s * filter.c2_f * z2]])
+        _, v_b = np.linalg.solve(matrix, np.array([(g1 * v_in + e_x1) / z1 + i_z2, e_x2]))
+        out.append(v_b * filter.buffer.response(f))
+    return np.array(out)
+
+
+def uneven_filter():
+    return model.Filter(10.2e-12, 5.1e-12, model.Conveyor(21e3, 5e-6, 0.992, 0.8e-9), model.Conveyor(23e3, 4e-6, 0.985),
+                        0.97, model.Buffer(0.99, 30e6), 2e-9)
+
+
+FREQUENCIES = np.array([10e3, 300e3, 1e6, 3e6])
+
+
+@pytest.mark.parametrize("source, drive", [("source", {"v_in": 1.0}), ("x1", {"e_x1": 1.0}), ("x2", {"e_x2": 1.0}),
+                                           ("z2", {"i_z2": 1.0})])
+def test_each_transfer_against_the_node_equations(source, drive):
+    filter = uneven_filter()
+    expected = solved_out(filter, FREQUENCIES, **drive)
+    assert np.allclose(filter.noise_transfers(FREQUENCIES)[source], expected, rtol=1e-9, atol=0)
+    if source == "source":
+        assert np.allclose(filter.response(FREQUENCIES), expected, rtol=1e-9, atol=0)
+
+
+def test_copy_delay_and_follower_delay_in_the_crossing():
+    # without inductance D(s) is exactly 1 + a1 s + a2 s^2, with the copy's delay in a2, and a follower delay
+    # tau in the numerator moves the -90 degree crossing to w^2 = 1 / (a2 + a1 tau)
+    c1, c2, r1, r2, k, gain2, tau, k_delay = 10e-12, 5e-12, 22e3, 23e3, 0.98, 0.99, 0.9e-9, 2e-9
+    filter = model.Filter(c1, c2, model.Conveyor(r1, 0, 0.995, tau), model.Conveyor(r2, 0, gain2), k, k_delay_s=k_delay)
+    a1 = c1 * r1 + c2 * r2 - gain2 * k * c2 * r1
+    a2 = c1 * c2 * r1 * r2 + gain2 * k * k_delay * c2 * r1
+    omega = 1 / math.sqrt(a2 + a1 * tau)
+    assert filter.f0_hz() == pytest.approx(omega / (2 * math.pi), rel=1e-9)
+    assert filter.pole_hz() == pytest.approx(1 / (2 * math.pi * math.sqrt(a2)), rel=1e-12)
+
+    gain = lambda w: abs(1 - 1j * w * tau) / abs(1 - a2 * w ** 2 + 1j * a1 * w)
+    assert filter.q() == pytest.approx(gain(omega) / gain(2 * math.pi * model.LOW_HZ), rel=1e-9)
+
+
+# the model as the bench builds it from the block simulations
+
+UNIT = (28.87e-6, 28.87e-6)
+
+
+def blocks(densities=None, beta=0.0, frequency=np.geomspace(10e3, 1e6, 81)):
+    conveyor = model.Conveyor(22.5e3)
+    return model_bench.Blocks({64: (conveyor, conveyor, 0.99, 1e-9)}, model.Buffer(0.99, 30e6), 12e-15, {UNIT: 1.25e-12},
+                              frequency, densities or {}, np.full(len(frequency), beta))
+
+
+def test_each_capacitance_on_its_own_node():
+    capacitors = model_bench.CoreCapacitors({"a": {UNIT: 8}, "b": {UNIT: 4}}, {"a": 200e-15, "b": 90e-15})
+    filter = model_bench.filter_model(blocks(), capacitors, 64)
+    # C1: eight units and the wiring on a; C2: four units, the wiring on b and the buffer's input
+    assert filter.c1_f == pytest.approx(10.2e-12, rel=1e-12)
+    assert filter.c2_f == pytest.approx(5.102e-12, rel=1e-12)
+    assert (filter.k, filter.k_delay_s) == (0.99, 1e-9)
+
+
+def integrated(frequency, power):
+    return math.sqrt(np.sum(np.diff(frequency) * (power[1:] + power[:-1]) / 2))
+
+
+def test_model_noise_holds_the_correlation_and_the_divider():
+    frequency = np.geomspace(10e3, 1e6, 81)
+    zero = np.zeros(len(frequency))
+    # Z2's noise current is exactly beta times X2's noise voltage
+    beta = 2e-5
+    densities = {"x1": zero, "x2": np.full(len(frequency), 100e-9), "z2": np.full(len(frequency), 2e-12),
+                 "buffer": zero, "vcm": np.full(len(frequency), 50e-9)}
+    filter = biquad()
+    transfers = filter.noise_transfers(frequency)
+    source = 50e-9 ** 2 + model.resistor_density(model_bench.SOURCE_OHM, 27) ** 2
+    power = np.abs(transfers["source"]) ** 2 * source + np.abs(transfers["x2"] + beta * transfers["z2"]) ** 2 * 1e-14
+    noise = model_bench.model_noise_vrms(filter, blocks(densities, beta, frequency), 27)
+    assert noise == pytest.approx(integrated(frequency, power), rel=1e-9)
+
+
+def noise_records(folder, x2, z2, combined):
+    grid = [line.split()[0] for line in (folder / "noise_x2.txt").read_text().splitlines() if line.strip()]
+    for name, density in (("x2", x2), ("z2", z2), ("combined", combined)):
+        (folder / f"noise_{name}.txt").write_text("".join(f"{f} {density:.10e}\n" for f in grid))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_correlation_of_z2_with_x2_keeps_its_sign(tmp_path, sign):
+    shutil.copytree(CASES / "model_blocks", tmp_path, dirs_exist_ok=True)
+    # v(x2) + R i(z2) of 100 nV and 2 pA in or out of phase
+    noise_records(tmp_path, 100e-9, 2e-12, abs(100e-9 + sign * model_bench.COMBINE_OHM * 2e-12))
+    blocks = model_bench.read_blocks(tmp_path, [64], SIZES)
+    assert np.allclose(blocks.beta, sign * 2e-5, rtol=1e-6)

@@ -1,10 +1,11 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from biquad import biquad_step
-from eista import ngspice, one_trim_bench, trim, trim_bench
+from eista import calibrate, ngspice, one_trim_bench, trim, trim_bench
 from eista.records import RecordError
 from eista.stepfit import unit_step
 
@@ -205,3 +206,32 @@ def test_searched_code(figures, code):
 def test_searched_code_must_be_a_used_code(figures):
     with pytest.raises(ngspice.SimulationError, match="search"):
         trim_bench.searched_code(figures)
+
+
+# ALPHA against the model's own record
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("alpha", [0.5, 0.55])
+def test_law_exponent_of_a_known_law(alpha, order):
+    codes = np.array(calibrate.CODES)[::order]
+    assert calibrate.law_exponent(codes, 0.97e6 * (codes / 64) ** alpha) == pytest.approx(alpha, rel=1e-9)
+
+
+@pytest.mark.parametrize("codes, f0", [([32], [0.7e6]), ([32, 32], [0.7e6, 0.8e6]), ([32, 64], [0.7e6, float("nan")]),
+                                       ([32, 64], [0.7e6, -1.0])])
+def test_law_exponent_refuses(codes, f0):
+    with pytest.raises(ValueError):
+        calibrate.law_exponent(codes, f0)
+
+
+def test_alpha_is_the_law_of_the_models_record():
+    # make calibrate and make model-codes both read the model at typ with the iref pin, so ALPHA must be the
+    # law of the record's model column over the calibration codes
+    record = Path(__file__).parents[1] / "doc" / "model_codes.txt"
+    f0 = {}
+    for line in record.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[:2] == ["typ", "0"] and int(words[2]) in calibrate.CODES:
+            f0[int(words[2])] = float(words[3])
+    assert sorted(f0) == list(calibrate.CODES)
+    assert calibrate.law_exponent(list(f0), list(f0.values())) == pytest.approx(trim.ALPHA, abs=5e-4)
