@@ -161,7 +161,7 @@ def test_delay_and_pole_fits():
 @pytest.mark.parametrize("text, value", [("28.87u", 28.87e-6), ("5.48118e-14", 5.48118e-14), ("2p", 2e-12),
                                          ("1meg", 1e6), ("40.8e-6", 40.8e-6), ("10fF", 10e-15)])
 def test_spice_numbers(text, value):
-    assert model_bench.spice_number(text) == pytest.approx(value, rel=1e-12)
+    assert model_bench.spice_number(text) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 def test_spice_number_garbled():
@@ -182,8 +182,8 @@ def test_core_capacitors(tmp_path):
     capacitors = model_bench.read_core(path)
     assert capacitors.units == {"a": {(28.87e-6, 28.87e-6): 2}, "b": {(28.87e-6, 28.87e-6): 1}}
     # a coupling between a and b counts on both nodes
-    assert capacitors.wiring_f["a"] == pytest.approx(150e-15, rel=1e-9)
-    assert capacitors.wiring_f["b"] == pytest.approx(70e-15, rel=1e-9)
+    assert capacitors.wiring_f["a"] == pytest.approx(150e-15, rel=1e-9, abs=0)
+    assert capacitors.wiring_f["b"] == pytest.approx(70e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("body, message", [("X3 b vss cap_cmim l=28.87u w=28.87u\n", "no MIM unit on node a"),
@@ -213,8 +213,8 @@ def test_block_records_read(tmp_path):
     assert conveyor1.r_ohm == pytest.approx(22.6e3, rel=1e-3)
     assert conveyor2.r_ohm == pytest.approx(22.3e3, rel=1e-3)
     assert k == pytest.approx(0.989, rel=1e-3)
-    assert blocks.unit_f[SIZES[0]] == pytest.approx(1.25e-12, rel=1e-2)
-    assert blocks.buffer_input_f == pytest.approx(24e-15, rel=2e-2)
+    assert blocks.unit_f[SIZES[0]] == pytest.approx(1.25e-12, rel=1e-2, abs=0)
+    assert blocks.buffer_input_f == pytest.approx(24e-15, rel=2e-2, abs=0)
     assert blocks.buffer.pole_hz == pytest.approx(32e6, rel=0.05)
 
 
@@ -328,8 +328,8 @@ def test_each_capacitance_on_its_own_node():
     capacitors = model_bench.CoreCapacitors({"a": {UNIT: 8}, "b": {UNIT: 4}}, {"a": 200e-15, "b": 90e-15})
     filter = model_bench.filter_model(blocks(), capacitors, 64)
     # C1: eight units and the wiring on a; C2: four units, the wiring on b and the buffer's input
-    assert filter.c1_f == pytest.approx(10.2e-12, rel=1e-12)
-    assert filter.c2_f == pytest.approx(5.102e-12, rel=1e-12)
+    assert filter.c1_f == pytest.approx(10.2e-12, rel=1e-12, abs=0)
+    assert filter.c2_f == pytest.approx(5.102e-12, rel=1e-12, abs=0)
     assert (filter.k, filter.k_delay_s) == (0.99, 1e-9)
 
 
@@ -364,4 +364,4 @@ def test_correlation_of_z2_with_x2_keeps_its_sign(tmp_path, sign):
     # v(x2) + R i(z2) of 100 nV and 2 pA in or out of phase
     noise_records(tmp_path, 100e-9, 2e-12, abs(100e-9 + sign * model_bench.COMBINE_OHM * 2e-12))
     blocks = model_bench.read_blocks(tmp_path, [64], SIZES)
-    assert np.allclose(blocks.beta, sign * 2e-5, rtol=1e-6)
+    assert np.allclose(blocks.beta, sign * 2e-5, rtol=1e-6, atol=0)
