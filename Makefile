@@ -14,7 +14,7 @@ XSCHEM := $(call XSCHEM_RUN)
 
 SPICEINIT := { cat $(KIT)/ngspice/.spiceinit; echo 'set num_threads=1'; }
 
-.PHONY: all netlists layout lef layout-png plots record-plots sim headroom drift supply-links one-trim calibrate model-codes trim-mismatch crossings psrr offset recovery reference thd-amplitude check clean
+.PHONY: all netlists layout lef layout-png plots record-plots sim headroom drift supply-links one-trim calibrate model-codes trim-mismatch crossings psrr offset recovery reference thd-amplitude mutations check clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -189,13 +189,10 @@ supply-links: netlists
 	  python3 -m eista.links build/run/links --corners $(LINK_CORNERS); } > build/run/links/record.txt; \
 	status=$$?; cp build/run/links/record.txt doc/supply_links.txt; cat doc/supply_links.txt; exit $$status
 
-# constants of the trim procedure from the extracted core, committed with their output
+# constants of the trim procedure from the extracted leaves at typ, committed with their output
 calibrate: netlists layout
-	@mkdir -p build/run/calibrate
-	signoff extract signoff/eista_core.toml eista_core
-	$(SPICEINIT) > build/run/calibrate/.spiceinit
-	python3 -m eista.calibrate build/run/calibrate build/extracted/eista_core.spice > build/run/calibrate/constants.py
-	mv build/run/calibrate/constants.py eista/constants.py
+	signoff sim $(DATASHEET) calibrate --corner typ
+	cp $(DATASHEET_RUNS).calibrate/spec/calibrate/typ/constants.py eista/constants.py
 
 # the model against the transistors at every used code and corner in both modes, recorded in doc/model_codes.txt
 MODEL_CODES_MODES := 0 1
@@ -396,6 +393,10 @@ thd-amplitude: netlists layout
 	      print "largest_amp_v = " best }'; } > doc/thd_amplitude.txt
 	@cat doc/thd_amplitude.txt
 	@! grep -q ' failed: ' doc/thd_amplitude.txt
+
+# each deliberate slip of tests/mutations.py applied to a copy and caught by pytest, recorded in doc/mutations.txt
+mutations: netlists layout
+	python3 tests/mutations.py doc/mutations.txt
 
 check: netlists layout
 	python3 -m pytest -q tests
