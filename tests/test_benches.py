@@ -14,7 +14,7 @@ GAIN_F0 = 0.693
 
 def law_f0(code, temperature, supply, refsel):
     """f0 of the stand-in filter: the trim law in code, and made-up drifts in temperature, supply and refsel."""
-    return (1e6 * (code / 64) ** trim.ALPHA * (0.96 if refsel else 0.87) * (1 - 0.0025 * (temperature - 27))
+    return (1e6 * (code / 64) ** trim.ALPHA * (0.96 if refsel else 0.868) * (1 - 0.0025 * (temperature - 27))
             * (1 + 0.05 * (supply - 3.3) + 0.02 * (supply - 3.3) ** 2))
 
 
