@@ -14,7 +14,7 @@ XSCHEM := $(call XSCHEM_RUN)
 
 SPICEINIT := { cat $(KIT)/ngspice/.spiceinit; echo 'set num_threads=1'; }
 
-.PHONY: all netlists layout lef layout-png plots sim headroom drift supply-links one-trim calibrate model-codes trim-mismatch crossings psrr offset recovery reference thd-amplitude check clean
+.PHONY: all netlists layout lef layout-png plots sim headroom drift supply-links one-trim calibrate model-codes trim-mismatch crossings psrr offset recovery reference thd-amplitude sampled-trim check clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -380,6 +380,27 @@ thd-amplitude: netlists layout
 	      print "largest_amp_v = " best }'; } > doc/thd_amplitude.txt
 	@cat doc/thd_amplitude.txt
 	@! grep -q ' failed: ' doc/thd_amplitude.txt
+
+# the trim on the step at out as the receiver's ADC samples it, with the filter's own noise, recorded in doc/sampled_trim.txt
+SAMPLED_TRIM_CORNERS := typ fast_cold slow_hot
+sampled-trim: netlists layout
+	@runs=$(DATASHEET_RUNS).sampled_trim/spec/sampled_trim; \
+	for corner in $(SAMPLED_TRIM_CORNERS); do rm -f $$runs/$$corner/sampled_trim.txt; done; \
+	output=$$(signoff sim $(DATASHEET) sampled_trim --corner $$(echo $(SAMPLED_TRIM_CORNERS) | tr ' ' ,) -j $(DATASHEET_JOBS) 2>&1); \
+	for corner in $(SAMPLED_TRIM_CORNERS); do \
+	  table=$$runs/$$corner/sampled_trim.txt; log=$$runs/$$corner/command.log; \
+	  if test -s $$table && grep -q '^points = ' $$log; then grep -E '^[a-z_0-9]+ = ' $$log | sed "s/^/# $$corner /"; sed 1d $$table; \
+	  else echo "$$corner failed: $$(echo "$$output" | grep -m1 "^sampled_trim $$corner")"; fi; \
+	done > build/sampled_trim.txt
+	@{ echo "# written by make sampled-trim: bench sampled_trim of $(DATASHEET) at $(SAMPLED_TRIM_CORNERS), $(DATASHEET_NETLIST)"; \
+	  python3 -m eista.sampled_trim --describe; \
+	  python3 -m eista.sampled_trim --summary build/sampled_trim.txt || echo "summary failed: it exited non-zero"; \
+	  grep '^# [a-z_]* [a-z_0-9]* = ' build/sampled_trim.txt; \
+	  grep ' failed: ' build/sampled_trim.txt; \
+	  echo "# $$(python3 -c 'from eista.sampled_trim import COLUMNS; print(COLUMNS)')"; \
+	  grep -v '^#' build/sampled_trim.txt | grep -v ' failed: '; } > doc/sampled_trim.txt
+	@grep -E '^holds | failed: ' doc/sampled_trim.txt | head -40
+	@! grep -q ' failed: ' doc/sampled_trim.txt
 
 check: netlists layout
 	python3 -m pytest -q tests
