@@ -325,6 +325,96 @@ The trim does not touch the output offset. With in held at vcm through 1 kohm an
      - 671.38 to 696.02
      - 560.48 (fast_hot) to 808.42 (slow_cold)
 
+Trim in a receiver
+------------------
+
+In a receiver the trim sees only what the ADC gives it: the step at out, sampled and quantized, with the filter's own noise on it. The system must provide the following for one trim, with code 64 set and the filter settled before the ADC record opens.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Requirement
+   * - Step
+     - 200 mV from vcm at in, from the 1 kohm source, with an edge of 10 ns
+   * - ADC rate
+     - at least 20 MS/s, or 10 MS/s with a 10 us record
+   * - ADC resolution
+     - at least 12 bits over a 1 V range that holds out and the step (vcm + 0.2 V to vcm + 1.2 V was used), or 10 bits where the noise at out is the filter's own alone
+   * - Record
+     - opens 1 us before the step and runs at least 5 us past it, with at least 64 samples
+   * - Time per trim
+     - 6 us of record (11 us at 10 MS/s), after the filter has settled at code 64
+   * - Computation
+     - one 5-parameter least-squares fit of a second-order step to at most 441 samples, at most 70 evaluations of the step model over the record, under 8 ms of CPU time in Python
+   * - Noise at out
+     - up to twice the filter's own, 200 to 243 uV rms from 10 kHz to 50 MHz
+
+The fit refuses a record shorter than 64 samples, one that ends less than two periods of the untrimmed f0 after the step (2.7 us at slow_hot, where f0 at code 64 is 742 kHz), and one whose fit leaves more than 0.25% of the step in rms. The last bound sets the step's amplitude. The filter's own noise at out is 100 to 122 uV rms from 10 kHz to 50 MHz over the three corners, about 0.2% of a 50 mV step, so the 50 mV step of the trim bench holds the window only at 14 bits and is refused at twice that noise. At 8 bits the noise is smaller than one LSB and the ADC's error does not average out. Records of 2.5 and 5 us are then refused, but 10 us records of the 200 mV step pass the fit and land up to +5.2% off (fast_cold), outside the window. A 200 mV step lowers the fitted f0 by 0.6 to 0.8% against the 50 mV step, because of the filter's large-signal response, and moves the code by up to two steps (110 to 112 at slow_hot). The results below include this.
+
+The trim was run at typ, fast_cold and slow_hot (``make sampled-trim``, bench ``sampled_trim`` of ``benches/datasheet/eista_datasheet.toml``, ``eista/sampled_trim.py`` at commit 3de15f2, extracted leaves, recorded in ``doc/sampled_trim.txt``). The filter's noise was added in the transient as one PWL source in series with out for each of four seeds. Each waveform carries, in every frequency bin from 10 kHz to 50 MHz, the power of the .noise density at out of the same corner and code, at a seeded phase, and its rms lies within 0.33% of the .noise integral over that band. The density from 50 to 100 MHz, left out, adds 19 to 21 uV rms. An ideal ADC at 5, 10, 20 and 40 MS/s and 8, 10, 12 and 14 bits sampled each record at a seeded clock phase, and f0 at each trimmed code was taken from AC on the transistors of the same corner. A configuration holds when every corner and seed lands within 2% of 1 MHz, which leaves 1% of the window for drift. On the 50 mV step itself, without sampling or noise, the trim picks 67, 37 and 110 at typ, fast_cold and slow_hot, as the trim bench does, and on the 200 mV step 68, 37 and 112.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Noise at out
+     - Rate, resolution, record past the step
+     - Worst error, every corner and seed
+     - Holds
+   * - 200 mV
+     - own
+     - 20 or 40 MS/s, 10 to 14 bits, 5 or 10 us
+     - +1.26% (typ)
+     - yes
+   * - 200 mV
+     - own
+     - 10 MS/s, 10 to 14 bits, 10 us
+     - +1.26% (typ)
+     - yes
+   * - 200 mV
+     - twice own
+     - 20 MS/s, 10 to 14 bits, or 40 MS/s, 12 or 14 bits, 5 or 10 us
+     - +1.26% (typ)
+     - yes
+   * - 200 mV
+     - twice own
+     - 40 MS/s, 10 bits, 5 or 10 us
+     - +2.31% (fast_cold)
+     - no, beyond 2%
+   * - 200 mV
+     - four times own
+     - 20 or 40 MS/s, 10 to 14 bits, 5 or 10 us
+     - +2.31% (fast_cold)
+     - no, beyond 2% or refused
+   * - 200 mV
+     - any
+     - 2.5 us at any rate, or 5 MS/s
+     - none, refused at slow_hot or everywhere
+     - no
+   * - 50 mV
+     - own
+     - 20 or 40 MS/s, 14 bits, 5 or 10 us
+     - +1.26% (typ)
+     - yes
+   * - 50 mV
+     - own
+     - 20 or 40 MS/s, 12 bits, 5 or 10 us
+     - +1.26% (typ), some seeds refused
+     - no
+   * - 50 mV
+     - twice own
+     - any
+     - refused in most seeds
+     - no
+   * - either
+     - any
+     - 8 bits
+     - refused, or up to +5.2% (fast_cold)
+     - no
+
+At fast_cold the code lies near 37, where one code moves f0 by 1.5%, so a noise error of one code there costs up to 2.3%. Each trim fits one step. Averaging several steps would lower the noise against the step, but it is not part of the procedure.
+
 Drift and trimming again
 ------------------------
 

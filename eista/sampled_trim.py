@@ -304,7 +304,8 @@ def read_record(paths):
                 if words[8] == "refused:" and len(words) > 9:
                     outcome = " ".join(words[9:])
                 elif len(words) == len(COLUMNS.split()):
-                    outcome = (float(words[10]), int(words[14]))
+                    figures = [int(words[8])] + [float(word) for word in words[9:]]
+                    outcome = (figures[2], int(words[14]))
                 else:
                     raise ValueError
             except (ValueError, IndexError):
