@@ -14,11 +14,7 @@ XSCHEM := $(call XSCHEM_RUN)
 
 SPICEINIT := { cat $(KIT)/ngspice/.spiceinit; echo 'set num_threads=1'; }
 
-<<<<<<< HEAD
-.PHONY: all netlists layout lef layout-png plots record-plots sim headroom drift supply-links one-trim calibrate model-codes trim-mismatch crossings psrr offset recovery reference thd-amplitude mutations check clean
-=======
-.PHONY: all netlists layout lef layout-png plots sim headroom drift supply-links one-trim calibrate model-codes trim-mismatch crossings psrr offset recovery reference thd-amplitude sampled-trim check clean
->>>>>>> work-sampled
+.PHONY: all netlists layout lef layout-png plots record-plots sim headroom drift supply-links one-trim calibrate model-codes trim-mismatch crossings psrr offset recovery reference thd-amplitude sampled-trim mutations check clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -398,11 +394,10 @@ thd-amplitude: netlists layout
 	@cat doc/thd_amplitude.txt
 	@! grep -q ' failed: ' doc/thd_amplitude.txt
 
-<<<<<<< HEAD
 # each deliberate slip of tests/mutations.py applied to a copy and caught by pytest, recorded in doc/mutations.txt
 mutations: netlists layout
 	python3 tests/mutations.py doc/mutations.txt
-=======
+
 # the trim on the step at out as the receiver's ADC samples it, with the filter's own noise, recorded in doc/sampled_trim.txt
 SAMPLED_TRIM_CORNERS := typ fast_cold slow_hot
 sampled-trim: netlists layout
@@ -423,7 +418,6 @@ sampled-trim: netlists layout
 	  grep -v '^#' build/sampled_trim.txt | grep -v ' failed: '; } > doc/sampled_trim.txt
 	@grep -E '^holds | failed: ' doc/sampled_trim.txt | head -40
 	@! grep -q ' failed: ' doc/sampled_trim.txt
->>>>>>> work-sampled
 
 check: netlists layout
 	python3 -m pytest -q tests
