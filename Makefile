@@ -14,7 +14,7 @@ XSCHEM := $(call XSCHEM_RUN)
 
 SPICEINIT := { cat $(KIT)/ngspice/.spiceinit; echo 'set num_threads=1'; }
 
-.PHONY: all netlists layout lef layout-png plots sim headroom drift supply-links one-trim calibrate model-codes trim-mismatch crossings psrr offset recovery reference thd-amplitude check clean
+.PHONY: all netlists layout view view-params lef layout-png plots sim headroom drift supply-links one-trim calibrate model-codes trim-mismatch crossings psrr offset recovery reference thd-amplitude check clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -381,7 +381,23 @@ thd-amplitude: netlists layout
 	@cat doc/thd_amplitude.txt
 	@! grep -q ' failed: ' doc/thd_amplitude.txt
 
-check: netlists layout
+# the Verilog-A view, compiled for ngspice
+VIEW_OSDI := build/va/eista.osdi
+view: $(VIEW_OSDI)
+
+$(VIEW_OSDI): va/eista.va
+	@mkdir -p build/va
+	openvaf $< -o $@
+
+# the view's model cards at each corner, from bench view, committed
+VIEW_CORNERS := typ slow_cold slow_hot fast_cold fast_hot
+VIEW_RUNS := build/signoff/eista.sim.view/spec/view
+view-params: netlists layout view
+	signoff sim signoff/eista.toml view --corner $$(echo $(VIEW_CORNERS) | tr ' ' ,) -j 2
+	@mkdir -p va/corners
+	for corner in $(VIEW_CORNERS); do cp $(VIEW_RUNS)/$$corner/eista_view.mod va/corners/eista_$$corner.mod || exit 1; done
+
+check: netlists layout view
 	python3 -m pytest -q tests
 	for cell in $(DRAWN) eista; do python3 layout/check_rules.py build/gds/$$cell.gds --top $$cell || exit 1; done
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
