@@ -362,3 +362,18 @@ Drawing the macro
 
 The first macro shorted pd to ib2, which LVS found. The DAC's pd line crosses the east channel to its track at 96.8 um, and the junction of the core's ib2 stub with its track has a Metal5 pad from 94.6 to 96.3 um, which the line touched. The script now lifts the DAC until every one of its lines clears every such pad by M5.b. Once the tracks were packed at 2 um, the lowest line of the channel above the DAC passed over the core's vss junction at 128.5 um and shorted vdd to vss, so that channel now also starts clear of the core's junctions. Both shorts passed DRC, because the two nets' shapes merge into one legal polygon.
 
+
+Model f0 read at the pole, not at the crossing
+----------------------------------------------
+
+The model's f0 was the pole frequency 1/(2 pi sqrt(a2)) of its denominator, while every bench takes f0 as the -90 degree crossing of node b against the source, which also holds the phase of both followers. The two quantities agreed within 0.04% at typ only because the follower delays, which the crossing includes, happen to offset what the model misses. The model now reads f0 as the -90 degree crossing of its own v_b / v_in, follower delays included, and Q as the gain there over the gain at 10 kHz, exactly as the benches read the filter. At code 64 it reads 964.9 kHz against 972.1 kHz from the filter at typ (-0.74%), and the pole, 971.7 kHz, is printed beside it as ``f0_pole_hz`` (``signoff sim signoff/eista.toml model --corner typ``). The follower delays fitted with the X port open (0.82 ns each) move the model's crossing 0.7% below its pole, in line with w^2 = 1 / (a2 + a1 tau), and the filter's crossing shows less of that shift. Where the rest of the phase comes from was not found, so the error is left as it is, within the 2% of row model_f0 at every corner.
+
+Reference mode fed the 10 Mohm pull-up too
+------------------------------------------
+
+The model's reference mode first fed the DAC in the block simulations with the reference's current and kept the 10 Mohm from vdd to the DAC's input that stands for the benches' pin drive. That resistor adds about 0.24 uA (2.4%) to the DAC's input, so the model read 1.03% high at -40 C against 0.46% with the iref pin (``signoff sim benches/datasheet/eista_datasheet.toml model_drift --corner typ --at refsel=0,1 --at temp=-40``). With refsel high the filter's iref pin is shut off from the DAC, so the block simulations now feed the DAC with the reference's current alone, and the model reads 0.74% low in both modes at -40 C.
+
+Absolute tolerance of pytest.approx
+-----------------------------------
+
+pytest.approx also passes any value within 1e-12 of the expected one, whatever relative tolerance is given. A test of the capacitance on node a therefore passed with the 200 fF of wiring left out (10.0 against 10.2 pF), and the spice-number and extracted-wiring tests could not fail either. Every comparison of capacitances and delays now sets abs=0. The slips of ``tests/mutations.py`` found it.

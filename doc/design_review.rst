@@ -149,7 +149,7 @@ f0 hardly moves, as case R7 expects, so row ``model_f0`` stays met, and the faul
 Review of the built filter
 --------------------------
 
-What was built for the specification was read once more: the drawn core (its script, GDS, extraction and the kit's decks, rerun), the model, the trim and their tests (36 source mutations, each run against the tests, three also through signoff), and the datasheet against its records. A 300-sample mismatch run of the trim on the extracted core at typ and a run of the filter at seven crossing corners were made beside them. Nothing failed a row. The cases below are the changes asked for. Cases B3, B4, B6 and B9 are open, because their fixes belong to the next model work, and each stands in ``signoff/pending``.
+What was built for the specification was read once more: the drawn core (its script, GDS, extraction and the kit's decks, rerun), the model, the trim and their tests (36 source mutations, each run against the tests, three also through signoff), and the datasheet against its records. A 300-sample mismatch run of the trim on the extracted core at typ and a run of the filter at seven crossing corners were made beside them. Nothing failed a row. The cases below are the changes asked for, and every one is now closed.
 
 .. list-table::
    :header-rows: 1
@@ -173,13 +173,13 @@ What was built for the specification was read once more: the drawn core (its scr
    * - B3
      - The model's only judged row is f0, which is nearly blind to k and to which capacitor sits on which node. Swapping the nodes gives q_model 1.398 against q_sim 0.708 and still meets model_f0 (0.58%), and k = 1/3 moves the f0 error by 0.04%.
      - medium
-     - Open. A project row on Q agreement beside model_f0, and tests that catch the swap, come with the next model work.
-     - none yet (``signoff/pending``, review_b3)
+     - Project row ``model_q`` holds the model's Q within 2% of the filter's at node b, at the same corner and code. Tests build the model from known capacitances and check that each lands on its own node, and check every transfer against the node equations solved directly.
+     - row ``model_q`` at every corner; ``tests/test_model.py``; ``make mutations`` (``doc/mutations.txt``)
    * - B4
      - model_f0 compares the model's pole frequency 1/(2 pi sqrt(a2)) with the simulated -90 degree crossing at node b, which includes the follower delays. Like for like, the error at typ is -0.96% (0.25% reported) and at code 14 -1.88%.
      - medium
-     - Open. The model's f0 becomes the -90 degree crossing of its own response at node b, with the next model work.
-     - none yet (``signoff/pending``, review_b4)
+     - The model's f0 is the -90 degree crossing of its own v_b / v_in, follower delays included, and its Q the gain there over the gain at 10 kHz. The pole frequency is printed beside them as ``f0_pole_hz``. Like for like the model reads 0.43 to 0.88% low at code 64 over the five corners (design notes, section Model f0 read at the pole, not at the crossing).
+     - row ``model_f0``; ``make model-codes`` (``doc/model_codes.txt``); ``tests/test_model.py`` (the crossing of a filter with known delays)
    * - B5
      - The trim clamped silently. From code 64 the used codes reach 0.472 to 2.285 MHz, but fits from 0.35 to 2.6 MHz were accepted and clamped to 255 or 14, and the comment on those bounds was false. Trimming at code 64 unchanged, with FIT_TO_PHASE dropped or inverted, or with ALPHA 0.5 still met f0_trimmed at every corner.
      - medium
@@ -188,8 +188,8 @@ What was built for the specification was read once more: the drawn core (its scr
    * - B6
      - Eleven meaningful mutations passed all 499 tests: the copy delay dropped from the response, the x2 noise transfer, the node swap, the buffer input dropped from C2, the sign of the noise correlation and the correlation itself, the trim kept at code 64, FIT_TO_PHASE inverted, ALPHA 0.5, the node-a wiring dropped and the divider noise dropped.
      - medium
-     - Open for the eight model mutations, whose tests on values with a known answer come with the next model work. The three trim mutations are caught. A trim kept at code 64 fails ``tests/test_benches.py`` and row ``trim_code_error`` at every corner, since the codes found by search in the CI run on commit 468a94e lie 3 to 48 codes from 64 (36 to 112). FIT_TO_PHASE inverted fails 22 cases of ``tests/test_trim.py``. ALPHA 0.5 passes every test but fails row ``trim_code_error`` with 6 codes at slow_hot (``signoff sim signoff/eista.toml trim`` on a patched copy).
-     - none yet for the model (``signoff/pending``, review_b6); ``tests/test_benches.py``, ``tests/test_trim.py`` and row ``trim_code_error`` for the trim
+     - A test on values with a known answer for each: every noise transfer and the response against the node equations solved directly, the crossing of a filter with a known copy and follower delay, the capacitances of each node from known units and wiring, the sign of the correlation from records of a known correlated sum, the model's noise with a known correlation and divider density, and ALPHA against the law of the model's own record. The eleven slips are kept in ``tests/mutations.py``, and ``make mutations`` applies each to a copy and records the test that catches it.
+     - ``tests/test_model.py``, ``tests/test_trim.py``, ``tests/test_benches.py``; ``make mutations`` (``doc/mutations.txt``)
    * - B7
      - f0 and Q are taken at node b, and the datasheet did not say so. Its Netlist column said extracted where the DAC, divider and buffer are schematics, codes found by search were called trimmed, out's DC level was given as 0.69 V above vcm where the record gives 560 to 808 mV, and the 1 MHz supply ripple read 1.6 to 2.0 mV where the record gives 1.3 to 2.0 mV.
      - medium
@@ -203,8 +203,8 @@ What was built for the specification was read once more: the drawn core (its scr
    * - B9
      - The re-trim rule (about 9 C) ignores supply. f0 moves about 5%/V at a fixed code, so a 0.3 V change takes half of what the trim leaves, and the cold slope is 0.29%/C. Nothing says what the trim needs from a receiver (step, ADC rate, resolution, record length, noise).
      - high
-     - The reference mode (refsel high), in which one trim at 27 C holds over temperature at the trim's own supply, with its row ``f0_one_trim``. f0 against supply and temperature at a fixed code is recorded in both modes, and the re-trim rule is restated from that record for each mode. What the trim needs from a receiver (a sampled, noisy step) is open and comes with the next model work.
-     - row ``f0_one_trim``; ``make drift``, recorded in ``doc/drift.txt``; the receiver's trim is open (``signoff/pending``, review_b9)
+     - The reference mode (refsel high), in which one trim at 27 C and 3.3 V holds over temperature and supply, with its rows ``f0_one_trim`` and ``f0_one_trim_supply``. f0 against supply and temperature is recorded in both modes with the model beside the filter, and the re-trim rule is restated from that record for each mode. The trim was run on the step at out as an ADC samples it, with the filter's own noise, over sample rate, resolution and record length, and the datasheet states what the system must provide (section Trim in a receiver).
+     - rows ``f0_one_trim`` and ``f0_one_trim_supply``; ``make drift`` (``doc/drift.txt``); ``make sampled-trim`` (``doc/sampled_trim.txt``)
 
 Review of the plan beyond the specification
 -------------------------------------------
