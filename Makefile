@@ -14,7 +14,7 @@ XSCHEM := $(call XSCHEM_RUN)
 
 SPICEINIT := { cat $(KIT)/ngspice/.spiceinit; echo 'set num_threads=1'; }
 
-.PHONY: all netlists layout lef layout-png plots sim headroom drift supply-links one-trim calibrate model-codes trim-mismatch crossings psrr offset recovery reference thd-amplitude check clean
+.PHONY: all netlists layout lef layout-png plots sim headroom drift supply-links one-trim calibrate model-codes trim-mismatch crossings psrr offset recovery reference thd-amplitude interface check clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -380,6 +380,73 @@ thd-amplitude: netlists layout
 	      print "largest_amp_v = " best }'; } > doc/thd_amplitude.txt
 	@cat doc/thd_amplitude.txt
 	@! grep -q ' failed: ' doc/thd_amplitude.txt
+
+# levels, ranges and loads at the pins, recorded in doc/interface.txt
+INTERFACE_RUNS := build/signoff/interface
+INTERFACE_MODES := 0 1
+INTERFACE_RANGE := out_v out_vcm_mv in_low_v in_high_v out_low_v out_high_v core_in_low_v core_in_high_v in_cap_ff vcm_z_1k_ohm vcm_z_100k_ohm vcm_z_1meg_ohm
+INTERFACE_LOAD := search_code load_c_max_pf load_r_min_kohm
+INTERFACE_PINS := $(foreach kind,code refsel pd,$(kind)_vil_v $(kind)_threshold_low_v $(kind)_threshold_high_v $(kind)_vih_v $(kind)_input_pa)
+INTERFACE_IREF := iref_pin_v iref_follow_low_ua iref_follow_high_ua iref_follow_low_v iref_follow_high_v f0_iref_sensitivity
+INTERFACE_SUPPLY := idd_code14_ua idd_code64_ua idd_code128_ua idd_code255_ua
+
+# row "$(2) figures $(4)" of bench $(1) from the folder $(3), or "$(2) failed: why" with signoff's line for the run
+INTERFACE_ROW = folder=$(DATASHEET_RUNS).$(1)/spec/$(1)/$(3); \
+	if row=$$($(call FIGURES,$(4),$$folder/run.log $(if $(5),$$folder/post.log)) 2>/dev/null); then echo "$(2) $$row"; \
+	else why=$$(grep -m1 -E '^$(1) $(subst _refsel_, refsel=,$(3)): ' $(INTERFACE_RUNS)/$(1).log | cut -c1-160); \
+	  echo "$(2) failed: $${why:-no run in $$folder}"; fi
+
+interface: netlists layout
+	@rm -rf $(INTERFACE_RUNS) $(foreach bench,out_range load pins iref supply_codes,$(DATASHEET_RUNS).$(bench)); mkdir -p $(INTERFACE_RUNS)
+	@# a bench that fails at one corner must still leave the others' figures, so its exit status is not kept
+	@corners=$$(echo $(DATASHEET_CORNERS) | tr ' ' ,); modes=$$(echo $(INTERFACE_MODES) | tr ' ' ,); \
+	for bench in out_range supply_codes; do \
+	  signoff sim $(DATASHEET) $$bench --corner $$corners --at refsel=$$modes -j $(DATASHEET_JOBS) > $(INTERFACE_RUNS)/$$bench.log 2>&1 || true; \
+	done; \
+	for bench in load pins iref; do \
+	  signoff sim $(DATASHEET) $$bench --corner $$corners -j $(DATASHEET_JOBS) > $(INTERFACE_RUNS)/$$bench.log 2>&1 || true; \
+	done
+	@{ echo "# written by make interface: benches out_range, load, pins, iref and supply_codes of $(DATASHEET) at $(DATASHEET_CORNERS), $(DATASHEET_NETLIST)"; \
+	  echo "# code 64 and in held at vcm through 1 kohm unless named; refsel=0: the iref pin sinks 10 uA; refsel=1: the reference feeds the DAC and the pin is left undriven"; \
+	  echo "# out_range: out and vcm averaged over the last 5 us of a 20 us transient; in swept from vss to vdd in 5 mV steps; in_low_v to in_high_v is the span around vcm where d out / d in stays within 10% of its value at vcm,"; \
+	  echo "#   out_low_v to out_high_v is out over that span, core_in_* the same span for node b; in_cap_ff at 100 kHz; vcm_z_*_ohm |v(vcm)| for 1 A ac into vcm"; \
+	  echo "# corner refsel $(INTERFACE_RANGE)"; \
+	  for corner in $(DATASHEET_CORNERS); do for refsel in $(INTERFACE_MODES); do \
+	    $(call INTERFACE_ROW,out_range,$$corner $$refsel,$${corner}_refsel_$$refsel.0,$(INTERFACE_RANGE),post); \
+	  done; done; \
+	  echo "# load: f0 set to 1 MHz at the code nearest by search; loads at out beside the 2 pF (total capacitance) or a resistor to vss with the 2 pF;"; \
+	  echo "#   a load holds when the gain from the source to out at 10 kHz stays within 0.5 dB and out's -3 dB frequency within 10% of their values with 2 pF alone,"; \
+	  echo "#   and a 50 mV input step overshoots by less than 10%; the figure is the heaviest load tried that holds with every lighter one"; \
+	  echo "#   (capacitance 2, 5, 10, 20, 30, 50, 100 pF; resistance 1000, 200, 100, 70, 50, 20 kohm)"; \
+	  echo "# corner $(INTERFACE_LOAD)"; \
+	  for corner in $(DATASHEET_CORNERS); do \
+	    $(call INTERFACE_ROW,load,$$corner,$$corner,$(INTERFACE_LOAD),post); \
+	  done; \
+	  echo "# pins: each pin swept from vss to vdd in 10 mV steps through its 1 kohm with the others at code 64 and refsel and pd low;"; \
+	  echo "#   code pins by the supply current, refsel and pd by the current into the iref pin fed from 2 V through 100 kohm in place of the 10 uA source;"; \
+	  echo "#   vil, threshold and vih where the current has made 10%, 50% and 90% of its step, worst of b0 to b7 for the code pins; input_pa the largest |current| into the pin over the sweep"; \
+	  echo "# corner $(INTERFACE_PINS)"; \
+	  for corner in $(DATASHEET_CORNERS); do \
+	    $(call INTERFACE_ROW,pins,$$corner,$$corner,$(INTERFACE_PINS),post); \
+	  done; \
+	  echo "# iref: refsel low; iref_pin_v at 10 uA; the pin current swept from 0.2 to 100 uA, and the span around 10 uA where the supply current less the pin current"; \
+	  echo "#   grows with the pin current within 10% of its slope at 10 uA, in uA and as pin voltage; f0_iref_sensitivity is d ln f0 / d ln iref at node b from 9.9 and 10.1 uA"; \
+	  echo "# corner $(INTERFACE_IREF)"; \
+	  for corner in $(DATASHEET_CORNERS); do \
+	    $(call INTERFACE_ROW,iref,$$corner,$$corner,$(INTERFACE_IREF),post); \
+	  done; \
+	  echo "# supply_codes: supply current from vdd, the 10 uA of the iref source included, averaged over the last 10 us of a 20 us transient"; \
+	  echo "# corner refsel $(INTERFACE_SUPPLY)"; \
+	  for corner in $(DATASHEET_CORNERS); do for refsel in $(INTERFACE_MODES); do \
+	    $(call INTERFACE_ROW,supply_codes,$$corner $$refsel,$${corner}_refsel_$$refsel.0,$(INTERFACE_SUPPLY)); \
+	  done; done; } > $(INTERFACE_RUNS)/record.txt
+	@{ cat $(INTERFACE_RUNS)/record.txt; \
+	  awk '/^# corner refsel idd_/ { table = 1; next } /^#/ { table = 0 } \
+	    table && $$3 == "failed:" { missing++ } table && $$3 != "failed:" { rows++; for (i = 3; i <= 6; i++) if ($$i > largest) { largest = $$i; where = $$1 " refsel=" $$2 } } \
+	    END { if (missing || rows != $(words $(DATASHEET_CORNERS)) * $(words $(INTERFACE_MODES))) print "largest_idd_ua failed: " missing + 0 " supply rows failed"; \
+	      else printf "largest_idd_ua = %.2f (%s)\n", largest, where }' $(INTERFACE_RUNS)/record.txt; } > doc/interface.txt
+	@cat doc/interface.txt
+	@! grep -q ' failed: ' doc/interface.txt
 
 check: netlists layout
 	python3 -m pytest -q tests
