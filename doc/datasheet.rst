@@ -71,6 +71,151 @@ Operating conditions
 
 The sign-off corners are typ (tt, 3.3 V, 27 C), slow_cold (ss, wcs resistors and capacitors, 3.0 V, -40 C), slow_hot (ss, wcs, 3.0 V, 85 C), fast_cold (ff, bcs, 3.6 V, -40 C) and fast_hot (ff, bcs, 3.0 V, 85 C). Mismatch samples are drawn at typ with fixed seeds.
 
+Interface
+---------
+
+The figures below describe EISTA as seen at its pins. They are taken at code 64 with in held at vcm through 1 kohm and the drive of the testbenches (1 kohm at in and at every logic pin, 2 pF at out, 10 uA into iref), with refsel low unless a row names refsel high. Every figure comes from the extracted leaves, by ``make interface`` (benches out_range, load, pins, iref and supply_codes of ``benches/datasheet/eista_datasheet.toml``) at commit 86eb3d7, recorded in ``doc/interface.txt``. The target took 23 minutes with two runs at a time, the layout included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 12 26 20
+
+   * - Item
+     - Condition
+     - typ
+     - Over the five corners
+     - Run
+   * - out DC level above vcm
+     - refsel low
+     - 691 mV
+     - 567 (fast_hot) to 814 mV (slow_cold)
+     - ``make interface``, ``doc/interface.txt``, 86eb3d7
+   * - out DC level above vcm
+     - refsel high
+     - 690 mV
+     - 605 (fast_hot) to 782 mV (slow_cold)
+     - ``make interface``, ``doc/interface.txt``, 86eb3d7
+   * - out DC level above vss
+     - both modes
+     - 2.34 V
+     - 2.07 (fast_hot) to 2.49 V (fast_cold)
+     - ``make interface``, ``doc/interface.txt``, 86eb3d7
+   * - out linear swing
+     - both modes
+     - 1.04 to 3.00 V
+     - lower end 0.96 to 1.38 V, upper end 2.60 to 3.35 V, common to every corner 1.38 to 2.60 V
+     - ``make interface``, ``doc/interface.txt``, 86eb3d7
+   * - Input common-mode range, whole filter
+     - both modes
+     - 0.32 to 2.33 V
+     - lower end 0.20 to 0.68 V, upper end 1.94 to 2.70 V, common to every corner 0.68 to 1.94 V
+     - ``make interface``, ``doc/interface.txt``, 86eb3d7
+   * - Input common-mode range, node b
+     - both modes
+     - 0.32 to 2.98 V
+     - lower end 0.20 to 0.68 V, upper end 2.54 to 3.35 V
+     - ``make interface``, ``doc/interface.txt``, 86eb3d7
+   * - Input capacitance at in
+     - 100 kHz
+     - 13.8 fF
+     - 13.7 to 13.9 fF
+     - ``make interface``, ``doc/interface.txt``, 86eb3d7
+   * - Largest capacitive load at out
+     - f0 set to 1 MHz
+     - 30 pF
+     - 30 pF at every corner
+     - ``make interface``, ``doc/interface.txt``, 86eb3d7
+   * - Smallest resistive load from out to vss
+     - f0 set to 1 MHz
+     - 100 kohm
+     - 100 kohm at every corner
+     - ``make interface``, ``doc/interface.txt``, 86eb3d7
+   * - vcm source impedance, magnitude
+     - 1 kHz, 100 kHz, 1 MHz
+     - 54.2, 51.3, 15.1 kohm
+     - 48.3 to 60.3, 46.6 to 55.6, 13.9 to 16.4 kohm
+     - ``make interface``, ``doc/interface.txt``, 86eb3d7
+   * - b0 to b7, threshold
+     - worst of the eight pins
+     - 0.65 to 0.80 V
+     - 0.54 to 0.89 V
+     - ``make interface``, ``doc/interface.txt``, 86eb3d7
+   * - b0 to b7, VIL max and VIH min
+     - worst of the eight pins
+     - 0.50 and 1.02 V
+     - VIL max 0.36 V (fast_hot), VIH min 1.13 V (slow_hot)
+     - ``make interface``, ``doc/interface.txt``, 86eb3d7
+   * - refsel, threshold
+     -
+     - 1.66 V
+     - 1.45 to 1.80 V
+     - ``make interface``, ``doc/interface.txt``, 86eb3d7
+   * - refsel, VIL max and VIH min
+     -
+     - 1.49 and 1.67 V
+     - VIL max 1.34 V (slow_cold), VIH min 1.81 V (fast_cold)
+     - ``make interface``, ``doc/interface.txt``, 86eb3d7
+   * - pd, threshold
+     -
+     - 1.60 V
+     - 1.40 to 1.73 V
+     - ``make interface``, ``doc/interface.txt``, 86eb3d7
+   * - pd, VIL max and VIH min
+     -
+     - 1.60 and 1.62 V
+     - VIL max 1.40 V (slow_cold), VIH min 1.75 V (fast_cold)
+     - ``make interface``, ``doc/interface.txt``, 86eb3d7
+   * - Input current of the logic pins
+     - vss to vdd
+     - at most 9.9 pA (b pins), 59 pA (pd)
+     - at most 10.8 pA (b pins), below 0.01 pA (refsel), 364 pA (pd, fast_cold)
+     - ``make interface``, ``doc/interface.txt``, 86eb3d7
+   * - iref pin voltage
+     - 10 uA sunk
+     - 1.02 V
+     - 0.95 (fast_hot) to 1.10 V (slow_cold)
+     - ``make interface``, ``doc/interface.txt``, 86eb3d7
+   * - iref current that the DAC follows
+     - refsel low
+     - 0.47 to 53.2 uA
+     - upper end 34.8 (slow_hot) to 80.2 uA (fast_cold), common to every corner 0.49 to 34.8 uA
+     - ``make interface``, ``doc/interface.txt``, 86eb3d7
+   * - iref pin voltage over that range
+     - refsel low
+     - 0.63 to 1.59 V
+     - 0.52 to 0.73 V at the lower end, 1.46 to 1.63 V at the upper end
+     - ``make interface``, ``doc/interface.txt``, 86eb3d7
+   * - f0 error per iref error, d ln f0 / d ln iref
+     - iref 9.9 and 10.1 uA
+     - 0.53
+     - 0.51 to 0.54
+     - ``make interface``, ``doc/interface.txt``, 86eb3d7
+   * - Supply current at codes 14, 64, 128, 255
+     - refsel low
+     - 84.7, 135.0, 198.5, 323.4 uA
+     - at most 90.3, 141.5, 206.0, 332.7 uA (fast_cold)
+     - ``make interface``, ``doc/interface.txt``, 86eb3d7
+   * - Supply current at codes 14, 64, 128, 255
+     - refsel high
+     - 104.1, 153.1, 215.1, 337.0 uA
+     - at most 154.9, 232.9, 331.5, 524.6 uA (fast_hot)
+     - ``make interface``, ``doc/interface.txt``, 86eb3d7
+   * - Largest supply current over codes, corners and modes
+     - code 255
+     - 337.0 uA
+     - 524.6 uA (fast_hot, refsel high)
+     - ``make interface``, ``doc/interface.txt``, 86eb3d7
+
+The DC levels of out and vcm are averaged over the last 5 us of a 20 us transient. For the ranges, in is swept from vss to vdd in 5 mV steps. The input common-mode range of the whole filter is the span of in around vcm over which the incremental gain from in to out stays within 10% of its value at vcm, and the linear swing is the range of out over that same span. The range at node b applies the same rule to the gain from in to node b, so it shows how far the core alone reaches before the buffer limits. The ends lie on the 5 mV grid. At slow_cold the whole filter is linear only up to 0.44 V above vcm, and at fast_hot with refsel high out is linear only up to 2.60 V. The input capacitance is the imaginary part of the current that the 1 kohm source feeds in, over 2 pi f times v(in). The vcm impedance is the magnitude of v(vcm) for 1 A of ac current into the pin, with the source of in referred to vcm as in every testbench. It is the same in both modes, so only refsel low is given.
+
+For the load limits the code is set to the one whose f0 lies nearest 1 MHz by search, refsel is low, and loads are added at out. A load holds when the gain from the source to out at 10 kHz stays within 0.5 dB and the -3 dB frequency of out within 10% of their values with the 2 pF alone, and a 50 mV step at in overshoots by less than 10%. The figure is the heaviest load tried that holds together with every lighter one, from total capacitances of 2, 5, 10, 20, 30, 50 and 100 pF and from resistors of 1 Mohm, 200, 100, 70, 50 and 20 kohm to vss beside the 2 pF. The capacitive limit is set by the -3 dB frequency, which falls by 9.4% at 30 pF and by 20% at 50 pF (slow_hot). A resistor to vss draws its current from the buffer's PMOS current source. At 70 kohm the gain at out already falls by 1.2 to 2.6 dB more than with the 2 pF alone, and at 50 kohm the source can no longer hold out, which collapses toward vss at every corner. A resistor to vcm would also load the divider, whose impedance is given above, so it is not rated.
+
+Each logic pin is swept from vss to vdd in 10 mV steps through its 1 kohm, with the other pins at code 64 and refsel and pd low. A code pin is judged by the supply current, which steps by that bit's share of the DAC current. refsel and pd both gate the pass device between the iref pin and the DAC, so they are judged by the current into the iref pin. For those two sweeps the pin is fed from 2 V through 100 kohm, about 10 uA, because the 10 uA source would push the opened pin above vdd. The threshold is the level at which the current has made half of its step, VIL max the level at which it has made 10% and VIH min the level at which it last rises through 90%. For the code pins the lowest VIL, the range of thresholds and the highest VIH of the eight pins are given. The input current is the largest current into the pin through its 1 kohm over the sweep. Note that pd also drives the gates of the DAC, divider and buffer, whose thresholds are not measured separately.
+
+The iref pin is swept from 0.2 to 100 uA with refsel low. The DAC is taken to follow the pin current where the supply current less the pin current grows with it at a slope within 10% of the slope at 10 uA, which is about 10.5 at typ. The lower end is the start of the sweep at every corner. The pin current includes the 10 Mohm of the testbench fixture to vdd, about 0.2 uA. f0 is taken at node b as the -90 degree crossing at 9.9 and 10.1 uA.
+
+The supply current is drawn from vdd and includes the 10 uA of the iref source with refsel low. It is averaged over the last 10 us of a 20 us transient. With refsel high the reference sets the DAC current, which is highest at fast_hot, so the largest current over every code, corner and mode is found at full scale there. That code is far above the trimmed codes with refsel high (42 to 105).
+
 Characteristics
 ---------------
 
