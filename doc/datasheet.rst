@@ -563,61 +563,139 @@ At fast_cold the code lies near 37, where one code moves f0 by 1.5%, so a noise 
 Drift and trimming again
 ------------------------
 
-With refsel low the DAC copies the constant current of the iref pin, so f0 at a fixed code follows the mobility of the pair devices. With refsel high the reference's current goes as 1 / (mu Cox R^2), which holds the gm of the pair devices to its resistor, and f0 at a fixed code hardly moves with temperature. In both modes f0 rises with the supply, because the conveyors' pair devices and bias mirrors see a drain voltage that follows vdd/2 (design notes, section f0 against supply after one trim at 3.3 V). The table gives f0 at code 64, typical process, against temperature at 3.3 V and against supply at 27 C (``make drift``, bench ac of ``signoff/eista.toml``, extracted core with the schematic reference, DAC, divider and buffer, recorded in ``doc/drift.txt``). The model's f0 with refsel low lies within 0.23% of the filter's at every point of the same record. The model does not carry the reference yet.
+With refsel low the DAC copies the constant current of the iref pin, so f0 at a fixed code follows the mobility of the pair devices. With refsel high the reference's current goes as 1 / (mu Cox R^2), which holds the gm of the pair devices to its resistor, and f0 at a fixed code hardly moves with temperature. In both modes f0 rises with the supply, because the conveyors' pair devices and bias mirrors see a drain voltage that follows vdd/2 (design notes, section f0 against supply after one trim at 3.3 V). The table gives f0 at code 64, typical process, against temperature at 3.3 V and against supply at 27 C, from the filter (bench ac of ``signoff/eista.toml``, extracted leaves) and from the model (bench model_drift of ``benches/datasheet/eista_datasheet.toml``, fed by the blocks alone at the same mode, temperature and supply). With refsel high the model's DAC takes the reference's current from the reference's own block simulation at that temperature and supply (7.11 uA at -40 C, 9.97 uA at 27 C and 3.3 V). Both come from ``make drift`` at commit d454cb9, recorded in ``doc/drift.txt`` and plotted below. The model reads 0.46 to 0.91% low in both modes.
 
 .. list-table::
    :header-rows: 1
 
    * - Condition
-     - f0, refsel low (kHz)
+     - refsel low, filter (kHz)
      - Change
-     - f0, refsel high (kHz)
+     - refsel low, model (kHz)
+     - refsel high, filter (kHz)
      - Change
+     - refsel high, model (kHz)
    * - -40 C
-     - 1171.5
-     - +20.59%
-     - 964.6
-     - +0.63%
+     - 1172.3
+     - +20.60%
+     - 1166.9
+     - 964.8
+     - +0.61%
+     - 957.7
    * - 0 C
-     - 1043.3
-     - +7.39%
-     - 958.1
+     - 1044.0
+     - +7.40%
+     - 1037.3
+     - 958.4
      - -0.05%
+     - 951.4
    * - 20 C
-     - 989.2
+     - 989.8
      - +1.82%
-     - 958.2
-     - -0.04%
-   * - 27 C, 3.3 V
-     - 971.5
-     - -
+     - 982.7
      - 958.6
+     - -0.04%
+     - 951.4
+   * - 27 C, 3.3 V
+     - 972.1
      - -
+     - 964.9
+     - 958.9
+     - -
+     - 951.7
    * - 35 C
-     - 952.0
+     - 952.6
      - -2.01%
-     - 959.1
+     - 945.3
+     - 959.5
      - +0.06%
+     - 952.2
    * - 55 C
-     - 906.5
+     - 907.0
      - -6.69%
-     - 961.0
+     - 899.6
+     - 961.5
      - +0.26%
+     - 953.9
    * - 85 C
-     - 845.6
+     - 846.1
      - -12.96%
-     - 964.7
-     - +0.64%
+     - 838.4
+     - 965.2
+     - +0.65%
+     - 957.1
    * - 3.0 V
-     - 961.0
-     - -1.08%
-     - 949.1
-     - -0.98%
+     - 961.7
+     - -1.07%
+     - 954.9
+     - 949.6
+     - -0.97%
+     - 942.7
    * - 3.6 V
-     - 981.4
-     - +1.02%
-     - 967.5
+     - 981.9
+     - +1.01%
+     - 974.4
+     - 967.7
+     - +0.92%
+     - 960.2
+
+.. image:: drift.png
+
+The model also predicts f0 after one trim. In each mode it picks the code whose f0 it reads nearest 1 MHz at 27 C and 3.3 V (code 68 with refsel low, 70 with refsel high at typ), and gives f0 with that code at the temperature and supply of the row. The filter with the same code is given beside it, in % from 1 MHz (same run). The model's error carries over, so the filter lies 0.6 to 0.8% above the model's prediction everywhere. With refsel low the model predicts the 20% swing over temperature that makes a re-trim necessary, and with refsel high the small drift that one trim leaves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - refsel low, model
+     - refsel low, filter
+     - refsel high, model
+     - refsel high, filter
+   * - -40 C
+     - +20.54%
+     - +21.06%
+     - +0.60%
+     - +1.27%
+   * - 0 C
+     - +7.20%
+     - +7.87%
+     - -0.06%
+     - +0.63%
+   * - 20 C
+     - +1.58%
+     - +2.28%
+     - -0.07%
+     - +0.64%
+   * - 27 C, 3.3 V
+     - -0.26%
+     - +0.46%
+     - -0.04%
+     - +0.68%
+   * - 35 C
+     - -2.28%
+     - -1.55%
+     - +0.00%
+     - +0.73%
+   * - 55 C
+     - -6.99%
+     - -6.24%
+     - +0.16%
      - +0.93%
+   * - 85 C
+     - -13.29%
+     - -12.52%
+     - +0.48%
+     - +1.29%
+   * - 3.0 V
+     - -1.28%
+     - -0.60%
+     - -0.97%
+     - -0.29%
+   * - 3.6 V
+     - +0.72%
+     - +1.46%
+     - +0.84%
+     - +1.58%
 
 With refsel high one trim at 27 C and 3.3 V serves the whole range of the specification. The table gives the error of f0 from 1 MHz when the trim procedure is run once at 27 C and 3.3 V at the process and passive corner of the row, and the filter is then used at the temperature and supply of the column (``make one-trim``, bench supply of ``signoff/eista.toml``, extracted core with the schematic reference, DAC, divider and buffer, recorded in ``doc/one_trim.txt``). The slow and fast rows cover the four sign-off corners outside typ. Every entry lies within -1.41% and +2.06%.
 
@@ -1009,15 +1087,18 @@ A code step moves out by up to 37 mV, and a code change during reception costs u
 Model
 -----
 
-The model (``eista/model.py``) writes the node equations of the biquad with each X port as Z_x = R_x + s L_x, conveyor 2's follower gain g2 and copy gain k, and the delay tau of the copied current through conveyor 2's follower and Z mirror::
+The model (``eista/model.py``) writes the node equations of the biquad with each X port as Z_x = R_x + s L_x, each follower's gain g_x (1 - s tau_x) from Y to X, conveyor 2's copy gain k, and the delay tau of the copied current through conveyor 2's follower and Z mirror::
 
-   D(s) = (1 + s C1 Z1) (1 + s C2 Z2) - g2 k (1 - s tau) s C2 Z1
-   f0   = 1 / (2 pi sqrt(C1 C2 R1 R2 + (C1 - g2 k C2) L1 + C2 L2 + g2 k tau C2 R1))
-   Q    = sqrt(C1 C2 R1 R2 + ...) / (C1 R1 + C2 R2 - g2 k C2 R1)
+   v_b / v_in = g1 (1 - s tau1) g2 (1 - s tau2) / D(s)
+   D(s)       = (1 + s C1 Z1) (1 + s C2 Z2) - g2 k (1 - s tau) s C2 Z1
 
-The buffer adds its gain and one pole between node b and out. The model bench (``eista/model_bench.py``, bench ``model`` of ``signoff/eista.toml``) simulates the blocks alone at the corner: each conveyor as it is terminated in the core and fed by the DAC (X-port impedance fitted from 100 kHz to 2 MHz, follower gain and copy gain with their phase), the buffer (gain, pole and input capacitance) and one MIM unit. It reads the MIM units and the extracted wiring on nodes a and b from the netlist that signoff hands it. The output noise sums the densities of both X ports, conveyor 2's Z current (with its part that follows the X2 noise voltage), the buffer, the divider and the source resistor, each shaped by its own transfer to out and integrated from 10 kHz to 1 MHz. The same bench then runs the whole filter with the extracted core at the same code.
+f0 is the frequency at which the phase of v_b / v_in is -90 degrees, and Q the gain there over the gain at 10 kHz, exactly as the benches read them on the filter. The pole frequency 1 / (2 pi sqrt(a2)) of D(s) = 1 + a1 s + a2 s^2 + ... lies 0.66 to 0.74% above that crossing at the five corners, because the follower delays add phase, and the model bench prints it as ``f0_pole_hz``. The buffer adds its gain and one pole between node b and out.
 
-The model bench of the CI run at code 64 gives the figures below. The filter columns are the whole filter (extracted core with the schematic reference, DAC, divider and buffer).
+The model bench (``eista/model_bench.py``, bench ``model`` of ``signoff/eista.toml``) simulates the blocks alone at the corner: each conveyor as it is terminated in the core and fed by the DAC (X-port impedance fitted from 100 kHz to 2 MHz, follower gain and copy gain with their phase), the buffer (gain, pole and input capacitance) and one MIM unit. It reads the MIM units and the extracted wiring on nodes a and b from the netlist that signoff hands it. The output noise sums the densities of both X ports, conveyor 2's Z current (with its part that follows the X2 noise voltage), the buffer, the divider and the source resistor, each shaped by its own transfer to out and integrated from 10 kHz to 1 MHz. The same bench then runs the whole filter on the extracted leaves at the same code.
+
+With refsel high the model carries the reference. The reference is simulated alone into the DAC's input at the corner, temperature and supply of the run, and the DAC in the block simulations is fed with that current. With ``--one-trim`` the bench also finds the code whose model f0 lies nearest 1 MHz at 27 C and 3.3 V in the same mode, and predicts f0 with that code at the run's temperature and supply (section Drift and trimming again).
+
+Two rows judge the model at code 64 with refsel low, at every corner: ``model_f0`` (the specification's, within 2%) and the project's ``model_q`` (Q within 2%). The bench at the five corners gives the figures below (``signoff sim signoff/eista.toml model`` at commit e7a3383, model against the filter on the extracted leaves).
 
 .. list-table::
    :header-rows: 1
@@ -1028,66 +1109,158 @@ The model bench of the CI run at code 64 gives the figures below. The filter col
      - Error
      - Q, model
      - Q, filter
+     - Error
      - Gain at 10 kHz, model
      - Gain at 10 kHz, filter
      - Noise, model
      - Noise, filter
    * - typ
-     - 971.1 kHz
-     - 971.5 kHz
-     - 0.04%
-     - 0.7048
-     - 0.7095
+     - 964.9 kHz
+     - 972.1 kHz
+     - 0.74%
+     - 0.7103
+     - 0.7086
+     - 0.24%
      - -0.183 dB
      - -0.213 dB
-     - 85.7 uV
-     - 86.1 uV
+     - 85.6 uV
+     - 86.0 uV
    * - slow_cold
-     - 1.0263 MHz
-     - 1.0235 MHz
-     - 0.28%
-     - 0.7041
-     - 0.7082
-     - -0.200 dB
-     - -0.230 dB
+     - 1.0199 MHz
+     - 1.0243 MHz
+     - 0.43%
+     - 0.7095
+     - 0.7073
+     - 0.30%
+     - -0.201 dB
+     - -0.231 dB
      - 76.0 uV
-     - 76.4 uV
+     - 76.3 uV
    * - slow_hot
-     - 740.6 kHz
-     - 741.7 kHz
-     - 0.15%
-     - 0.7040
-     - 0.7078
-     - -0.196 dB
-     - -0.229 dB
-     - 97.4 uV
-     - 97.9 uV
+     - 735.7 kHz
+     - 742.2 kHz
+     - 0.88%
+     - 0.7090
+     - 0.7070
+     - 0.28%
+     - -0.197 dB
+     - -0.230 dB
+     - 97.3 uV
+     - 97.8 uV
    * - fast_cold
-     - 1.3559 MHz
-     - 1.3533 MHz
-     - 0.19%
-     - 0.7055
-     - 0.7117
+     - 1.3476 MHz
+     - 1.3539 MHz
+     - 0.47%
+     - 0.7120
+     - 0.7107
+     - 0.18%
      - -0.177 dB
      - -0.205 dB
-     - 71.4 uV
-     - 71.7 uV
+     - 71.3 uV
+     - 71.6 uV
    * - fast_hot
-     - 952.9 kHz
-     - 954.2 kHz
-     - 0.13%
-     - 0.7048
-     - 0.7104
-     - -0.191 dB
+     - 946.6 kHz
+     - 954.8 kHz
+     - 0.86%
+     - 0.7108
+     - 0.7094
+     - 0.20%
+     - -0.192 dB
      - -0.224 dB
      - 93.4 uV
      - 93.9 uV
 
-The noise here is at code 64 over 10 kHz to 1 MHz, so it differs a little from the noise row, which first sets f0 to 1 MHz at the nearest code by search. With the MIM units alone, C1 and C2 would be 2.0% and 2.3% lower at typ and the model would read about 2.1% high. The capacitances it counts at typ are 10.245 pF on node a (eight MIM units and 206.2 fF of extracted wiring) and 5.136 pF on node b (four units, 92.3 fF of wiring and 24.1 fF of buffer input).
+The model reads f0 0.43 to 0.88% low and Q 0.18 to 0.30% high (design notes, section Model f0 read at the pole, not at the crossing). The noise here is at code 64 over 10 kHz to 1 MHz, so it differs a little from the noise row, which first sets f0 to 1 MHz at the nearest code by search. With the MIM units alone, C1 and C2 would be 2.0% and 2.3% lower at typ and the model would read about 2.1% high. The capacitances it counts at typ are 10.245 pF on node a (eight MIM units and 206.2 fF of extracted wiring) and 5.124 pF on node b (four units, 92.3 fF of wiring and 12.2 fF of buffer input).
 
 The planted model fault (the copy legs' drains tied to the rails) fails row q at every corner in the CI run, with Q from 0.528 to 0.530. The model bench was run on it once, at typ on a patched copy of commit 3469b63, whose circuit is that of the CI run (``signoff sim signoff/eista.toml model --corner typ``, tabled in the Design review, section Model fault). There k fell from 0.989 to 0.331, q_model from 0.705 to 0.528 and q_sim from 0.710 to 0.529, while f0 moved by less than 0.7%, from 971.1 to 977.5 kHz in the model and from 971.5 to 973.2 kHz on the filter.
 
-Over every used code at every corner the model's f0 stayed within 1.43% of the filter's, and its Q within 0.0043, in ``make model-codes`` at commit 8d4928a (recorded in ``doc/model_codes.txt``). That record was not rerun. It predates the reference, the power-down holds, the NMOS tail at 4 um and the redrawn capacitor array, so it does not hold for the circuit of the CI run. Its error grew at the lowest codes, where the model read low.
+F0CODES_PLACEHOLDER
+
+Behavioural view
+----------------
+
+A Verilog-A view of EISTA (``va/eista.va``) lets the receiver's top level be simulated without the transistors. It is continuous-time only and has exactly the ports of the top level, in the same order. ``make view`` compiles it with OpenVAF to ``build/va/eista.osdi``, which ngspice loads with ``pre_osdi`` in a ``.control`` block. The view is placed as ``neista vdd vss in out vcm iref b0 b1 b2 b3 b4 b5 b6 b7 refsel pd eista_view`` with one of the model cards in ``va/corners/``, one per sign-off corner, which ``make view-params`` generates (bench view of ``signoff/eista.toml``). f0, Q, the gain, alpha, the buffer and the noise come from the model fed by the blocks alone at that corner. The DC levels, vcm's impedance, the iref pin's voltage and the supply current come from the top level's operating point at code 64 with refsel low, and the reference current from the reference's own block simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 60
+
+   * - Port
+     - Behaviour in the view
+   * - in
+     - high impedance, filtered relative to vcm_ratio times vdd
+   * - out
+     - the biquad with its gain and one buffer pole, at vcm_ratio times vdd plus out_offset_v, from 10 ohm
+   * - vcm
+     - vcm_ratio times vdd through vcm_ohm in parallel with vcm_f, with the resistor's thermal noise
+   * - iref
+     - a resistive load that sinks iref_nominal_a at iref_pin_v with refsel low and pd low, open otherwise
+   * - b0 to b7, refsel, pd
+     - static levels, high above vdd/2
+   * - vdd, vss
+     - idd_a, or idd_pd_a with pd high
+
+With refsel low f0 is f0_hz (code I_iref / (64 iref_nominal_a))^alpha, and with refsel high iref_reference_a takes the place of the pin's current. Q, the gain, the buffer's gain and pole and two noise densities (noise_in at the input, noise_out at out) are parameters, and the densities are sized so that .noise from 10 kHz to 1 MHz in the benches' fixture gives the model's total. With pd high out and vcm are held at vss through 1 kohm. The view does not model node b, offset from mismatch, distortion, slew or any other large-signal limit, supply rejection, input capacitance, the movement of the buffer's pole with the load, the change of Q with code, flicker noise, or code, mode and power transients.
+
+The project row ``view_f0`` holds the view's f0 within 2% of the filter's at every corner. Because the view has no node b, f0 and Q are read at out for both, as the -90 degree crossing of out against the source and the gain there over the gain at 10 kHz. The table is from ``signoff sim signoff/eista.toml view`` at commit e7a3383, code 64, refsel low, the filter on the extracted leaves. The view's f0 with refsel high has not been compared with the filter's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f0 at out, view
+     - f0 at out, filter
+     - Error
+     - Q at out, view
+     - Q at out, filter
+     - Error
+     - Noise, view
+     - Noise, model
+   * - typ
+     - 946.5 kHz
+     - 953.1 kHz
+     - 0.70%
+     - 0.7236
+     - 0.7219
+     - 0.23%
+     - 85.5 uV
+     - 85.6 uV
+   * - slow_cold
+     - 1.0016 MHz
+     - 1.0057 MHz
+     - 0.41%
+     - 0.7219
+     - 0.7198
+     - 0.30%
+     - 76.0 uV
+     - 76.0 uV
+   * - slow_hot
+     - 723.2 kHz
+     - 729.3 kHz
+     - 0.84%
+     - 0.7209
+     - 0.7189
+     - 0.27%
+     - 97.2 uV
+     - 97.3 uV
+   * - fast_cold
+     - 1.3176 MHz
+     - 1.3235 MHz
+     - 0.44%
+     - 0.7274
+     - 0.7260
+     - 0.20%
+     - 71.3 uV
+     - 71.3 uV
+   * - fast_hot
+     - 926.9 kHz
+     - 934.5 kHz
+     - 0.82%
+     - 0.7253
+     - 0.7239
+     - 0.19%
+     - 93.3 uV
+     - 93.4 uV
 
 Area
 ----
