@@ -43,9 +43,9 @@ f0 and Q are taken at node b, ahead of the buffer. f0 is the frequency at which 
 | THD, 100 mV peak at 100 kHz, f0 at 1 MHz, nearest code by search | at most -40 dBc (stretch -50) | extracted leaves | -71.0 dBc (slow_cold) | -75.7 to -71.0 dBc |
 | Output noise, 10 kHz to 1 MHz, f0 at 1 MHz, nearest code by search, from .noise | at most 200 uV rms | extracted leaves | 96.9 uV (slow_hot) | 73.9 to 96.9 uV |
 | Supply current, f0 at 1 MHz, nearest code by search (typ) | at most 300 uA | extracted leaves | 138.0 uA | |
-| Model f0 against the filter, code 64 | within 2% | model against extracted leaves | 0.28% (slow_cold) | 0.04 to 0.28% |
+| Model f0 against the filter, both at node b, code 64 | within 2% | model against extracted leaves | 0.88% (slow_hot) | 0.43 to 0.88% |
 
-The project's own rows in `signoff/eista.toml` cover the reference, power-down, the trim and one trim over supply. They were judged in the same run, with the specification's limits where it gives them, and every netlist is that of the extracted leaves.
+The project's own rows in `signoff/eista.toml` cover the reference, power-down, the trim, one trim over supply, the model's Q and the behavioural view. They were judged in the same run, with the specification's limits where it gives them, and every netlist is that of the extracted leaves.
 
 | Figure | Limit | Worst over corners | Range over corners |
 | --- | --- | --- | --- |
@@ -59,6 +59,8 @@ The project's own rows in `signoff/eista.toml` cover the reference, power-down, 
 | f0 at code 255, refsel high (`f0_high_reach_reference`) | at least 1.4 MHz | 1.564 MHz (slow_hot) | 1.564 to 2.541 MHz |
 | Supply current, f0 at 1 MHz, refsel high (typ, `supply_current_reference`) | at most 300 uA | 158.0 uA | |
 | Supply current with pd high, iref driven, both levels of refsel (`pd_current`) | at most 1 uA | 2.0 nA (fast_hot) | 1.1 pA to 2.0 nA |
+| Model Q against the filter, both at node b, code 64 (`model_q`) | within 2% | 0.30% (slow_cold) | 0.18 to 0.30% |
+| f0 of the Verilog-A view against the filter, both at out, code 64 (`view_f0`) | within 2% | 0.84% (slow_hot) | 0.41 to 0.84% |
 
 The planted faults are caught in the same run. Conveyor 1's zp returned to vdd, in the core's netlist and in its layout script, moves the untrimmed f0 at typ to 1.370 MHz. The drains of the conveyor's Y-side copy legs tied to the rails, in its schematic and in the layout script, cut the conveyor's copy gain to about a third and drop Q to 0.528 to 0.529 at every corner. The gate of the reference's start-up injector tied to vss, in its schematic and in its layout script, leaves the reference in its zero-current state after power-down, and row startup reads 45 us, the whole window, for the wake-up at every corner. From the supply ramp the drawn reference without its injector still settled at fast_hot (5.58 us), took 27 to 38 us at typ, slow_hot and fast_cold, and did not settle at slow_cold. One C2 unit wired to node a in the layout script fails LVS of the core.
 
@@ -124,11 +126,11 @@ make          # netlists from the schematics, then the filter at typical with th
 make check    # the layout, pytest, the own rule script, then signoff run on each configuration in signoff/
 ```
 
-`make layout` draws every leaf and the macro, `make lef` copies the macro's fresh LEF to `lef/`, and `make layout-png` remakes the pictures of the core and of the macro. `make headroom`, `make drift`, `make one-trim`, `make supply-links`, `make crossings`, `make calibrate`, `make model-codes`, `make trim-mismatch`, `make psrr`, `make offset`, `make recovery`, `make reference` and `make thd-amplitude` are the longer runs outside CI, each with its record in `doc/`, and `make plots` remakes the plots of the datasheet, and `make block-eista_cccii` (likewise for each cell) runs a cell's own testbench at typical. `.ci/run` installs what CI needs, calls `make check` and prints `signoff/pending`.
+`make layout` draws every leaf and the macro, `make lef` copies the macro's fresh LEF to `lef/`, and `make layout-png` remakes the pictures of the core and of the macro. `make view` compiles the Verilog-A view, and `make view-params` remakes its model cards at the five corners. `make headroom`, `make drift`, `make one-trim`, `make supply-links`, `make crossings`, `make calibrate`, `make model-codes`, `make trim-mismatch`, `make sampled-trim`, `make interface`, `make psrr`, `make offset`, `make recovery`, `make reference`, `make thd-amplitude` and `make mutations` are the longer runs outside CI, each with its record in `doc/`. `make plots` and `make record-plots` remake the plots of the datasheet, and `make block-eista_cccii` (likewise for each cell) runs a cell's own testbench at typical. `.ci/run` installs what CI needs, calls `make check` and prints `signoff/pending`.
 
 The project needs the machine's `signoff` command, which judges the benches against the specification's limits at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every limit that is not met yet, and every part of the specification that is not built, stands in `signoff/pending` with its reason.
 
-The tools are ngspice, xschem, Magic and signoff with the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy, pytest and KLayout's Python module (matplotlib is installed for the plots).
+The tools are ngspice, xschem, Magic, OpenVAF and signoff with the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy, pytest and KLayout's Python module (matplotlib is installed for the plots).
 
 ## Ports
 
@@ -145,7 +147,7 @@ The tools are ngspice, xschem, Magic and signoff with the IHP SG13G2 kit under `
 
 ## Trim
 
-The trim procedure (`eista/trim.py`) fits a second-order step response with offset and delay to one step at out, taken at code 64, and picks the used code whose f0 lies nearest 1 MHz by f0 proportional to code^ALPHA. The fitted f0 is divided by FIT_TO_PHASE, because the filter is not exactly second order and the fit reads a little above the -90 degree crossing that defines f0. Both constants are taken at the typical corner by `make calibrate`, which extracts the core with `signoff extract` and writes `eista/constants.py`. The run at commit 505f5c3, on the conveyor with its 4 um NMOS tail and the redrawn array, gave ALPHA = 0.5493 from the model over codes 32 to 128 and FIT_TO_PHASE = 1.0088 from the filter with the extracted core, because no second-order model gives the latter. Before the NMOS tail was lengthened they were 0.5436 and 1.0065, and the filter itself gave ALPHA = 0.5392 (Design notes, section Trim constants on the extracted core). The procedure refuses a record that is too short, unsorted, flat, falling or not finite, and a fit whose f0 no used code brings within 3% of 1 MHz by its own law (from code 64, outside 453.9 kHz to 2.374 MHz), whose Q lies outside 0.4 to 1.2 or whose residual exceeds 0.25% of the step. Where the law needs a code past 14 or 255 but the end code still lands within 3%, the end code is returned. It never returns a code outside 14 to 255.
+The trim procedure (`eista/trim.py`) fits a second-order step response with offset and delay to one step at out, taken at code 64, and picks the used code whose f0 lies nearest 1 MHz by f0 proportional to code^ALPHA. The fitted f0 is divided by FIT_TO_PHASE, because the filter is not exactly second order and the fit reads a little above the -90 degree crossing that defines f0. Both constants are taken at the typical corner by `make calibrate` (bench calibrate of the datasheet configuration, on the extracted leaves), which writes `eista/constants.py`. The run at commit 36d52f6 gave ALPHA = 0.5488 from the model over codes 32 to 128, its f0 read as the -90 degree crossing at node b, and FIT_TO_PHASE = 1.0087 from the filter, because no second-order model gives the latter. With the model's pole frequency in place of the crossing and the core alone extracted they were 0.5493 and 1.0088, and before the NMOS tail was lengthened 0.5436 and 1.0065 (Design notes, section Trim constants on the extracted core). Every trimmed code of the trim bench at the five corners and both levels of refsel stayed as it was. How the trim fares on the step as a receiver's ADC samples it, with the filter's own noise, and what it needs from the system, is given in the datasheet (section Trim in a receiver). The procedure refuses a record that is too short, unsorted, flat, falling or not finite, and a fit whose f0 no used code brings within 3% of 1 MHz by its own law (from code 64, outside 453.9 kHz to 2.374 MHz), whose Q lies outside 0.4 to 1.2 or whose residual exceeds 0.25% of the step. Where the law needs a code past 14 or 255 but the end code still lands within 3%, the end code is returned. It never returns a code outside 14 to 255.
 
 ## Files
 
@@ -156,7 +158,8 @@ The trim procedure (`eista/trim.py`) fits a second-order step response with offs
 | `layout/` | the Magic script of each leaf and of the macro, the script that adds Magic's missing resistor marks to a GDS, the own rule script for LU.b and wide-line spacing, and the script that draws the pictures |
 | `lef/` | the macro's LEF, written by Magic from `layout/eista.tcl` (`make lef`) |
 | `benches/` | ngspice testbenches of the sign-off, shared fixtures in `benches/lib/`, cell testbenches in `benches/blocks/`, the configuration of the crossing runs in `benches/crossings/`, and the benches, configuration and plot script of the datasheet in `benches/datasheet/` |
-| `eista/` | the model and its bench, trim procedure, step fit, the trim, one-trim and supply benches, the split of f0's supply coefficient by link, and the measurements the benches use |
+| `va/` | the Verilog-A behavioural view and its model cards at the five corners, generated by `make view-params` |
+| `eista/` | the model and its bench, trim procedure, step fit, the trim, one-trim, supply, sampled-trim and view benches, the split of f0's supply coefficient by link, and the measurements the benches use |
 | `signoff/` | sign-off configurations of the filter (kind models), of each drawn leaf and of the macro (kind analog), the specification's limits and the pending list |
-| `tests/` | pytest cases, their input records in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | pytest cases, their input records in `tests/cases/`, the planted faults in `tests/faults/`, and the deliberate slips of `tests/mutations.py` |
 | `doc/` | datasheet and its plots, design review table, design notes and the records of the runs outside CI |
