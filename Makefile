@@ -111,7 +111,7 @@ headroom: netlists
 	      printf "%s %.2f %.2f %d %.4g\n", run, input["low"], input["high"], code, f0 / 1e6 >> inputs; \
 	      for (i = 1; i <= count; i++) print margin[i] }' $$folder/run.log >> build/run/headroom/record.txt; \
 	done; done
-	@{ echo "# written by make headroom: full-scale code 255 at 3.0 V with in held at vcm -/+ 0.1 V, at $$(echo $(HEADROOM_CORNERS) | sed 's/:\([a-z]*\):\([-0-9]*\):\([a-z]*\)/ (\1 transistors, \2 C, \3 resistors and capacitors)/g; s/) /), /g')"; \
+	@{ echo "# written by make headroom at commit $$(git rev-parse --short HEAD): full-scale code 255 at 3.0 V with in held at vcm -/+ 0.1 V, at $$(echo $(HEADROOM_CORNERS) | sed 's/:\([a-z]*\):\([-0-9]*\):\([a-z]*\)/ (\1 transistors, \2 C, \3 resistors and capacitors)/g; s/) /), /g')"; \
 	  echo "# refsel=0: the iref pin feeds the DAC with 10 uA; refsel=1: the reference feeds the DAC and the iref pin is left undriven"; \
 	  echo "# schematic core (spice/eista_core.spice on build/netlist/eista_cccii.spice) with the schematic reference, DAC, divider and buffer (build/netlist/eista_ref.spice, eista_dac.spice, eista_vcm.spice, eista_buffer.spice)"; \
 	  echo "# margin in V: vds less vdsat less 0.1 V for mirrors and pair devices, and for tails vds less vdsat and vds less 4 UT + 50 mV (_limit); a negative margin is marked lost and fails the target, as does a failed run"; \
@@ -162,7 +162,7 @@ one-trim: netlists layout
 	@# the run's own rows (f0_supply among them) are judged at every point, and a miss must stand in the record, not stop it
 	signoff sim signoff/eista.toml supply --corner $(ONE_TRIM_CORNERS) --at temp=$(ONE_TRIM_TEMPS) --at vdd=$(ONE_TRIM_SUPPLIES) -j 4 \
 	  --out $(ONE_TRIM_RUNS)/supply > $(ONE_TRIM_RUNS)/supply.log 2>&1 || true
-	@{ echo "# written by make one-trim: bench supply of signoff/eista.toml, refsel high, extracted leaves"; \
+	@{ echo "# written by make one-trim at commit $$(git rev-parse --short HEAD): bench supply of signoff/eista.toml, refsel high, extracted leaves"; \
 	  echo "# trimmed once at 27 C and 3.3 V at the corner's process and passives (trim_code), then f0 at that code at temp and vdd (f0_one_trim_supply_hz)"; \
 	  echo "# typ: tt, typ passives; slow_cold: ss, wcs passives; fast_cold: ff, bcs passives; the corner's own temperature is replaced by temp"; \
 	  echo "# corner temp vdd trim_code f0_3v3_hz f0_one_trim_supply_hz error_pct f0_supply_pct_per_v"; \
@@ -183,7 +183,7 @@ LINK_CORNERS := typ,slow_cold,slow_hot,fast_cold,fast_hot
 supply-links: netlists
 	@rm -rf build/run/links; mkdir -p build/run/links
 	@$(SPICEINIT) > build/run/links/.spiceinit
-	@{ echo "# written by make supply-links: f0 at code 64 against vdd, (f0(3.6 V) - f0(3.0 V)) / 0.6 V relative to f0 at 3.3 V, in %/V, refsel high"; \
+	@{ echo "# written by make supply-links at commit $$(git rev-parse --short HEAD): f0 at code 64 against vdd, (f0(3.6 V) - f0(3.0 V)) / 0.6 V relative to f0 at 3.3 V, in %/V, refsel high"; \
 	  echo "# schematic core (spice/eista_core.spice on build/netlist/eista_cccii.spice) with the schematic reference, DAC, divider and buffer"; \
 	  echo "# each link is made ideal in turn, in the order of the rows, and its share is the coefficient before less the coefficient after"; \
 	  python3 -m eista.links build/run/links --corners $(LINK_CORNERS); } > build/run/links/record.txt; \
@@ -227,7 +227,7 @@ model-codes: netlists layout
 TRIM_SAMPLES := 100
 trim-mismatch: netlists layout
 	@runs=build/signoff/eista.sim.trim/spec/trim; \
-	{ echo "# written by make trim-mismatch: bench trim of signoff/eista.toml, $(TRIM_SAMPLES) mismatch samples at typ, extracted leaves"; \
+	{ echo "# written by make trim-mismatch at commit $$(git rev-parse --short HEAD): bench trim of signoff/eista.toml, $(TRIM_SAMPLES) mismatch samples at typ, extracted leaves"; \
 	  echo "# sample seed f0_untrimmed_hz trim_code f0_trimmed_hz q"; \
 	  if output=$$(signoff sim signoff/eista.toml trim --corner typ --samples $(TRIM_SAMPLES) -j 3 2>&1); then \
 	    for sample in $$(seq $(TRIM_SAMPLES)); do \
@@ -277,7 +277,7 @@ crossings: netlists layout
 	    else echo "$$bench $$run failed: $$(grep -m1 "^$$bench " $$output)" >> build/run/crossings/record.txt; fi; \
 	  done; \
 	done; done
-	{ echo "# written by make crossings: bench, crossing, figure = value (core: extracted core, others: schematic)"; \
+	{ echo "# written by make crossings at commit $$(git rev-parse --short HEAD): bench, crossing, figure = value (core: extracted core, others: schematic)"; \
 	  echo "# pd at refsel 0 and 1: operating_point is newton, gmin_stepping or source_stepping where ngspice's dc analysis converged, transient_fallback where only its transient did"; \
 	  cat build/run/crossings/record.txt; } > doc/crossings.txt
 	@grep -c ' = ' doc/crossings.txt
@@ -305,7 +305,7 @@ DATASHEET_ROW = if output=$$(signoff sim $(DATASHEET) $(1) $(2) -j $(DATASHEET_J
 # supply rejection at the code nearest 1 MHz, recorded in doc/psrr.txt
 PSRR_FIGURES := search_code psrr_10k_db psrr_100k_db psrr_1meg_db
 psrr: netlists layout
-	@{ echo "# written by make psrr: bench psrr of $(DATASHEET) at $(DATASHEET_CORNERS), $(DATASHEET_NETLIST)"; \
+	@{ echo "# written by make psrr at commit $$(git rev-parse --short HEAD): bench psrr of $(DATASHEET) at $(DATASHEET_CORNERS), $(DATASHEET_NETLIST)"; \
 	  echo "# 20 log10 |v(out) - v(vcm)| / |v(vdd)| with 1 V ac on vdd and in held at vcm through 1 kohm; negative dB is rejection"; \
 	  echo "# corner $(PSRR_FIGURES)"; \
 	  for corner in $(DATASHEET_CORNERS); do \
@@ -318,7 +318,7 @@ psrr: netlists layout
 OFFSET_FIGURES := out_offset_mv core_offset_mv
 OFFSET_SAMPLES := 30
 offset: netlists layout
-	@{ echo "# written by make offset: bench offset of $(DATASHEET), $(OFFSET_SAMPLES) mismatch samples at typ and $(DATASHEET_CORNERS) without mismatch, $(DATASHEET_NETLIST)"; \
+	@{ echo "# written by make offset at commit $$(git rev-parse --short HEAD): bench offset of $(DATASHEET), $(OFFSET_SAMPLES) mismatch samples at typ and $(DATASHEET_CORNERS) without mismatch, $(DATASHEET_NETLIST)"; \
 	  echo "# mV from vcm with in held at vcm through 1 kohm, averaged over the last 5 us of a 20 us transient from the operating point; out sits a source-follower Vsg above node b, so out_offset_mv is mostly that level shift"; \
 	  echo "# sample seed $(OFFSET_FIGURES)"; \
 	  runs=$(DATASHEET_RUNS).offset/spec/offset; \
@@ -344,7 +344,7 @@ offset: netlists layout
 # power-up and code steps at code 64, 255, 14 and 64 again, recorded in doc/recovery.txt
 RECOVERY_FIGURES := $(foreach step,powerup code_64_255 code_255_14 code_14_64,$(step)_settle_us $(step)_excursion_mv)
 recovery: netlists layout
-	@{ echo "# written by make recovery: bench recovery of $(DATASHEET) at $(DATASHEET_CORNERS), $(DATASHEET_NETLIST)"; \
+	@{ echo "# written by make recovery at commit $$(git rev-parse --short HEAD): bench recovery of $(DATASHEET) at $(DATASHEET_CORNERS), $(DATASHEET_NETLIST)"; \
 	  echo "# vdd and iref ramp up over 10 us with code 64 and in held at vcm, each through 1 kohm, then the code steps to 255 at 30 us, to 14 at 45 us and to 64 at 60 us with 10 ns edges"; \
 	  echo "# settle: from the ramp end or the code edge until out stays within 1 mV of its final level (the mean of the last 5 us of the step); excursion: largest |out - final| over the step"; \
 	  echo "# corner $(RECOVERY_FIGURES)"; \
@@ -357,7 +357,7 @@ recovery: netlists layout
 # the reference alone into a DAC diode at each corner, recorded in doc/reference.txt
 REFERENCE_FIGURES := iout_ua supply_pct idd_ua pullup_ua injector_pa sense_mv pin_ua pd_idd_pa iout_settled_us
 reference: netlists
-	@{ echo "# written by make reference: bench reference of $(DATASHEET) (benches/blocks/eista_ref.sp) at $(DATASHEET_CORNERS), schematic reference into the DAC's 64-finger reference diode"; \
+	@{ echo "# written by make reference at commit $$(git rev-parse --short HEAD): bench reference of $(DATASHEET) (benches/blocks/eista_ref.sp) at $(DATASHEET_CORNERS), extracted reference into the DAC's 64-finger reference diode"; \
 	  echo "# refsel high and iref driven: iout into the diode, its change from 3.0 to 3.6 V in % of iout at 3.3 V, the block's supply current with iout, the start-up pull-up and injector currents and the sense node;"; \
 	  echo "# pin_ua: iout with refsel low, the pin's 10 uA passed through; pd_idd_pa: supply current with pd high; iout_settled_us: from t = 0 until iout stays within 1% on a 10 us supply ramp from zero"; \
 	  echo "# corner $(REFERENCE_FIGURES)"; \
@@ -371,7 +371,7 @@ reference: netlists
 THD_AMPLITUDES := 0.1 0.2 0.3 0.4 0.5 0.6
 THD_LIMIT := -40
 thd-amplitude: netlists layout
-	@{ echo "# written by make thd-amplitude: bench thd_amplitude of $(DATASHEET) at $(DATASHEET_CORNERS), amp = $(THD_AMPLITUDES) V peak, $(DATASHEET_NETLIST)"; \
+	@{ echo "# written by make thd-amplitude at commit $$(git rev-parse --short HEAD): bench thd_amplitude of $(DATASHEET) at $(DATASHEET_CORNERS), amp = $(THD_AMPLITUDES) V peak, $(DATASHEET_NETLIST)"; \
 	  echo "# THD of out, harmonics 2 to 10, over the last five periods of a 100 kHz sine fed through 1 kohm"; \
 	  echo "# corner amp_v search_code thd_dbc"; \
 	  runs=$(DATASHEET_RUNS).thd_amplitude/spec/thd_amplitude; \
@@ -409,7 +409,7 @@ sampled-trim: netlists layout
 	  if test -s $$table && grep -q '^points = ' $$log; then grep -E '^[a-z_0-9]+ = ' $$log | sed "s/^/# $$corner /"; sed 1d $$table; \
 	  else echo "$$corner failed: $$(echo "$$output" | grep -m1 "^sampled_trim $$corner")"; fi; \
 	done > build/sampled_trim.txt
-	@{ echo "# written by make sampled-trim: bench sampled_trim of $(DATASHEET) at $(SAMPLED_TRIM_CORNERS), $(DATASHEET_NETLIST)"; \
+	@{ echo "# written by make sampled-trim at commit $$(git rev-parse --short HEAD): bench sampled_trim of $(DATASHEET) at $(SAMPLED_TRIM_CORNERS), $(DATASHEET_NETLIST)"; \
 	  python3 -m eista.sampled_trim --describe; \
 	  python3 -m eista.sampled_trim --summary build/sampled_trim.txt || echo "summary failed: it exited non-zero"; \
 	  grep '^# [a-z_]* [a-z_0-9]* = ' build/sampled_trim.txt; \
@@ -460,7 +460,7 @@ interface: netlists layout
 	for bench in load pins iref; do \
 	  signoff sim $(DATASHEET) $$bench --corner $$corners -j $(DATASHEET_JOBS) > $(INTERFACE_RUNS)/$$bench.log 2>&1 || true; \
 	done
-	@{ echo "# written by make interface: benches out_range, load, pins, iref and supply_codes of $(DATASHEET) at $(DATASHEET_CORNERS), $(DATASHEET_NETLIST)"; \
+	@{ echo "# written by make interface at commit $$(git rev-parse --short HEAD): benches out_range, load, pins, iref and supply_codes of $(DATASHEET) at $(DATASHEET_CORNERS), $(DATASHEET_NETLIST)"; \
 	  echo "# code 64 and in held at vcm through 1 kohm unless named; refsel=0: the iref pin sinks 10 uA; refsel=1: the reference feeds the DAC and the pin is left undriven"; \
 	  echo "# out_range: out and vcm averaged over the last 5 us of a 20 us transient; in swept from vss to vdd in 5 mV steps; in_low_v to in_high_v is the span around vcm where d out / d in stays within 10% of its value at vcm,"; \
 	  echo "#   out_low_v to out_high_v is out over that span, core_in_* the same span for node b; in_cap_ff at 100 kHz; vcm_z_*_ohm |v(vcm)| for 1 A ac into vcm"; \

@@ -497,7 +497,7 @@ In a receiver the trim sees only what the ADC gives it: the step at out, sampled
 
 The fit refuses a record shorter than 64 samples, one that ends less than two periods of the untrimmed f0 after the step (2.7 us at slow_hot, where f0 at code 64 is 742 kHz), and one whose fit leaves more than 0.25% of the step in rms. The last bound sets the step's amplitude. The filter's own noise at out is 100 to 122 uV rms from 10 kHz to 50 MHz over the three corners, about 0.2% of a 50 mV step, so the 50 mV step of the trim bench holds the window only at 14 bits and is refused at twice that noise. At 8 bits the noise is smaller than one LSB and the ADC's error does not average out. Records of 2.5 and 5 us are then refused, but 10 us records of the 200 mV step pass the fit and land up to +5.2% off (fast_cold), outside the window. A 200 mV step lowers the fitted f0 by 0.6 to 0.8% against the 50 mV step, because of the filter's large-signal response, and moves the code by up to two steps (110 to 112 at slow_hot). The results below include this.
 
-The trim was run at typ, fast_cold and slow_hot (``make sampled-trim``, bench ``sampled_trim`` of ``benches/datasheet/eista_datasheet.toml``, ``eista/sampled_trim.py`` at commit 3de15f2, extracted leaves, recorded in ``doc/sampled_trim.txt``). The filter's noise was added in the transient as one PWL source in series with out for each of four seeds. Each waveform carries, in every frequency bin from 10 kHz to 50 MHz, the power of the .noise density at out of the same corner and code, at a seeded phase, and its rms lies within 0.33% of the .noise integral over that band. The density from 50 to 100 MHz, left out, adds 19 to 21 uV rms. An ideal ADC at 5, 10, 20 and 40 MS/s and 8, 10, 12 and 14 bits sampled each record at a seeded clock phase, and f0 at each trimmed code was taken from AC on the transistors of the same corner. A configuration holds when every corner and seed lands within 2% of 1 MHz, which leaves 1% of the window for drift. On the 50 mV step itself, without sampling or noise, the trim picks 67, 37 and 110 at typ, fast_cold and slow_hot, as the trim bench does, and on the 200 mV step 68, 37 and 112.
+The trim was run at typ, fast_cold and slow_hot (``make sampled-trim``, bench ``sampled_trim`` of ``benches/datasheet/eista_datasheet.toml`` at commit e7a3383, with ALPHA = 0.5488 and FIT_TO_PHASE = 1.0087, extracted leaves, recorded in ``doc/sampled_trim.txt``). The filter's noise was added in the transient as one PWL source in series with out for each of four seeds. Each waveform carries, in every frequency bin from 10 kHz to 50 MHz, the power of the .noise density at out of the same corner and code, at a seeded phase, and its rms lies within 0.33% of the .noise integral over that band. The density from 50 to 100 MHz, left out, adds 19 to 21 uV rms. An ideal ADC at 5, 10, 20 and 40 MS/s and 8, 10, 12 and 14 bits sampled each record at a seeded clock phase, and f0 at each trimmed code was taken from AC on the transistors of the same corner. A configuration holds when every corner and seed lands within 2% of 1 MHz, which leaves 1% of the window for drift. On the 50 mV step itself, without sampling or noise, the trim picks 67, 37 and 110 at typ, fast_cold and slow_hot, as the trim bench does, and on the 200 mV step 68, 37 and 112.
 
 .. list-table::
    :header-rows: 1
@@ -519,13 +519,13 @@ The trim was run at typ, fast_cold and slow_hot (``make sampled-trim``, bench ``
      - yes
    * - 200 mV
      - twice own
-     - 20 MS/s, 10 to 14 bits, or 40 MS/s, 12 or 14 bits, 5 or 10 us
+     - 20 MS/s, 10 to 14 bits, or 40 MS/s, 12 or 14 bits, 5 or 10 us, or 40 MS/s, 10 bits, 10 us
      - +1.26% (typ)
      - yes
    * - 200 mV
      - twice own
-     - 40 MS/s, 10 bits, 5 or 10 us
-     - +2.31% (fast_cold)
+     - 40 MS/s, 10 bits, 5 us
+     - +2.31% (fast_cold, one seed)
      - no, beyond 2%
    * - 200 mV
      - four times own
@@ -697,7 +697,7 @@ The model also predicts f0 after one trim. In each mode it picks the code whose 
      - +0.84%
      - +1.58%
 
-With refsel high one trim at 27 C and 3.3 V serves the whole range of the specification. The table gives the error of f0 from 1 MHz when the trim procedure is run once at 27 C and 3.3 V at the process and passive corner of the row, and the filter is then used at the temperature and supply of the column (``make one-trim``, bench supply of ``signoff/eista.toml``, extracted core with the schematic reference, DAC, divider and buffer, recorded in ``doc/one_trim.txt``). The slow and fast rows cover the four sign-off corners outside typ. Every entry lies within -1.41% and +2.06%.
+With refsel high one trim at 27 C and 3.3 V serves the whole range of the specification. The table gives the error of f0 from 1 MHz when the trim procedure is run once at 27 C and 3.3 V at the process and passive corner of the row, and the filter is then used at the temperature and supply of the column (``make one-trim``, bench supply of ``signoff/eista.toml`` at commit e7a3383, extracted leaves, recorded in ``doc/one_trim.txt``). The slow and fast rows cover the four sign-off corners outside typ. Every entry lies within -1.36% and +2.08%.
 
 .. list-table::
    :header-rows: 1
@@ -710,26 +710,26 @@ With refsel high one trim at 27 C and 3.3 V serves the whole range of the specif
      - 85 C, 3.0 V
      - 85 C, 3.6 V
    * - tt, typ passives (typ)
-     - -0.78%
-     - +1.67%
-     - -1.11%
-     - +0.77%
-     - -0.40%
-     - +1.25%
+     - -0.76%
+     - +1.65%
+     - -1.06%
+     - +0.80%
+     - -0.31%
+     - +1.32%
    * - ss, wcs passives (slow corners)
-     - -1.29%
-     - +1.04%
-     - -1.41%
-     - +0.40%
-     - -0.71%
-     - +0.90%
+     - -1.27%
+     - +1.03%
+     - -1.36%
+     - +0.43%
+     - -0.62%
+     - +0.96%
    * - ff, bcs passives (fast corners)
-     - -0.51%
-     - +2.06%
-     - -1.19%
-     - +0.79%
-     - -0.56%
-     - +1.15%
+     - -0.48%
+     - +2.08%
+     - -1.14%
+     - +0.82%
+     - -0.50%
+     - +1.19%
 
 The rule for trimming again is given below for each mode. A trimmed code leaves f0 within 0.79% of 1 MHz at every corner (trim bench of the CI run), and the rest of the 3% window is left for later changes.
 
