@@ -1202,65 +1202,99 @@ A Verilog-A view of EISTA (``va/eista.va``) lets the receiver's top level be sim
 
 With refsel low f0 is f0_hz (code I_iref / (64 iref_nominal_a))^alpha, and with refsel high iref_reference_a takes the place of the pin's current. Q, the gain, the buffer's gain and pole and two noise densities (noise_in at the input, noise_out at out) are parameters, and the densities are sized so that .noise from 10 kHz to 1 MHz in the benches' fixture gives the model's total. With pd high out and vcm are held at vss through 1 kohm. The view does not model node b, offset from mismatch, distortion, slew or any other large-signal limit, supply rejection, input capacitance, the movement of the buffer's pole with the load, the change of Q with code, flicker noise, or code, mode and power transients.
 
-The project row ``view_f0`` holds the view's f0 within 2% of the filter's at every corner. Because the view has no node b, f0 and Q are read at out for both, as the -90 degree crossing of out against the source and the gain there over the gain at 10 kHz. The table is from ``signoff sim signoff/eista.toml view`` at commit e7a3383, code 64, refsel low, the filter on the extracted leaves. The view's f0 with refsel high has not been compared with the filter's.
+The project rows ``view_f0`` and ``view_f0_reference`` hold the view's f0 within 2% of the filter's at every corner, with refsel low and high. Because the view has no node b, f0 and Q are read at out for both, as the -90 degree crossing of out against the source and the gain there over the gain at 10 kHz. The card's levels are always taken with refsel low, and the run's mode sets the view and the filter alike. The table is from ``signoff sim signoff/eista.toml view --at refsel=0,1`` at commit e7a3383 with the bench's levels taken in the pin mode, code 64, the filter on the extracted leaves. The view's noise from 10 kHz to 1 MHz lies within 0.1 uV of the model's with refsel low.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - refsel
      - f0 at out, view
      - f0 at out, filter
      - Error
      - Q at out, view
      - Q at out, filter
      - Error
-     - Noise, view
-     - Noise, model
    * - typ
+     - low
      - 946.5 kHz
      - 953.1 kHz
      - 0.70%
      - 0.7236
      - 0.7219
      - 0.23%
-     - 85.5 uV
-     - 85.6 uV
+   * - typ
+     - high
+     - 933.7 kHz
+     - 940.2 kHz
+     - 0.69%
+     - 0.7235
+     - 0.7220
+     - 0.21%
    * - slow_cold
+     - low
      - 1.0016 MHz
      - 1.0057 MHz
      - 0.41%
      - 0.7219
      - 0.7198
      - 0.30%
-     - 76.0 uV
-     - 76.0 uV
+   * - slow_cold
+     - high
+     - 750.0 kHz
+     - 748.0 kHz
+     - 0.27%
+     - 0.7188
+     - 0.7210
+     - 0.30%
    * - slow_hot
+     - low
      - 723.2 kHz
      - 729.3 kHz
      - 0.84%
      - 0.7209
      - 0.7189
      - 0.27%
-     - 97.2 uV
-     - 97.3 uV
+   * - slow_hot
+     - high
+     - 749.7 kHz
+     - 756.3 kHz
+     - 0.87%
+     - 0.7212
+     - 0.7187
+     - 0.35%
    * - fast_cold
+     - low
      - 1.3176 MHz
      - 1.3235 MHz
      - 0.44%
      - 0.7274
      - 0.7260
      - 0.20%
-     - 71.3 uV
-     - 71.3 uV
+   * - fast_cold
+     - high
+     - 1.2169 MHz
+     - 1.2210 MHz
+     - 0.33%
+     - 0.7262
+     - 0.7263
+     - 0.01%
    * - fast_hot
+     - low
      - 926.9 kHz
      - 934.5 kHz
      - 0.82%
      - 0.7253
      - 0.7239
      - 0.19%
-     - 93.3 uV
-     - 93.4 uV
+   * - fast_hot
+     - high
+     - 1.1849 MHz
+     - 1.1949 MHz
+     - 0.83%
+     - 0.7291
+     - 0.7225
+     - 0.92%
 
 Area
 ----

@@ -339,3 +339,43 @@ The plan's section on supply was read once more and f0's supply coefficient spli
      - medium
      - Row ``f0_supply`` is judged at the code trimmed at 27 C and 3.3 V, on the larger half-chord over 0.3 V at the corner's temperature (one run at 3.0 V and one at 3.6 V).
      - row ``f0_supply`` (bench ``supply``)
+
+Findings of the receiver's trim, the model and the view
+-------------------------------------------------------
+
+The runs that built the receiver's trim, the model's reference mode and the behavioural view turned up the cases below. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - A 200 mV step sampled at 8 bits over a 10 us record passes the fit and lands up to +5.2% from 1 MHz (fast_cold), outside the window. With the noise below one LSB the quantization error does not average out, and the residual stays below the 0.25% bound.
+     - medium
+     - None in the procedure, which does not know the ADC's LSB. The datasheet asks for at least 10 bits, or 12 where the noise at out is twice the filter's own (section Trim in a receiver).
+     - ``make sampled-trim`` (``doc/sampled_trim.txt``)
+   * - G2
+     - The filter's own noise at out (100 to 122 uV rms from 10 kHz to 50 MHz) is about 0.2% of the trim bench's 50 mV step, against the fit's 0.25% residual bound. The 50 mV step holds the window only at 14 bits and is refused at twice the noise.
+     - medium
+     - The datasheet asks for a 200 mV step. The residual bound was kept, because it is what refuses clipped and non-second-order records.
+     - ``make sampled-trim`` (``doc/sampled_trim.txt``)
+   * - G3
+     - A 200 mV step reads f0 0.6 to 0.8% lower than the 50 mV step on which FIT_TO_PHASE is calibrated, because of the filter's large-signal response, and moves the code by up to two steps (110 to 112 at slow_hot).
+     - low
+     - None. The worst error with the 200 mV step stays at +1.26% (typ), inside the 2% that the datasheet's requirements keep.
+     - ``make sampled-trim`` (``doc/sampled_trim.txt``)
+   * - G4
+     - Read like for like, the model's f0 lies 0.43 to 0.88% below the filter's at code 64 and further below at the lowest codes (MODEL_CODES_WORST), and the reference mode shows the same offset.
+     - low
+     - None. The cause was not found (design notes, section Model f0 read at the pole, not at the crossing), and the row at code 64 keeps more than half of its 2%.
+     - rows ``model_f0`` and ``model_q``; ``make model-codes`` (``doc/model_codes.txt``); ``make drift`` (``doc/drift.txt``)
+   * - G5
+     - The behavioural view's bench took the card's levels from the run's own operating point, so with refsel high the card read the undriven iref pin as if it carried 10 uA, and the view's f0 ignored the reference's current (945 kHz at out against 940 kHz from the filter at typ, 1.27% off at slow_cold).
+     - low
+     - The card's levels are always taken with refsel low, and the run's own mode sets only the AC of the filter and of the view. Project row ``view_f0_reference`` compares the view with refsel high.
+     - rows ``view_f0`` and ``view_f0_reference``

@@ -49,12 +49,15 @@ alter @ivcm[acmag] = 0
 alter @vin[acmag] = 1
 """
 ADMITTANCE_HZ = 100e3
+# the card's levels and iref pin are those of the pin mode, which a later .param sets over the header's
+PIN_MODE = ".param refsel=0"
 
 TRANSISTORS = """\
 * eista view bench, the filter on transistors
 .include "{netlist}"
 .include "{root}/benches/lib/fixture.inc"
 .include "{header}"
+{setting}
 vin source vcm dc 0 ac 1
 ivcm 0 vcm dc 0 ac 0
 .save v(out) v(source) v(vcm) v(vdd) v(iref) i(vdd)
@@ -112,12 +115,14 @@ def f0_and_q(figures, name, what):
 
 
 def simulate_transistors(header, netlist, folder):
-    control = f"alterparam code = {view.NOMINAL_CODE}\nreset\n" + LEVELS.format(hz=ADMITTANCE_HZ)
-    control += AT_OUT.format(name="sim")
-    figures = ngspice.run(TRANSISTORS.format(netlist=netlist, root=ROOT, header=header, control=control),
-                          folder, "transistors", minutes=30)
+    """The levels with refsel low, whatever the run's mode, then f0 and Q at out in the run's own mode."""
+    code = f"alterparam code = {view.NOMINAL_CODE}\nreset\n"
+    deck = lambda control, setting: TRANSISTORS.format(netlist=netlist, root=ROOT, header=header, control=control,
+                                                      setting=setting)
+    figures = ngspice.run(deck(code + LEVELS.format(hz=ADMITTANCE_HZ), PIN_MODE), folder, "levels", minutes=30)
     names = [f"level_{field}" for field in view.Levels.__dataclass_fields__]
     levels = view.Levels(*figures_of(figures, names, "the transistors' operating point"))
+    figures = ngspice.run(deck(code + AT_OUT.format(name="sim"), ""), folder, "transistors", minutes=30)
     return levels, f0_and_q(figures, "sim", "the transistors' AC at out")
 
 
