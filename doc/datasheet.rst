@@ -1202,7 +1202,7 @@ A Verilog-A view of EISTA (``va/eista.va``) lets the receiver's top level be sim
 
 With refsel low f0 is f0_hz (code I_iref / (64 iref_nominal_a))^alpha, and with refsel high iref_reference_a takes the place of the pin's current. Q, the gain, the buffer's gain and pole and two noise densities (noise_in at the input, noise_out at out) are parameters, and the densities are sized so that .noise from 10 kHz to 1 MHz in the benches' fixture gives the model's total. With pd high out and vcm are held at vss through 1 kohm. The view does not model node b, offset from mismatch, distortion, slew or any other large-signal limit, supply rejection, input capacitance, the movement of the buffer's pole with the load, the change of Q with code, flicker noise, or code, mode and power transients.
 
-The project rows ``view_f0`` and ``view_f0_reference`` hold the view's f0 within 2% of the filter's at every corner, with refsel low and high. Because the view has no node b, f0 and Q are read at out for both, as the -90 degree crossing of out against the source and the gain there over the gain at 10 kHz. The card's levels are always taken with refsel low, and the run's mode sets the view and the filter alike. The table is from ``signoff sim signoff/eista.toml view --at refsel=0,1`` at commit e7a3383 with the bench's levels taken in the pin mode, code 64, the filter on the extracted leaves. The view's noise from 10 kHz to 1 MHz lies within 0.1 uV of the model's with refsel low.
+The project rows ``view_f0`` and ``view_f0_reference`` hold the view's f0 within 2% of the filter's at every corner, with refsel low and high. Because the view has no node b, f0 and Q are read at out for both, as the -90 degree crossing of out against the source and the gain there over the gain at 10 kHz. The card's levels are always taken with refsel low, and the run's mode sets the view and the filter alike. The table is from ``signoff sim signoff/eista.toml view --at refsel=0,1`` at commit 2c1d198, code 64, the filter on the extracted leaves. The view's noise from 10 kHz to 1 MHz lies within 0.1 uV of the model's with refsel low.
 
 .. list-table::
    :header-rows: 1
