@@ -357,12 +357,12 @@ recovery: netlists layout
 # the reference alone into a DAC diode at each corner, recorded in doc/reference.txt
 REFERENCE_FIGURES := iout_ua supply_pct idd_ua pullup_ua injector_pa sense_mv pin_ua pd_idd_pa iout_settled_us
 reference: netlists
-	@{ echo "# written by make reference at commit $$(git rev-parse --short HEAD): bench reference of $(DATASHEET) (benches/blocks/eista_ref.sp) at $(DATASHEET_CORNERS), extracted reference into the DAC's 64-finger reference diode"; \
+	@{ echo "# written by make reference at commit $$(git rev-parse --short HEAD): bench reference of $(DATASHEET) (benches/blocks/eista_ref.sp) at $(DATASHEET_CORNERS), schematic reference (its devices are probed by name, which the extraction renumbers) into the DAC's 64-finger reference diode"; \
 	  echo "# refsel high and iref driven: iout into the diode, its change from 3.0 to 3.6 V in % of iout at 3.3 V, the block's supply current with iout, the start-up pull-up and injector currents and the sense node;"; \
 	  echo "# pin_ua: iout with refsel low, the pin's 10 uA passed through; pd_idd_pa: supply current with pd high; iout_settled_us: from t = 0 until iout stays within 1% on a 10 us supply ramp from zero"; \
 	  echo "# corner $(REFERENCE_FIGURES)"; \
 	  for corner in $(DATASHEET_CORNERS); do \
-	    $(call DATASHEET_ROW,reference,--corner $$corner,$$corner,$(REFERENCE_FIGURES),$(DATASHEET_RUNS).reference/spec/reference/$$corner/run.log); \
+	    $(call DATASHEET_ROW,reference,--corner $$corner --schematic,$$corner,$(REFERENCE_FIGURES),$(DATASHEET_RUNS).reference/spec/reference/$$corner/run.log); \
 	  done; } > doc/reference.txt
 	@cat doc/reference.txt
 	@! grep -q ' failed: ' doc/reference.txt
