@@ -935,7 +935,7 @@ Power and supply rejection
 
 The supply current is 134.6 uA at typ, 3.3 V and 27 C with f0 set to 1 MHz at the nearest code by search (code 67, bench idd of the CI run, extracted core with the schematic reference, DAC, divider and buffer), against the specification's 300 uA. The testbench draws iref (10 uA) from vdd as well, so it is included. With refsel high the reference's own branches add about 21 uA (``doc/reference.txt``), and the supply current is 154.8 uA (code 69, bench idd of the CI run with refsel high). With pd high it is at most 2.13 nA (section Reference and power-down).
 
-Supply rejection is given at out relative to vcm, with 1 V of ripple on vdd, in held at vcm through 1 kohm and f0 set to 1 MHz at the nearest code by search (``make psrr``, extracted core with the schematic reference, DAC, divider and buffer, recorded in ``doc/psrr.txt``). The code pins that are high follow vdd, as logic on the same supply would.
+Supply rejection is given at out relative to vcm, with 1 V of ripple on vdd, in held at vcm through 1 kohm and f0 set to 1 MHz at the nearest code by search (``make psrr`` at commit e7a3383, extracted leaves, recorded in ``doc/psrr.txt``). The code pins that are high follow vdd, as logic on the same supply would.
 
 .. list-table::
    :header-rows: 1
@@ -947,29 +947,29 @@ Supply rejection is given at out relative to vcm, with 1 V of ripple on vdd, in 
      - 1 MHz (dB)
    * - typ
      - 67
-     - -43.06
-     - -24.07
-     - -15.92
+     - -43.20
+     - -24.16
+     - -16.00
    * - slow_cold
      - 61
-     - -43.14
-     - -24.49
-     - -17.57
+     - -43.31
+     - -24.61
+     - -17.69
    * - slow_hot
-     - 112
-     - -43.08
-     - -24.63
-     - -17.81
+     - 111
+     - -43.29
+     - -24.78
+     - -17.96
    * - fast_cold
      - 36
-     - -42.93
-     - -23.74
-     - -14.07
+     - -43.02
+     - -23.79
+     - -14.13
    * - fast_hot
      - 70
-     - -42.99
-     - -23.88
-     - -14.31
+     - -43.15
+     - -23.97
+     - -14.38
 
 A ripple of 10 mV on vdd at 100 kHz therefore appears as about 0.6 mV at out relative to vcm, and one at 1 MHz as 1.3 to 2.0 mV.
 
