@@ -1,7 +1,4 @@
-"""Interface figures from the sweeps of the datasheet benches: python3 -m eista.interface KIND FILE..."""
-
-import argparse
-import sys
+"""Interface figures from the sweeps of the datasheet benches, printed through python3 -m eista.post KIND FILE..."""
 
 import numpy as np
 
@@ -144,7 +141,7 @@ def read_load_rows(path, kind):
     return rows
 
 
-def _range(arguments):
+def print_range(arguments):
     # columns in pairs, each after the sweep variable (in less vcm): out, node b, vcm
     offset, out, _, core, _, vcm = read_columns(arguments.files[0], columns=6)
     vcm = float(np.mean(vcm))
@@ -161,7 +158,7 @@ def _range(arguments):
     print(f"core_in_high_v = {vcm + high:.4f}")
 
 
-def _pins(arguments):
+def print_pins(arguments):
     for kind, paths in (("code", arguments.code), ("refsel", arguments.refsel), ("pd", arguments.pd)):
         sweeps, inputs = [], []
         for path in paths:
@@ -176,7 +173,7 @@ def _pins(arguments):
         print(f"{kind}_input_pa = {max(inputs) * 1e12:.4g}")
 
 
-def _iref(arguments):
+def print_iref(arguments):
     # columns in pairs, each after the source's current: current into the pin, supply current less it, pin voltage
     _, current, _, supply, _, pin = read_columns(arguments.files[0], columns=6)
     low, high, _, _, _ = linear_range(current, supply, arguments.current)
@@ -186,39 +183,8 @@ def _iref(arguments):
     print(f"iref_follow_high_v = {np.interp(high, current, pin):.4f}")
 
 
-def _load(arguments):
+def print_load(arguments):
     capacitive = load_limit(read_load_rows(arguments.files[0], "c"))
     resistive = load_limit(read_load_rows(arguments.files[0], "r"))
     print(f"load_c_max_pf = {capacitive * 1e12:.4g}")
     print(f"load_r_min_kohm = {resistive / 1e3:.4g}")
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m eista.interface")
-    kinds = parser.add_subparsers(dest="kind", required=True)
-    one = kinds.add_parser("range")
-    one.add_argument("files", nargs=1)
-    one.set_defaults(run=_range)
-    one = kinds.add_parser("pins")
-    one.add_argument("--code", nargs="+", required=True)
-    one.add_argument("--refsel", nargs="+", required=True)
-    one.add_argument("--pd", nargs="+", required=True)
-    one.set_defaults(run=_pins)
-    one = kinds.add_parser("iref")
-    one.add_argument("files", nargs=1)
-    one.add_argument("--current", type=float, default=10e-6)
-    one.set_defaults(run=_iref)
-    one = kinds.add_parser("load")
-    one.add_argument("files", nargs=1)
-    one.set_defaults(run=_load)
-    arguments = parser.parse_args(argv)
-    try:
-        arguments.run(arguments)
-    except RecordError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import dnl, overshoot, rxlaw, thd
+from . import dnl, interface, overshoot, rxlaw, thd
 from .records import RecordError, read_columns
 
 
@@ -52,6 +52,21 @@ def main(argv=None):
     one = kinds.add_parser("dnl")
     one.add_argument("files", nargs=1)
     one.set_defaults(run=_dnl)
+    one = kinds.add_parser("range")
+    one.add_argument("files", nargs=1)
+    one.set_defaults(run=interface.print_range)
+    one = kinds.add_parser("pins")
+    one.add_argument("--code", nargs="+", required=True)
+    one.add_argument("--refsel", nargs="+", required=True)
+    one.add_argument("--pd", nargs="+", required=True)
+    one.set_defaults(run=interface.print_pins)
+    one = kinds.add_parser("iref")
+    one.add_argument("files", nargs=1)
+    one.add_argument("--current", type=float, default=10e-6)
+    one.set_defaults(run=interface.print_iref)
+    one = kinds.add_parser("load")
+    one.add_argument("files", nargs=1)
+    one.set_defaults(run=interface.print_load)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

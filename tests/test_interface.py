@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from eista import interface
+from eista import interface, post
 from eista.records import RecordError
 
 CASES = Path(__file__).parent / "cases"
@@ -153,8 +153,8 @@ def test_load_rows_refuse_garbled_logs():
         interface.read_load_rows(CASES / "load_log_garbled.txt", "c")
     with pytest.raises(RecordError):
         interface.read_load_rows(CASES / "no_such_log.txt", "c")
-    assert interface.main(["load", str(CASES / "load_log_garbled.txt")]) == 1
-    assert interface.main(["load", str(CASES / "record_empty.txt")]) == 1
+    assert post.main(["load", str(CASES / "load_log_garbled.txt")]) == 1
+    assert post.main(["load", str(CASES / "record_empty.txt")]) == 1
 
 
 def test_pins_command_prints_every_kind(tmp_path, capsys):
@@ -162,7 +162,7 @@ def test_pins_command_prints_every_kind(tmp_path, capsys):
     for name, middle, step in (("b0", 0.7, 2e-6), ("b7", 0.8, 60e-6), ("refsel", 1.65, -10e-6), ("pd", 1.6, -10e-6)):
         columns = np.column_stack([x, logistic(x, middle, 0.03, 100e-6, step), x, np.full_like(x, 2e-12 if name == "b7" else 1e-12)])
         np.savetxt(tmp_path / f"{name}.txt", columns)
-    assert interface.main(["pins", "--code", str(tmp_path / "b0.txt"), str(tmp_path / "b7.txt"),
+    assert post.main(["pins", "--code", str(tmp_path / "b0.txt"), str(tmp_path / "b7.txt"),
                            "--refsel", str(tmp_path / "refsel.txt"), "--pd", str(tmp_path / "pd.txt")]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["code_threshold_low_v"]) == pytest.approx(0.7, abs=0.01)
@@ -170,5 +170,5 @@ def test_pins_command_prints_every_kind(tmp_path, capsys):
     assert float(figures["code_input_pa"]) == pytest.approx(2.0)
     assert float(figures["refsel_threshold_low_v"]) == pytest.approx(1.65, abs=0.01)
     assert float(figures["pd_vih_v"]) == pytest.approx(1.6 + 0.03 * np.log(9), abs=0.01)
-    assert interface.main(["pins", "--code", str(tmp_path / "b0.txt"), "--refsel", str(tmp_path / "missing.txt"),
+    assert post.main(["pins", "--code", str(tmp_path / "b0.txt"), "--refsel", str(tmp_path / "missing.txt"),
                            "--pd", str(tmp_path / "pd.txt")]) == 1
