@@ -78,3 +78,17 @@ def test_every_bench_must_be_given(tmp_path, capsys):
     folders = run_folders(tmp_path)
     assert plot.main([*folders[:-1], "--layout", "none.gds", "--into", str(tmp_path)]) == 1
     assert "no run folder of noise_density" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("extracted, label", [(("eista_core", "eista_dac", "eista_ref", "eista_vcm", "eista_buffer"),
+                                                "extracted leaves"),
+                                               (("eista_core",), "extracted core"), ((), "schematic core")])
+def test_netlist_label_of_a_run(tmp_path, extracted, label):
+    folder = tmp_path / "spec" / "response" / "typ"
+    folder.mkdir(parents=True)
+    cells = ["* The cells of bench response"]
+    for leaf in ("eista_core", "eista_dac", "eista_ref", "eista_vcm", "eista_buffer"):
+        cells += [f"* {leaf}, extracted by Magic"] if leaf in extracted else []
+        cells += [f".subckt {leaf} vdd vss", ".ends"]
+    (folder / "cells.spice").write_text("\n".join(cells) + "\n")
+    assert plot.Run(folder).netlist() == label

@@ -23,6 +23,7 @@ from eista.thd import coherent_spectrum, thd_dbc
 CONFIG = "benches/datasheet/eista_datasheet.toml"
 SCRIPT = "benches/datasheet/plot.py"
 BENCHES = ("response", "step", "thd", "noise_density")
+LEAVES = ("eista_core", "eista_dac", "eista_ref", "eista_vcm", "eista_buffer")
 
 RESPONSE_CODES = (14, 32, 64, 128, 255)
 STEP_TIME = 1e-6
@@ -83,6 +84,8 @@ class Run:
         if not path.is_file():
             raise RecordError(f"{path}: no such netlist")
         text = path.read_text()
+        if all(re.search(rf"^\* {leaf}, extracted", text, re.M) for leaf in LEAVES):
+            return "extracted leaves"
         if re.search(r"^\* eista_core, extracted", text, re.M):
             return "extracted core"
         if re.search(r"^\.subckt eista_core\b", text, re.M | re.I):
