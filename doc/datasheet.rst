@@ -393,7 +393,7 @@ Every row is from ``signoff/eista.toml`` except Q of the core alone, which is th
 Trim
 ----
 
-The trim procedure (``eista/trim.py``) fits a second-order step response to one step at out taken at code 64, divides the fitted f0 by FIT_TO_PHASE = 1.0088 and picks the used code nearest 1 MHz by f0 proportional to code^ALPHA, with ALPHA = 0.5493. ALPHA comes from the model at typ over codes 32 to 128, and FIT_TO_PHASE from the filter with the extracted core at typ, both written into ``eista/constants.py`` by ``make calibrate`` at commit 505f5c3, on the circuit of the CI run. No fit to the filter's own f0 over the same codes has been run on this circuit. Before the NMOS tail, the capacitor array and the power-down holds changed, the filter gave 0.5392 in the earlier ``make calibrate`` run that fitted the filter rather than the model (Design notes, section Trim constants on the extracted core), and the same fit to the filter's f0 at codes 32, 45, 64, 90 and 128 at typ in ``doc/model_codes.txt`` (``make model-codes`` at commit 8d4928a, not rerun) gives 0.5392 as well, against 0.5436 for the model of that time.
+The trim procedure (``eista/trim.py``) fits a second-order step response to one step at out taken at code 64, divides the fitted f0 by FIT_TO_PHASE = 1.0087 and picks the used code nearest 1 MHz by f0 proportional to code^ALPHA, with ALPHA = 0.5488. ALPHA comes from the model at typ over codes 32 to 128, its f0 read as the -90 degree crossing at node b, and FIT_TO_PHASE from the filter at typ, both on the extracted leaves and written into ``eista/constants.py`` by ``make calibrate`` (bench calibrate of ``benches/datasheet/eista_datasheet.toml``) at commit 36d52f6. The filter's own f0 at the same codes at typ gives 0.5442 (``make model-codes``, ``doc/model_codes.txt``), so the law of the model is 0.0046 steeper than the filter's, which moves a trim from code 64 to code 36 by about 0.3% of f0. With the model's pole frequency in place of the crossing and only the core extracted, ``make calibrate`` gave 0.5493 and 1.0088 at commit 505f5c3, and the trimmed codes of the trim bench stayed the same at every corner and both levels of refsel.
 
 f0 error before and after trim at each corner, from the trim bench of the CI run (extracted core with the schematic reference, DAC, divider and buffer):
 
