@@ -52,7 +52,7 @@ plots: netlists layout
 	signoff sim $(DATASHEET) step --corner typ -j 1
 	signoff sim $(DATASHEET) thd --corner typ -j 1
 	signoff sim $(DATASHEET) noise_density --corner typ,slow_hot -j 1
-	python3 benches/datasheet/plot.py --layout build/gds/eista_core.gds --into doc \
+	python3 benches/datasheet/plot.py --layout build/gds/eista_core.gds --into doc --commit $$(git rev-parse --short HEAD) \
 	  $(DATASHEET_RUNS).response/spec/response/typ $(DATASHEET_RUNS).step/spec/step/typ $(DATASHEET_RUNS).thd/spec/thd/typ \
 	  $(DATASHEET_RUNS).noise_density/spec/noise_density/typ $(DATASHEET_RUNS).noise_density/spec/noise_density/slow_hot
 

@@ -1041,12 +1041,12 @@ Response and noise
 .. image:: noise_density.png
    :width: 480
 
-The plots are made by ``make plots`` (``benches/datasheet/plot.py``) from the benches response, step, thd and noise_density of ``benches/datasheet/eista_datasheet.toml`` at typ (and slow_hot for the noise density), all on the extracted core with the schematic reference, DAC, divider and buffer. Each plot names its run below its axes. The output noise density is estimated from .noise. It rises toward low frequencies, where flicker noise adds to the thermal floor.
+The plots are made by ``make plots`` (``benches/datasheet/plot.py``) from the benches response, step, thd and noise_density of ``benches/datasheet/eista_datasheet.toml`` at typ (and slow_hot for the noise density), all on the extracted leaves at commit 8bfad55. Each plot names its run and commit below its axes. The output noise density is estimated from .noise. It rises toward low frequencies, where flicker noise adds to the thermal floor.
 
 Recovery
 --------
 
-A transient ramps vdd and iref from zero over 10 us with code 64 applied and in held at vcm, each through 1 kohm. The code pins are then switched through 1 kohm with 10 ns edges, from 64 to 255 at 30 us, to 14 at 45 us and back to 64 at 60 us (``make recovery``, extracted core with the schematic reference, DAC, divider and buffer, recorded in ``doc/recovery.txt``). Settling is counted from the end of the ramp, or from the code edge, until out stays within 1 mV of its final level. The excursion is the largest distance of out from that level.
+A transient ramps vdd and iref from zero over 10 us with code 64 applied and in held at vcm, each through 1 kohm. The code pins are then switched through 1 kohm with 10 ns edges, from 64 to 255 at 30 us, to 14 at 45 us and back to 64 at 60 us (``make recovery`` at commit e7a3383, extracted leaves, recorded in ``doc/recovery.txt``). Settling is counted from the end of the ramp, or from the code edge, until out stays within 1 mV of its final level. The excursion is the largest distance of out from that level.
 
 .. list-table::
    :header-rows: 1
@@ -1057,32 +1057,32 @@ A transient ramps vdd and iref from zero over 10 us with code 64 applied and in 
      - 255 to 14 (us, mV)
      - 14 to 64 (us, mV)
    * - typ
-     - 2.72, 133.3
-     - 1.63, 34.0
-     - 2.46, 32.3
-     - 1.14, 10.6
+     - 2.72, 133.1
+     - 1.88, 46.0
+     - 2.78, 45.5
+     - 1.27, 15.2
    * - slow_cold
-     - 3.22, 134.9
-     - 1.44, 32.1
-     - 2.14, 30.7
-     - 1.00, 10.0
+     - 3.22, 134.5
+     - 1.64, 42.2
+     - 2.43, 41.6
+     - 1.10, 14.0
    * - slow_hot
-     - 3.40, 153.9
-     - 1.83, 36.9
-     - 2.60, 36.8
-     - 1.31, 11.4
+     - 3.40, 153.8
+     - 2.09, 46.9
+     - 3.04, 49.1
+     - 1.44, 15.6
    * - fast_cold
-     - 2.12, 112.3
-     - 1.44, 31.0
-     - 2.13, 27.7
-     - 0.99, 9.5
+     - 2.12, 112.1
+     - 1.68, 44.7
+     - 2.45, 40.8
+     - 1.11, 14.4
    * - fast_hot
-     - 2.22, 109.2
-     - 1.83, 36.5
-     - 2.73, 35.4
-     - 1.29, 11.6
+     - 2.23, 109.2
+     - 2.10, 46.9
+     - 3.05, 47.6
+     - 1.42, 15.7
 
-A code step moves out by up to 37 mV, and a code change during reception costs up to 2.7 us of settling.
+A code step moves out by up to 49 mV, and a code change during reception costs up to 3.0 us of settling. With the DAC drawn the code steps move out by about a third more than with its schematic (34 mV from 64 to 255 at typ before), and the power-up is unchanged.
 
 Model
 -----

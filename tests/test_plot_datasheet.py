@@ -60,7 +60,7 @@ def run_folders(root):
 def test_missing_record_fails(tmp_path, capsys):
     into = tmp_path / "doc"
     into.mkdir()
-    assert plot.main([*run_folders(tmp_path), "--layout", "none.gds", "--into", str(into)]) == 1
+    assert plot.main([*run_folders(tmp_path), "--commit", "abc1234", "--layout", "none.gds", "--into", str(into)]) == 1
     assert "no such record" in capsys.readouterr().err
     assert not list(into.iterdir())
 
@@ -70,13 +70,13 @@ def test_garbled_record_fails(tmp_path, capsys):
     response = Path(folders[0])
     for code in plot.RESPONSE_CODES:
         (response / f"response_{code}.txt").write_text((CASES / "record_garbled.txt").read_text())
-    assert plot.main([*folders, "--layout", "none.gds", "--into", str(tmp_path)]) == 1
+    assert plot.main([*folders, "--commit", "abc1234", "--layout", "none.gds", "--into", str(tmp_path)]) == 1
     assert "not a row of numbers" in capsys.readouterr().err
 
 
 def test_every_bench_must_be_given(tmp_path, capsys):
     folders = run_folders(tmp_path)
-    assert plot.main([*folders[:-1], "--layout", "none.gds", "--into", str(tmp_path)]) == 1
+    assert plot.main([*folders[:-1], "--commit", "abc1234", "--layout", "none.gds", "--into", str(tmp_path)]) == 1
     assert "no run folder of noise_density" in capsys.readouterr().err
 
 

@@ -93,10 +93,14 @@ class Run:
         raise RecordError(f"{path}: no eista_core in the netlist")
 
 
+# the commit that the runs simulated, named under every plot
+commit = "unknown"
+
+
 def caption(runs):
     netlists = ", ".join(sorted({run.netlist() for run in runs}))
     corners = " and ".join(run.corner for run in runs)
-    return f"{netlists}, {corners}, signoff sim {CONFIG} {runs[0].bench}\nplotted by {SCRIPT}"
+    return f"{netlists}, {corners}, signoff sim {CONFIG} {runs[0].bench} at commit {commit}\nplotted by {SCRIPT}"
 
 
 def figure_with_caption(text):
@@ -243,8 +247,11 @@ def main(argv=None):
     parser.add_argument("runs", nargs="+", help="run folders, .../spec/BENCH/CORNER")
     parser.add_argument("--layout", required=True, help="GDS of the drawn core")
     parser.add_argument("--into", required=True, help="folder of the PNGs")
+    parser.add_argument("--commit", required=True, help="the commit that the runs simulated")
     arguments = parser.parse_args(argv)
     into = Path(arguments.into)
+    global commit
+    commit = arguments.commit
 
     # every record is read before any PNG is written
     try:
