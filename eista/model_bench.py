@@ -22,6 +22,8 @@ from .records import RecordError, read_columns
 from .trim_bench import ROOT, core_netlist
 
 NOMINAL_CODE = 64
+# a run over every used code would take most of an hour at the slow corners
+CODES_PER_RUN = 32
 PIN_DRIVE = "ireference vdd iref 10u\nrreference vdd iref 10meg"
 TRIM_TEMP = 27.0
 TRIM_SUPPLY = 3.3
@@ -335,15 +337,19 @@ def simulate_blocks(header, netlist, folder, codes, sizes, iref_a=None, temperat
     """
     # the benches' 10 meg from vdd adds a few percent to the pin's current
     drive = PIN_DRIVE if iref_a is None else f"ireference vdd iref {iref_a:.6g}"
-    control = ngspice.SUPPLY_PROBE if supply is not None else ""
-    control += "".join(PORT.format(code=code, low=PORT_BAND_HZ[0], high=PORT_BAND_HZ[1]) for code in codes)
-    control += f"alterparam code = {NOMINAL_CODE}\nreset\n"
-    control += "".join(NOISE.format(output=output, source=source, name=name, sweep=NOISE_SWEEP)
-                       for output, source, name in NOISE_RUNS)
-    control += BUFFER_AND_UNITS
-    ngspice.run(BLOCKS.format(netlist=netlist, header=header, root=ROOT, units=unit_lines(sizes), combine=COMBINE_OHM,
-                              control=control, drive=drive, setting=conditions(temperature, supply)),
-                folder, "blocks", minutes=30, temperature=temperature, supply=supply)
+    for start in range(0, len(codes), CODES_PER_RUN):
+        control = ngspice.SUPPLY_PROBE if supply is not None else ""
+        control += "".join(PORT.format(code=code, low=PORT_BAND_HZ[0], high=PORT_BAND_HZ[1])
+                           for code in codes[start:start + CODES_PER_RUN])
+        if start + CODES_PER_RUN >= len(codes):
+            control += f"alterparam code = {NOMINAL_CODE}\nreset\n"
+            control += "".join(NOISE.format(output=output, source=source, name=name, sweep=NOISE_SWEEP)
+                               for output, source, name in NOISE_RUNS)
+            control += BUFFER_AND_UNITS
+        name = "blocks" if len(codes) <= CODES_PER_RUN else f"blocks_{codes[start]}"
+        ngspice.run(BLOCKS.format(netlist=netlist, header=header, root=ROOT, units=unit_lines(sizes), combine=COMBINE_OHM,
+                                  control=control, drive=drive, setting=conditions(temperature, supply)),
+                    folder, name, minutes=30, temperature=temperature, supply=supply)
     return read_blocks(folder, codes, sizes)
 
 
@@ -409,10 +415,16 @@ def model_noise_vrms(filter, blocks, temp_c):
 
 
 def simulate_filter(header, netlist, folder, codes):
-    control = "".join(FILTER_AC.format(code=code, gain=GAIN_HZ) for code in codes)
-    control += FILTER_NOISE.format(code=NOMINAL_CODE, sweep=NOISE_SWEEP)
-    figures = ngspice.run(FILTER.format(netlist=netlist, header=header, root=ROOT, control=control),
-                          folder, "filter", minutes=30)
+    """f0, Q and gain of the filter at every code, in runs of at most CODES_PER_RUN codes, then its noise."""
+    figures = {}
+    for start in range(0, len(codes), CODES_PER_RUN):
+        part = codes[start:start + CODES_PER_RUN]
+        control = "".join(FILTER_AC.format(code=code, gain=GAIN_HZ) for code in part)
+        if start + CODES_PER_RUN >= len(codes):
+            control += FILTER_NOISE.format(code=NOMINAL_CODE, sweep=NOISE_SWEEP)
+        name = "filter" if len(codes) <= CODES_PER_RUN else f"filter_{part[0]}"
+        figures |= ngspice.run(FILTER.format(netlist=netlist, header=header, root=ROOT, control=control),
+                               folder, name, minutes=30)
     result = {}
     for code in codes:
         f0, low, peak, gain_db = (figures.get(f"{name}_{code}") for name in ("f0_sim", "gain_low", "gain_f0", "gain_db_sim"))

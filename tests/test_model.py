@@ -1,11 +1,12 @@
 import math
+import re
 import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from eista import model, model_bench
+from eista import model, model_bench, ngspice
 from eista.records import RecordError
 
 CASES = Path(__file__).parent / "cases"
@@ -365,3 +366,22 @@ def test_correlation_of_z2_with_x2_keeps_its_sign(tmp_path, sign):
     noise_records(tmp_path, 100e-9, 2e-12, abs(100e-9 + sign * model_bench.COMBINE_OHM * 2e-12))
     blocks = model_bench.read_blocks(tmp_path, [64], SIZES)
     assert np.allclose(blocks.beta, sign * 2e-5, rtol=1e-6, atol=0)
+
+
+def test_filter_runs_in_parts_over_many_codes(monkeypatch, tmp_path):
+    runs = []
+
+    def simulator(deck, folder, name, minutes=10, temperature=None, supply=None):
+        codes = [int(code) for code in re.findall(r"^alterparam code = (\d+)$", deck, re.M)]
+        runs.append((name, codes, "noise v(out)" in deck))
+        figures = {f"{figure}_{code}": 1.0 for code in codes for figure in ("f0_sim", "gain_low", "gain_f0", "gain_db_sim")}
+        return figures | ({"noise_uvrms_sim": 86.0} if "noise v(out)" in deck else {})
+
+    monkeypatch.setattr(ngspice, "run", simulator)
+    codes = list(range(14, 81))
+    result, noise = model_bench.simulate_filter(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, codes)
+    assert sorted(result) == codes and noise == 86.0
+    # every code once, the noise once at the nominal code in the last run
+    assert [name for name, *_ in runs] == ["filter_14", "filter_46", "filter_78"]
+    assert sum((part for _, part, _ in runs), []) == codes + [64]
+    assert [noise for *_, noise in runs] == [False, False, True]
