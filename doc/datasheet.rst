@@ -395,7 +395,7 @@ Trim
 
 The trim procedure (``eista/trim.py``) fits a second-order step response to one step at out taken at code 64, divides the fitted f0 by FIT_TO_PHASE = 1.0087 and picks the used code nearest 1 MHz by f0 proportional to code^ALPHA, with ALPHA = 0.5488. ALPHA comes from the model at typ over codes 32 to 128, its f0 read as the -90 degree crossing at node b, and FIT_TO_PHASE from the filter at typ, both on the extracted leaves and written into ``eista/constants.py`` by ``make calibrate`` (bench calibrate of ``benches/datasheet/eista_datasheet.toml``) at commit 36d52f6. The filter's own f0 at the same codes at typ gives 0.5442 (``make model-codes``, ``doc/model_codes.txt``), so the law of the model is 0.0046 steeper than the filter's, which moves a trim from code 64 to code 36 by about 0.3% of f0. With the model's pole frequency in place of the crossing and only the core extracted, ``make calibrate`` gave 0.5493 and 1.0088 at commit 505f5c3, and the trimmed codes of the trim bench stayed the same at every corner and both levels of refsel.
 
-f0 error before and after trim at each corner, from the trim bench of the CI run (extracted core with the schematic reference, DAC, divider and buffer):
+f0 error before and after trim at each corner, from the trim bench of the CI run on commit 850f8b0 (extracted leaves):
 
 .. list-table::
    :header-rows: 1
@@ -408,44 +408,44 @@ f0 error before and after trim at each corner, from the trim bench of the CI run
      - Error after trim
      - Q after trim
    * - typ
-     - 971.5 kHz
-     - -2.85%
+     - 972.1 kHz
+     - -2.79%
      - 67
-     - 995.9 kHz
-     - -0.41%
-     - 0.7095
+     - 996.6 kHz
+     - -0.34%
+     - 0.7086
    * - slow_cold
-     - 1.0235 MHz
-     - +2.35%
+     - 1.0243 MHz
+     - +2.43%
      - 61
-     - 997.6 kHz
-     - -0.24%
-     - 0.7082
+     - 998.3 kHz
+     - -0.17%
+     - 0.7074
    * - slow_hot
-     - 741.7 kHz
-     - -25.83%
-     - 111
-     - 997.5 kHz
-     - -0.25%
-     - 0.7072
+     - 742.2 kHz
+     - -25.78%
+     - 110
+     - 993.5 kHz
+     - -0.65%
+     - 0.7063
    * - fast_cold
-     - 1.3533 MHz
-     - +35.33%
+     - 1.3539 MHz
+     - +35.39%
      - 37
-     - 1.0079 MHz
-     - +0.79%
-     - 0.7121
+     - 1.0080 MHz
+     - +0.80%
+     - 0.7111
    * - fast_hot
-     - 954.2 kHz
-     - -4.58%
+     - 954.8 kHz
+     - -4.52%
      - 70
-     - 1.0027 MHz
-     - +0.27%
-     - 0.7103
+     - 1.0033 MHz
+     - +0.33%
+     - 0.7093
 
-The trim bench also searches, at the same corner, for the used code whose f0 lies nearest 1 MHz, and the trimmed code lies within one code of it at every corner (row ``trim_code_error``): the two agree at three corners, at slow_hot the trim picks 111 where the search finds 112, and at fast_cold 37 where the search finds 36. The procedure refuses a fit whose f0 no used code brings within 3% of 1 MHz by its law (from code 64, outside 453.9 kHz to 2.374 MHz) rather than clamping the code.
+The trim bench also searches, at the same corner, for the used code whose f0 lies nearest 1 MHz, and the trimmed code lies within one code of it at every corner (row ``trim_code_error``): the two agree at three corners, at slow_hot the trim picks 110 where the search finds 111 and at fast_cold the trim picks 37 where the search finds 36. The procedure refuses a fit whose f0 no used code brings within 3% of 1 MHz by its law (from code 64, outside 453.9 kHz to 2.374 MHz) rather than clamping the code.
 
-The untrimmed f0 at code 64 thus spreads from 741.7 kHz to 1.3533 MHz over the corners, a ratio of 1.82, from process and temperature in about equal parts (1.32 from slow to fast at -40 C, 1.38 from -40 to 85 C at slow). The ten mismatch samples of the CI run at typ spread it from 955.7 to 985.8 kHz.
+The untrimmed f0 at code 64 thus spreads from 742.2 kHz to 1.3539 MHz over the corners, a ratio of 1.82. The ten mismatch samples of the same CI run at typ spread it from 956.5 kHz to 987.4 kHz.
 
 Over 100 fixed-seed mismatch samples at typ (``make trim-mismatch``, bench trim, extracted core with the schematic reference, DAC, divider and buffer, recorded in ``doc/trim_mismatch.txt``), the untrimmed f0 at code 64 is 970.9 kHz on average with a sigma of 11.1 kHz (931.9 to 996.6 kHz). The trim picks codes 64 to 73, and the trimmed f0 is 1.0000 MHz on average with a sigma of 2.2 kHz (995.7 kHz to 1.0042 MHz). Q at the trimmed code is 0.7091 on average with a sigma of 0.0045 (0.6982 to 0.7207). The first ten samples give the same figures as the ten of the CI run.
 
@@ -731,7 +731,7 @@ With refsel high one trim at 27 C and 3.3 V serves the whole range of the specif
      - -0.50%
      - +1.19%
 
-The rule for trimming again is given below for each mode. A trimmed code leaves f0 within 0.79% of 1 MHz at every corner (trim bench of the CI run), and the rest of the 3% window is left for later changes.
+The rule for trimming again is given below for each mode. A trimmed code leaves f0 within 0.80% of 1 MHz at every corner (trim bench of the CI run on commit 850f8b0), and the rest of the 3% window is left for later changes.
 
 .. list-table::
    :header-rows: 1
@@ -788,7 +788,7 @@ The reference (``cells/eista_ref.sch``) is a constant-gm loop with K = 4. Its NM
      - off, its loop open
      - open
 
-A driven iref pin whose path is open rises until a PMOS clamp returns its current to vdd, 0.50 to 0.64 V above vdd (bench pd of the CI run). The clamp's drain is a p+ diffusion in the n-well, so part of that current can reach the substrate through the parasitic vertical PNP, which the kit's models do not hold. The system should therefore turn the iref source off while refsel or pd is high.
+A driven iref pin whose path is open rises until a PMOS clamp returns its current to vdd, 0.50 to 0.64 V above vdd (bench pd of the CI run on commit 850f8b0). The clamp's drain is a p+ diffusion in the n-well, so part of that current can reach the substrate through the parasitic vertical PNP, which the kit's models do not hold. The system should therefore turn the iref source off while refsel or pd is high.
 
 The reference alone into the DAC's reference diode gives the figures below (``make reference`` at commit 805ac76, schematic, because the bench probes its devices by name, recorded in ``doc/reference.txt``). Its current goes as 1 / (mu Cox R_s^2) and spans 5.9 to 16.0 uA over the corners, and f0 at code 64 spans 762 kHz to 1.249 MHz, so the trimmed codes lie between 42 and 105 (trim bench of the CI run with refsel high, extracted core with the schematic reference, DAC, divider and buffer). The start-up circuit injects into the loop only while the loop is off and the block is on, and in steady state its injector leaks at most 1.5 pA into the loop.
 
@@ -832,7 +832,7 @@ The reference alone into the DAC's reference diode gives the figures below (``ma
      - 0.84
      - 1.51
 
-With pd high, out is held at vss by an NMOS in the buffer and vcm by an NMOS in the divider, whose string is opened at both ends, and the DAC's reference input is held at vss. The buffer also holds its input, node b, at vss, and the core holds node a at vss with an NMOS between the two conveyors. The DAC holds its outputs and the drain of each unit at vdd, so every tail and mirror of the conveyors and the buffer is off, and the reference holds each node of its loop at a rail whenever it is off. No node is then left to leakage, and ngspice's dc analysis finds the operating point with pd high without its transient fallback: at the five corners and both levels of refsel in the CI run (five runs by Newton's method, five by gmin stepping) and at the ten crossings of ``make crossings`` (``doc/crossings.txt``, 11 runs by Newton's method and 9 by gmin stepping). The supply current with iref still driven is given below for both levels of refsel (bench pd of the CI run, extracted core with the schematic reference, DAC, divider and buffer, averaged over the last 20 us of a 200 us transient that starts from that operating point).
+With pd high, out is held at vss by an NMOS in the buffer and vcm by an NMOS in the divider, whose string is opened at both ends, and the DAC's reference input is held at vss. The buffer also holds its input, node b, at vss, and the core holds node a at vss with an NMOS between the two conveyors. The DAC holds its outputs and the drain of each unit at vdd, so every tail and mirror of the conveyors and the buffer is off, and the reference holds each node of its loop at a rail whenever it is off. No node is then left to leakage, and ngspice's dc analysis finds the operating point with pd high without its transient fallback: at the five corners and both levels of refsel in the CI run on commit 850f8b0 and at the ten crossings of ``make crossings`` (``doc/crossings.txt``, 11 runs by Newton's method and 9 by gmin stepping). The supply current with iref still driven is given below for both levels of refsel (bench pd of the CI run on commit 850f8b0, extracted leaves, averaged over the last 20 us of a 200 us transient that starts from that operating point).
 
 .. list-table::
    :header-rows: 1
@@ -841,22 +841,22 @@ With pd high, out is held at vss by an NMOS in the buffer and vcm by an NMOS in 
      - refsel low (nA)
      - refsel high (nA)
    * - typ
-     - 0.033
-     - 0.033
+     - 0.028
+     - 0.028
    * - slow_cold
-     - 0.00031
-     - 0.00031
+     - 0.0011
+     - 0.0011
    * - slow_hot
      - 0.32
      - 0.32
    * - fast_cold
-     - 0.21
-     - 0.22
+     - 0.15
+     - 0.15
    * - fast_hot
-     - 2.11
-     - 2.13
+     - 1.99
+     - 2.00
 
-Start-up and wake-up are given with refsel high, where the reference must start on its own (bench startup of the CI run, row ``startup``, extracted core with the schematic reference, DAC, divider and buffer). vdd rises from zero to its corner value in 10 us with every node at zero volts, and pd is raised at 55 us and lowered at 65 us. The settling time runs from the end of the ramp, or from pd falling, until out is last outside 5 mV of the running operating point, which the same deck finds with a .nodeset on the reference's gates. Each of the two windows is 45 us long, and a filter that never settles reads the whole window.
+Start-up and wake-up are given with refsel high, where the reference must start on its own (bench startup of the CI run on commit 850f8b0, row ``startup``, extracted leaves). vdd rises from zero to its corner value in 10 us with every node at zero volts, and pd is raised at 55 us and lowered at 65 us. The settling time runs from the end of the ramp, or from pd falling, until out is last outside 5 mV of the running operating point, which the same deck finds with a .nodeset on the reference's gates. Each of the two windows is 45 us long, and a filter that never settles reads the whole window.
 
 .. list-table::
    :header-rows: 1
@@ -866,27 +866,27 @@ Start-up and wake-up are given with refsel high, where the reference must start 
      - Start-up (us)
      - Wake-up from pd (us)
    * - typ
-     - 2.334
+     - 2.339
      - 1.81
-     - 4.04
+     - 3.92
    * - slow_cold
-     - 2.276
-     - 2.23
-     - 5.57
+     - 2.281
+     - 2.22
+     - 5.92
    * - slow_hot
-     - 2.186
+     - 2.193
      - 2.29
-     - 4.53
+     - 4.71
    * - fast_cold
-     - 2.477
+     - 2.482
      - 1.38
-     - 3.57
+     - 3.82
    * - fast_hot
-     - 2.098
+     - 2.105
      - 1.34
-     - 3.11
+     - 3.26
 
-One trim with refsel high is given below (bench one_trim of the CI run, row ``f0_one_trim``, extracted core with the schematic reference, DAC, divider and buffer). The trim procedure runs once at 27 C at the corner's own process and supply, and f0 is then taken with that code at the corner's own temperature.
+One trim with refsel high is given below (bench one_trim of the CI run on commit 850f8b0, row ``f0_one_trim``, extracted leaves). The trim procedure runs once at 27 C at the corner's own process and supply, and f0 is then taken with that code at the corner's own temperature.
 
 .. list-table::
    :header-rows: 1
@@ -899,41 +899,41 @@ One trim with refsel high is given below (bench one_trim of the CI run, row ``f0
      - Q
    * - typ
      - 69
-     - 998.5 kHz
-     - 998.5 kHz
-     - -0.15%
-     - 0.7095
+     - 999.0 kHz
+     - 999.0 kHz
+     - -0.10%
+     - 0.7086
    * - slow_cold
      - 105
-     - 996.0 kHz
-     - 997.2 kHz
-     - -0.28%
-     - 0.7083
+     - 996.5 kHz
+     - 997.5 kHz
+     - -0.25%
+     - 0.7074
    * - slow_hot
      - 105
-     - 996.0 kHz
-     - 1.0030 MHz
-     - +0.30%
-     - 0.7072
+     - 996.5 kHz
+     - 1.0038 MHz
+     - +0.38%
+     - 0.7063
    * - fast_cold
      - 43
-     - 995.2 kHz
-     - 1.0079 MHz
-     - +0.79%
-     - 0.7121
+     - 995.6 kHz
+     - 1.0076 MHz
+     - +0.76%
+     - 0.7112
    * - fast_hot
      - 45
-     - 1.0004 MHz
-     - 1.0068 MHz
-     - +0.68%
-     - 0.7102
+     - 1.0011 MHz
+     - 1.0079 MHz
+     - +0.79%
+     - 0.7092
 
-With refsel high the rows of the specification that the reference could move are judged once more at the corner's own temperature (rows ``q_reference``, ``f0_low_reach_reference``, ``f0_high_reach_reference`` and ``supply_current_reference`` of the CI run, extracted core with the schematic reference, DAC, divider and buffer): Q at the trimmed code is 0.7072 to 0.7122, f0 at code 14 is 308.8 to 528.4 kHz, f0 at full scale 1.563 to 2.541 MHz, and the supply current at typ with f0 set to 1 MHz is 154.8 uA.
+With refsel high the rows of the specification that the reference could move are judged once more at the corner's own temperature (rows ``q_reference``, ``f0_low_reach_reference``, ``f0_high_reach_reference`` and ``supply_current_reference`` of the CI run on commit 850f8b0, extracted leaves): Q at the trimmed code is 0.7063 to 0.7112, f0 at code 14 is 308.9 to 528.3 kHz, f0 at full scale 1.564 to 2.541 MHz, and the supply current at typ with f0 set to 1 MHz is 158.0 uA.
 
 Power and supply rejection
 --------------------------
 
-The supply current is 134.6 uA at typ, 3.3 V and 27 C with f0 set to 1 MHz at the nearest code by search (code 67, bench idd of the CI run, extracted core with the schematic reference, DAC, divider and buffer), against the specification's 300 uA. The testbench draws iref (10 uA) from vdd as well, so it is included. With refsel high the reference's own branches add about 21 uA (``doc/reference.txt``), and the supply current is 154.8 uA (code 69, bench idd of the CI run with refsel high). With pd high it is at most 2.13 nA (section Reference and power-down).
+The supply current is 138.0 uA at typ, 3.3 V and 27 C with f0 set to 1 MHz at the nearest code by search (code 67, bench idd of the CI run on commit 850f8b0, extracted leaves), against the specification's 300 uA. The testbench draws iref (10 uA) from vdd as well, so it is included. With refsel high the reference's own branches add about 21 uA (``doc/reference.txt``), and the supply current is 158.0 uA (code 69, bench idd of the same run with refsel high). The largest supply current over every code, corner and mode is 524.6 uA, at full scale at fast_hot with refsel high (section Interface). With pd high it is at most 2.0 nA (section Reference and power-down).
 
 Supply rejection is given at out relative to vcm, with 1 V of ripple on vdd, in held at vcm through 1 kohm and f0 set to 1 MHz at the nearest code by search (``make psrr`` at commit e7a3383, extracted leaves, recorded in ``doc/psrr.txt``). The code pins that are high follow vdd, as logic on the same supply would.
 
