@@ -219,7 +219,7 @@ The supply current is drawn from vdd and includes the 10 uA of the iref source w
 Characteristics
 ---------------
 
-Each row of the specification, from the CI run. The margin is the distance from the worst figure to its limit. f0 and Q are taken at node b, ahead of the buffer. f0 is the frequency at which the phase of v(b) against the source is -90 degrees, and Q is the gain from the source to node b at f0 over the gain at 10 kHz. The passband gain and the stopband attenuation are taken at out. The -3 dB frequency of out itself, which includes the buffer's pole, is 973.1 kHz at typ, 1.0234 MHz at slow_cold, 741.3 kHz at slow_hot, 1.3595 MHz at fast_cold and 956.9 kHz at fast_hot at code 64 (f3db_hz of bench ac in the CI run), within 0.5% of f0 at node b. The nearest code by search is the used code whose f0 lies nearest 1 MHz, found by bisection over ac runs (``benches/lib/search.inc``). It is not the trimmed code, which only the trim bench gives.
+Each row of the specification, from the CI run on commit 850f8b0, on the extracted leaves, but the model's row, which is from ``signoff sim signoff/eista.toml model`` at the five corners at commit e7a3383, since the model's f0 is now read like for like. The margin is the distance from the worst figure to its limit. f0 and Q are taken at node b, ahead of the buffer. f0 is the frequency at which the phase of v(b) against the source is -90 degrees, and Q is the gain from the source to node b at f0 over the gain at 10 kHz. The passband gain and the stopband attenuation are taken at out. The -3 dB frequency of out itself, which includes the buffer's pole, is 972.5 kHz at typ, 1.0230 MHz at slow_cold, 741.0 kHz at slow_hot, 1.3584 MHz at fast_cold and 956.4 kHz at fast_hot at code 64 (f3db_hz of bench ac in the same run), within 0.5% of f0 at node b. The nearest code by search is the used code whose f0 lies nearest 1 MHz, found by bisection over ac runs (``benches/lib/search.inc``). It is not the trimmed code, which only the trim bench gives.
 
 .. list-table::
    :header-rows: 1
@@ -237,11 +237,11 @@ Each row of the specification, from the CI run. The margin is the distance from 
    * - f0, untrimmed
      - code 64, typ
      - 0.85 to 1.15 MHz
-     - 971.5 kHz
-     - 121.5 kHz
+     - 972.1 kHz
+     - 122.1 kHz
      - typ
      - typ only
-     - extracted core with the schematic reference, DAC, divider and buffer
+     - extracted leaves
      - ac
    * - Passband gain
      - 10 kHz, source to out, code 64
@@ -249,86 +249,86 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - -0.205 dB
      - 0.705 dB
      - fast_cold
-     - -0.230 to -0.205 dB
-     - extracted core with the schematic reference, DAC, divider and buffer
+     - -0.231 dB to -0.205 dB
+     - extracted leaves
      - ac
    * - Stopband attenuation
      - 10 MHz against 10 kHz, code 64
      - at least 30 dB
-     - 35.0 dB
-     - 5.0 dB
+     - 34.9 dB
+     - 4.9 dB
      - fast_cold
-     - 35.0 to 45.8 dB
-     - extracted core with the schematic reference, DAC, divider and buffer
+     - 34.9 dB to 45.7 dB
+     - extracted leaves
      - ac
    * - f0, trimmed
      - one step at code 64, then the trim
      - 0.97 to 1.03 MHz
-     - 1.0079 MHz
-     - 22.1 kHz
+     - 1.0080 MHz
+     - 22.0 kHz
      - fast_cold
-     - 995.9 kHz to 1.0079 MHz
-     - extracted core with the schematic reference, DAC, divider and buffer
+     - 993.5 kHz to 1.0080 MHz
+     - extracted leaves
      - trim
    * - f0, trimmed, mismatch
      - 10 samples at typ
      - 0.97 to 1.03 MHz
-     - 1.0042 MHz
-     - 25.8 kHz
-     - sample 1
-     - 999.3 kHz to 1.0042 MHz
-     - extracted core with the schematic reference, DAC, divider and buffer
+     - 1.0038 MHz
+     - 26.2 kHz
+     - sample 10
+     - 996.8 kHz to 1.0038 MHz
+     - extracted leaves
      - trim
    * - f0 at the lowest used code
      - code 14
      - at most 700 kHz
-     - 578.8 kHz
-     - 121.2 kHz
+     - 579.0 kHz
+     - 121.0 kHz
      - fast_cold
-     - 301.7 to 578.8 kHz
-     - extracted core with the schematic reference, DAC, divider and buffer
+     - 301.9 kHz to 579.0 kHz
+     - extracted leaves
      - range
    * - f0 at full scale
      - code 255
      - at least 1.4 MHz
-     - 1.5146 MHz
-     - 114.6 kHz
+     - 1.5159 MHz
+     - 115.9 kHz
      - slow_hot
-     - 1.515 to 2.734 MHz
-     - extracted core with the schematic reference, DAC, divider and buffer
+     - 1.5159 MHz to 2.7355 MHz
+     - extracted leaves
      - range
    * - R_x law
      - slope of log R_x against log bias, codes 14 to 255
      - -0.6 to -0.4
-     - -0.568
-     - 0.032
+     - -0.569
+     - 0.031
      - fast_hot
-     - -0.568 to -0.539
-     - schematic
+     - -0.569 to -0.539
+     - schematic conveyors, extracted DAC
      - rx
    * - Q
      - trimmed code
      - 0.6363 to 0.7777
-     - 0.7121
-     - 0.066
+     - 0.7111
+     - 0.0666
      - fast_cold
-     - 0.7072 to 0.7121
-     - extracted core with the schematic reference, DAC, divider and buffer
+     - 0.7063 to 0.7111
+     - extracted leaves
      - trim
    * - Q, mismatch
      - trimmed code, 10 samples at typ
      - 0.6363 to 0.7777
-     - 0.7155
-     - 0.062
-     - sample 1
-     - 0.6993 to 0.7155
-     - extracted core with the schematic reference, DAC, divider and buffer
+     - 0.6984
+     - 0.0621
+     - sample 8
+     - 0.6984 to 0.7146
+     - extracted leaves
      - trim
    * - Q of the core alone
      - 10 uA per bias pin, buffer on node b
      - 0.6363 to 0.7777
      - 0.7121
-     - 0.066
+     - 0.0656
      - fast_cold
      - 0.7081 to 0.7121
      - extracted core, schematic buffer on node b
@@ -336,29 +336,29 @@ Each row of the specification, from the CI run. The margin is the distance from 
    * - Step overshoot
      - codes 14 and 255
      - at most 10%
-     - 4.35%
-     - 5.65%
+     - 4.31%
+     - 5.69%
      - fast_cold
-     - 4.00 to 4.35%
-     - extracted core with the schematic reference, DAC, divider and buffer
+     - 3.98% to 4.31%
+     - extracted leaves
      - step
    * - THD
      - 100 mV peak at 100 kHz, f0 at 1 MHz, nearest code by search
      - at most -40 dBc
-     - -71.5 dBc
-     - 31.5 dB
+     - -71.0 dBc
+     - 31.0 dB
      - slow_cold
-     - -75.9 to -71.5 dBc
-     - extracted core with the schematic reference, DAC, divider and buffer
+     - -75.7 dBc to -71.0 dBc
+     - extracted leaves
      - thd
    * - THD, stretch
      - same
      - at most -50 dBc
-     - -71.5 dBc
-     - 21.5 dB
+     - -71.0 dBc
+     - 21.0 dB
      - slow_cold
-     - -75.9 to -71.5 dBc
-     - extracted core with the schematic reference, DAC, divider and buffer
+     - -75.7 dBc to -71.0 dBc
+     - extracted leaves
      - thd
    * - Output noise
      - 10 kHz to 1 MHz, f0 at 1 MHz, nearest code by search, from .noise
@@ -366,29 +366,29 @@ Each row of the specification, from the CI run. The margin is the distance from 
      - 96.9 uV
      - 103.1 uV
      - slow_hot
-     - 74.0 to 96.9 uV
-     - extracted core with the schematic reference, DAC, divider and buffer
+     - 73.9 uV to 96.9 uV
+     - extracted leaves
      - noise
    * - Supply current
      - f0 at 1 MHz, nearest code by search, typ
      - at most 300 uA
-     - 134.6 uA
-     - 165.4 uA
+     - 138.0 uA
+     - 162.0 uA
      - typ
      - typ only
-     - extracted core with the schematic reference, DAC, divider and buffer
+     - extracted leaves
      - idd
    * - Model f0 against the filter
-     - code 64
+     - code 64, both at node b
      - within 2%
-     - 0.28%
-     - 1.72%
-     - slow_cold
-     - 0.04 to 0.28%
-     - model against extracted core with the schematic reference, DAC, divider and buffer
+     - 0.88%
+     - 1.12%
+     - slow_hot
+     - 0.43 to 0.88%
+     - model against extracted leaves
      - model
 
-Every row is from ``signoff/eista.toml`` except Q of the core alone, which is the row ``core_q`` of ``signoff/eista_core.toml``. In the CI run ``signoff/eista_core.toml`` ended SIGNOFF PASS and ``signoff/eista.toml`` ended SIGNOFF OPEN, because its row ``f0_supply`` is missed (4.32 %/V at fast_cold and 3.0 V against at most 1 %/V, section Drift and trimming again) and stands in ``signoff/pending``. Every other row of both was met. The R_x law is measured on the schematic conveyors as they are terminated in the core, fed by the DAC, because the extracted core is flat and its conveyors can't be driven alone.
+Every row is from ``signoff/eista.toml`` except Q of the core alone, which is the row ``core_q`` of ``signoff/eista_core.toml``. In the CI run ``signoff/eista_core.toml`` ended SIGNOFF PASS and ``signoff/eista.toml`` ended SIGNOFF OPEN, because its row ``f0_supply`` is missed (4.28 %/V at fast_cold and 3.0 V against at most 1 %/V, section Drift and trimming again) and stands in ``signoff/pending``. Every other row of both was met. The R_x law is measured on the schematic conveyors as they are terminated in the core, fed by the DAC, because the extracted core is flat and its conveyors can't be driven alone.
 
 Trim
 ----
