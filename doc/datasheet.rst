@@ -8,7 +8,7 @@ EISTA is a second-order low-pass filter for the low-IF receiver of a sub-GHz rad
 
 EISTA is delivered as one macro, ``eista``, with its GDS from ``make layout`` and its LEF in ``lef/eista.lef``. Each of its five leaves (the core with both conveyors, their bias mirrors, the MIM array and the NMOS that holds node a in power-down, the DAC, the reference, the divider and the buffer) is drawn by a Magic script of its own, and one more script places and wires them. The few gates that decode refsel and pd act on static levels only, so EISTA has no logic bench, logic model or digital flow.
 
-Every figure below names its netlist and the run that made it. Since commit e0c8a66 every leaf is drawn, and its CI run simulates every row of the whole filter on the extracted leaves. It met every row but ``f0_supply`` (2.51 to 4.28 %/V), and its figures are given in the README (section Results), in section Area and in section Verification. The tables and records of the other sections were made before the DAC, reference, divider and buffer were drawn, and they are kept as they were measured then. In them every run of the whole filter simulates the extraction of the drawn core inside the schematic reference, DAC, divider and buffer, and its netlist is given as *extracted core with the schematic reference, DAC, divider and buffer*. *Extracted core, schematic buffer on node b* is the core bench, which drives the core without the DAC and divider, *schematic* means schematics alone, and *model* means the Python model of ``eista/model.py`` fed by block simulations at the same corner. signoff's own tables call the runs of the whole filter schematic, because the reference, DAC, divider and buffer in them are schematics. The CI run is one ``.ci/run`` on a clean clone of commit 468a94e with an empty HOME (``make check``, which ends in ``signoff run`` on ``signoff/eista.toml`` and ``signoff/eista_core.toml``). The records in ``doc/`` were written by their make targets at commits 6c06084 and 041d5a8, on the same circuit as the CI run, except ``doc/model_codes.txt`` (section Model).
+Every figure below names its netlist and the run that made it. Every leaf is drawn, and every run of the whole filter simulates the extraction of every leaf inside the SPICE top level, which is given as *extracted leaves*. *Extracted core, schematic buffer on node b* is the core bench, which drives the core without the DAC and divider, *schematic* means schematics alone, and *model* means the Python model of ``eista/model.py`` fed by block simulations at the same corner. signoff's own tables call the runs of the whole filter schematic, because the conveyor cell of the R_x bench stays a schematic. The rows of the specification are from one ``.ci/run`` on a clean clone of commit 850f8b0 with an empty HOME (``make check``), whose circuit is that of this release, and the records in ``doc/`` name the make target and the commit that wrote them. The records of headroom, of the split of the supply coefficient by link and of the crossings build their own decks on the schematic leaves (with the extracted core for the crossings), and say so.
 
 Ports
 -----
