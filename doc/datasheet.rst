@@ -976,7 +976,7 @@ A ripple of 10 mV on vdd at 100 kHz therefore appears as about 0.6 mV at out rel
 Linearity
 ---------
 
-THD of out for a 100 kHz sine from the source, fed to in through 1 kohm, f0 set to 1 MHz at the nearest code by search, harmonics 2 to 10 over five whole periods (``make thd-amplitude``, extracted core with the schematic reference, DAC, divider and buffer, recorded in ``doc/thd_amplitude.txt``). The input is rated at 0.4 V peak, where the worst THD is -50.25 dBc (slow_cold), 10.3 dB inside the -40 dBc limit. The largest level tested that holds -40 dBc at every corner is 0.5 V peak, with a margin of only 1.3 dB at slow_cold (-41.33 dBc). At slow_cold out sits highest, 808 mV above vcm on a 3.0 V supply (see the offset table), so the signal peaks take the buffer's current source out of saturation. THD there rises from -50.25 dBc at 0.4 V to -35.41 dBc at 0.6 V.
+THD of out for a 100 kHz sine from the source, fed to in through 1 kohm, f0 set to 1 MHz at the nearest code by search, harmonics 2 to 10 over five whole periods (``make thd-amplitude`` at commit 31fb9f2, extracted leaves, recorded in ``doc/thd_amplitude.txt``). The input is rated at 0.4 V peak, where the worst THD is -47.95 dBc (slow_cold), 8.0 dB inside the -40 dBc limit. 0.5 V peak misses the limit at slow_cold (-39.86 dBc), where the schematic leaves still held it by 1.3 dB. At slow_cold out sits highest, 814 mV above vcm on a 3.0 V supply (section Interface), so the signal peaks take the buffer's current source out of saturation. THD there rises from -47.95 dBc at 0.4 V to -34.53 dBc at 0.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -988,43 +988,43 @@ THD of out for a 100 kHz sine from the source, fed to in through 1 kohm, f0 set 
      - fast_cold
      - fast_hot
    * - 0.1
-     - -75.51
-     - -71.49
-     - -75.17
-     - -71.55
-     - -75.87
+     - -75.39
+     - -70.97
+     - -74.37
+     - -71.51
+     - -75.67
    * - 0.2
-     - -69.41
-     - -64.81
-     - -68.19
-     - -65.49
-     - -69.68
+     - -69.27
+     - -63.98
+     - -67.13
+     - -65.45
+     - -69.44
    * - 0.3
-     - -65.72
-     - -59.05
-     - -62.31
-     - -61.90
-     - -65.77
+     - -65.54
+     - -57.34
+     - -60.69
+     - -61.86
+     - -65.40
    * - 0.4
-     - -62.86
-     - -50.25
-     - -54.78
-     - -59.30
-     - -62.34
+     - -62.56
+     - -47.95
+     - -52.68
+     - -59.25
+     - -61.62
    * - 0.5
-     - -59.97
-     - -41.33
-     - -45.99
-     - -57.22
-     - -57.76
+     - -59.27
+     - -39.86
+     - -44.37
+     - -57.17
+     - -56.27
    * - 0.6
-     - -55.22
-     - -35.41
-     - -38.89
-     - -55.44
-     - -50.39
+     - -53.62
+     - -34.53
+     - -37.96
+     - -55.35
+     - -48.59
 
-THD is given in dBc. The code at each corner is the nearest code by search (67, 61, 112, 36 and 70). At slow_hot it is one above the trimmed code (111), and at fast_cold one below it (37).
+THD is given in dBc. The code at each corner is the nearest code by search (67, 61, 111, 36 and 70). At slow_hot it is one above the trimmed code (110), and at fast_cold one below it (37).
 
 .. image:: thd_spectrum.png
    :width: 480

@@ -198,7 +198,7 @@ What was built for the specification was read once more: the drawn core (its scr
    * - B8
      - The 0.5 V peak input rating rested on a 1.1 dB margin at slow_cold, where THD falls from -49.3 to -35.4 dBc between 0.4 and 0.6 V as the buffer's current source leaves saturation.
      - medium
-     - The input is rated at 0.4 V peak (9.4 dB of margin at slow_cold), and 0.5 V is given as the largest level tested, with its 1.2 dB margin.
+     - The input is rated at 0.4 V peak. On the extracted leaves it keeps 7.9 dB of margin at slow_cold, and 0.5 V now misses -40 dBc there (-39.86 dBc), which the rating leaves out.
      - ``make thd-amplitude``, recorded in ``doc/thd_amplitude.txt``
    * - B9
      - The re-trim rule (about 9 C) ignores supply. f0 moves about 5%/V at a fixed code, so a 0.3 V change takes half of what the trim leaves, and the cold slope is 0.29%/C. Nothing says what the trim needs from a receiver (step, ADC rate, resolution, record length, noise).
