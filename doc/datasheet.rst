@@ -28,7 +28,7 @@ Ports
      - signal around vcm, 100 mV peak nominal, from a source of 1 kohm
    * - out
      - output
-     - buffered output into a 2 pF ADC sampling load. Its DC level lies 560 to 808 mV above vcm over the corners, with a sigma of 7 mV over 30 mismatch samples at typ (``make offset``, recorded in ``doc/offset.txt``)
+     - buffered output into a 2 pF ADC sampling load. Its DC level lies 567 to 814 mV above vcm over the corners, with a sigma of 7 mV over 30 mismatch samples at typ (``make offset``, recorded in ``doc/offset.txt``)
    * - vcm
      - output
      - vdd/2 signal ground for the driving stage, for capacitive or gate loads only
@@ -447,9 +447,9 @@ The trim bench also searches, at the same corner, for the used code whose f0 lie
 
 The untrimmed f0 at code 64 thus spreads from 742.2 kHz to 1.3539 MHz over the corners, a ratio of 1.82. The ten mismatch samples of the same CI run at typ spread it from 956.5 kHz to 987.4 kHz.
 
-Over 100 fixed-seed mismatch samples at typ (``make trim-mismatch``, bench trim, extracted core with the schematic reference, DAC, divider and buffer, recorded in ``doc/trim_mismatch.txt``), the untrimmed f0 at code 64 is 970.9 kHz on average with a sigma of 11.1 kHz (931.9 to 996.6 kHz). The trim picks codes 64 to 73, and the trimmed f0 is 1.0000 MHz on average with a sigma of 2.2 kHz (995.7 kHz to 1.0042 MHz). Q at the trimmed code is 0.7091 on average with a sigma of 0.0045 (0.6982 to 0.7207). The first ten samples give the same figures as the ten of the CI run.
+Over 100 fixed-seed mismatch samples at typ (``make trim-mismatch`` at commit 31fb9f2, bench trim, extracted leaves, recorded in ``doc/trim_mismatch.txt``), the untrimmed f0 at code 64 is 971.5 kHz on average with a sigma of 11.0 kHz (932.0 to 997.6 kHz). The trim picks codes 64 to 73, and the trimmed f0 is 1.0000 MHz on average with a sigma of 2.4 kHz (995.1 kHz to 1.0039 MHz). Q at the trimmed code is 0.7082 on average with a sigma of 0.0045 (0.6972 to 0.7197). The first ten samples give the same figures as the ten of the CI run.
 
-The trim does not touch the output offset. With in held at vcm through 1 kohm and code 64, 30 fixed-seed mismatch samples at typ give the offsets below (``make offset``, extracted core with the schematic reference, DAC, divider and buffer, recorded in ``doc/offset.txt``). out sits one source-follower Vsg above node b, so its offset from vcm is mostly that level shift.
+The trim does not touch the output offset. With in held at vcm through 1 kohm and code 64, 30 fixed-seed mismatch samples at typ give the offsets below (``make offset`` at commit b107c74, extracted leaves, recorded in ``doc/offset.txt``). out sits one source-follower Vsg above node b, so its offset from vcm is mostly that level shift.
 
 .. list-table::
    :header-rows: 1
@@ -461,14 +461,14 @@ The trim does not touch the output offset. With in held at vcm through 1 kohm an
      - Over the five corners, no mismatch
    * - Node b (core)
      - 2.08
-     - 6.52
-     - -11.26 to 12.69
+     - 6.53
+     - -11.26 to 12.63
      - 0.42 to 3.21
    * - out
-     - 685.48
-     - 6.60
-     - 671.38 to 696.02
-     - 560.48 (fast_hot) to 808.42 (slow_cold)
+     - 691.48
+     - 6.77
+     - 678.36 to 702.11
+     - 566.50 (fast_hot) to 814.16 (slow_cold)
 
 Trim in a receiver
 ------------------

@@ -138,7 +138,7 @@ The tools are ngspice, xschem, Magic, OpenVAF and signoff with the IHP SG13G2 ki
 | --- | --- | --- |
 | vdd, vss | supply | 3.0 to 3.6 V |
 | in | input | Signal at vcm, 100 mV peak nominal, from a source of 1 kohm |
-| out | output | Buffered output into a 2 pF ADC sampling load, 560 to 808 mV above vcm over the corners with a sigma of 8 mV over mismatch samples at typ (`make offset`, recorded in `doc/offset.txt`) |
+| out | output | Buffered output into a 2 pF ADC sampling load, 567 to 814 mV above vcm over the corners with a sigma of 7 mV over mismatch samples at typ (`make offset`, recorded in `doc/offset.txt`) |
 | vcm | output | vdd/2 signal ground for the driving stage, for capacitive or gate loads only |
 | iref | input | 10 uA reference current, sunk into the DAC while refsel is low. Left undriven with refsel high. A driven pin whose path is open is clamped about 0.5 V above vdd, so its current returns to vdd |
 | b0..b7 | input | Trim code, CMOS levels referred to vdd. Codes below 14 are not used. The code is static. When and why it must be trimmed again is given in the datasheet, section Drift and trimming again |
