@@ -109,7 +109,7 @@ The `rx` bench measures both conveyors on the schematic as they are terminated i
 | k, conveyor 1 (Z to the rails) | 1.026 | 1.027 | 1.018 | 1.041 | 1.019 |
 | k, conveyor 2 (Z on node a) | 0.989 | 0.989 | 0.989 | 0.989 | 0.989 |
 
-With refsel low the trimmed f0 is not held over temperature, because iref is constant and f0 follows mobility. At code 64, typical process and 3.3 V, f0 moves from 1.172 MHz at -40 C to 846 kHz at 85 C, and from 961 kHz at 3.0 V to 981 kHz at 3.6 V. With refsel high the same code gives 958.1 to 964.7 kHz from -40 to 85 C and 949.1 to 967.5 kHz from 3.0 to 3.6 V (`make drift`, extracted core with the schematic reference, DAC, divider and buffer, recorded in `doc/drift.txt`). A code trimmed with refsel low must be trimmed again after about 7 C. With refsel high one trim at 27 C and 3.3 V holds from -40 to 85 C and from 3.0 to 3.6 V (datasheet, section Drift and trimming again).
+With refsel low the trimmed f0 is not held over temperature, because iref is constant and f0 follows mobility. At code 64, typical process and 3.3 V, f0 moves from 1.172 MHz at -40 C to 846 kHz at 85 C, and from 962 kHz at 3.0 V to 982 kHz at 3.6 V. With refsel high the same code gives 958.4 to 965.2 kHz from -40 to 85 C and 949.6 to 967.7 kHz from 3.0 to 3.6 V (`make drift` at commit d454cb9, extracted leaves, recorded in `doc/drift.txt`, with the model beside the filter in both modes). A code trimmed with refsel low must be trimmed again after about 7 C. With refsel high one trim at 27 C and 3.3 V holds from -40 to 85 C and from 3.0 to 3.6 V (datasheet, section Drift and trimming again).
 
 A receiver that trims once, at 27 C and 3.3 V, may then run anywhere from 3.0 to 3.6 V. The `supply` bench does the same with refsel high at each corner's process and passives, and measures f0 at the trimmed code at the corner's temperature at 3.3 V and at 3.0 or 3.6 V. Row `f0_one_trim_supply` is met. Row `f0_supply` asks that f0 move by at most 1% per volt there, and it is missed at 2.51 to 4.28 %/V. The largest link of that coefficient, the NMOS tail, was made 4 um long, which took f0's coefficient at code 64 from 3.8 to 6.2 %/V down to 2.6 to 4.2 %/V (`make supply-links`, schematic core, recorded in `doc/supply_links.txt`). The steps tried beyond it, and why none brings the row within reach, are in the design notes (section f0 against supply after one trim at 3.3 V), and the row stands in `signoff/pending` with its best figure. `make one-trim` records the error of f0 after one trim at 27 C and 3.3 V at each end of both ranges, -1.41% to +2.06% over the typ, slow and fast processes (`doc/one_trim.txt`).
 
