@@ -790,7 +790,7 @@ The reference (``cells/eista_ref.sch``) is a constant-gm loop with K = 4. Its NM
 
 A driven iref pin whose path is open rises until a PMOS clamp returns its current to vdd, 0.50 to 0.64 V above vdd (bench pd of the CI run on commit 850f8b0). The clamp's drain is a p+ diffusion in the n-well, so part of that current can reach the substrate through the parasitic vertical PNP, which the kit's models do not hold. The system should therefore turn the iref source off while refsel or pd is high.
 
-The reference alone into the DAC's reference diode gives the figures below (``make reference`` at commit 805ac76, schematic, because the bench probes its devices by name, recorded in ``doc/reference.txt``). Its current goes as 1 / (mu Cox R_s^2) and spans 5.9 to 16.0 uA over the corners, and f0 at code 64 spans 762 kHz to 1.249 MHz, so the trimmed codes lie between 42 and 105 (trim bench of the CI run on commit 850f8b0 with refsel high, extracted leaves). The start-up circuit injects into the loop only while the loop is off and the block is on, and in steady state its injector leaks at most 1.5 pA into the loop.
+The reference alone into the DAC's reference diode gives the figures below (``make reference`` at commit 805ac76, schematic, because the bench probes its devices by name, recorded in ``doc/reference.txt``). Its current goes as 1 / (mu Cox R_s^2) and spans 5.9 to 16.0 uA over the corners, and f0 at code 64 spans 763 kHz to 1.250 MHz, so the trimmed codes lie between 42 and 105 (trim bench of the CI run on commit 850f8b0 with refsel high, extracted leaves). The start-up circuit injects into the loop only while the loop is off and the block is on, and in steady state its injector leaks at most 1.5 pA into the loop.
 
 .. list-table::
    :header-rows: 1
