@@ -377,3 +377,13 @@ Absolute tolerance of pytest.approx
 -----------------------------------
 
 pytest.approx also passes any value within 1e-12 of the expected one, whatever relative tolerance is given. A test of the capacitance on node a therefore passed with the 200 fF of wiring left out (10.0 against 10.2 pF), and the spice-number and extracted-wiring tests could not fail either. Every comparison of capacitances and delays now sets abs=0. The slips of ``tests/mutations.py`` found it.
+
+Filter runs over every code outlasted their time
+------------------------------------------------
+
+``make model-codes`` first ran the filter's AC at all 242 used codes in one ngspice run, and at slow_cold with refsel high that run passed the 30 minutes its bench allows while other records ran beside it. The model bench now simulates the blocks and the filter in runs of at most 32 codes, each with its own limit, and a test checks that every code is run exactly once and the noise once at the end.
+
+Input rating on the extracted leaves
+------------------------------------
+
+With every leaf extracted, THD at 0.5 V peak and slow_cold reads -39.86 dBc against -41.33 dBc with the schematic DAC, reference, divider and buffer (``make thd-amplitude``), so 0.5 V no longer holds the -40 dBc limit there. The input stays rated at 0.4 V peak, where the worst corner keeps 7.9 dB.
