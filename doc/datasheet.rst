@@ -1174,7 +1174,264 @@ The model reads f0 0.43 to 0.88% low and Q 0.18 to 0.30% high (design notes, sec
 
 The planted model fault (the copy legs' drains tied to the rails) fails row q at every corner in the CI run, with Q from 0.528 to 0.530. The model bench was run on it once, at typ on a patched copy of commit 3469b63, whose circuit is that of the CI run (``signoff sim signoff/eista.toml model --corner typ``, tabled in the Design review, section Model fault). There k fell from 0.989 to 0.331, q_model from 0.705 to 0.528 and q_sim from 0.710 to 0.529, while f0 moved by less than 0.7%, from 971.1 to 977.5 kHz in the model and from 971.5 to 973.2 kHz on the filter.
 
-F0CODES_PLACEHOLDER
+The model and the filter were compared at every used code, at the five corners and in both modes (``make model-codes`` at commit 00037d6, model against the filter on the extracted leaves, recorded in ``doc/model_codes.txt``). The largest errors of each corner and mode are given below. The f0 error is largest at code 14 everywhere, where the model reads 1.43 to 2.38% low, and it falls below 0.5% toward full scale. At code 14 it passes 2% at fast_cold in both modes and at slow_cold with refsel high, and it stays within 2% from code 21 up at every corner. Q agrees within 0.35% at every code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - refsel
+     - Largest f0 error
+     - Largest Q error
+   * - typ
+     - low
+     - 1.82% (code 14)
+     - 0.28% (code 252)
+   * - slow_cold
+     - low
+     - 1.82% (code 14)
+     - 0.34% (code 255)
+   * - slow_hot
+     - low
+     - 1.72% (code 14)
+     - 0.33% (code 248)
+   * - fast_cold
+     - low
+     - 2.02% (code 14)
+     - 0.22% (code 209)
+   * - fast_hot
+     - low
+     - 1.75% (code 14)
+     - 0.25% (code 255)
+   * - typ
+     - high
+     - 1.84% (code 14)
+     - 0.28% (code 246)
+   * - slow_cold
+     - high
+     - 2.38% (code 14)
+     - 0.31% (code 250)
+   * - slow_hot
+     - high
+     - 1.68% (code 14)
+     - 0.34% (code 255)
+   * - fast_cold
+     - high
+     - 2.19% (code 14)
+     - 0.21% (code 232)
+   * - fast_hot
+     - high
+     - 1.43% (code 14)
+     - 0.30% (code 255)
+
+The same run gives f0 against code at each corner. A receiver's trim lands on the code whose f0 lies nearest 1 MHz, which lies between codes 36 and 111 with refsel low and between 42 and 105 with refsel high.
+
+f0 at node b of the filter in kHz, refsel low (iref pin at 10 uA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - 14
+     - 402.6
+     - 435.0
+     - 301.9
+     - 579.0
+     - 386.6
+   * - 16
+     - 437.4
+     - 471.3
+     - 328.7
+     - 626.9
+     - 421.1
+   * - 20
+     - 501.0
+     - 537.5
+     - 377.7
+     - 714.2
+     - 484.2
+   * - 24
+     - 558.4
+     - 597.1
+     - 422.1
+     - 792.6
+     - 541.4
+   * - 32
+     - 660.1
+     - 702.4
+     - 500.7
+     - 930.9
+     - 642.8
+   * - 40
+     - 749.5
+     - 794.6
+     - 569.9
+     - 1052.2
+     - 732.1
+   * - 48
+     - 829.9
+     - 877.7
+     - 632.2
+     - 1161.3
+     - 812.6
+   * - 64
+     - 972.1
+     - 1024.3
+     - 742.2
+     - 1354.0
+     - 954.8
+   * - 80
+     - 1096.3
+     - 1152.6
+     - 838.4
+     - 1522.6
+     - 1079.4
+   * - 96
+     - 1208.0
+     - 1267.7
+     - 924.5
+     - 1674.2
+     - 1191.2
+   * - 128
+     - 1403.8
+     - 1469.6
+     - 1075.2
+     - 1940.7
+     - 1387.4
+   * - 160
+     - 1573.8
+     - 1644.7
+     - 1205.5
+     - 2172.7
+     - 1557.6
+   * - 192
+     - 1725.1
+     - 1800.4
+     - 1320.7
+     - 2379.8
+     - 1709.0
+   * - 224
+     - 1862.0
+     - 1941.0
+     - 1424.5
+     - 2567.8
+     - 1845.9
+   * - 255
+     - 1983.9
+     - 2065.8
+     - 1515.9
+     - 2735.5
+     - 1967.5
+
+f0 at node b of the filter in kHz, refsel high (on-chip reference):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - typ
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - 14
+     - 396.3
+     - 308.9
+     - 314.9
+     - 528.3
+     - 512.6
+   * - 16
+     - 430.7
+     - 336.8
+     - 342.6
+     - 572.9
+     - 555.9
+   * - 20
+     - 493.5
+     - 387.7
+     - 393.3
+     - 654.2
+     - 635.0
+   * - 24
+     - 550.2
+     - 433.6
+     - 439.1
+     - 727.2
+     - 706.5
+   * - 32
+     - 650.7
+     - 514.6
+     - 520.4
+     - 856.0
+     - 833.0
+   * - 40
+     - 739.0
+     - 585.7
+     - 591.8
+     - 968.8
+     - 944.0
+   * - 48
+     - 818.5
+     - 649.6
+     - 656.1
+     - 1070.2
+     - 1043.7
+   * - 64
+     - 958.9
+     - 762.7
+     - 769.6
+     - 1249.6
+     - 1219.4
+   * - 80
+     - 1081.8
+     - 861.8
+     - 868.7
+     - 1406.6
+     - 1372.4
+   * - 96
+     - 1192.1
+     - 950.9
+     - 957.3
+     - 1547.7
+     - 1509.0
+   * - 128
+     - 1385.8
+     - 1108.3
+     - 1112.5
+     - 1796.5
+     - 1747.0
+   * - 160
+     - 1553.9
+     - 1245.7
+     - 1246.2
+     - 2013.3
+     - 1951.1
+   * - 192
+     - 1703.7
+     - 1368.8
+     - 1364.4
+     - 2207.2
+     - 2130.4
+   * - 224
+     - 1839.3
+     - 1480.9
+     - 1470.4
+     - 2383.6
+     - 2289.8
+   * - 255
+     - 1960.0
+     - 1581.1
+     - 1563.7
+     - 2541.1
+     - 2428.6
+
+.. image:: f0_codes.png
+
 
 Behavioural view
 ----------------

@@ -370,9 +370,9 @@ The runs that built the receiver's trim, the model's reference mode and the beha
      - None. The worst error with the 200 mV step stays at +1.26% (typ), inside the 2% that the datasheet's requirements keep.
      - ``make sampled-trim`` (``doc/sampled_trim.txt``)
    * - G4
-     - Read like for like, the model's f0 lies 0.43 to 0.88% below the filter's at code 64 and further below at the lowest codes (MODEL_CODES_WORST), and the reference mode shows the same offset.
+     - Read like for like, the model's f0 lies 0.43 to 0.88% below the filter's at code 64 and further below at the lowest codes (1.43 to 2.38% at code 14 over the corners and modes, past 2% at fast_cold and at slow_cold with refsel high), and the reference mode shows the same offset.
      - low
-     - None. The cause was not found (design notes, section Model f0 read at the pole, not at the crossing), and the row at code 64 keeps more than half of its 2%.
+     - None. The cause was not found (design notes, section Model f0 read at the pole, not at the crossing), and the row at code 64 keeps more than half of its 2%. From code 21 up the model stays within 2% at every corner.
      - rows ``model_f0`` and ``model_q``; ``make model-codes`` (``doc/model_codes.txt``); ``make drift`` (``doc/drift.txt``)
    * - G5
      - The behavioural view's bench took the card's levels from the run's own operating point, so with refsel high the card read the undriven iref pin as if it carried 10 uA, and the view's f0 ignored the reference's current (945 kHz at out against 940 kHz from the filter at typ, 1.27% off at slow_cold).

@@ -20,6 +20,8 @@ CORNERS = ("typ", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 MODES = (0, 1)
 WIDTH, HEIGHT, DPI = 6.4, 4.4, 100
 WRITTEN = re.compile(r"^# written by (make [\w-]+) at commit (\w+)")
+CODE_TICKS = (14, 20, 32, 64, 128, 255)
+F0_TICKS = (0.3, 0.5, 0.7, 1.0, 1.5, 2.0, 3.0)
 MODE_WORDS = {0: "refsel low, iref pin", 1: "refsel high, on-chip reference"}
 
 
@@ -105,6 +107,9 @@ def draw_f0_codes(data, path, record):
             axes.loglog(codes, [value / 1e6 for value in filter], color=color, label=corner)
             axes.loglog(codes, [value / 1e6 for value in model], color=color, linestyle="--", linewidth=0.8)
         axes.axhspan(0.97, 1.03, color="0.85", zorder=0)
+        axes.set_xticks(CODE_TICKS, [str(code) for code in CODE_TICKS])
+        axes.set_yticks(F0_TICKS, [f"{value:g}" for value in F0_TICKS])
+        axes.minorticks_off()
         axes.set_xlabel("code")
         axes.set_title(MODE_WORDS[mode], fontsize=10)
         axes.grid(True, which="both", alpha=0.3)
