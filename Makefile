@@ -396,7 +396,7 @@ thd-amplitude: netlists layout
 
 # each deliberate slip of tests/mutations.py applied to a copy and caught by pytest, recorded in doc/mutations.txt
 mutations: netlists layout
-	python3 tests/mutations.py doc/mutations.txt
+	python3 tests/mutations.py doc/mutations.txt $$(git rev-parse --short HEAD)
 
 # the trim on the step at out as the receiver's ADC samples it, with the filter's own noise, recorded in doc/sampled_trim.txt
 SAMPLED_TRIM_CORNERS := typ fast_cold slow_hot

@@ -1,6 +1,6 @@
 """Deliberate test bugs: each entry is a slip in the model, trim or bench code that pytest must catch.
 
-python3 tests/mutations.py RECORD (make mutations) applies each one to a copy of the project in build/mutations,
+python3 tests/mutations.py RECORD COMMIT (make mutations) applies each one to a copy of the project in build/mutations,
 runs pytest there and writes one line per mutation to RECORD. A mutation that pytest misses, or whose text is no
 longer found exactly once, fails the run.
 """
@@ -58,13 +58,13 @@ def run(name, path, text, wrong, work):
     return f"{name}: failed, pytest exited {done.returncode}"
 
 
-def main(record):
+def main(record, commit):
     lines = [run(name, *entry, ROOT / "build" / "mutations") for name, entry in MUTATIONS.items()]
-    Path(record).write_text("# written by make mutations: each deliberate slip of tests/mutations.py applied to a copy, "
+    Path(record).write_text(f"# written by make mutations at commit {commit}: each deliberate slip of tests/mutations.py applied to a copy, "
                             "and the first test that failed on it\n" + "\n".join(lines) + "\n")
     print("\n".join(lines))
     return 0 if all(": caught by " in line for line in lines) else 1
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1]))
+    sys.exit(main(*sys.argv[1:3]))
