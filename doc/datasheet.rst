@@ -443,7 +443,7 @@ f0 error before and after trim at each corner, from the trim bench of the CI run
      - +0.33%
      - 0.7093
 
-The trim bench also searches, at the same corner, for the used code whose f0 lies nearest 1 MHz, and the trimmed code lies within one code of it at every corner (row ``trim_code_error``): the two agree at three corners, at slow_hot the trim picks 110 where the search finds 111 and at fast_cold the trim picks 37 where the search finds 36. The procedure refuses a fit whose f0 no used code brings within 3% of 1 MHz by its law (from code 64, outside 453.9 kHz to 2.374 MHz) rather than clamping the code.
+The trim bench also searches, at the same corner, for the used code whose f0 lies nearest 1 MHz, and the trimmed code lies within one code of it at every corner (row ``trim_code_error``): the two agree at three corners, at slow_hot the trim picks 110 where the search finds 111 and at fast_cold the trim picks 37 where the search finds 36. The procedure refuses a fit whose f0 no used code brings within 3% of 1 MHz by its law (from code 64, outside 454.2 kHz to 2.372 MHz) rather than clamping the code.
 
 The untrimmed f0 at code 64 thus spreads from 742.2 kHz to 1.3539 MHz over the corners, a ratio of 1.82. The ten mismatch samples of the same CI run at typ spread it from 956.5 kHz to 987.4 kHz.
 

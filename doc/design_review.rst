@@ -40,7 +40,7 @@ Before design work, concrete cases were worked through the plan by reading it an
    * - R6
      - The input step handed to the trim in place of out passes every record check. A fit to a 10 ns edge gives f0 of tens of MHz and a code that rounds to 0, which turns both conveyors off.
      - medium
-     - The trim refuses a fit whose f0 no used code brings within 3% of 1 MHz by its own law (from code 64 and with ALPHA 0.5493, outside 453.9 kHz to 2.374 MHz), Q outside 0.4 to 1.2 or a residual over 0.25% of the step, and never returns a code outside 14 to 255.
+     - The trim refuses a fit whose f0 no used code brings within 3% of 1 MHz by its own law (from code 64, outside 453.9 kHz to 2.374 MHz with ALPHA 0.5493 and 454.2 kHz to 2.372 MHz with 0.5488), Q outside 0.4 to 1.2 or a residual over 0.25% of the step, and never returns a code outside 14 to 255.
      - ``tests/test_trim.py`` (swapped, clipped, noisy, flat, inverted, non-finite, unsorted, short and input-step records)
    * - R7
      - Doubling the Z2 copy moves Q but not f0, and a model bench that prints only f0 would let the planned model fault move no printed figure.

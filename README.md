@@ -147,7 +147,7 @@ The tools are ngspice, xschem, Magic, OpenVAF and signoff with the IHP SG13G2 ki
 
 ## Trim
 
-The trim procedure (`eista/trim.py`) fits a second-order step response with offset and delay to one step at out, taken at code 64, and picks the used code whose f0 lies nearest 1 MHz by f0 proportional to code^ALPHA. The fitted f0 is divided by FIT_TO_PHASE, because the filter is not exactly second order and the fit reads a little above the -90 degree crossing that defines f0. Both constants are taken at the typical corner by `make calibrate` (bench calibrate of the datasheet configuration, on the extracted leaves), which writes `eista/constants.py`. The run at commit 36d52f6 gave ALPHA = 0.5488 from the model over codes 32 to 128, its f0 read as the -90 degree crossing at node b, and FIT_TO_PHASE = 1.0087 from the filter, because no second-order model gives the latter. With the model's pole frequency in place of the crossing and the core alone extracted they were 0.5493 and 1.0088, and before the NMOS tail was lengthened 0.5436 and 1.0065 (Design notes, section Trim constants on the extracted core). Every trimmed code of the trim bench at the five corners and both levels of refsel stayed as it was. How the trim fares on the step as a receiver's ADC samples it, with the filter's own noise, and what it needs from the system, is given in the datasheet (section Trim in a receiver). The procedure refuses a record that is too short, unsorted, flat, falling or not finite, and a fit whose f0 no used code brings within 3% of 1 MHz by its own law (from code 64, outside 453.9 kHz to 2.374 MHz), whose Q lies outside 0.4 to 1.2 or whose residual exceeds 0.25% of the step. Where the law needs a code past 14 or 255 but the end code still lands within 3%, the end code is returned. It never returns a code outside 14 to 255.
+The trim procedure (`eista/trim.py`) fits a second-order step response with offset and delay to one step at out, taken at code 64, and picks the used code whose f0 lies nearest 1 MHz by f0 proportional to code^ALPHA. The fitted f0 is divided by FIT_TO_PHASE, because the filter is not exactly second order and the fit reads a little above the -90 degree crossing that defines f0. Both constants are taken at the typical corner by `make calibrate` (bench calibrate of the datasheet configuration, on the extracted leaves), which writes `eista/constants.py`. The run at commit 36d52f6 gave ALPHA = 0.5488 from the model over codes 32 to 128, its f0 read as the -90 degree crossing at node b, and FIT_TO_PHASE = 1.0087 from the filter, because no second-order model gives the latter. With the model's pole frequency in place of the crossing and the core alone extracted they were 0.5493 and 1.0088, and before the NMOS tail was lengthened 0.5436 and 1.0065 (Design notes, section Trim constants on the extracted core). Every trimmed code of the trim bench at the five corners and both levels of refsel stayed as it was. How the trim fares on the step as a receiver's ADC samples it, with the filter's own noise, and what it needs from the system, is given in the datasheet (section Trim in a receiver). The procedure refuses a record that is too short, unsorted, flat, falling or not finite, and a fit whose f0 no used code brings within 3% of 1 MHz by its own law (from code 64, outside 454.2 kHz to 2.372 MHz), whose Q lies outside 0.4 to 1.2 or whose residual exceeds 0.25% of the step. Where the law needs a code past 14 or 255 but the end code still lands within 3%, the end code is returned. It never returns a code outside 14 to 255.
 
 ## Files
 
