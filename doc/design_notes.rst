@@ -371,7 +371,7 @@ The model's f0 was the pole frequency 1/(2 pi sqrt(a2)) of its denominator, whil
 Reference mode fed the 10 Mohm pull-up too
 ------------------------------------------
 
-The model's reference mode first fed the DAC in the block simulations with the reference's current and kept the 10 Mohm from vdd to the DAC's input that stands for the benches' pin drive. That resistor adds about 0.24 uA (2.4%) to the DAC's input, so the model read 1.03% high at -40 C against 0.46% with the iref pin (``signoff sim benches/datasheet/eista_datasheet.toml model_drift --corner typ --at refsel=0,1 --at temp=-40``). With refsel high the filter's iref pin is shut off from the DAC, so the block simulations now feed the DAC with the reference's current alone, and at -40 C the model reads 0.46% low with the iref pin and 0.74% low with the reference (``make drift``).
+The model's reference mode first fed the DAC in the block simulations with the reference's current and kept the 10 Mohm from vdd to the DAC's input that stands for the benches' pin drive. That resistor adds about 0.24 uA (2.4%) to the DAC's input, so the model read 1.03% high at -40 C where it reads 0.46% low with the iref pin (``signoff sim benches/datasheet/eista_datasheet.toml model_drift --corner typ --at refsel=0,1 --at temp=-40``). With refsel high the filter's iref pin is shut off from the DAC, so the block simulations now feed the DAC with the reference's current alone, and at -40 C the model reads 0.46% low with the iref pin and 0.74% low with the reference (``make drift``).
 
 Absolute tolerance of pytest.approx
 -----------------------------------
