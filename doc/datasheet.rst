@@ -8,7 +8,7 @@ EISTA is a second-order low-pass filter for the low-IF receiver of a sub-GHz rad
 
 EISTA is delivered as one macro, ``eista``, with its GDS from ``make layout`` and its LEF in ``lef/eista.lef``. Each of its five leaves (the core with both conveyors, their bias mirrors, the MIM array and the NMOS that holds node a in power-down, the DAC, the reference, the divider and the buffer) is drawn by a Magic script of its own, and one more script places and wires them. The few gates that decode refsel and pd act on static levels only, so EISTA has no logic bench, logic model or digital flow.
 
-Every figure below names its netlist and the run that made it. Every leaf is drawn, and every run of the whole filter simulates the extraction of every leaf inside the SPICE top level, which is given as *extracted leaves*. *Extracted core, schematic buffer on node b* is the core bench, which drives the core without the DAC and divider, *schematic* means schematics alone, and *model* means the Python model of ``eista/model.py`` fed by block simulations at the same corner. signoff's own tables call the runs of the whole filter schematic, because the conveyor cell of the R_x bench stays a schematic. The rows of the specification are from one ``.ci/run`` on a clean clone of commit 850f8b0 with an empty HOME (``make check``), whose circuit is that of this release, and the records in ``doc/`` name the make target and the commit that wrote them. The records of headroom, of the split of the supply coefficient by link and of the crossings build their own decks on the schematic leaves (with the extracted core for the crossings), and say so.
+Every figure below names its netlist and the run that made it. Every leaf is drawn, and every run of the whole filter simulates the extraction of every leaf inside the SPICE top level, which is given as *extracted leaves*. *Extracted core, schematic buffer on node b* is the core bench, which drives the core without the DAC and divider, *schematic* means schematics alone, and *model* means the Python model of ``eista/model.py`` fed by block simulations at the same corner. signoff's own tables call the runs of the whole filter schematic, because the conveyor cell of the R_x bench stays a schematic. The rows of the specification are from one ``.ci/run`` on a clean clone of commit e2a8ac7 with an empty HOME (``make check``), and the records in ``doc/`` name the make target and the commit that wrote them. The records of headroom, of the split of the supply coefficient by link and of the crossings build their own decks on the schematic leaves (with the extracted core for the crossings), and say so.
 
 Ports
 -----
@@ -219,7 +219,7 @@ The supply current is drawn from vdd and includes the 10 uA of the iref source w
 Characteristics
 ---------------
 
-Each row of the specification, from the CI run on commit 850f8b0, on the extracted leaves, but the model's row, which is from ``signoff sim signoff/eista.toml model`` at the five corners at commit e7a3383, since the model's f0 is now read like for like. The margin is the distance from the worst figure to its limit. f0 and Q are taken at node b, ahead of the buffer. f0 is the frequency at which the phase of v(b) against the source is -90 degrees, and Q is the gain from the source to node b at f0 over the gain at 10 kHz. The passband gain and the stopband attenuation are taken at out. The -3 dB frequency of out itself, which includes the buffer's pole, is 972.5 kHz at typ, 1.0230 MHz at slow_cold, 741.0 kHz at slow_hot, 1.3584 MHz at fast_cold and 956.4 kHz at fast_hot at code 64 (f3db_hz of bench ac in the same run), within 0.5% of f0 at node b. The nearest code by search is the used code whose f0 lies nearest 1 MHz, found by bisection over ac runs (``benches/lib/search.inc``). It is not the trimmed code, which only the trim bench gives.
+Each row of the specification, from the CI run on commit e2a8ac7, on the extracted leaves. The margin is the distance from the worst figure to its limit. f0 and Q are taken at node b, ahead of the buffer. f0 is the frequency at which the phase of v(b) against the source is -90 degrees, and Q is the gain from the source to node b at f0 over the gain at 10 kHz. The passband gain and the stopband attenuation are taken at out. The -3 dB frequency of out itself, which includes the buffer's pole, is 972.5 kHz at typ, 1.0230 MHz at slow_cold, 741.0 kHz at slow_hot, 1.3584 MHz at fast_cold and 956.4 kHz at fast_hot at code 64 (f3db_hz of bench ac in the same run), within 0.5% of f0 at node b. The nearest code by search is the used code whose f0 lies nearest 1 MHz, found by bisection over ac runs (``benches/lib/search.inc``). It is not the trimmed code, which only the trim bench gives.
 
 .. list-table::
    :header-rows: 1
@@ -395,7 +395,7 @@ Trim
 
 The trim procedure (``eista/trim.py``) fits a second-order step response to one step at out taken at code 64, divides the fitted f0 by FIT_TO_PHASE = 1.0087 and picks the used code nearest 1 MHz by f0 proportional to code^ALPHA, with ALPHA = 0.5488. ALPHA comes from the model at typ over codes 32 to 128, its f0 read as the -90 degree crossing at node b, and FIT_TO_PHASE from the filter at typ, both on the extracted leaves and written into ``eista/constants.py`` by ``make calibrate`` (bench calibrate of ``benches/datasheet/eista_datasheet.toml``) at commit 36d52f6. The filter's own f0 at the same codes at typ gives 0.5442 (``make model-codes``, ``doc/model_codes.txt``), so the law of the model is 0.0046 steeper than the filter's, which moves a trim from code 64 to code 36 by about 0.3% of f0. With the model's pole frequency in place of the crossing and only the core extracted, ``make calibrate`` gave 0.5493 and 1.0088 at commit 505f5c3, and the trimmed codes of the trim bench stayed the same at every corner and both levels of refsel.
 
-f0 error before and after trim at each corner, from the trim bench of the CI run on commit 850f8b0 (extracted leaves):
+f0 error before and after trim at each corner, from the trim bench of the CI run on commit e2a8ac7 (extracted leaves):
 
 .. list-table::
    :header-rows: 1
@@ -731,7 +731,7 @@ With refsel high one trim at 27 C and 3.3 V serves the whole range of the specif
      - -0.50%
      - +1.19%
 
-The rule for trimming again is given below for each mode. A trimmed code leaves f0 within 0.80% of 1 MHz at every corner (trim bench of the CI run on commit 850f8b0), and the rest of the 3% window is left for later changes.
+The rule for trimming again is given below for each mode. A trimmed code leaves f0 within 0.80% of 1 MHz at every corner (trim bench of the CI run on commit e2a8ac7), and the rest of the 3% window is left for later changes.
 
 .. list-table::
    :header-rows: 1
@@ -788,9 +788,9 @@ The reference (``cells/eista_ref.sch``) is a constant-gm loop with K = 4. Its NM
      - off, its loop open
      - open
 
-A driven iref pin whose path is open rises until a PMOS clamp returns its current to vdd, 0.50 to 0.64 V above vdd (bench pd of the CI run on commit 850f8b0). The clamp's drain is a p+ diffusion in the n-well, so part of that current can reach the substrate through the parasitic vertical PNP, which the kit's models do not hold. The system should therefore turn the iref source off while refsel or pd is high.
+A driven iref pin whose path is open rises until a PMOS clamp returns its current to vdd, 0.50 to 0.64 V above vdd (bench pd of the CI run on commit e2a8ac7). The clamp's drain is a p+ diffusion in the n-well, so part of that current can reach the substrate through the parasitic vertical PNP, which the kit's models do not hold. The system should therefore turn the iref source off while refsel or pd is high.
 
-The reference alone into the DAC's reference diode gives the figures below (``make reference`` at commit 805ac76, schematic, because the bench probes its devices by name, recorded in ``doc/reference.txt``). Its current goes as 1 / (mu Cox R_s^2) and spans 5.9 to 16.0 uA over the corners, and f0 at code 64 spans 763 kHz to 1.250 MHz, so the trimmed codes lie between 42 and 105 (trim bench of the CI run on commit 850f8b0 with refsel high, extracted leaves). The start-up circuit injects into the loop only while the loop is off and the block is on, and in steady state its injector leaks at most 1.5 pA into the loop.
+The reference alone into the DAC's reference diode gives the figures below (``make reference`` at commit 805ac76, schematic, because the bench probes its devices by name, recorded in ``doc/reference.txt``). Its current goes as 1 / (mu Cox R_s^2) and spans 5.9 to 16.0 uA over the corners, and f0 at code 64 spans 763 kHz to 1.250 MHz, so the trimmed codes lie between 42 and 105 (trim bench of the CI run on commit e2a8ac7 with refsel high, extracted leaves). The start-up circuit injects into the loop only while the loop is off and the block is on, and in steady state its injector leaks at most 1.5 pA into the loop.
 
 .. list-table::
    :header-rows: 1
@@ -832,7 +832,7 @@ The reference alone into the DAC's reference diode gives the figures below (``ma
      - 0.84
      - 1.51
 
-With pd high, out is held at vss by an NMOS in the buffer and vcm by an NMOS in the divider, whose string is opened at both ends, and the DAC's reference input is held at vss. The buffer also holds its input, node b, at vss, and the core holds node a at vss with an NMOS between the two conveyors. The DAC holds its outputs and the drain of each unit at vdd, so every tail and mirror of the conveyors and the buffer is off, and the reference holds each node of its loop at a rail whenever it is off. No node is then left to leakage, and ngspice's dc analysis finds the operating point with pd high without its transient fallback: at the five corners and both levels of refsel in the CI run on commit 850f8b0 and at the ten crossings of ``make crossings`` (``doc/crossings.txt``, 11 runs by Newton's method and 9 by gmin stepping). The supply current with iref still driven is given below for both levels of refsel (bench pd of the CI run on commit 850f8b0, extracted leaves, averaged over the last 20 us of a 200 us transient that starts from that operating point).
+With pd high, out is held at vss by an NMOS in the buffer and vcm by an NMOS in the divider, whose string is opened at both ends, and the DAC's reference input is held at vss. The buffer also holds its input, node b, at vss, and the core holds node a at vss with an NMOS between the two conveyors. The DAC holds its outputs and the drain of each unit at vdd, so every tail and mirror of the conveyors and the buffer is off, and the reference holds each node of its loop at a rail whenever it is off. No node is then left to leakage, and ngspice's dc analysis finds the operating point with pd high without its transient fallback: at the five corners and both levels of refsel in the CI run on commit e2a8ac7 and at the ten crossings of ``make crossings`` (``doc/crossings.txt``, 11 runs by Newton's method and 9 by gmin stepping). The supply current with iref still driven is given below for both levels of refsel (bench pd of the CI run on commit e2a8ac7, extracted leaves, averaged over the last 20 us of a 200 us transient that starts from that operating point).
 
 .. list-table::
    :header-rows: 1
@@ -856,7 +856,7 @@ With pd high, out is held at vss by an NMOS in the buffer and vcm by an NMOS in 
      - 1.99
      - 2.00
 
-Start-up and wake-up are given with refsel high, where the reference must start on its own (bench startup of the CI run on commit 850f8b0, row ``startup``, extracted leaves). vdd rises from zero to its corner value in 10 us with every node at zero volts, and pd is raised at 55 us and lowered at 65 us. The settling time runs from the end of the ramp, or from pd falling, until out is last outside 5 mV of the running operating point, which the same deck finds with a .nodeset on the reference's gates. Each of the two windows is 45 us long, and a filter that never settles reads the whole window.
+Start-up and wake-up are given with refsel high, where the reference must start on its own (bench startup of the CI run on commit e2a8ac7, row ``startup``, extracted leaves). vdd rises from zero to its corner value in 10 us with every node at zero volts, and pd is raised at 55 us and lowered at 65 us. The settling time runs from the end of the ramp, or from pd falling, until out is last outside 5 mV of the running operating point, which the same deck finds with a .nodeset on the reference's gates. Each of the two windows is 45 us long, and a filter that never settles reads the whole window.
 
 .. list-table::
    :header-rows: 1
@@ -886,7 +886,7 @@ Start-up and wake-up are given with refsel high, where the reference must start 
      - 1.34
      - 3.26
 
-One trim with refsel high is given below (bench one_trim of the CI run on commit 850f8b0, row ``f0_one_trim``, extracted leaves). The trim procedure runs once at 27 C at the corner's own process and supply, and f0 is then taken with that code at the corner's own temperature.
+One trim with refsel high is given below (bench one_trim of the CI run on commit e2a8ac7, row ``f0_one_trim``, extracted leaves). The trim procedure runs once at 27 C at the corner's own process and supply, and f0 is then taken with that code at the corner's own temperature.
 
 .. list-table::
    :header-rows: 1
@@ -928,12 +928,12 @@ One trim with refsel high is given below (bench one_trim of the CI run on commit
      - +0.79%
      - 0.7092
 
-With refsel high the rows of the specification that the reference could move are judged once more at the corner's own temperature (rows ``q_reference``, ``f0_low_reach_reference``, ``f0_high_reach_reference`` and ``supply_current_reference`` of the CI run on commit 850f8b0, extracted leaves): Q at the trimmed code is 0.7063 to 0.7112, f0 at code 14 is 308.9 to 528.3 kHz, f0 at full scale 1.564 to 2.541 MHz, and the supply current at typ with f0 set to 1 MHz is 158.0 uA.
+With refsel high the rows of the specification that the reference could move are judged once more at the corner's own temperature (rows ``q_reference``, ``f0_low_reach_reference``, ``f0_high_reach_reference`` and ``supply_current_reference`` of the CI run on commit e2a8ac7, extracted leaves): Q at the trimmed code is 0.7063 to 0.7112, f0 at code 14 is 308.9 to 528.3 kHz, f0 at full scale 1.564 to 2.541 MHz, and the supply current at typ with f0 set to 1 MHz is 158.0 uA.
 
 Power and supply rejection
 --------------------------
 
-The supply current is 138.0 uA at typ, 3.3 V and 27 C with f0 set to 1 MHz at the nearest code by search (code 67, bench idd of the CI run on commit 850f8b0, extracted leaves), against the specification's 300 uA. The testbench draws iref (10 uA) from vdd as well, so it is included. With refsel high the reference's own branches add about 21 uA (``doc/reference.txt``), and the supply current is 158.0 uA (code 69, bench idd of the same run with refsel high). The largest supply current over every code, corner and mode is 524.6 uA, at full scale at fast_hot with refsel high (section Interface). With pd high it is at most 2.0 nA (section Reference and power-down).
+The supply current is 138.0 uA at typ, 3.3 V and 27 C with f0 set to 1 MHz at the nearest code by search (code 67, bench idd of the CI run on commit e2a8ac7, extracted leaves), against the specification's 300 uA. The testbench draws iref (10 uA) from vdd as well, so it is included. With refsel high the reference's own branches add about 21 uA (``doc/reference.txt``), and the supply current is 158.0 uA (code 69, bench idd of the same run with refsel high). The largest supply current over every code, corner and mode is 524.6 uA, at full scale at fast_hot with refsel high (section Interface). With pd high it is at most 2.0 nA (section Reference and power-down).
 
 Supply rejection is given at out relative to vcm, with 1 V of ripple on vdd, in held at vcm through 1 kohm and f0 set to 1 MHz at the nearest code by search (``make psrr`` at commit e7a3383, extracted leaves, recorded in ``doc/psrr.txt``). The code pins that are high follow vdd, as logic on the same supply would.
 
@@ -1591,4 +1591,4 @@ The macro exceeds the budget of 90,000 um2 for the whole IP by 13%. The leaves a
 Verification
 ------------
 
-CI runs ``.ci/run``, which installs its packages, runs pytest, the project's rule script for LU.b and wide-line spacing on every drawn leaf and on the macro, and ``signoff run`` on every configuration in ``signoff/``. The run on a clean clone of commit e0c8a66 with an empty HOME took 17 minutes 5 seconds on 8 cores. ``signoff/eista.toml`` ended SIGNOFF OPEN with row ``f0_supply`` missed and listed in ``signoff/pending``, and the configurations of the core, the DAC, the reference, the divider, the buffer and the macro ended SIGNOFF PASS, so ``.ci/run`` exited 0. Each drawn leaf and the macro had no DRC violation in the kit's deck and matched LVS (core 65 devices, DAC 295, reference 50, divider 17, buffer 5, macro 432 with 16 ports), and the macro's LEF matched a freshly written one. Their rows on the extraction were ``core_q`` 0.708 to 0.712, ``dac_dnl`` 0.085 to 0.303 LSB over 10 mismatch samples at typ, ``ref_supply`` 0.142 to 0.452%, ``vcm_ratio`` 0.49975 to 0.50005, ``buffer_bandwidth`` 27.0 to 36.2 MHz and ``macro_q`` 0.708 to 0.712. In power-down the pd bench found every operating point without ngspice's transient fallback, at the five corners and both levels of refsel, on the extracted leaves. Four faults are planted by signoff in copies of the project and each was caught: conveyor 1's zp returned to vdd (row f0_untrimmed_typ, 1.370 MHz at typ), the drains of the conveyor's Y-side copy legs tied to the rails in the schematic and in the layout script (row q, 0.528 to 0.529), the gate of the reference's start-up injector tied to vss in its schematic and in its layout script (row startup, 45 us for the wake-up at every corner) and one C2 unit wired to node a in the layout script (LVS of the core). What is not built yet, and every case that stays open, stands in ``signoff/pending``, which CI prints. The longer records named above are make targets outside CI, and each writes its record in ``doc/``.
+CI runs ``.ci/run``, which installs its packages, compiles the behavioural view with OpenVAF, runs pytest (855 cases), the project's rule script for LU.b and wide-line spacing on every drawn leaf and on the macro, and ``signoff run`` on every configuration in ``signoff/``. The run on a clean clone of commit e2a8ac7 with an empty HOME took 17 minutes 16 seconds on 8 cores. ``signoff/eista.toml`` ended SIGNOFF OPEN with row ``f0_supply`` missed and listed in ``signoff/pending``, and the configurations of the core, the DAC, the reference, the divider, the buffer and the macro ended SIGNOFF PASS, so ``.ci/run`` exited 0. Each drawn leaf and the macro had no DRC violation in the kit's deck and matched LVS (core 65 devices, DAC 295, reference 50, divider 17, buffer 5, macro 432 with 16 ports), and the macro's LEF matched a freshly written one. Their rows on the extraction were ``core_q`` 0.708 to 0.712, ``dac_dnl`` 0.085 to 0.303 LSB over 10 mismatch samples at typ, ``ref_supply`` 0.142 to 0.452%, ``vcm_ratio`` 0.49975 to 0.50005, ``buffer_bandwidth`` 27.0 to 36.2 MHz and ``macro_q`` 0.708 to 0.712. The model met ``model_f0`` (0.43 to 0.88%) and ``model_q`` (0.18 to 0.30%), and the behavioural view ``view_f0`` (0.41 to 0.84%) and ``view_f0_reference`` (0.27 to 0.87%). In power-down the pd bench found every operating point without ngspice's transient fallback, at the five corners and both levels of refsel, on the extracted leaves. Four faults are planted by signoff in copies of the project and each was caught: conveyor 1's zp returned to vdd (row f0_untrimmed_typ, 1.370 MHz at typ), the drains of the conveyor's Y-side copy legs tied to the rails in the schematic and in the layout script (row q, 0.528 to 0.529), the gate of the reference's start-up injector tied to vss in its schematic and in its layout script (row startup, 45 us for the wake-up at every corner) and one C2 unit wired to node a in the layout script (LVS of the core). The eleven deliberate slips of ``tests/mutations.py`` in the model, trim and bench code are each caught by pytest (``make mutations``, ``doc/mutations.txt``). What is not built yet, and every case that stays open, stands in ``signoff/pending``, which CI prints. The longer records named above are make targets outside CI, and each writes its record in ``doc/``.

@@ -22,7 +22,7 @@ With R1 and R2 the X-port resistances and k the conveyor's copy gain, f0 = 1 / (
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit e0c8a66 with an empty HOME (`make check`, which runs `signoff run` on every configuration in `signoff/` over the five corners of the specification, typ, slow_cold, slow_hot, fast_cold and fast_hot, with ten mismatch samples at typ where a row asks for them). Every row of `signoff/eista.toml` but `rx_law` simulates the extracted leaves (the netlists that signoff extracts from the GDS of the drawn core, DAC, reference, divider and buffer) inside the SPICE top level, so their netlist is given as extracted leaves. The `rx` bench simulates the two conveyors alone on the schematic, fed by the extracted DAC, and the `model` bench compares the model, fed by block simulations at the same corner, with the filter on the extracted leaves. `signoff/eista.toml` ends SIGNOFF OPEN, because its project row `f0_supply` is missed and stands in `signoff/pending`, and every other configuration ends SIGNOFF PASS. The whole of `.ci/run` took 17 minutes 5 seconds on 8 cores. The rows of the specification are judged with refsel low, as the specification's benches drive the iref pin.
+The figures below come from one run of `.ci/run` on a clean clone of commit e2a8ac7 with an empty HOME (`make check`, which runs `signoff run` on every configuration in `signoff/` over the five corners of the specification, typ, slow_cold, slow_hot, fast_cold and fast_hot, with ten mismatch samples at typ where a row asks for them). Every row of `signoff/eista.toml` but `rx_law` simulates the extracted leaves (the netlists that signoff extracts from the GDS of the drawn core, DAC, reference, divider and buffer) inside the SPICE top level, so their netlist is given as extracted leaves. The `rx` bench simulates the two conveyors alone on the schematic, fed by the extracted DAC, and the `model` bench compares the model, fed by block simulations at the same corner, with the filter on the extracted leaves. `signoff/eista.toml` ends SIGNOFF OPEN, because its project row `f0_supply` is missed and stands in `signoff/pending`, and every other configuration ends SIGNOFF PASS. The whole of `.ci/run` took 17 minutes 16 seconds on 8 cores. The rows of the specification are judged with refsel low, as the specification's benches drive the iref pin.
 
 f0 and Q are taken at node b, ahead of the buffer. f0 is the frequency at which the phase of v(b) against the source is -90 degrees, and Q is the gain from the source to node b at f0 over the gain at 10 kHz. The passband gain and the attenuation are taken at out. The -3 dB frequency of out itself lies within 0.5% of f0 at node b at every corner (972.5 kHz at typ, f3db_hz of the `ac` bench). The THD, noise and supply current rows set f0 to 1 MHz at the nearest code by search (a bisection over ac runs in `benches/lib/search.inc`), not at a trimmed code.
 
