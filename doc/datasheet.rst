@@ -1098,7 +1098,7 @@ The model bench (``eista/model_bench.py``, bench ``model`` of ``signoff/eista.to
 
 With refsel high the model carries the reference. The reference is simulated alone into the DAC's input at the corner, temperature and supply of the run, and the DAC in the block simulations is fed with that current. With ``--one-trim`` the bench also finds the code whose model f0 lies nearest 1 MHz at 27 C and 3.3 V in the same mode, and predicts f0 with that code at the run's temperature and supply (section Drift and trimming again).
 
-Two rows judge the model at code 64 with refsel low, at every corner: ``model_f0`` (the specification's, within 2%) and the project's ``model_q`` (Q within 2%). The bench at the five corners gives the figures below (``signoff sim signoff/eista.toml model`` at commit e7a3383, model against the filter on the extracted leaves).
+Two rows judge the model at code 64 with refsel low, at every corner: ``model_f0`` (the specification's, within 2%) and the project's ``model_q`` (Q within 2%). The bench at the five corners gives the figures below (bench model of the CI run on commit e2a8ac7, model against the filter on the extracted leaves).
 
 .. list-table::
    :header-rows: 1
@@ -1172,7 +1172,7 @@ Two rows judge the model at code 64 with refsel low, at every corner: ``model_f0
 
 The model reads f0 0.43 to 0.88% low and Q 0.18 to 0.30% high (design notes, section Model f0 read at the pole, not at the crossing). The noise here is at code 64 over 10 kHz to 1 MHz, so it differs a little from the noise row, which first sets f0 to 1 MHz at the nearest code by search. With the MIM units alone, C1 and C2 would be 2.0% and 2.3% lower at typ and the model would read about 2.1% high. The capacitances it counts at typ are 10.245 pF on node a (eight MIM units and 206.2 fF of extracted wiring) and 5.124 pF on node b (four units, 92.3 fF of wiring and 12.2 fF of buffer input).
 
-The planted model fault (the copy legs' drains tied to the rails) fails row q at every corner in the CI run, with Q from 0.528 to 0.530. The model bench was run on it once, at typ on a patched copy of commit 3469b63, whose circuit is that of the CI run (``signoff sim signoff/eista.toml model --corner typ``, tabled in the Design review, section Model fault). There k fell from 0.989 to 0.331, q_model from 0.705 to 0.528 and q_sim from 0.710 to 0.529, while f0 moved by less than 0.7%, from 971.1 to 977.5 kHz in the model and from 971.5 to 973.2 kHz on the filter.
+The planted model fault (the copy legs' drains tied to the rails) fails row q at every corner in the CI run, with Q from 0.528 to 0.529. The model bench was run on it once, at typ on a patched copy of commit 3469b63, when the model still read f0 and Q at its pole, whose circuit is that of the CI run (``signoff sim signoff/eista.toml model --corner typ``, tabled in the Design review, section Model fault). There k fell from 0.989 to 0.331, q_model from 0.705 to 0.528 and q_sim from 0.710 to 0.529, while f0 moved by less than 0.7%, from 971.1 to 977.5 kHz in the model and from 971.5 to 973.2 kHz on the filter.
 
 The model and the filter were compared at every used code, at the five corners and in both modes (``make model-codes`` at commit 00037d6, model against the filter on the extracted leaves, recorded in ``doc/model_codes.txt``). The largest errors of each corner and mode are given below. The f0 error is largest at code 14 everywhere, where the model reads 1.43 to 2.38% low, and it falls below 0.5% toward full scale. At code 14 it passes 2% at fast_cold in both modes and at slow_cold with refsel high, and it stays within 2% from code 21 up at every corner. Q agrees within 0.35% at every code.
 
