@@ -309,6 +309,13 @@ def unit_lines(sizes):
     return "\n".join(f"xunit{n} unit 0 cap_cmim w={w:.6g} l={l:.6g}" for n, (w, l) in enumerate(sizes, 1))
 
 
+def code_runs(codes, stem):
+    """(name, codes, whether it is the last) of each run over at most CODES_PER_RUN of the codes."""
+    for start in range(0, len(codes), CODES_PER_RUN):
+        part = codes[start:start + CODES_PER_RUN]
+        yield stem if len(codes) <= CODES_PER_RUN else f"{stem}_{part[0]}", part, start + CODES_PER_RUN >= len(codes)
+
+
 def conditions(temperature=None, supply=None):
     """Lines that set another temperature or supply after the corner's header."""
     lines = [] if temperature is None else [f".temp {temperature:g}"]
@@ -337,16 +344,14 @@ def simulate_blocks(header, netlist, folder, codes, sizes, iref_a=None, temperat
     """
     # the benches' 10 meg from vdd adds a few percent to the pin's current
     drive = PIN_DRIVE if iref_a is None else f"ireference vdd iref {iref_a:.6g}"
-    for start in range(0, len(codes), CODES_PER_RUN):
+    for name, part, last in code_runs(codes, "blocks"):
         control = ngspice.SUPPLY_PROBE if supply is not None else ""
-        control += "".join(PORT.format(code=code, low=PORT_BAND_HZ[0], high=PORT_BAND_HZ[1])
-                           for code in codes[start:start + CODES_PER_RUN])
-        if start + CODES_PER_RUN >= len(codes):
+        control += "".join(PORT.format(code=code, low=PORT_BAND_HZ[0], high=PORT_BAND_HZ[1]) for code in part)
+        if last:
             control += f"alterparam code = {NOMINAL_CODE}\nreset\n"
             control += "".join(NOISE.format(output=output, source=source, name=name, sweep=NOISE_SWEEP)
                                for output, source, name in NOISE_RUNS)
             control += BUFFER_AND_UNITS
-        name = "blocks" if len(codes) <= CODES_PER_RUN else f"blocks_{codes[start]}"
         ngspice.run(BLOCKS.format(netlist=netlist, header=header, root=ROOT, units=unit_lines(sizes), combine=COMBINE_OHM,
                                   control=control, drive=drive, setting=conditions(temperature, supply)),
                     folder, name, minutes=30, temperature=temperature, supply=supply)
@@ -417,12 +422,10 @@ def model_noise_vrms(filter, blocks, temp_c):
 def simulate_filter(header, netlist, folder, codes):
     """f0, Q and gain of the filter at every code, in runs of at most CODES_PER_RUN codes, then its noise."""
     figures = {}
-    for start in range(0, len(codes), CODES_PER_RUN):
-        part = codes[start:start + CODES_PER_RUN]
+    for name, part, last in code_runs(codes, "filter"):
         control = "".join(FILTER_AC.format(code=code, gain=GAIN_HZ) for code in part)
-        if start + CODES_PER_RUN >= len(codes):
+        if last:
             control += FILTER_NOISE.format(code=NOMINAL_CODE, sweep=NOISE_SWEEP)
-        name = "filter" if len(codes) <= CODES_PER_RUN else f"filter_{part[0]}"
         figures |= ngspice.run(FILTER.format(netlist=netlist, header=header, root=ROOT, control=control),
                                folder, name, minutes=30)
     result = {}

@@ -7,7 +7,7 @@ fixture, because the view has no node b.
 import os
 from pathlib import Path
 
-from . import model, model_bench, ngspice, view
+from . import model, model_bench, ngspice, one_trim_bench, view
 from .trim_bench import ROOT, core_netlist
 
 OSDI = ROOT / "build" / "va" / "eista.osdi"
@@ -140,7 +140,7 @@ def main():
     header, netlist, folder = ngspice.environment()
     netlist = core_netlist(netlist)
     osdi = compiled_view()
-    temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    temp_c = one_trim_bench.corner_temperature()
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
 
     # the model at each law code, from the blocks alone
