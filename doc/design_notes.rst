@@ -387,3 +387,13 @@ Input rating on the extracted leaves
 ------------------------------------
 
 With every leaf extracted, THD at 0.5 V peak and slow_cold reads -39.86 dBc against -41.33 dBc with the schematic DAC, reference, divider and buffer (``make thd-amplitude``), so 0.5 V no longer holds the -40 dBc limit there. The input stays rated at 0.4 V peak, where the worst corner keeps 7.9 dB.
+
+Behavioural view's card read in the run's own mode
+--------------------------------------------------
+
+The view's bench first took the card's levels from the operating point of the run itself. With refsel high the iref pin is left undriven, so the card took its iref current from the pin's idle level and the view's f0 did not follow the reference's current: 945 kHz at out against 940 kHz from the filter at typ, and 1.27% off at slow_cold (``signoff sim signoff/eista.toml view --at refsel=1``). The card's levels are now always taken with refsel low, the run's mode sets only the AC of the view and of the filter, and row ``view_f0_reference`` judges refsel high.
+
+Reference record on the extraction
+----------------------------------
+
+Once the datasheet configuration drew the reference, ``make reference`` failed at every corner, because its bench reads the start-up devices' currents by instance name and the extraction renumbers them. The target now runs the reference's schematic with ``--schematic`` and says so in the record's first line.
