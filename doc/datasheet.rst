@@ -1,7 +1,7 @@
 EISTA datasheet
 ===============
 
-EISTA is a second-order low-pass filter for the low-IF receiver of a sub-GHz radio on IHP SG13G2. It sits between the mixer and a sampling ADC, and its corner frequency f0 is trimmed to 1 MHz within 3% by an 8-bit code. The biquad is built from two second-generation current-controlled conveyors (CCCII) and two grounded MIM capacitors, C1 = 10 pF on node a and C2 = 5 pF on node b. Each conveyor's X-port resistance falls as the inverse square root of its bias current, and one binary-weighted current DAC biases both conveyors, so f0 follows the code while Q stays at 0.707. An rppd divider provides the mid-supply signal ground vcm, and a PMOS source follower drives the 2 pF ADC load. The DAC's reference current comes either from the iref pin or from an on-chip constant-gm reference, which holds f0 at a fixed code over temperature, so that one trim serves the whole temperature range. A power-down input turns every block off. Every device is sg13_hv.
+EISTA is a second-order low-pass filter for the low-IF receiver of a sub-GHz radio on IHP SG13G2. It sits between the mixer and a sampling ADC, and its corner frequency f0 is trimmed to 1 MHz within 3% by an 8-bit code. The biquad is built from two second-generation current-controlled conveyors (CCCII) and two grounded MIM capacitors, C1 = 10 pF on node a and C2 = 5 pF on node b. Each conveyor's X-port resistance falls as the inverse square root of its bias current, and one binary-weighted current DAC biases both conveyors, so f0 follows the code while Q stays at 0.707. An rppd divider provides the mid-supply signal ground vcm, and a PMOS source follower drives the 2 pF ADC load. The DAC's reference current comes either from the iref pin or from an on-chip constant-gm reference, with which f0 at a fixed code moves far less over temperature than with the pin's constant current. A power-down input turns every block off. Every device is sg13_hv.
 
 .. image:: eista.png
    :width: 450
@@ -697,7 +697,7 @@ The model also predicts f0 after one trim. In each mode it picks the code whose 
      - +0.84%
      - +1.58%
 
-With refsel high one trim at 27 C and 3.3 V serves the whole range of the specification. The table gives the error of f0 from 1 MHz when the trim procedure is run once at 27 C and 3.3 V at the process and passive corner of the row, and the filter is then used at the temperature and supply of the column (``make one-trim``, bench supply of ``signoff/eista.toml`` at commit e7a3383, extracted leaves, recorded in ``doc/one_trim.txt``). The slow and fast rows cover the four sign-off corners outside typ. Every entry lies within -1.36% and +2.08%.
+With refsel high one trim at 27 C and 3.3 V does not hold every chip within the window over the specification's range. The table's trims use the trim bench's 50 mV step with no mismatch. It gives the error of f0 from 1 MHz when the trim procedure is run once at 27 C and 3.3 V at the process and passive corner of the row, and the filter is then used at the temperature and supply of the column (``make one-trim``, bench supply of ``signoff/eista.toml`` at commit e7a3383, extracted leaves, recorded in ``doc/one_trim.txt``). The slow and fast rows cover the four sign-off corners outside typ. Every entry lies within -1.36% and +2.08%. One trim at 27 C and 3.3 V was seen to leave the window at -40 C and 3.6 V in two cases. One is ff transistors with bcs passives, when the trim takes the 200 mV step of section Trim in a receiver. The other is fixed-seed mismatch samples at tt and at ff with bcs passives, with either step.
 
 .. list-table::
    :header-rows: 1
@@ -755,9 +755,9 @@ The rule for trimming again is given below for each mode. A trimmed code leaves 
    * - refsel high
      - temperature or supply, from a trim at 27 C and 3.3 V
      - rises with the supply by 2.5 to 4.3% per volt at the trimmed code, and moves less than 0.7% over temperature at typ
-     - never within -40 to 85 C and 3.0 to 3.6 V (table above, row ``f0_one_trim_supply``)
+     - after a change of temperature or supply since the trim
 
-With refsel low both conditions add up, and the code must be trimmed again once 0.33% per degree of temperature change plus 3.6% per volt of supply change since the trim exceeds what the trim left of the window. The supply coefficient with refsel high misses the project's 1 %/V row ``f0_supply`` (``signoff/pending``), but what a receiver sees after one trim stays inside the window.
+With refsel low both conditions add up, and the code must be trimmed again once 0.33% per degree of temperature change plus 3.6% per volt of supply change since the trim exceeds what the trim left of the window. The supply coefficient with refsel high misses the project's 1 %/V row ``f0_supply`` (``signoff/pending``).
 
 Reference and power-down
 ------------------------

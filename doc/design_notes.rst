@@ -203,7 +203,7 @@ Row f0_supply (1 %/V) is still missed. Three further steps were tried on the sch
 2. A cascode on the 0.2 ib leg, its gate from a second ib diode stacked under the first. It fits (0.59 V of margin) and takes 0.3 to 0.5 %/V off, but it lowers the ib pins by one Vsg, which the DAC's sinks must give up at 3.0 V, and the coefficient stays at 2.2 to 3.9 %/V.
 3. Every bias link made an ideal copy (the tails, the leg, ideal 10 uA sinks) with both Y cascodes in place. What was left was 0.65 to 0.99 %/V at the five corners, and with the NMOS pair's bulk tied to its source it fell below 0.6 %/V at typ, slow_cold and fast_cold. That remainder is the body effect of the NMOS pair, whose source follows vdd/2 while its bulk stays on the substrate. The reference and the DAC add 0.25 to 0.63 %/V on top (``doc/supply_links.txt``).
 
-So even with every link that fits made ideal, the coefficient stays above 1 %/V at the cold corners, and the row stands in ``signoff/pending`` with its best figure. The practical figure, f0 after one trim at 27 C and 3.3 V and use anywhere from 3.0 to 3.6 V and -40 to 85 C, is met (row ``f0_one_trim_supply``).
+So even with every link that fits made ideal, the coefficient stays above 1 %/V at the cold corners, and the row stands in ``signoff/pending`` with its best figure. Row ``f0_one_trim_supply``, f0 after one trim at 27 C and 3.3 V and use at 3.0 and 3.6 V at the corners' temperatures, is met on the trim bench's 50 mV step with no mismatch. The datasheet (section Drift and trimming again) gives the cases in which one trim leaves the window.
 
 Floating nodes in power-down
 ----------------------------

@@ -60,7 +60,7 @@ Before design work, concrete cases were worked through the plan by reading it an
    * - R10
      - A code trimmed at 27 C is not held over temperature, since iref is constant and f0 follows mobility. At about 0.2 to 0.3% per degree, 10 to 15 C spends the whole 3%, while the trim bench trims again at each corner's own temperature and passes.
      - medium
-     - With refsel low the code must be trimmed again after a change of temperature, as the datasheet's re-trim table states. With refsel high the on-chip reference holds the gm of the pair devices to its resistor, and one trim at 27 C and 3.3 V holds from -40 to 85 C and from 3.0 to 3.6 V.
+     - With refsel low the code must be trimmed again after a change of temperature, as the datasheet's re-trim table states. With refsel high the on-chip reference holds the gm of the pair devices to its resistor, but one trim at 27 C and 3.3 V does not hold every chip over the whole range, so the code is trimmed again after a change of temperature or supply.
      - rows ``f0_one_trim`` and ``f0_one_trim_supply``; ``make drift`` (``doc/drift.txt``) and ``make one-trim`` (``doc/one_trim.txt``), and the re-trim tables of ``doc/datasheet.rst``
 
 Cases worked through and found sound: the node equations and the sign of the CCCII+ copy, Q = 0.707 with C1 = 2 C2 and its flatness in R1/R2, R_x = 22.5 kohm for 1 MHz with 10 pF and 5 pF, the noise budget, the f0 spread arithmetic, the X-port signal current at 100 kHz (0.31 uA), the stopband at fast_cold, the capacitor area, the layout fault (C1 of 11.25 pF and C2 of 3.75 pF give Q = 0.577) and the run time of a whole sign-off.
@@ -203,7 +203,7 @@ What was built for the specification was read once more: the drawn core (its scr
    * - B9
      - The re-trim rule (about 9 C) ignores supply. f0 moves about 5%/V at a fixed code, so a 0.3 V change takes half of what the trim leaves, and the cold slope is 0.29%/C. Nothing says what the trim needs from a receiver (step, ADC rate, resolution, record length, noise).
      - high
-     - The reference mode (refsel high), in which one trim at 27 C and 3.3 V holds over temperature and supply, with its rows ``f0_one_trim`` and ``f0_one_trim_supply``. f0 against supply and temperature is recorded in both modes with the model beside the filter, and the re-trim rule is restated from that record for each mode. The trim was run on the step at out as an ADC samples it, with the filter's own noise, over sample rate, resolution and record length, and the datasheet states what the system must provide (section Trim in a receiver).
+     - The reference mode (refsel high), in which f0 at a fixed code moves far less over temperature than with refsel low, with its rows ``f0_one_trim`` and ``f0_one_trim_supply``. f0 against supply and temperature is recorded in both modes with the model beside the filter, and the re-trim rule is restated from that record for each mode. The trim was run on the step at out as an ADC samples it, with the filter's own noise, over sample rate, resolution and record length, and the datasheet states what the system must provide (section Trim in a receiver).
      - rows ``f0_one_trim`` and ``f0_one_trim_supply``; ``make drift`` (``doc/drift.txt``); ``make sampled-trim`` (``doc/sampled_trim.txt``)
 
 Review of the plan beyond the specification
@@ -343,7 +343,7 @@ The plan's section on supply was read once more and f0's supply coefficient spli
 Findings of the receiver's trim, the model and the view
 -------------------------------------------------------
 
-The runs that built the receiver's trim, the model's reference mode and the behavioural view turned up the cases below. No limit was eased.
+The runs that built the receiver's trim, the model's reference mode and the behavioural view turned up cases G1 to G5 below; G6 is a fault of the documents. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -379,3 +379,8 @@ The runs that built the receiver's trim, the model's reference mode and the beha
      - low
      - The card's levels are always taken with refsel low, and the run's own mode sets only the AC of the filter and of the view. Project row ``view_f0_reference`` compares the view with refsel high.
      - rows ``view_f0`` and ``view_f0_reference``
+   * - G6
+     - Documents said one trim at 27 C and 3.3 V with refsel high holds every chip; two cases leave the window.
+     - high
+     - Documents say to trim again after a temperature or supply change.
+     - datasheet's section Drift and trimming again

@@ -16,7 +16,7 @@ EISTA is a trimmed second-order low-pass filter for the low-IF receiver of a sub
                                      b7..b0 ----^
 ```
 
-The DAC takes its reference current either from the iref pin (refsel low, as the specification's benches drive it) or from an on-chip constant-gm reference (refsel high), whose current makes the pair devices' gm follow one resistor and not mobility, so one trim holds f0 over temperature. pd high turns every block off. The few gates that decode refsel and pd sit in the reference's cell and act only on static levels, so EISTA has no logic bench, logic model or digital flow. Its datasheet is `doc/datasheet.rst`.
+The DAC takes its reference current either from the iref pin (refsel low, as the specification's benches drive it) or from an on-chip constant-gm reference (refsel high), whose current makes the pair devices' gm follow one resistor and not mobility, so f0 at a fixed code moves far less over temperature than with refsel low. pd high turns every block off. The few gates that decode refsel and pd sit in the reference's cell and act only on static levels, so EISTA has no logic bench, logic model or digital flow. Its datasheet is `doc/datasheet.rst`.
 
 With R1 and R2 the X-port resistances and k the conveyor's copy gain, f0 = 1 / (2 pi sqrt(C1 C2 R1 R2)) and Q = sqrt(C1 C2 R1 R2) / (C1 R1 + C2 R2 - k C2 R1). C1 = 2 C2, R1 = R2 and k = 1 give Q = 0.707.
 
@@ -109,9 +109,9 @@ The `rx` bench measures both conveyors on the schematic as they are terminated i
 | k, conveyor 1 (Z to the rails) | 1.026 | 1.027 | 1.018 | 1.041 | 1.019 |
 | k, conveyor 2 (Z on node a) | 0.989 | 0.989 | 0.989 | 0.989 | 0.989 |
 
-With refsel low the trimmed f0 is not held over temperature, because iref is constant and f0 follows mobility. At code 64, typical process and 3.3 V, f0 moves from 1.172 MHz at -40 C to 846 kHz at 85 C, and from 962 kHz at 3.0 V to 982 kHz at 3.6 V. With refsel high the same code gives 958.4 to 965.2 kHz from -40 to 85 C and 949.6 to 967.7 kHz from 3.0 to 3.6 V (`make drift` at commit d454cb9, extracted leaves, recorded in `doc/drift.txt`, with the model beside the filter in both modes). A code trimmed with refsel low must be trimmed again after about 7 C. With refsel high one trim at 27 C and 3.3 V holds from -40 to 85 C and from 3.0 to 3.6 V (datasheet, section Drift and trimming again).
+With refsel low the trimmed f0 is not held over temperature, because iref is constant and f0 follows mobility. At code 64, typical process and 3.3 V, f0 moves from 1.172 MHz at -40 C to 846 kHz at 85 C, and from 962 kHz at 3.0 V to 982 kHz at 3.6 V. With refsel high the same code gives 958.4 to 965.2 kHz from -40 to 85 C and 949.6 to 967.7 kHz from 3.0 to 3.6 V (`make drift` at commit d454cb9, extracted leaves, recorded in `doc/drift.txt`, with the model beside the filter in both modes). A code trimmed with refsel low must be trimmed again after about 7 C. With refsel high one trim at 27 C and 3.3 V does not hold every chip over that range, and the code is trimmed again after a change of temperature or supply (datasheet, section Drift and trimming again).
 
-A receiver that trims once, at 27 C and 3.3 V, may then run anywhere from 3.0 to 3.6 V. The `supply` bench does the same with refsel high at each corner's process and passives, and measures f0 at the trimmed code at the corner's temperature at 3.3 V and at 3.0 or 3.6 V. Row `f0_one_trim_supply` is met. Row `f0_supply` asks that f0 move by at most 1% per volt there, and it is missed at 2.51 to 4.28 %/V. The largest link of that coefficient, the NMOS tail, was made 4 um long, which took f0's coefficient at code 64 from 3.8 to 6.2 %/V down to 2.6 to 4.2 %/V (`make supply-links`, schematic core, recorded in `doc/supply_links.txt`). The steps tried beyond it, and why none brings the row within reach, are in the design notes (section f0 against supply after one trim at 3.3 V), and the row stands in `signoff/pending` with its best figure. `make one-trim` records the error of f0 after one trim at 27 C and 3.3 V at each end of both ranges, -1.41% to +2.06% over the typ, slow and fast processes (`doc/one_trim.txt`).
+The `supply` bench trims once at 27 C and 3.3 V with refsel high at each corner's process and passives, and measures f0 at the trimmed code at the corner's temperature at 3.3 V and at 3.0 or 3.6 V. Row `f0_one_trim_supply` is met on the trim bench's 50 mV step with no mismatch. Row `f0_supply` asks that f0 move by at most 1% per volt there, and it is missed at 2.51 to 4.28 %/V. The largest link of that coefficient, the NMOS tail, was made 4 um long, which took f0's coefficient at code 64 from 3.8 to 6.2 %/V down to 2.6 to 4.2 %/V (`make supply-links`, schematic core, recorded in `doc/supply_links.txt`). The steps tried beyond it, and why none brings the row within reach, are in the design notes (section f0 against supply after one trim at 3.3 V), and the row stands in `signoff/pending` with its best figure. `make one-trim` records the error of f0 after one trim at 27 C and 3.3 V at each end of both ranges, -1.41% to +2.06% over the typ, slow and fast processes (`doc/one_trim.txt`).
 
 At full scale, 3.0 V and the input held 0.1 V off vcm, every tail keeps its Vds above 4 UT + 50 mV and every mirror keeps 0.1 V above Vdsat in both modes at the five corners and at the eight crossings that differ at 3.0 V, but one. The smallest margin at slow_cold and slow_hot is 34.3 mV with refsel low and 20.2 mV with refsel high, both on the NMOS tail of conveyor 2 at slow_hot, and the smallest anywhere else that keeps its margin is 1.4 mV at sf_hot with refsel high (`make headroom`, schematic core, recorded in `doc/headroom.txt`). At the crossing of ss transistors with bcs resistors and capacitors at 85 C, the reference gives 17.0 uA, and codes above 179 take both conveyors' tails below that limit (-70 mV at full scale). f0 at code 179 there is already 2.01 MHz, so neither the trim nor the reach rows use those codes, but the case is listed in `signoff/pending` until the tails are resized.
 
